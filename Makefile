@@ -1,15 +1,17 @@
 CELLS := hueptat_core hueptat_startup hueptat_refbranch hueptat_ptatbranch hueptat_buf_ptat hueptat_buf_ref
 BENCHES := tempco line startup startup_slow sample function stab idle
+DRAWN := hueptat_core hueptat_startup
 CONFIG := signoff/hueptat.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNER ?= typical
 PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist test signoff $(BENCHES) clean
+.PHONY: all netlist layout test signoff $(BENCHES) clean
 
-all: netlist
+all: netlist layout
 
 # NETLISTS
 netlist: $(NETLISTS)
@@ -18,6 +20,16 @@ netlist: $(NETLISTS)
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
+	@test -s $@
+
+# LAYOUT
+# Each script draws its cell with Magic's device generators and writes NAME.gds into
+# the folder that it is run in.
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	@test -s $@
 
 # BENCHES
