@@ -1,6 +1,7 @@
 * Hueptat temperature reading through both sampling switches
 .include ../spice/hueptat.spice
 .include adc_load.spice
+.include monitor.spice
 
 .param vdd=1.8
 
@@ -18,10 +19,16 @@ xadcref vref capref track reset logic 0 adc_load
 
 xdut vdd 0 vptat vref ok hueptat
 
+* CURRENT MONITOR
+xmonitor vdd xdut.xfrontend.xcore.a xdut.xfrontend.xcore.b xdut.pgate xdut.xfrontend.pcasc
++ xdut.xfrontend.xcore.mid1 xdut.xfrontend.xstartup.kick xdut.xfrontend.xstartup.sense
++ xdut.xfrontend.xstartup.pbias
++ mon_core mon_kick_gate mon_kick_cascode mon_sense mon_pull hueptat_monitor
+
 .control
 set num_threads=1
 save capptat capref
-save @m.xdut.xfrontend.xcore.xmn0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xfrontend.xstartup.xmkg.msky130_fd_pr__nfet_01v8[id] @m.xdut.xfrontend.xstartup.xmkc.msky130_fd_pr__nfet_01v8[id]
+save mon_core mon_kick_gate mon_kick_cascode
 option reltol=1e-5 vntol=1e-7
 
 * TRIM READINGS
@@ -43,9 +50,9 @@ option temp=27
 tran 1n 8u 0 5n
 meas tran vptat_27 find v(capptat) at=8u
 meas tran vref_27 find v(capref) at=8u
-meas tran core_current find @m.xdut.xfrontend.xcore.xmn0.msky130_fd_pr__nfet_01v8[id] at=8u
-meas tran kick_gate find @m.xdut.xfrontend.xstartup.xmkg.msky130_fd_pr__nfet_01v8[id] at=8u
-meas tran kick_cascode find @m.xdut.xfrontend.xstartup.xmkc.msky130_fd_pr__nfet_01v8[id] at=8u
+meas tran core_current find v(mon_core) at=8u
+meas tran kick_gate find v(mon_kick_gate) at=8u
+meas tran kick_cascode find v(mon_kick_cascode) at=8u
 let core_current_ua = 1e6 * core_current
 let kick_current_na = 1e9 * (abs(kick_gate) + abs(kick_cascode))
 print core_current_ua kick_current_na

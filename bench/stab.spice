@@ -1,6 +1,7 @@
 * Hueptat buffer loop gain in the follower connection, switch open and closed
 .include ../spice/hueptat.spice
 .include adc_load.spice
+.include monitor.spice
 
 .param vdd=1.8
 .param closed=0
@@ -24,16 +25,45 @@ iprobeptat 0 fbp dc 0 ac 0
 vproberef fbr vref dc 0 ac 0
 iproberef 0 fbr dc 0 ac 0
 
-xdut vdd 0 vptat vref ok fbp fbr hueptat_frontend
+* The core loop is cut between its diode side and the mirror gates the same way.
+vprobecore pgate pdiode dc 0 ac 0
+iprobecore 0 pgate dc 0 ac 0
+
+xdut vdd 0 vptat vref ok fbp fbr pgate pdiode hueptat_frontend
+
+* CURRENT MONITOR
+xmonitor vdd xdut.xcore.a xdut.xcore.b pgate xdut.pcasc xdut.xcore.mid1
++ xdut.xstartup.kick xdut.xstartup.sense xdut.xstartup.pbias
++ mon_core mon_kick_gate mon_kick_cascode mon_sense mon_pull hueptat_monitor
 
 .control
 set num_threads=1
 
 * CORE AND KICK CURRENTS
 op
-let core_current_ua = 1e6 * @m.xdut.xcore.xmn0.msky130_fd_pr__nfet_01v8[id]
-let kick_current_na = 1e9 * (abs(@m.xdut.xstartup.xmkg.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xstartup.xmkc.msky130_fd_pr__nfet_01v8[id]))
+let core_current_ua = 1e6 * v(mon_core)
+let kick_current_na = 1e9 * (abs(v(mon_kick_gate)) + abs(v(mon_kick_cascode)))
 print core_current_ua kick_current_na
+
+* CORE LOOP
+alter vprobecore acmag = 1
+ac dec 40 10 1g
+let tv = -v(pdiode) / v(pgate)
+set voltage_run = $curplot
+alter vprobecore acmag = 0
+alter iprobecore acmag = 1
+ac dec 40 10 1g
+alter iprobecore acmag = 0
+let iv = i(vprobecore)
+let loop = ({$voltage_run}.tv * iv + iv - 1) / ({$voltage_run}.tv * (1 - iv) + 2 - iv)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac core_ugf when loop_db=0 fall=1
+meas ac core_phase find loop_deg when loop_db=0 fall=1
+let core_pm_deg = 180 + core_phase
+let core_ugf_khz = core_ugf / 1e3
+let core_loop_gain_db = loop_db[0]
+print core_pm_deg core_ugf_khz core_loop_gain_db
 
 foreach state 0 1
   alterparam closed = $state

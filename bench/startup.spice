@@ -1,6 +1,7 @@
 * Hueptat start-up from a 10 us supply ramp, sampling switches open and then closed
 .include ../spice/hueptat.spice
 .include adc_load.spice
+.include monitor.spice
 
 .param vdd=1.8
 .param closed=0
@@ -20,10 +21,16 @@ xadcref vref capref track reset logic 0 adc_load
 
 xdut vdd 0 vptat vref ok hueptat
 
+* CURRENT MONITOR
+xmonitor vdd xdut.xfrontend.xcore.a xdut.xfrontend.xcore.b xdut.pgate xdut.xfrontend.pcasc
++ xdut.xfrontend.xcore.mid1 xdut.xfrontend.xstartup.kick xdut.xfrontend.xstartup.sense
++ xdut.xfrontend.xstartup.pbias
++ mon_core mon_kick_gate mon_kick_cascode mon_sense mon_pull hueptat_monitor
+
 .control
 set num_threads=1
 save vptat vref ok vdd
-save @m.xdut.xfrontend.xcore.xmn0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xfrontend.xstartup.xmkg.msky130_fd_pr__nfet_01v8[id] @m.xdut.xfrontend.xstartup.xmkc.msky130_fd_pr__nfet_01v8[id]
+save mon_core mon_kick_gate mon_kick_cascode
 tran 10n 150u 0 20n uic
 meas tran vptat_final find v(vptat) at=150u
 meas tran vref_final find v(vref) at=150u
@@ -38,9 +45,9 @@ let ok_rise_us = 1e6 * ok_rise_s
 print settle_us vptat_settle_us vref_settle_us ok_rise_us vptat_final vref_final
 
 * CORE AND KICK CURRENTS
-meas tran core_current find @m.xdut.xfrontend.xcore.xmn0.msky130_fd_pr__nfet_01v8[id] at=150u
-meas tran kick_gate find @m.xdut.xfrontend.xstartup.xmkg.msky130_fd_pr__nfet_01v8[id] at=150u
-meas tran kick_cascode find @m.xdut.xfrontend.xstartup.xmkc.msky130_fd_pr__nfet_01v8[id] at=150u
+meas tran core_current find v(mon_core) at=150u
+meas tran kick_gate find v(mon_kick_gate) at=150u
+meas tran kick_cascode find v(mon_kick_cascode) at=150u
 let core_current_ua = 1e6 * core_current
 let kick_current_na = 1e9 * (abs(kick_gate) + abs(kick_cascode))
 print core_current_ua kick_current_na

@@ -1,6 +1,7 @@
 * Hueptat start-up from a 1 ms supply ramp, then supply dips to 1.3 V and to 0 V and their recovery
 .include ../spice/hueptat.spice
 .include adc_load.spice
+.include monitor.spice
 
 .param vdd=1.8
 
@@ -22,10 +23,16 @@ xadcref vref capref track reset logic 0 adc_load
 
 xdut vdd 0 vptat vref ok hueptat
 
+* CURRENT MONITOR
+xmonitor vdd xdut.xfrontend.xcore.a xdut.xfrontend.xcore.b xdut.pgate xdut.xfrontend.pcasc
++ xdut.xfrontend.xcore.mid1 xdut.xfrontend.xstartup.kick xdut.xfrontend.xstartup.sense
++ xdut.xfrontend.xstartup.pbias
++ mon_core mon_kick_gate mon_kick_cascode mon_sense mon_pull hueptat_monitor
+
 .control
 set num_threads=1
 save vptat vref ok vdd logic
-save @m.xdut.xfrontend.xcore.xmn0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xfrontend.xstartup.xmkg.msky130_fd_pr__nfet_01v8[id] @m.xdut.xfrontend.xstartup.xmkc.msky130_fd_pr__nfet_01v8[id]
+save mon_core mon_kick_gate mon_kick_cascode
 tran 100n 1.6m 0 500n uic
 meas tran vptat_end_v find v(vptat) at=1.2m
 meas tran vref_end_v find v(vref) at=1.2m
@@ -37,7 +44,7 @@ let settle_after_ramp_us = (late_us gt 0) * late_us
 print vptat_end_v vref_end_v settle_after_ramp_us
 
 * DIPS: CORE AND OK AT THE BOTTOM, RECOVERY FROM THE START OF EACH RISE
-let icore = @m.xdut.xfrontend.xcore.xmn0.msky130_fd_pr__nfet_01v8[id]
+let icore = v(mon_core)
 meas tran core_before find icore at=1.2m
 meas tran dip_core find icore at=1.259m
 meas tran deep_core find icore at=1.459m
@@ -54,8 +61,8 @@ let ok_dead_high_us = 1e6 * dead_high_s[length(dead_high_s) - 1]
 print dip_core_ua dip_recovery_us deep_core_ua deep_ok_v deep_recovery_us ok_dead_high_us
 
 * CORE AND KICK CURRENTS
-meas tran kick_gate find @m.xdut.xfrontend.xstartup.xmkg.msky130_fd_pr__nfet_01v8[id] at=1.2m
-meas tran kick_cascode find @m.xdut.xfrontend.xstartup.xmkc.msky130_fd_pr__nfet_01v8[id] at=1.2m
+meas tran kick_gate find v(mon_kick_gate) at=1.2m
+meas tran kick_cascode find v(mon_kick_cascode) at=1.2m
 let core_current_ua = 1e6 * core_before
 let kick_current_na = 1e9 * (abs(kick_gate) + abs(kick_cascode))
 print core_current_ua kick_current_na

@@ -1,6 +1,7 @@
 * Hueptat temperature sweep with two-point and one-point trims
 .include ../spice/hueptat.spice
 .include adc_load.spice
+.include monitor.spice
 
 .param vdd=1.8
 
@@ -17,13 +18,21 @@ xadcref vref capref track reset logic 0 adc_load
 
 xdut vdd 0 vptat vref ok hueptat
 
+* CURRENT MONITOR
+xmonitor vdd xdut.xfrontend.xcore.a xdut.xfrontend.xcore.b xdut.pgate xdut.xfrontend.pcasc
++ xdut.xfrontend.xcore.mid1 xdut.xfrontend.xstartup.kick xdut.xfrontend.xstartup.sense
++ xdut.xfrontend.xstartup.pbias
++ mon_core mon_kick_gate mon_kick_cascode mon_sense mon_pull hueptat_monitor
+
 .option reltol=1e-6 vntol=1e-9
 
 .control
 set num_threads=1
-save vptat vref xdut.xfrontend.xcore.d1 @m.xdut.xfrontend.xcore.xmn0.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xfrontend.xstartup.xmkg.msky130_fd_pr__nfet_01v8[id] @m.xdut.xfrontend.xstartup.xmkc.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xfrontend.xcore.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xfrontend.xstartup.xmnpd.msky130_fd_pr__nfet_01v8[id]
+save vptat vref xdut.xfrontend.xcore.d1 mon_core
+save mon_kick_gate mon_kick_cascode
+save mon_sense mon_pull xdut.pgate xdut.xfrontend.xcore.mid1
+save @m.xmonitor.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xfrontend.xptatbranch.xmp3a.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xdut.xfrontend.xptatbranch.xmp3a.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * SWEEP AT THE ROW SUPPLY
 * Newton from the previous point rarely converges here, so nearly every temperature point is
@@ -33,16 +42,17 @@ dc temp -40 85 5
 let t = vector(26) * 5 - 40
 let vp = v(vptat)
 let vr = v(vref)
-let icore = @m.xdut.xfrontend.xcore.xmn0.msky130_fd_pr__nfet_01v8[id]
-let ikick = abs(@m.xdut.xfrontend.xstartup.xmkg.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xfrontend.xstartup.xmkc.msky130_fd_pr__nfet_01v8[id])
-* The sense copy and its pull-down are in series, so the sense side is read at MP1, which it copies.
-let isense = abs(@m.xdut.xfrontend.xcore.xmp1.msky130_fd_pr__pfet_01v8_lvt[id])
-let ipull = abs(@m.xdut.xfrontend.xstartup.xmnpd.msky130_fd_pr__nfet_01v8[id])
+let icore = v(mon_core)
+let ikick = abs(v(mon_kick_gate)) + abs(v(mon_kick_cascode))
+let isense = abs(v(mon_sense))
+let ipull = abs(v(mon_pull))
 let vds_mn1 = v(xdut.xfrontend.xcore.d1)
+let mc1_margin = v(xdut.xfrontend.xcore.mid1) - v(xdut.pgate) - abs(@m.xmonitor.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let unit_gm_id = @m.xdut.xfrontend.xptatbranch.xmp3a.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xdut.xfrontend.xptatbranch.xmp3a.msky130_fd_pr__pfet_01v8_lvt[id])
 dc temp 27 27 1
 let ratio_room = v(vptat) / v(vref)
 let vref_room = v(vref)
-let icore_room = @m.xdut.xfrontend.xcore.xmn0.msky130_fd_pr__nfet_01v8[id]
+let icore_room = v(mon_core)
 
 * TRIM POINTS AT NOMINAL SUPPLY
 alter vsupply dc = 1.8
@@ -91,6 +101,13 @@ let sense_ratio_min = vecmin(isense / ipull)
 let mn1_vds_vt_min = vecmin(vds_mn1 / (8.617333e-5 * (t + 273.15)))
 
 print core_current_ua core_current_cold_ua core_current_hot_ua
-print kick_current_na sense_ratio_min mn1_vds_vt_min
+let mc1_margin_mv = 1000 * vecmin(mc1_margin)
+print kick_current_na sense_ratio_min mn1_vds_vt_min mc1_margin_mv
+
+* MIRROR UNIT INVERSION
+* A unit of the PTAT branch stands for every unit on pgate.
+let unit_gm_id_cold = unit_gm_id[0]
+let unit_gm_id_hot = unit_gm_id[25]
+print unit_gm_id_cold unit_gm_id_hot
 .endc
 .end

@@ -1,10 +1,11 @@
 * Hueptat top level
 
-* FRONT END WITH OPEN FOLLOWER LOOPS
-* fbp and fbr are the buffers' inverting inputs. hueptat closes both loops, and the
+* FRONT END WITH OPEN LOOPS
+* fbp and fbr are the buffers' inverting inputs, and pdiode is the drain of the core's
+* diode side, whose loop closes through pgate. hueptat closes all three loops, and the
 * stability bench breaks them here so that it measures the circuit as built.
-.subckt hueptat_frontend vdd vss vptat vref ok fbp fbr
-xcore vdd vss pgate pcasc hueptat_core
+.subckt hueptat_frontend vdd vss vptat vref ok fbp fbr pgate pdiode
+xcore vdd vss pgate pcasc pdiode hueptat_core
 xstartup vdd vss pgate pcasc ok hueptat_startup
 xrefbranch vdd vss pgate pcasc vbg hueptat_refbranch
 xptatbranch vdd vss pgate pcasc vp hueptat_ptatbranch
@@ -23,5 +24,5 @@ cwire_vref vref vss 20f
 
 * TOP LEVEL
 .subckt hueptat vdd vss vptat vref ok
-xfrontend vdd vss vptat vref ok vptat vref hueptat_frontend
+xfrontend vdd vss vptat vref ok vptat vref pgate pgate hueptat_frontend
 .ends hueptat

@@ -41,6 +41,8 @@ def test_tempco_known_curves(tmp_path, vdd):
     assert figures["core_current_ua"] == pytest.approx(1.0, rel=1e-3)
     assert figures["sense_ratio_min"] == pytest.approx(50, rel=1e-3)
     assert figures["kick_current_na"] < 0.1
+    assert figures["mn1_vds_vt_min"] == pytest.approx(0.2 / (8.617333e-5 * 233.15), rel=1e-3)
+    assert 1 < figures["unit_gm_id_hot"] < figures["unit_gm_id_cold"] < 40
 
 
 def test_line_known_slopes(tmp_path):
@@ -113,3 +115,6 @@ def test_stab_takes_the_smaller_margin(tmp_path):
     assert figures["ref_pm_open_deg"] < figures["ref_pm_closed_deg"] - 3
     assert figures["ref_pm_deg"] == figures["ref_pm_open_deg"]
     assert figures["ref_ugf_closed_mhz"] == pytest.approx(1e-5 / (2 * math.pi * 2e-12) / 1e6, rel=0.1)
+    pole_khz = 1 / (2 * math.pi * 10e3 * 10e-12) / 1e3
+    assert figures["core_pm_deg"] == pytest.approx(60, abs=1)
+    assert figures["core_ugf_khz"] == pytest.approx(pole_khz * math.sqrt(3), rel=0.05)

@@ -6,12 +6,13 @@ HERE = Path(__file__).resolve().parent
 HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 
 # SIZES
-UNIT = (4, 2)                # W, L of the mirror unit, equal to MP1 in the core
+UNIT = (2, 4)                # W, L of the mirror unit, equal to MP1 in the core
 SEGMENT = (0.69, 20)         # res_high_po unit segment, shared with R1 in the core
 CASCODE = (28, 4)            # same VSG as the W=4 L=1 cascode pcasc is set for, with far higher gain
 R2_SEGMENTS = 54
 R3_SEGMENTS = 54
 WIRE_LOAD = "5f"
+FILTER = (45, 45)            # cap_mim_m3_1, about 4 pF against the 0.54 MOhm of the branch
 
 
 def pfet(name, x, y, width, length, drain, gate, source, bulk, reason):
@@ -72,6 +73,16 @@ def wire_load(net, x, y):
     ]
 
 
+def noise_filter(net, x, y):
+    return [
+        f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name=CF model=cap_mim_m3_1 W={FILTER[0]} L={FILTER[1]} MF=1 spiceprefix=X}}",
+        label(x, y - 30, net, right=True),
+        label(x, y + 30, "vss", right=True),
+        f"T {{Band-limits the branch and core noise to about 70 kHz before the buffer, "
+        f"which would pass it to 1.4 MHz.}} {x + 40} {y - 10} 0 0 0.2 0.2 {{}}",
+    ]
+
+
 def mirror(out, tag, cascode, cascode_reason):
     lines = []
     for i, letter in enumerate("abc"):
@@ -124,6 +135,7 @@ ref += [
     "T {large pnp, VEB 0.68 V at 1 uA and smaller mismatch} 790 -210 0 0 0.2 0.2 {}",
 ]
 ref += wire_load("vbg", 700, -60)
+ref += noise_filter("vbg", 1000, -60)
 schematic("hueptat_refbranch", ["vdd", "vss", "pgate", "pcasc", "vbg"], ["iopin", "iopin", "ipin", "ipin", "opin"], ref)
 symbol("hueptat_refbranch", "vbg")
 
@@ -132,5 +144,6 @@ ptat = mirror("vp", "3", CASCODE, "same cascode as the reference branch")
 ptat += resistor_string("R3", "vp", "vss", R3_SEGMENTS, 0, 200)
 ptat.append(f"T {{R3, {R3_SEGMENTS} segments, 0.54 V at 27 C}} 0 120 0 0 0.25 0.25 {{}}")
 ptat += wire_load("vp", 700, -60)
+ptat += noise_filter("vp", 1000, -60)
 schematic("hueptat_ptatbranch", ["vdd", "vss", "pgate", "pcasc", "vp"], ["iopin", "iopin", "ipin", "ipin", "opin"], ptat)
 symbol("hueptat_ptatbranch", "vp")

@@ -14,8 +14,8 @@ C {devices/ipin.sym} -600 -250 0 0 {name=p5 lab=fb}
 C {devices/opin.sym} -600 -220 0 0 {name=p6 lab=out}
 T {INPUT STAGE} -140 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MT
-L=2
-W=24
+L=4
+W=12
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -112,8 +112,8 @@ C {devices/lab_pin.sym} 170 -40 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {matched to M3} 190 -30 0 0 0.2 0.2 {}
 T {OUTPUT STAGE} 440 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -300 0 0 {name=M7
-L=2
-W=48
+L=4
+W=24
 nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -14,8 +14,8 @@ C {devices/ipin.sym} -600 -250 0 0 {name=p5 lab=fb}
 C {devices/opin.sym} -600 -220 0 0 {name=p6 lab=out}
 T {NMOS BIAS} -360 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -300 0 0 {name=MB
-L=2
-W=4
+L=4
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

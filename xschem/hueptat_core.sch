@@ -9,20 +9,21 @@ C {devices/iopin.sym} -440 -820 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -440 -790 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -440 -760 0 0 {name=p3 lab=pgate}
 C {devices/iopin.sym} -440 -730 0 0 {name=p4 lab=pcasc}
+C {devices/iopin.sym} -440 -700 0 0 {name=p5 lab=pdiode}
 
 T {PMOS MIRROR, P = 3} -20 -720 0 0 0.3 0.3 {}
-T {mirror units, W/L 2 keeps Vdsat below 0.15 V at ff, 85 C} -20 -690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=MP0A L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror units, W/L 0.5 as near strong inversion as the reference branch allows at ff, 85 C, 1.62 V} -20 -690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=MP0A L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -630 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l2 lab=pgate}
 C {devices/lab_pin.sym} 20 -570 0 0 {name=l3 lab=mid0a}
 C {devices/lab_pin.sym} 20 -600 0 0 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -600 0 0 {name=MP0B L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -600 0 0 {name=MP0B L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -630 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 180 -600 0 0 {name=l6 lab=pgate}
 C {devices/lab_pin.sym} 220 -570 0 0 {name=l7 lab=mid0b}
 C {devices/lab_pin.sym} 220 -600 0 0 {name=l8 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -600 0 0 {name=MP0C L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -600 0 0 {name=MP0C L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -630 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 380 -600 0 0 {name=l10 lab=pgate}
 C {devices/lab_pin.sym} 420 -570 0 0 {name=l11 lab=mid0c}
@@ -47,30 +48,30 @@ C {devices/lab_pin.sym} 420 -480 0 0 {name=l24 lab=vdd}
 
 T {MP1, LOW-VOLTAGE CASCODE} 640 -720 0 0 0.3 0.3 {}
 T {one mirror unit} 740 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -600 0 0 {name=MP1 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -600 0 0 {name=MP1 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -630 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 680 -600 0 0 {name=l26 lab=pgate}
 C {devices/lab_pin.sym} 720 -570 0 0 {name=l27 lab=mid1}
 C {devices/lab_pin.sym} 720 -600 0 0 {name=l28 lab=vdd}
-T {drain is pgate, so the unit gate sits one VSG below vdd} 740 -490 0 0 0.2 0.2 {}
+T {drain on pdiode, joined to pgate above the core} 740 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -480 0 0 {name=MC1 L=4 W=28 nf=1 mult=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.01036 nrs=0.01036 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -510 0 0 {name=l29 lab=mid1}
 C {devices/lab_pin.sym} 680 -480 0 0 {name=l30 lab=pcasc}
-C {devices/lab_pin.sym} 720 -450 0 0 {name=l31 lab=pgate}
+C {devices/lab_pin.sym} 720 -450 0 0 {name=l31 lab=pdiode}
 C {devices/lab_pin.sym} 720 -480 0 0 {name=l32 lab=vdd}
 
 T {NMOS CASCODE ON MN1} 640 -380 0 0 0.3 0.3 {}
 T {One unit wide. At MN0's current density it would carry exactly I0/3 at low current,
 which sets the loop gain to one there and leaves the core creeping at a few nA.} 740 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 0 {name=MNC1 L=1 W=48 nf=4 mult=1 ad=6.96 as=10.44 pd=49.16 ps=73.74 nrd=0.006042 nrs=0.006042 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 -330 0 0 {name=l33 lab=pgate}
+C {devices/lab_pin.sym} 720 -330 0 0 {name=l33 lab=pdiode}
 C {devices/lab_pin.sym} 680 -300 0 0 {name=l34 lab=c}
 C {devices/lab_pin.sym} 720 -270 0 0 {name=l35 lab=d1}
 C {devices/lab_pin.sym} 720 -300 0 0 {name=l36 lab=vss}
 
 T {PCASC BIAS} 1140 -720 0 0 0.3 0.3 {}
-T {long narrow diode puts each unit about 0.1 V above its Vdsat} 1180 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 -600 0 0 {name=MPB L=4.5 W=0.6 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483333 nrs=0.483333 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {long narrow diode splits the headroom between unit and cascode at ff, 85 C, 1.62 V} 1180 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 -600 0 0 {name=MPB L=5 W=0.6 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483333 nrs=0.483333 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1160 -630 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 1120 -600 0 0 {name=l38 lab=pcasc}
 C {devices/lab_pin.sym} 1160 -570 0 0 {name=l39 lab=pcasc}
@@ -83,7 +84,7 @@ C {devices/lab_pin.sym} 1160 -270 0 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 1160 -300 0 0 {name=l44 lab=vss}
 
 T {NMOS PAIR, N = 8} -20 -200 0 0 0.3 0.3 {}
-T {nine equal units, wide enough for IC below 0.03 at ff, 85 C} -20 -170 0 0 0.2 0.2 {}
+T {nine equal units, MN0 at IC 0.15 to 0.2 and MN1 at 0.02 to 0.03 (gm/Id against the weak-inversion slope)} -20 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MN0 L=1 W=48 nf=4 mult=1 ad=6.96 as=10.44 pd=49.16 ps=73.74 nrd=0.006042 nrs=0.006042 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l45 lab=b}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l46 lab=a}
@@ -244,24 +245,3 @@ C {devices/lab_pin.sym} 1360 -270 0 0 {name=l161 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 -300 0 0 {name=CPG2 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -330 0 0 {name=l162 lab=pgate}
 C {devices/lab_pin.sym} 1460 -270 0 0 {name=l163 lab=vdd}
-
-T {WIRE ESTIMATES} 100 80 0 0 0.3 0.3 {}
-T {dropped once the core is drawn} 100 110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 120 200 0 0 {name=CWIRE_A m=1 value=5f}
-C {devices/lab_pin.sym} 120 170 0 0 {name=l148 lab=a}
-C {devices/lab_pin.sym} 120 230 0 0 {name=l149 lab=vss}
-C {devices/capa.sym} 220 200 0 0 {name=CWIRE_B m=1 value=10f}
-C {devices/lab_pin.sym} 220 170 0 0 {name=l150 lab=b}
-C {devices/lab_pin.sym} 220 230 0 0 {name=l151 lab=vss}
-C {devices/capa.sym} 320 200 0 0 {name=CWIRE_C m=1 value=5f}
-C {devices/lab_pin.sym} 320 170 0 0 {name=l152 lab=c}
-C {devices/lab_pin.sym} 320 230 0 0 {name=l153 lab=vss}
-C {devices/capa.sym} 420 200 0 0 {name=CWIRE_D1 m=1 value=5f}
-C {devices/lab_pin.sym} 420 170 0 0 {name=l154 lab=d1}
-C {devices/lab_pin.sym} 420 230 0 0 {name=l155 lab=vss}
-C {devices/capa.sym} 520 200 0 0 {name=CWIRE_PGATE m=1 value=10f}
-C {devices/lab_pin.sym} 520 170 0 0 {name=l156 lab=pgate}
-C {devices/lab_pin.sym} 520 230 0 0 {name=l157 lab=vss}
-C {devices/capa.sym} 620 200 0 0 {name=CWIRE_PCASC m=1 value=10f}
-C {devices/lab_pin.sym} 620 170 0 0 {name=l158 lab=pcasc}
-C {devices/lab_pin.sym} 620 230 0 0 {name=l159 lab=vss}

@@ -9,7 +9,7 @@ C {devices/iopin.sym} -600 -160 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -600 -120 0 1 {name=p3 lab=pgate}
 C {devices/ipin.sym} -600 -80 0 1 {name=p4 lab=pcasc}
 C {devices/opin.sym} -600 -40 0 0 {name=p5 lab=vbg}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=MP2A L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=MP2A L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l1 sig_type=std_logic lab=mid_a}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l3 sig_type=std_logic lab=vdd}
@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} -20 -60 0 0 {name=l6 sig_type=std_logic lab=pcasc}
 C {devices/lab_pin.sym} 20 -90 0 1 {name=l7 sig_type=std_logic lab=mid_a}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {long cascode, holds I2 within 0.2% at 0.2 V headroom} 90 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 0 {name=MP2B L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 0 {name=MP2B L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -170 0 1 {name=l9 sig_type=std_logic lab=mid_b}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l10 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 220 -230 0 1 {name=l11 sig_type=std_logic lab=vdd}
@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 180 -60 0 0 {name=l14 sig_type=std_logic lab=pcasc}
 C {devices/lab_pin.sym} 220 -90 0 1 {name=l15 sig_type=std_logic lab=mid_b}
 C {devices/lab_pin.sym} 220 -60 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {cascode} 290 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=MP2C L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=MP2C L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l17 sig_type=std_logic lab=mid_c}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l18 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 420 -230 0 1 {name=l19 sig_type=std_logic lab=vdd}
@@ -271,3 +271,7 @@ C {devices/capa.sym} 700 -60 0 0 {name=Cwire_vbg m=1 value=5f footprint=1206 dev
 C {devices/lab_pin.sym} 700 -90 0 1 {name=l190 sig_type=std_logic lab=vbg}
 C {devices/lab_pin.sym} 700 -30 0 1 {name=l191 sig_type=std_logic lab=vss}
 T {wire estimate, dropped once drawn} 740 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -60 0 0 {name=CF model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -90 0 1 {name=l192 sig_type=std_logic lab=vbg}
+C {devices/lab_pin.sym} 1000 -30 0 1 {name=l193 sig_type=std_logic lab=vss}
+T {Band-limits the branch and core noise to about 70 kHz before the buffer, which would pass it to 1.4 MHz.} 1040 -70 0 0 0.2 0.2 {}

@@ -13,7 +13,7 @@ C {devices/opin.sym} -440 -420 0 0 {name=p5 lab=ok}
 
 T {SENSE COPY} -60 -500 0 0 0.3 0.3 {}
 T {mirror unit, conducts only when the core does} 40 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MPS L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MPS L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=pgate}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=l3 lab=smid}
@@ -133,14 +133,3 @@ C {devices/lab_pin.sym} 620 -90 0 0 {name=l41 lab=pcasc}
 C {devices/lab_pin.sym} 580 -60 0 0 {name=l42 lab=kick}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 620 -60 0 0 {name=l44 lab=vss}
-
-T {WIRE ESTIMATES} 400 60 0 0 0.3 0.3 {}
-C {devices/capa.sym} 420 150 0 0 {name=CWIRE_SENSE m=1 value=2f}
-C {devices/lab_pin.sym} 420 120 0 0 {name=l45 lab=sense}
-C {devices/lab_pin.sym} 420 180 0 0 {name=l46 lab=vss}
-C {devices/capa.sym} 520 150 0 0 {name=CWIRE_KICK m=1 value=3f}
-C {devices/lab_pin.sym} 520 120 0 0 {name=l47 lab=kick}
-C {devices/lab_pin.sym} 520 180 0 0 {name=l48 lab=vss}
-C {devices/capa.sym} 620 150 0 0 {name=CWIRE_OK m=1 value=5f}
-C {devices/lab_pin.sym} 620 120 0 0 {name=l49 lab=ok}
-C {devices/lab_pin.sym} 620 180 0 0 {name=l50 lab=vss}

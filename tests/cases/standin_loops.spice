@@ -1,11 +1,24 @@
-* Stand-in buffers with known loops: the VPTAT one loses margin with the load, the VREF one gains it
-.subckt hueptat_core vdd vss pgate pcasc
+* Stand-in buffers with known loops: the VPTAT one loses margin with the load, the VREF one gains it.
+* The core loop has a known margin too.
+.subckt hueptat_core vdd vss pgate pcasc pdiode
 rgate pgate vss 1meg
 rcasc pcasc vss 1meg
-xmn0 core core vss vss sky130_fd_pr__nfet_01v8 L=1 W=10
-icore vdd core 1u
+xmn0 a a vss vss sky130_fd_pr__nfet_01v8 L=1 W=48 nf=4
+rab a b 1
+rmid mid1 vdd 1meg
+* core loop from pgate to pdiode: two equal poles at 1.59 MHz and a gain of -4, so 60 degrees at 2.76 MHz
+gfirst vss first pgate vss 1e-4
+rfirst first vss 10k
+cfirst first vss 10p
+gsecond pdiode vss first vss 4e-4
+rsecond pdiode vss 10k
+csecond pdiode vss 10p
+icore vdd a 1u
 .ends
 .subckt hueptat_startup vdd vss pgate pcasc ok
+rkick kick vss 1meg
+rsense sense vss 1meg
+rpbias pbias vss 1meg
 rok vdd ok 1k
 rload ok vss 1meg
 xmkg pgate vss vss vss sky130_fd_pr__nfet_01v8 L=1 W=1

@@ -1,17 +1,21 @@
 * Stand-in cells with known static curves
-.subckt hueptat_core vdd vss pgate pcasc
-xmn0 core core vss vss sky130_fd_pr__nfet_01v8 L=1 W=10
-icore vdd core 1u
-xmp1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=4
-imp1 d1 vss 0.5u
-rgate pgate vss 1meg
+.subckt hueptat_core vdd vss pgate pcasc pdiode
+xmn0 a a vss vss sky130_fd_pr__nfet_01v8 L=1 W=48 nf=4
+rab a b 1
+rmid mid1 pgate 1
+vd1 d1 vss 0.2
+icore vdd a 1u
+xmp1 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2
+imp1 pgate vss 0.5u
 rcasc pcasc vss 1meg
 .ends
 .subckt hueptat_startup vdd vss pgate pcasc ok
 rok vdd ok 1k
 rload ok vss 1meg
-xmnpd pd pd vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
-ipd vdd pd 10n
+xmnpd pbias pbias vss vss sky130_fd_pr__nfet_01v8 L=20 W=1
+ipd vdd pbias 10n
+rsense sense pbias 1
+rkick kick vss 1meg
 xmkg pgate vss vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
 xmkc pcasc vss vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
 .ends
@@ -23,6 +27,8 @@ rdrain drain vss 1meg
 .ends
 .subckt hueptat_ptatbranch vdd vss pgate pcasc vp
 bvp vp vss v=0.0018*(temper+273.15)+0.002*(v(vdd)-1.8)
+xmp3a mid_a mid_a vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2
+imp3a mid_a vss 0.5u
 .ends
 .subckt hueptat_buf_ptat vdd vss pgate in fb out
 eout out vss in vss 1

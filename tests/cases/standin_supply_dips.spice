@@ -1,13 +1,18 @@
 * Stand-in cells that follow the supply: the core current switches off below 1.0 V, ok follows
 * vdd, and both outputs are on above 1.75 V and off below it, through 10 us (VREF) and
 * 2 us (VPTAT) lags
-.subckt hueptat_core vdd vss pgate pcasc
+.subckt hueptat_core vdd vss pgate pcasc pdiode
 rgate pgate vss 1meg
 rcasc pcasc vss 1meg
-xmn0 core core vss vss sky130_fd_pr__nfet_01v8 L=1 W=10
-bcore vdd core i=1u*0.5*(1+tanh((v(vdd)-1.0)/0.001))
+xmn0 a a vss vss sky130_fd_pr__nfet_01v8 L=1 W=48 nf=4
+rab a b 1
+rmid mid1 vdd 1meg
+bcore vdd a i=1u*0.5*(1+tanh((v(vdd)-1.0)/0.001))
 .ends
 .subckt hueptat_startup vdd vss pgate pcasc ok
+rkick kick vss 1meg
+rsense sense vss 1meg
+rpbias pbias vss 1meg
 bok ok vss v=v(vdd)
 xmkg pgate vss vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
 xmkc pcasc vss vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
