@@ -1,0 +1,292 @@
+# DEVICE SIZES
+set mps_w 4;     set mps_l 2       ;# sense copy, one core mirror unit
+set mcs_w 28;    set mcs_l 4       ;# sense cascode
+set mnpd_w 1;    set mnpd_l 20     ;# sense pull-down
+set mnrd_w 8;    set mnrd_l 20     ;# pull-down diode
+set mnr_w 0.6;   set mnr_l 20      ;# reference chain segment
+set inv_pw 1;    set inv_nw 0.42;  set inv_l 0.35
+set kick_w 0.42; set kick_l 1
+set cap_w 10;    set cap_l 10
+
+set gap 0.6       ;# between neighbouring guard rings
+set pitch 3.0     ;# logic rows
+
+load hueptat_startup
+box 0 0 0 0
+
+# HELPERS
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1,$x2)}]um [expr {min($y1,$y2)}]um \
+        [expr {max($x1,$x2)}]um [expr {max($y1,$y2)}]um
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    rect m2 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    rect m3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    rect m4 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+
+# Horizontal or vertical wire of the given width along a centre line.
+proc wire {layer width x1 y1 x2 y2} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1,$x2)-$h}] [expr {min($y1,$y2)-$h}] \
+        [expr {max($x1,$x2)+$h}] [expr {max($y1,$y2)+$h}]
+}
+
+# Generate a device and move it so that its centre lies at (x, y). The generated
+# cells are symmetric about their origin while both gate contacts are drawn.
+proc place {name type x y args} {
+    box 0 0 0 0
+    set p [sky130::${type}_defaults]
+    foreach {key value} $args { dict set p $key $value }
+    magic::gencell sky130::$type $name {*}$p
+    select cell $name
+    set bb [box values]
+    set w [magic::i2u [expr {[lindex $bb 2] - [lindex $bb 0]}]]
+    set h [magic::i2u [expr {[lindex $bb 3] - [lindex $bb 1]}]]
+    move to [expr {$x - $w/2.0}]um [expr {$y - $h/2.0}]um
+    select clear
+}
+
+# Terminal offsets of a one-finger device with guard ring
+proc sd {l} { expr {$l/2.0 + 0.145} }                     ;# drain or source strip centre
+proc ring_x {l} { expr {$l/2.0 + 0.8} }                   ;# outer edge of the tap ring
+proc ring_n {w} { expr {$w/2.0 + 0.87} }
+proc ring_p {w} { expr {$w/2.0 + 0.915} }
+proc gate_n {w} { expr {$w/2.0 + 0.275} }                 ;# gate contact strip centre
+proc gate_p {w} { expr {$w/2.0 + 0.32} }
+
+# Bridge from a left source strip to the metal of the left ring side.
+proc tie_left {x y l} {
+    rect m1 [expr {$x - [ring_x $l] - 0.03}] [expr {$y-0.115}] \
+        [expr {$x - [sd $l] + 0.115}] [expr {$y+0.115}]
+}
+
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+set pfet_lvt sky130_fd_pr__pfet_01v8_lvt
+
+# REFERENCE CHAIN AND PULL-DOWN
+set sx [sd $mnr_l]
+set jx1 [expr {$sx - 0.015}]   ;# jumpers keep 0.15 um from the gate contact ends
+set jx2 [expr {$sx + 0.265}]
+set chain_pitch [expr {2*[ring_n $mnr_w] + $gap}]
+for {set k 1} {$k <= 10} {incr k} {
+    set yc($k) [expr {($k-1) * $chain_pitch}]
+    place MNR$k $nfet 0 $yc($k) w $mnr_w l $mnr_l viagl 100
+}
+for {set k 1} {$k < 10} {incr k} {
+    set n [expr {$k+1}]
+    if {$k % 2} {
+        rect m1 $jx1 $yc($k) $jx2 $yc($n)
+    } else {
+        rect m1 -$jx1 $yc($k) -$jx2 $yc($n)
+    }
+}
+
+set y_rd [expr {$yc(10) + [ring_n $mnr_w] + $gap + [ring_n $mnrd_w]}]
+set y_pd [expr {$y_rd + [ring_n $mnrd_w] + $gap + [ring_n $mnpd_w]}]
+place MNRD $nfet 0 $y_rd w $mnrd_w l $mnrd_l viagl 100 viagr 100
+place MNPD $nfet 0 $y_pd w $mnpd_w l $mnpd_l viagl 100
+
+# gates of the chain at vdd, first segment's drain at vdd
+set gy [gate_n $mnr_w]
+rect m1 -0.2 [expr {$yc(1)-$gy-0.115}] 0.2 [expr {$yc(10)+$gy+0.115}]
+rect m1 -[expr {$sx+0.115}] [expr {$yc(1)-$gy-0.115}] [expr {-$mnr_l/2.0+0.1}] $yc(1)
+
+# pbias: chain end to diode drain, diode gate to drain, diode gate to pull-down gate
+rect m1 -$jx1 $yc(10) -$jx2 [expr {$y_rd - $mnrd_w/2.0 + 0.5}]
+set gy [gate_n $mnrd_w]
+rect m1 -[expr {$sx+0.115}] [expr {$y_rd-$gy-0.115}] [expr {-$mnrd_l/2.0+0.1}] [expr {$y_rd-$mnrd_w/2.0+0.1}]
+rect m1 -1 [expr {$y_rd+$gy}] 1 [expr {$y_pd-[gate_n $mnpd_w]}]
+
+# sources to the ring
+rect m1 [expr {$sx-0.115}] [expr {$y_rd-0.5}] [expr {[ring_x $mnrd_l]+0.03}] [expr {$y_rd+0.5}]
+tie_left 0 $y_pd $mnpd_l
+
+# vss spine on the left ring sides
+set rx [ring_x $mnr_l]
+rect m1 [expr {-$rx-0.03}] -3.25 [expr {-$rx+0.2}] [expr {$y_pd + [ring_n $mnpd_w] - 0.11}]
+
+# PMOS COLUMN
+set px 15.0
+set y_cs [expr {$y_pd + 1.0 - ($mcs_w/2.0 - 0.5)}]
+set y_ps [expr {$y_cs - [ring_p $mcs_w] - 1.5 - [ring_p $mps_w]}]
+place MCS $pfet_lvt $px $y_cs w $mcs_w l $mcs_l viagr 100
+place MPS $pfet_lvt $px $y_ps w $mps_w l $mps_l viagl 100
+rect nwell [expr {$px-[ring_x $mcs_l]-0.18}] [expr {$y_ps-[ring_p $mps_w]-0.18}] \
+    [expr {$px+[ring_x $mcs_l]+0.18}] [expr {$y_cs+[ring_p $mcs_w]+0.18}]
+tie_left $px $y_ps $mps_l
+
+# smid: sense copy drain up to the cascode source, clear of the cascode gate contact
+set cx [expr {$px + [sd $mcs_l]}]
+set smid_x1 [expr {$px + $mcs_l/2.0 + 0.13}]
+rect m1 [expr {$px+[sd $mps_l]-0.115}] [expr {$y_ps-0.14}] [expr {$smid_x1+0.28}] [expr {$y_ps+0.14}]
+rect m1 $smid_x1 [expr {$y_ps-0.14}] [expr {$smid_x1+0.28}] [expr {$y_cs-$mcs_w/2.0+0.5}]
+
+# sense: pull-down drain to cascode drain
+set sense_y 40.2
+rect m1 $sx [expr {$y_pd-0.115}] [expr {$px-[sd $mcs_l]}] [expr {$y_pd+0.115}]
+rect m1 11.3 [expr {$y_pd-0.115}] 11.7 $sense_y
+via1 11.5 $sense_y
+
+# LOGIC COLUMN
+set lx0 20.5
+proc lx {l} { expr {$::lx0 + [ring_x $l]} }
+set y_kc 13.0
+set y_kg [expr {$y_kc + $pitch}]
+set y_i2n [expr {$y_kg + $pitch}]
+set y_i1n [expr {$y_i2n + $pitch}]
+set y_i2p [expr {$y_i1n + 5.5}]
+set y_i1p [expr {$y_i2p + 4.0}]
+place MKC $nfet [lx $kick_l] $y_kc w $kick_w l $kick_l viagl 100
+place MKG $nfet [lx $kick_l] $y_kg w $kick_w l $kick_l viagl 100
+place MI2N $nfet [lx $inv_l] $y_i2n w $inv_nw l $inv_l viagl 100
+place MI1N $nfet [lx $inv_l] $y_i1n w $inv_nw l $inv_l viagl 100
+place MI2P $pfet [lx $inv_l] $y_i2p w $inv_pw l $inv_l viagl 100
+place MI1P $pfet [lx $inv_l] $y_i1p w $inv_pw l $inv_l viagl 100
+rect nwell [expr {$lx0-0.18}] [expr {$y_i2p-[ring_p $inv_pw]-0.18}] \
+    [expr {$lx0+2*[ring_x $inv_l]+0.18}] [expr {$y_i1p+[ring_p $inv_pw]+0.18}]
+foreach {y l} [list $y_kc $kick_l $y_kg $kick_l $y_i2n $inv_l $y_i1n $inv_l $y_i2p $inv_l $y_i1p $inv_l] {
+    tie_left [lx $l] $y $l
+}
+
+# ring spines: vss below, vdd above
+rect m1 [expr {$lx0-0.03}] -3.25 [expr {$lx0+0.2}] [expr {$y_i1n+[ring_n $inv_nw]-0.11}]
+rect m1 [expr {$lx0-0.03}] [expr {$y_i2p-[ring_p $inv_pw]+0.11}] [expr {$lx0+0.2}] [expr {$y_i1p+[ring_p $inv_pw]-0.11}]
+via1 [expr {$lx0+0.085}] [expr {$y_i1p-0.5}]
+
+# gate contacts lifted above each ring to a via
+proc gate_via {x y top ytarget} {
+    rect m1 [expr {$x-0.15}] $top [expr {$x+0.15}] $ytarget
+    via1 $x $ytarget
+}
+set kx [lx $kick_l]
+set ix [lx $inv_l]
+gate_via $kx $y_kc [expr {$y_kc+[gate_n $kick_w]}] [expr {$y_kc+1.5}]
+gate_via $kx $y_kg [expr {$y_kg+[gate_n $kick_w]}] [expr {$y_kg+1.5}]
+gate_via $ix $y_i2n [expr {$y_i2n+[gate_n $inv_nw]}] [expr {$y_i2n+1.5}]
+gate_via $ix $y_i1n [expr {$y_i1n+[gate_n $inv_nw]}] [expr {$y_i1n+1.5}]
+gate_via $ix $y_i2p [expr {$y_i2p+[gate_p $inv_pw]}] [expr {$y_i2p+2.0}]
+gate_via $ix $y_i1p [expr {$y_i1p+[gate_p $inv_pw]}] [expr {$y_i1p+1.9}]
+
+# The unused bottom gate contacts of the short devices are below the metal1 minimum
+# area, so each is extended outwards.
+foreach {y w} [list $y_i2n $inv_nw $y_i1n $inv_nw] {
+    set g [expr {$y - [gate_n $w]}]
+    rect m1 [expr {$ix-0.155}] [expr {$g-0.27}] [expr {$ix+0.155}] [expr {$g+0.115}]
+}
+foreach {y w} [list $y_i2p $inv_pw $y_i1p $inv_pw] {
+    set g [expr {$y - [gate_p $w]}]
+    rect m1 [expr {$ix-0.155}] [expr {$g-0.27}] [expr {$ix+0.155}] [expr {$g+0.115}]
+}
+
+# drain vias
+set kd [expr {$kx + [sd $kick_l]}]
+set id [expr {$ix + [sd $inv_l]}]
+foreach {x y} [list $kd $y_kc $kd $y_kg $id $y_i2n $id $y_i1n $id $y_i2p $id $y_i1p] {
+    via1 $x $y
+}
+
+# TRUNKS
+set kick_x 24.0
+set ok_x 25.0
+set sense_x 26.0
+set pgate_x 23.2
+set vdd_x 19.5
+
+foreach {x y} [list $kx [expr {$y_kc+1.5}] $kx [expr {$y_kg+1.5}] $ix [expr {$y_i2n+1.5}] \
+        $id $y_i1n $ix [expr {$y_i2p+2.0}] $id $y_i1p] {
+    wire m2 0.3 $x $y $kick_x $y
+    via2 $kick_x $y
+}
+wire m3 0.3 $kick_x [expr {$y_kc+1.5}] $kick_x $y_i1p
+
+foreach y [list $y_i2n $y_i2p] {
+    wire m2 0.3 $id $y $ok_x $y
+    via2 $ok_x $y
+}
+wire m3 0.3 $ok_x $y_i2n $ok_x $y_i2p
+
+foreach {x y} [list $ix [expr {$y_i1n+1.5}] $ix [expr {$y_i1p+1.9}]] {
+    wire m2 0.3 $x $y $sense_x $y
+    via2 $sense_x $y
+}
+wire m2 0.3 11.5 $sense_y $sense_x $sense_y
+via2 $sense_x $sense_y
+wire m3 0.3 $sense_x [expr {$y_i1n+1.5}] $sense_x $sense_y
+
+# pgate: kick drain to the bottom gate contact of the sense copy
+set gb [expr {$y_ps - [gate_p $mps_w]}]
+set pgate_y [expr {$y_ps - [ring_p $mps_w] - 0.6}]
+gate_via $px $gb $gb $pgate_y
+wire m2 0.3 $px $pgate_y $pgate_x $pgate_y
+via2 $pgate_x $pgate_y
+wire m3 0.3 $pgate_x $pgate_y $pgate_x $y_kg
+via2 $pgate_x $y_kg
+wire m2 0.3 $kd $y_kg $pgate_x $y_kg
+
+# pcasc: kick drain to the bottom gate contact of the cascode
+set gb [expr {$y_cs - [gate_p $mcs_w]}]
+set pcasc_y [expr {$y_cs - [ring_p $mcs_w] - 0.75}]
+gate_via $px $gb $gb $pcasc_y
+wire m2 0.3 $px $pcasc_y $kd $pcasc_y
+wire m2 0.3 $kd $pcasc_y $kd $y_kc
+
+# vdd: chain gates to the sense copy source and the logic wells
+set vdd_y [expr {($yc(3) + $yc(4)) / 2.0}]
+via1 0 $vdd_y
+via1 [expr {$px - [sd $mps_l]}] $vdd_y
+wire m2 0.3 0 $vdd_y $vdd_x $vdd_y
+via2 $vdd_x $vdd_y
+wire m3 0.3 $vdd_x $vdd_y $vdd_x [expr {$y_i1p-0.5}]
+via2 $vdd_x [expr {$y_i1p-0.5}]
+wire m2 0.3 $vdd_x [expr {$y_i1p-0.5}] [expr {$lx0+0.085}] [expr {$y_i1p-0.5}]
+
+# vss rail
+rect m1 [expr {-$rx-0.03}] -3.25 [expr {$lx0+0.2}] -2.75
+
+# SENSE CAPACITOR
+set y_cap $y_rd
+place CSENSE sky130_fd_pr__cap_mim_m3_1 0 $y_cap w $cap_w l $cap_l
+# top plate out past the bottom plate, down to the sense wire
+rect m4 -0.3 [expr {$y_cap+4.0}] 0.3 [expr {$sense_y+0.2}]
+via3 0 $sense_y
+via2 0 $sense_y
+wire m2 0.3 0 $sense_y 11.5 $sense_y
+# bottom plate to the vss spine
+rect m3 [expr {-$rx-0.2}] [expr {$y_cap-0.3}] [expr {-$cap_w/2.0}] [expr {$y_cap+0.3}]
+via2 [expr {-$rx+0.085}] $y_cap
+via1 [expr {-$rx+0.085}] $y_cap
+
+# PORTS
+proc pin {name layer x y n} {
+    box values [expr {$x-0.1}]um [expr {$y-0.1}]um [expr {$x+0.1}]um [expr {$y+0.1}]um
+    label $name FreeSans 0.2um 0 0 0 center $layer
+    port make $n
+}
+pin vdd metal2 5.0 $vdd_y 1
+pin vss metal1 5.0 -3.0 2
+pin pgate metal2 [expr {$px+2}] $pgate_y 3
+pin pcasc metal2 [expr {$px+2}] $pcasc_y 4
+pin ok metal3 $ok_x [expr {($y_i2n+$y_i2p)/2.0}] 5
+
+select top cell
+drc catchup
+puts "DRC count: [drc list count total]"
+foreach {why boxes} [drc listall why] { puts "DRC: $why ([llength $boxes]) [lrange $boxes 0 2]" }
+gds write hueptat_startup
+quit -noprompt
