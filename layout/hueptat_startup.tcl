@@ -132,16 +132,16 @@ rect nwell [expr {$px-[ring_x $mcs_l]-0.18}] [expr {$y_ps-[ring_p $mps_w]-0.18}]
 tie_left $px $y_ps $mps_l
 
 # smid: sense copy drain up to the cascode source, clear of the cascode gate contact
-set cx [expr {$px + [sd $mcs_l]}]
 set smid_x1 [expr {$px + $mcs_l/2.0 + 0.13}]
 rect m1 [expr {$px+[sd $mps_l]-0.115}] [expr {$y_ps-0.14}] [expr {$smid_x1+0.28}] [expr {$y_ps+0.14}]
 rect m1 $smid_x1 [expr {$y_ps-0.14}] [expr {$smid_x1+0.28}] [expr {$y_cs-$mcs_w/2.0+0.5}]
 
 # sense: pull-down drain to cascode drain
-set sense_y 40.2
+set sense_y [expr {$y_pd + 0.26}]
+set sense_x [expr {([ring_x $mnpd_l] + $px - [ring_x $mcs_l]) / 2.0}]   ;# between the two columns
 rect m1 $sx [expr {$y_pd-0.115}] [expr {$px-[sd $mcs_l]}] [expr {$y_pd+0.115}]
-rect m1 11.3 [expr {$y_pd-0.115}] 11.7 $sense_y
-via1 11.5 $sense_y
+rect m1 [expr {$sense_x-0.2}] [expr {$y_pd-0.115}] [expr {$sense_x+0.2}] $sense_y
+via1 $sense_x $sense_y
 
 # LOGIC COLUMN
 set lx0 20.5
@@ -204,7 +204,7 @@ foreach {x y} [list $kd $y_kc $kd $y_kg $id $y_i2n $id $y_i1n $id $y_i2p $id $y_
 # TRUNKS
 set kick_x 24.0
 set ok_x 25.0
-set sense_x 26.0
+set sense_trunk 26.0
 set pgate_x 23.2
 set vdd_x 19.5
 
@@ -222,12 +222,12 @@ foreach y [list $y_i2n $y_i2p] {
 wire m3 0.3 $ok_x $y_i2n $ok_x $y_i2p
 
 foreach {x y} [list $ix [expr {$y_i1n+1.5}] $ix [expr {$y_i1p+1.9}]] {
-    wire m2 0.3 $x $y $sense_x $y
-    via2 $sense_x $y
+    wire m2 0.3 $x $y $sense_trunk $y
+    via2 $sense_trunk $y
 }
-wire m2 0.3 11.5 $sense_y $sense_x $sense_y
-via2 $sense_x $sense_y
-wire m3 0.3 $sense_x [expr {$y_i1n+1.5}] $sense_x $sense_y
+wire m2 0.3 $sense_x $sense_y $sense_trunk $sense_y
+via2 $sense_trunk $sense_y
+wire m3 0.3 $sense_trunk [expr {$y_i1n+1.5}] $sense_trunk $sense_y
 
 # pgate: kick drain to the bottom gate contact of the sense copy
 set gb [expr {$y_ps - [gate_p $mps_w]}]
@@ -266,7 +266,7 @@ place CSENSE sky130_fd_pr__cap_mim_m3_1 0 $y_cap w $cap_w l $cap_l
 rect m4 -0.3 [expr {$y_cap+4.0}] 0.3 [expr {$sense_y+0.2}]
 via3 0 $sense_y
 via2 0 $sense_y
-wire m2 0.3 0 $sense_y 11.5 $sense_y
+wire m2 0.3 0 $sense_y $sense_x $sense_y
 # bottom plate to the vss spine
 rect m3 [expr {-$rx-0.2}] [expr {$y_cap-0.3}] [expr {-$cap_w/2.0}] [expr {$y_cap+0.3}]
 via2 [expr {-$rx+0.085}] $y_cap
