@@ -11,6 +11,9 @@ set cap_w 10;    set cap_l 10
 set gap 0.6       ;# between neighbouring guard rings
 set pitch 3.0     ;# logic rows
 
+# Start from an empty cell. A hueptat_startup.mag left in the folder would be loaded and
+# drawn over.
+file delete -force hueptat_startup.mag
 load hueptat_startup
 box 0 0 0 0
 
