@@ -250,9 +250,11 @@ wire m2 0.3 $px $pcasc_y $kd $pcasc_y
 wire m2 0.3 $kd $pcasc_y $kd $y_kc
 
 # vdd: chain gates to the sense copy source and the logic wells
-set vdd_y [expr {($yc(3) + $yc(4)) / 2.0}]
+set vdd_y [expr {(round($y_ps / $chain_pitch - 0.5) + 0.5) * $chain_pitch}]   ;# chain gap nearest the sense copy
+set vdd_source [expr {$px - [sd $mps_l]}]
 via1 0 $vdd_y
-via1 [expr {$px - [sd $mps_l]}] $vdd_y
+via1 $vdd_source $y_ps
+wire m2 0.3 $vdd_source $vdd_y $vdd_source $y_ps
 wire m2 0.3 0 $vdd_y $vdd_x $vdd_y
 via2 $vdd_x $vdd_y
 wire m3 0.3 $vdd_x $vdd_y $vdd_x [expr {$y_i1p-0.5}]
