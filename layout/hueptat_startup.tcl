@@ -1,5 +1,5 @@
 # DEVICE SIZES
-set mps_w 4;     set mps_l 2       ;# sense copy, one core mirror unit
+set mps_w 2;     set mps_l 4       ;# sense copy, one core mirror unit
 set mcs_w 28;    set mcs_l 4       ;# sense cascode
 set mnpd_w 1;    set mnpd_l 20     ;# sense pull-down
 set mnrd_w 8;    set mnrd_l 20     ;# pull-down diode

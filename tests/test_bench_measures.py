@@ -40,8 +40,9 @@ def test_tempco_known_curves(tmp_path, vdd):
     assert figures["vref_drift_ppm_k"] == pytest.approx(box, rel=2e-3)
     assert figures["core_current_ua"] == pytest.approx(1.0, rel=1e-3)
     assert figures["sense_ratio_min"] == pytest.approx(50, rel=1e-3)
-    assert figures["kick_current_na"] < 0.1
-    assert figures["mn1_vds_vt_min"] == pytest.approx(0.2 / (8.617333e-5 * 233.15), rel=1e-3)
+    # the kick replicas are off, so only their leakage at 85 C shows
+    assert 0 < figures["kick_current_na"] < 0.5
+    assert figures["mn1_vds_vt_min"] == pytest.approx(0.2 / (8.617333e-5 * 358.15), rel=1e-3)
     assert 1 < figures["unit_gm_id_hot"] < figures["unit_gm_id_cold"] < 40
 
 
@@ -53,7 +54,7 @@ def test_line_known_slopes(tmp_path):
 
 def test_idle_known_current(tmp_path):
     figures = run("idle", "standin_static.spice", tmp_path)
-    expected = 1.0 + 0.5 + 0.01 + 1.8 / 1.001e6 * 1e6 + 2 * 1.8 / 180e3 * 1e6
+    expected = 1.0 + 0.5 + 0.5 + 0.01 + 1.8 / 1.001e6 * 1e6 + 2 * 1.8 / 180e3 * 1e6
     assert figures["supply_ua"] == pytest.approx(expected, rel=1e-3)
     assert figures["core_current_ua"] == pytest.approx(1.0, rel=1e-3)
     assert figures["kick_current_na"] < 0.1
