@@ -30,7 +30,7 @@ xmonitor vdd xdut.xfrontend.xcore.a xdut.xfrontend.xcore.b xdut.pgate xdut.xfron
 set num_threads=1
 save vptat vref xdut.xfrontend.xcore.d1 mon_core
 save mon_kick_gate mon_kick_cascode
-save mon_sense mon_pull xdut.pgate xdut.xfrontend.xcore.mid1
+save mon_sense mon_pull xdut.pgate xdut.xfrontend.xcore.mid1 xdut.xfrontend.vp
 save @m.xmonitor.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xfrontend.xptatbranch.xmp3a.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xdut.xfrontend.xptatbranch.xmp3a.msky130_fd_pr__pfet_01v8_lvt[id]
 
@@ -53,6 +53,8 @@ dc temp 27 27 1
 let ratio_room = v(vptat) / v(vref)
 let vref_room = v(vref)
 let icore_room = v(mon_core)
+let vptat_room = v(vptat)
+let buffer_offset_room = v(vptat) - v(xdut.xfrontend.vp)
 
 * TRIM POINTS AT NOMINAL SUPPLY
 alter vsupply dc = 1.8
@@ -93,7 +95,9 @@ let core_current_hot_ua = 1e6 * icore[25]
 
 print temp_error_c temp_error_own_supply_c temp_error_1pt_c
 print vptat_min_v vptat_max_v vptat_span_mv vptat_slope_uv_k vptat_chord_mv
-print vref_27_v vref_drift_ppm_k
+let vptat_27_v = dc2.vptat_room
+let ptat_buffer_offset_mv = 1000 * dc2.buffer_offset_room
+print vref_27_v vref_drift_ppm_k vptat_27_v ptat_buffer_offset_mv
 
 * START-UP AND CASCODE MARGINS
 let kick_current_na = 1e9 * vecmax(ikick)

@@ -42,6 +42,8 @@ def test_tempco_known_curves(tmp_path, vdd):
     assert figures["sense_ratio_min"] == pytest.approx(50, rel=1e-3)
     # the kick replicas are off, so only their leakage at 85 C shows
     assert 0 < figures["kick_current_na"] < 0.5
+    assert figures["vptat_27_v"] == pytest.approx(room_vptat, abs=1e-5)
+    assert figures["ptat_buffer_offset_mv"] == pytest.approx(0, abs=1e-3)
     assert figures["mn1_vds_vt_min"] == pytest.approx(0.2 / (8.617333e-5 * 358.15), rel=1e-3)
     assert 1 < figures["unit_gm_id_hot"] < figures["unit_gm_id_cold"] < 40
 
