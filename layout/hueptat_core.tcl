@@ -1,0 +1,526 @@
+# DEVICE SIZES
+# Widths are totals, as in the schematic. The generators take the width of one finger.
+set unit_w 48;   set unit_l 1;   set unit_nf 4     ;# MN0, MN1A..H, MNc1
+set dummy_nf 2                                     ;# NMOS array dummies, unit finger
+set nb_w 8;      set nb_l 1                        ;# MNB
+set mirror_w 4;  set mirror_l 2                    ;# MP0A..C, MP1 and their dummies
+set casc_w 28;   set casc_l 4                      ;# MC0A..C, MC1
+set pb_w 0.6;    set pb_l 4.5                      ;# MPB
+set seg_l 20                                       ;# every res_high_po 0.69 segment
+set r1_segments 12
+set rc_segments 20
+set mim_side 31                                    ;# CPG1, CPG2
+
+# HELPERS
+proc on_grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc setbox {x0 y0 x1 y1} {
+    box values [on_grid [expr {min($x0,$x1)}]]um [on_grid [expr {min($y0,$y1)}]]um \
+        [on_grid [expr {max($x0,$x1)}]]um [on_grid [expr {max($y0,$y1)}]]um
+}
+
+proc draw {layer x0 y0 x1 y1} { setbox $x0 $y0 $x1 $y1; paint $layer }
+
+# Wires are 0.3 um wide and centred on the given line.
+proc hwire {layer y xa xb} { draw $layer $xa [expr {$y - 0.15}] $xb [expr {$y + 0.15}] }
+proc vwire {layer x ya yb} { draw $layer [expr {$x - 0.15}] $ya [expr {$x + 0.15}] $yb }
+
+proc via1 {x y} { setbox [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]; sky130::via1_draw }
+proc via2 {x y} { setbox [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]; sky130::via2_draw }
+proc via3 {x y} { setbox [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]; sky130::via3_draw }
+
+# One definition per device size, placed again for every instance with its centre at x y.
+proc make_def {device args} {
+    set p [sky130::sky130_fd_pr__${device}_defaults]
+    foreach {key value} $args { dict set p $key $value }
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$device scratch {*}$p
+    select cell scratch
+    set def [instance list celldef scratch]
+    delete
+    return $def
+}
+
+proc put {def name x y {flip 0}} {
+    box position [on_grid $x]um [on_grid $y]um
+    getcell $def child 0 0
+    identify $name
+    if {$flip} { sideways }
+    select clear
+}
+
+# MOS GEOMETRY
+# Contacted strips sit at multiples of L + 0.29 um about the centre, gates between them.
+# Gate contacts are drawn on both ends, so the device stays centred on its origin.
+proc strip_x {x l nf k} { expr {$x + ($k - $nf / 2.0) * ($l + 0.29)} }
+proc gate_x {x l nf k}  { expr {$x + ($k - ($nf - 1) / 2.0) * ($l + 0.29)} }
+proc bar_y {y w side}   { expr {$y + $side * ($w / 2.0 + 0.2975)} }
+
+# Joins the gate contacts of one end on metal 1. With tie set, the bar also reaches
+# down to strip 0, which shorts the gate to it (dummies and diode connections).
+proc gate_bar {x y w l nf side {tie -1}} {
+    set yb [bar_y $y $w $side]
+    set xa [expr {[gate_x $x $l $nf 0] - $l / 2.0 + 0.02}]
+    set xb [expr {[gate_x $x $l $nf [expr {$nf - 1}]] + $l / 2.0 - 0.02}]
+    if {$tie >= 0} {
+        set xs [strip_x $x $l $nf $tie]
+        set xa [expr {min($xa, $xs - 0.115)}]
+        set xb [expr {max($xb, $xs + 0.115)}]
+        draw metal1 [expr {$xs - 0.115}] [expr {$y + $side * ($w / 2.0 - 0.1)}] \
+            [expr {$xs + 0.115}] $yb
+    }
+    draw metal1 $xa [expr {$yb - 0.1375}] $xb [expr {$yb + 0.1375}]
+}
+
+# Substrate or well tap ring on the outline, metal 1 and an m2 rail along one side.
+proc tap_ring {x0 y0 x1 y1 contact diffusion side} {
+    setbox $x0 $y0 $x1 $y1
+    sky130::guard_ring_draw $contact $diffusion
+    if {$side eq "bottom"} { set y $y0 } else { set y $y1 }
+    setbox [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
+    sky130::mcon_draw
+    hwire metal1 $y [expr {$x0 - 0.085}] [expr {$x1 + 0.085}]
+}
+
+# A tap strip inside a ring, along a centre line of zero width or height.
+proc tap_strip {xa ya xb yb contact diffusion} {
+    setbox [expr {$xa - 0.085}] [expr {$ya - 0.085}] [expr {$xb + 0.085}] [expr {$yb + 0.085}]
+    paint locali
+    if {$xb - $xa > $yb - $ya} {
+        setbox [expr {$xa + 0.3}] [expr {$ya - 0.085}] [expr {$xb - 0.3}] [expr {$yb + 0.085}]
+    } else {
+        setbox [expr {$xa - 0.085}] [expr {$ya + 0.3}] [expr {$xb + 0.085}] [expr {$yb - 0.3}]
+    }
+    paint $contact
+    setbox [expr {$xa - 0.085}] [expr {$ya - 0.085}] [expr {$xb + 0.085}] [expr {$yb + 0.085}]
+    paint $diffusion
+}
+
+# Vertical metal-1 runs that enter the channel, kept for the spacing check at the end.
+set runs {}
+proc channel_run {net x ya yb} {
+    global runs
+    vwire metal1 $x $ya $yb
+    lappend runs [list $net $x [expr {min($ya,$yb)}] [expr {max($ya,$yb)}]]
+}
+
+load hueptat_core -silent
+box values 0 0 0 0
+
+# DEFINITIONS
+set unit_fw [expr {double($unit_w) / $unit_nf}]
+set unit_def  [make_def nfet_01v8 w $unit_fw l $unit_l nf $unit_nf guard 0]
+set ndum_def  [make_def nfet_01v8 w $unit_fw l $unit_l nf $dummy_nf guard 0]
+set nb_def    [make_def nfet_01v8 w $nb_w l $nb_l nf 1 guard 0]
+set mirror_def [make_def pfet_01v8_lvt w $mirror_w l $mirror_l nf 1 guard 0]
+set casc_def  [make_def pfet_01v8_lvt w $casc_w l $casc_l nf 1 guard 0]
+set pb_def    [make_def pfet_01v8_lvt w $pb_w l $pb_l nf 1 guard 0]
+set seg_count [expr {$r1_segments + $rc_segments + 2}]
+set res_def   [make_def res_high_po_0p69 l $seg_l nx $seg_count guard 0]
+set mim_def   [make_def cap_mim_m3_1 w $mim_side l $mim_side wmax 0 lmax 0]
+
+# NMOS ARRAY
+# Rows 0 to 2 hold the 3 x 3 common-centroid array with MN0 in the middle, row 3 holds
+# MNc1 and MNB. Every row ends in dummies. Metal-2 tracks run along each row over the
+# devices, at fixed fractions of the finger width.
+set gap 1.0
+set unit_width  [expr {$unit_nf * ($unit_l + 0.29) + 0.29}]
+set dummy_width [expr {$dummy_nf * ($unit_l + 0.29) + 0.29}]
+set nb_width    [expr {$nb_l + 0.58}]
+set row_pitch   [expr {$unit_fw + 2.5}]
+
+set col0 0.0
+set col1 [expr {$col0 + $dummy_width / 2 + $gap + $unit_width / 2}]
+set col2 [expr {$col1 + $unit_width + $gap}]
+set col3 [expr {$col2 + $unit_width + $gap}]
+set col4 [expr {$col3 + $unit_width / 2 + $gap + $dummy_width / 2}]
+set row3_nb  $col2
+set row3_dum [expr {$col2 + $nb_width / 2 + $gap + $dummy_width / 2}]
+
+set left_edge  [expr {$col0 - $dummy_width / 2}]
+set right_edge [expr {$col4 + $dummy_width / 2}]
+set x_d1  [expr {$left_edge - 0.8}]
+set x_vss [expr {$left_edge - 1.6}]
+set x_b   [expr {$right_edge + 0.8}]
+set x_a   [expr {$right_edge + 1.6}]
+set x_pd  [expr {$right_edge + 2.4}]
+set x_pc  [expr {$right_edge + 3.2}]
+
+set fw $unit_fw
+set L $unit_l
+set units {{MN1A MN1B MN1C} {MN1D MN0 MN1E} {MN1F MN1G MN1H}}
+
+foreach row {0 1 2} {
+    set y [expr {$row * $row_pitch}]
+    set y_b  [expr {$y + 0.25 * $fw}]
+    set y_d1 $y
+    set y_ss [expr {$y - 0.25 * $fw}]
+
+    # dummies
+    foreach {name x} [list ND${row}L $col0 ND${row}R $col4] {
+        put $ndum_def $name $x $y
+        gate_bar $x $y $fw $L $dummy_nf 1 0
+        for {set k 0} {$k <= $dummy_nf} {incr k} { via1 [strip_x $x $L $dummy_nf $k] $y_ss }
+    }
+
+    # units
+    foreach name [lindex $units $row] x [list $col1 $col2 $col3] {
+        put $unit_def $name $x $y
+        gate_bar $x $y $fw $L $unit_nf 1
+        set xg [gate_x $x $L $unit_nf 0]
+        set yg [bar_y $y $fw 1]
+        via1 $xg $yg
+        if {$name eq "MN0"} {
+            set y_a [expr {$y + $fw / 2 + 1.3}]
+            vwire metal2 $xg $yg $y_a
+            via1 $xg $y_a
+            hwire metal2 $y_a [expr {$xg - 0.15}] $x_a
+            via1 $x_a $y_a
+            set y_drain $y_b
+        } else {
+            vwire metal2 $xg $yg $y_b
+            set y_drain $y_d1
+        }
+        for {set k 0} {$k <= $unit_nf} {incr k} {
+            if {$k % 2} { via1 [strip_x $x $L $unit_nf $k] $y_drain } \
+            else        { via1 [strip_x $x $L $unit_nf $k] $y_ss }
+        }
+    }
+
+    # row tracks
+    hwire metal2 $y_b  [expr {$col1 - 3}] $x_b
+    hwire metal2 $y_d1 $x_d1 [expr {$col3 + 2}]
+    hwire metal2 $y_ss $x_vss [expr {$col4 + 2}]
+    via1 $x_b $y_b
+    via1 $x_d1 $y_d1
+    via1 $x_vss $y_ss
+}
+
+# row 3
+set row 3
+set y3 [expr {3 * $row_pitch}]
+set y3_pd [expr {$y3 + 0.375 * $fw}]
+set y3_pc [expr {$y3 + 0.125 * $fw}]
+set y3_ss [expr {$y3 - 0.125 * $fw}]
+set y3_d1 [expr {$y3 - 0.375 * $fw}]
+
+foreach {name x} [list ND3L $col0 ND3R $row3_dum] {
+    put $ndum_def $name $x $y3
+    gate_bar $x $y3 $fw $L $dummy_nf 1 0
+    for {set k 0} {$k <= $dummy_nf} {incr k} { via1 [strip_x $x $L $dummy_nf $k] $y3_ss }
+}
+
+put $unit_def MNC1 $col1 $y3
+gate_bar $col1 $y3 $fw $L $unit_nf 1
+for {set k 0} {$k <= $unit_nf} {incr k} {
+    if {$k % 2} { via1 [strip_x $col1 $L $unit_nf $k] $y3_pd } \
+    else        { via1 [strip_x $col1 $L $unit_nf $k] $y3_d1 }
+}
+
+put $nb_def MNB $row3_nb $y3
+gate_bar $row3_nb $y3 $nb_w $nb_l 1 1
+via1 [strip_x $row3_nb $nb_l 1 0] $y3_ss
+via1 [strip_x $row3_nb $nb_l 1 1] $y3_pc
+
+hwire metal2 $y3_pd [expr {$col1 - 2}] $x_pd
+hwire metal2 $y3_pc [expr {$row3_nb - 1}] $x_pc
+hwire metal2 $y3_ss $x_vss [expr {$row3_dum + 2}]
+hwire metal2 $y3_d1 $x_d1 [expr {$col1 + 3}]
+via1 $x_pd $y3_pd
+via1 $x_pc $y3_pc
+via1 $x_vss $y3_ss
+via1 $x_d1 $y3_d1
+
+# side runs
+set n_bottom [expr {-$fw / 2 - 1.5}]
+set n_top    [expr {$y3 + $fw / 2 + 1.5}]
+vwire metal1 $x_vss $n_bottom $y3_ss
+vwire metal1 $x_d1 0 $y3_d1
+
+# guard ring, tied to vss along the bottom
+set n_x0 [expr {$x_vss - 1.2}]
+set n_x1 [expr {$x_pc + 1.2}]
+tap_ring $n_x0 $n_bottom $n_x1 $n_top psc psd bottom
+
+# Tap rows between the device rows keep every n-diffusion within the latch-up distance of a tap.
+foreach row {0 1 2} {
+    set y [expr {($row + 0.5) * $row_pitch}]
+    tap_strip $n_x0 $y $n_x1 $y psc psd
+}
+
+# RESISTOR ARRAY
+# Positions 1..32 interleave R1 (A) and Rc (C) symmetrically about the centre, with a
+# dummy segment at positions 0 and 33. Rc straps are on metal 1 outside the contacts, R1
+# straps on metal 2 over them, so that the two chains cross without touching.
+set half {1 4 6 9 12 14}
+set a_pos {}
+foreach p $half { lappend a_pos [expr {$p + 1}] }
+foreach p [lreverse $half] { lappend a_pos [expr {32 - $p}] }
+set c_pos {}
+for {set p 1} {$p <= 32} {incr p} { if {[lsearch $a_pos $p] < 0} { lappend c_pos $p } }
+
+set seg_pitch 1.17
+set res_x0 [expr {$n_x1 + 9.0}]
+set res_xc [expr {$res_x0 + 2.0 + ($seg_count - 1) / 2.0 * $seg_pitch}]
+set pad_mid [expr {$seg_l / 2 + 1.08}]
+set pad_out [expr {$seg_l / 2 + 2.13}]
+set res_yc [expr {$n_bottom + $pad_out + 3.0}]
+put $res_def RARRAY $res_xc $res_yc
+proc seg_x {p} { global res_xc seg_count seg_pitch; expr {$res_xc + ($p - ($seg_count - 1) / 2.0) * $seg_pitch} }
+
+set y_top_a [expr {$res_yc + $pad_mid}]
+set y_bot_a [expr {$res_yc - $pad_mid}]
+set y_top_c [expr {$res_yc + $pad_out + 1.2}]
+set y_bot_c [expr {$res_yc - $pad_out - 1.2}]
+set r_bottom [expr {$res_yc - $pad_out - 3.0}]
+set r_top    [expr {$res_yc + $pad_out + 3.0}]
+
+proc strap_a {p q y} {
+    via1 [seg_x $p] $y
+    via1 [seg_x $q] $y
+    hwire metal2 $y [seg_x $p] [seg_x $q]
+}
+proc strap_c {p q y} {
+    global res_yc pad_mid
+    set y_pad [expr {$y > $res_yc ? $res_yc + $pad_mid : $res_yc - $pad_mid}]
+    foreach s [list $p $q] { draw metal1 [expr {[seg_x $s] - 0.295}] $y_pad [expr {[seg_x $s] + 0.295}] $y }
+    hwire metal1 $y [expr {[seg_x $p] - 0.295}] [expr {[seg_x $q] + 0.295}]
+}
+
+# R1 runs from a at its last segment back to b at its first, Rc from c at its first to a at its last.
+set a_desc [lreverse $a_pos]
+for {set k 0} {$k < $r1_segments - 1} {incr k} {
+    set y [expr {$k % 2 ? $y_top_a : $y_bot_a}]
+    strap_a [lindex $a_desc $k] [lindex $a_desc [expr {$k + 1}]] $y
+}
+for {set k 0} {$k < $rc_segments - 1} {incr k} {
+    if {$k % 2} { strap_c [lindex $c_pos $k] [lindex $c_pos [expr {$k + 1}]] $y_top_c } \
+    else        { strap_c [lindex $c_pos $k] [lindex $c_pos [expr {$k + 1}]] $y_bot_c }
+}
+strap_a [lindex $a_desc 0] [lindex $c_pos end] $y_top_a
+
+# dummies, both ends on the ring
+foreach p [list 0 [expr {$seg_count - 1}]] {
+    draw metal1 [expr {[seg_x $p] - 0.295}] $r_bottom [expr {[seg_x $p] + 0.295}] [expr {$res_yc + $pad_out}]
+}
+
+# exits, on metal 2 across the top straps
+set y_exit [expr {$r_top + 1.0}]
+set res_exits [list c [lindex $c_pos 0] b [lindex $a_pos 0] a [lindex $c_pos end]]
+foreach {net p} $res_exits {
+    set x [seg_x $p]
+    if {$net ne "a"} { via1 $x $y_top_a }
+    vwire metal2 $x $y_top_a $y_exit
+    via1 $x $y_exit
+}
+
+tap_ring $res_x0 $r_bottom [expr {[seg_x [expr {$seg_count - 1}]] + 2.0}] $r_top psc psd bottom
+hwire metal1 $n_bottom $n_x1 $res_x0
+
+# PMOS MIRROR AND CASCODES
+# One row of mirror units with a dummy at each end, the cascodes in the row above in
+# the same columns. Each unit's drain climbs on metal 2 to its cascode's source.
+set pitch 6.0
+set mirror_cols {MPDL MP0A MP0B MP1 MP0C MPDR}
+set casc_cols   {{} MC0A MC0B MC1 MC0C}
+set channel_y [expr {$n_top + 1.5}]
+set channel_tracks {pgate pdiode pcasc c b a}
+set track_pitch 0.9
+set channel_top [expr {$channel_y + [llength $channel_tracks] * $track_pitch + 0.6}]
+
+set p_bottom [expr {$channel_top + 0.6}]
+set x_p0 [expr {$col0 + 2.0}]
+set ml $mirror_l
+set mw $mirror_w
+set cl $casc_l
+set cw $casc_w
+set y_pg [expr {$p_bottom + 1.2}]
+set ym [expr {$y_pg + 0.2975 + $mw / 2}]
+set ym_vdd [expr {$ym - $mw / 4}]
+set ym_mid [expr {$ym + $mw / 4}]
+set y_jog [expr {$ym + $mw / 2 + 1.4}]
+set yc [expr {$y_jog + 1.4 + $cw / 2}]
+set yc_src [expr {$yc - $cw / 2 + 1.0}]
+set yc_c   [expr {$yc + $cw / 2 - 3.0}]
+set yc_pd  [expr {$yc + $cw / 2 - 1.5}]
+set y_pcasc [expr {[bar_y $yc $cw 1]}]
+set y_pb [expr {$y_pcasc + 1.2 + $pb_w / 2 + 0.435}]
+set p_top [expr {$y_pb + $pb_w / 2 + 2.0}]
+
+set p_left  [expr {$x_p0 - $pitch / 2}]
+set p_right [expr {$x_p0 + 5.5 * $pitch}]
+set xp_vdd [expr {$p_left - 2.4}]
+set xp_c   [expr {$p_left - 1.6}]
+set xp_pd  [expr {$p_left - 0.8}]
+set xp_pg  [expr {$p_right + 0.8}]
+set xp_pc  [expr {$p_right + 1.6}]
+
+foreach name $mirror_cols casc $casc_cols col {0 1 2 3 4 5} {
+    set x [expr {$x_p0 + $col * $pitch}]
+    put $mirror_def $name $x $ym
+    set xs [strip_x $x $ml 1 0]
+    set xd [strip_x $x $ml 1 1]
+    if {$col == 0 || $col == 5} {
+        gate_bar $x $ym $mw $ml 1 -1 0
+        via1 $xs $ym_vdd
+        via1 $xd $ym_vdd
+        continue
+    }
+    gate_bar $x $ym $mw $ml 1 -1
+    via1 [gate_x $x $ml 1 0] $y_pg
+    via1 $xs $ym_vdd
+    via1 $xd $ym_mid
+
+    put $casc_def $casc $x $yc
+    gate_bar $x $yc $cw $cl 1 1
+    via1 [gate_x $x $cl 1 0] $y_pcasc
+    set xcs [strip_x $x $cl 1 0]
+    set xcd [strip_x $x $cl 1 1]
+    vwire metal2 $xd $ym_mid $y_jog
+    hwire metal2 $y_jog [expr {$xcs - 0.15}] [expr {$xd + 0.15}]
+    vwire metal2 $xcs $y_jog $yc_src
+    via1 $xcs $yc_src
+    if {$casc eq "MC1"} { via1 $xcd $yc_pd } else { via1 $xcd $yc_c }
+}
+
+# MPB, diode connected, above the cascode gates
+set x_pb [expr {$x_p0 + 5 * $pitch}]
+put $pb_def MPB $x_pb $y_pb
+gate_bar $x_pb $y_pb $pb_w $pb_l 1 -1 1
+set xg [gate_x $x_pb $pb_l 1 0]
+via1 $xg [bar_y $y_pb $pb_w -1]
+vwire metal2 $xg [bar_y $y_pb $pb_w -1] $y_pcasc
+set x_pb_src [strip_x $x_pb $pb_l 1 0]
+via1 $x_pb_src $y_pb
+vwire metal2 $x_pb_src $y_pb $p_top
+via1 $x_pb_src $p_top
+
+# PMOS tracks
+set first [expr {$x_p0 + $pitch}]
+hwire metal2 $y_pg [expr {$first - 1}] $xp_pg
+hwire metal2 $y_pcasc [expr {$first - 1}] $xp_pc
+hwire metal2 $yc_c $xp_c [expr {$x_p0 + 4 * $pitch + 3}]
+hwire metal2 $yc_pd $xp_pd [expr {$x_p0 + 3 * $pitch + 3}]
+via1 $xp_pg $y_pg
+via1 $xp_pc $y_pcasc
+via1 $xp_c $yc_c
+via1 $xp_pd $yc_pd
+
+# well and tap ring, tied to vdd along the top
+draw nwell [expr {$xp_vdd - 1.7}] [expr {$p_bottom - 0.5}] [expr {$xp_pc + 1.7}] [expr {$p_top + 0.5}]
+tap_ring [expr {$xp_vdd - 1.2}] $p_bottom [expr {$xp_pc + 1.2}] $p_top nsc nsd top
+hwire metal2 $p_top [expr {$xp_vdd - 1.2}] [expr {$xp_pc + 1.2}]
+
+# Tap columns between the device columns, for the same latch-up distance in the well.
+foreach col {0 1 2 3 4} {
+    set x [expr {$x_p0 + ($col + 0.5) * $pitch}]
+    tap_strip $x $p_bottom $x [expr {$y_pcasc - 0.5}] nsc nsd
+}
+via1 $xp_vdd $p_top
+via1 $xp_vdd $ym_vdd
+vwire metal1 $xp_vdd $ym_vdd $p_top
+
+# MIM CAPACITORS
+# Two plates side by side over the mirror, the left one flipped so that both top plates
+# face the gap. The gap carries a metal-4 strap down to pgate. The bottom plates meet
+# vdd on the mirror row's metal-2 track.
+set mim_half [expr {$mim_side / 2.0 + 0.93}]
+set mim_gap 3.0
+set x_mid [expr {$x_p0 + 2.5 * $pitch}]
+set x_ml [expr {$x_mid - $mim_gap / 2 - $mim_half}]
+set x_mr [expr {$x_mid + $mim_gap / 2 + $mim_half}]
+set y_mim [expr {$y_pg + 0.6 + $mim_side / 2.0 + 0.7}]
+put $mim_def CPG1 $x_ml $y_mim 1
+put $mim_def CPG2 $x_mr $y_mim
+
+set plate_in [expr {$mim_side / 2.0 + 0.5}]
+draw metal4 [expr {$x_ml + $plate_in - 1.0}] [expr {$y_mim - 5}] [expr {$x_mr - $plate_in + 1.0}] [expr {$y_mim + 5}]
+draw metal4 [expr {$x_mid - 0.5}] [expr {$y_pg - 0.3}] [expr {$x_mid + 0.5}] $y_mim
+via3 $x_mid $y_pg
+via2 $x_mid $y_pg
+draw metal3 [expr {$x_mid - 0.5}] [expr {$y_pg - 0.3}] [expr {$x_mid + 0.5}] [expr {$y_pg + 0.3}]
+
+# Each bottom plate reaches vdd through an m3 tab beside it, to keep via2 out from under capm.
+set x_tab_l [expr {$x_ml - $mim_half - 1.0}]
+set x_tab_r [expr {$x_mr + $mim_half + 1.0}]
+draw metal3 $x_tab_l [expr {$ym_vdd - 0.2}] [expr {$x_ml - $mim_half + 0.2}] [expr {$ym_vdd + 0.2}]
+draw metal3 [expr {$x_mr + $mim_half - 0.2}] [expr {$ym_vdd - 0.2}] $x_tab_r [expr {$ym_vdd + 0.2}]
+hwire metal2 $ym_vdd [expr {$x_tab_l - 0.2}] [expr {$x_tab_r + 0.2}]
+via2 [expr {$x_tab_l + 0.2}] $ym_vdd
+via2 [expr {$x_tab_r - 0.2}] $ym_vdd
+
+# CHANNEL
+# Horizontal metal-2 tracks between the NMOS and resistor arrays below and the PMOS block
+# above. Every connection arrives on a vertical metal-1 run and drops a via on its track.
+set track_y {}
+foreach net $channel_tracks {
+    dict set track_y $net [expr {$channel_y + [lsearch $channel_tracks $net] * $track_pitch}]
+}
+
+# from below
+channel_run b $x_b [expr {0.25 * $fw}] [dict get $track_y b]
+channel_run a $x_a [expr {$row_pitch + $fw / 2 + 1.3}] [dict get $track_y a]
+channel_run pdiode $x_pd $y3_pd [dict get $track_y pdiode]
+channel_run pcasc $x_pc $y3_pc [dict get $track_y pcasc]
+channel_run c [gate_x $col1 $L $unit_nf 0] [bar_y $y3 $fw 1] [dict get $track_y c]
+channel_run a [gate_x $row3_nb $nb_l 1 0] [bar_y $y3 $nb_w 1] [dict get $track_y a]
+foreach {net p} $res_exits { channel_run $net [seg_x $p] $y_exit [dict get $track_y $net] }
+
+# from above
+channel_run c $xp_c $yc_c [dict get $track_y c]
+channel_run pdiode $xp_pd $yc_pd [dict get $track_y pdiode]
+channel_run pgate $xp_pg $y_pg [dict get $track_y pgate]
+channel_run pcasc $xp_pc $y_pcasc [dict get $track_y pcasc]
+
+set extent {}
+foreach r $runs {
+    lassign $r net x
+    set y [dict get $track_y $net]
+    via1 $x $y
+    if {[dict exists $extent $net]} {
+        lassign [dict get $extent $net] xa xb
+        dict set extent $net [list [expr {min($xa, $x)}] [expr {max($xb, $x)}]]
+    } else {
+        dict set extent $net [list $x $x]
+    }
+}
+
+# pdiode joins pgate at the top level; until the cell has its own pdiode port it is
+# strapped to pgate here
+set x_join [expr {$xp_pg + 0.8}]
+dict set extent pdiode [list [lindex [dict get $extent pdiode] 0] [expr {max([lindex [dict get $extent pdiode] 1], $x_join)}]]
+dict set extent pgate [list [expr {min([lindex [dict get $extent pgate] 0], $x_join)}] [expr {max([lindex [dict get $extent pgate] 1], $x_join)}]]
+via1 $x_join [dict get $track_y pdiode]
+via1 $x_join [dict get $track_y pgate]
+vwire metal1 $x_join [dict get $track_y pgate] [dict get $track_y pdiode]
+
+dict for {net span} $extent {
+    lassign $span xa xb
+    hwire metal2 [dict get $track_y $net] [expr {$xa - 0.2}] [expr {$xb + 0.2}]
+}
+
+# Two runs closer than 0.7 um that share any height would short.
+foreach r1 $runs {
+    foreach r2 $runs {
+        lassign $r1 n1 x1 lo1 hi1
+        lassign $r2 n2 x2 lo2 hi2
+        if {$n1 ne $n2 && abs($x1 - $x2) < 0.7 && $lo1 < $hi2 && $lo2 < $hi1} {
+            error "runs $n1 at $x1 and $n2 at $x2 overlap"
+        }
+    }
+}
+
+# PORTS
+proc port_label {name layer x y index} {
+    setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name FreeSans 0.2um 0 0 0 center $layer
+    port make $index
+}
+port_label vdd metal1 [expr {$xp_vdd - 0.6}] $p_top 1
+port_label vss metal1 [expr {$n_x0 + 1.0}] $n_bottom 2
+port_label pgate metal2 [lindex [dict get $extent pgate] 0] [dict get $track_y pgate] 3
+port_label pcasc metal2 [lindex [dict get $extent pcasc] 0] [dict get $track_y pcasc] 4
+
+select top cell
+gds write hueptat_core
+quit -noprompt
