@@ -9,7 +9,7 @@ PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist layout test signoff $(BENCHES) clean
+.PHONY: all netlist layout plots test signoff $(BENCHES) clean
 
 all: netlist layout
 
@@ -31,6 +31,10 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	@test -s $@
+
+# Needs KLayout's Python module, which $(PYTHON_EXE) has.
+plots: layout
+	$(PYTHON_EXE) layout/plot.py
 
 # BENCHES
 $(BENCHES): netlist
