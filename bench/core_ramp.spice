@@ -1,0 +1,31 @@
+* Hueptat core and start-up alone from a 10 us supply ramp, with the branch and buffer loads on pgate and pcasc
+.param vdd=1.8
+
+* SUPPLY RAMP
+vsupply vdd 0 pwl(0 0 10u {vdd})
+
+* CORE AND START-UP
+xcore vdd 0 pgate pcasc hueptat_core
+xstartup vdd 0 pgate pcasc ok hueptat_startup
+
+* LOADS
+* Each of the two branches and two buffers puts its mirror gates and wiring on pgate and
+* pcasc, about 0.5 pF on each line in all.
+cpgate pgate 0 0.5p
+cpcasc pcasc 0 0.5p
+
+.control
+set num_threads=1
+save i(vsupply)
+tran 10n 50u 0 20n uic
+
+* PAIR SUPPLY CURRENT
+let supply_ua = -1e6 * i(vsupply)
+meas tran core_current_ua find supply_ua at=50u
+
+* LAST TIME OUTSIDE 1 PERCENT
+let outside = abs(supply_ua - core_current_ua) gt 0.01 * abs(core_current_ua)
+let settle_us = 1e6 * vecmax(time * outside)
+print core_current_ua settle_us
+.endc
+.end
