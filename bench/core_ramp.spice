@@ -5,7 +5,8 @@
 vsupply vdd 0 pwl(0 0 10u {vdd})
 
 * CORE AND START-UP
-xcore vdd 0 pgate pcasc hueptat_core
+* pdiode joins pgate, as at the top level.
+xcore vdd 0 pgate pcasc pgate hueptat_core
 xstartup vdd 0 pgate pcasc ok hueptat_startup
 
 * LOADS

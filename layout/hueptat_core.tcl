@@ -3,9 +3,9 @@
 set unit_w 48;   set unit_l 1;   set unit_nf 4     ;# MN0, MN1A..H, MNc1
 set dummy_nf 2                                     ;# NMOS array dummies, unit finger
 set nb_w 8;      set nb_l 1                        ;# MNB
-set mirror_w 4;  set mirror_l 2                    ;# MP0A..C, MP1 and their dummies
+set mirror_w 2;  set mirror_l 4                    ;# MP0A..C, MP1 and their dummies
 set casc_w 28;   set casc_l 4                      ;# MC0A..C, MC1
-set pb_w 0.6;    set pb_l 4.5                      ;# MPB
+set pb_w 0.6;    set pb_l 5                        ;# MPB
 set seg_l 20                                       ;# every res_high_po 0.69 segment
 set r1_segments 12
 set rc_segments 20
@@ -262,8 +262,8 @@ for {set p 1} {$p <= 32} {incr p} { if {[lsearch $a_pos $p] < 0} { lappend c_pos
 set seg_pitch 1.17
 set res_x0 [expr {$n_x1 + 9.0}]
 set res_xc [expr {$res_x0 + 2.0 + ($seg_count - 1) / 2.0 * $seg_pitch}]
-set pad_mid [expr {$seg_l / 2 + 1.08}]
-set pad_out [expr {$seg_l / 2 + 2.13}]
+set pad_mid [expr {$seg_l / 2.0 + 1.08}]
+set pad_out [expr {$seg_l / 2.0 + 2.13}]
 set res_yc [expr {$n_bottom + $pad_out + 3.0}]
 put $res_def RARRAY $res_xc $res_yc
 proc seg_x {p} { global res_xc seg_count seg_pitch; expr {$res_xc + ($p - ($seg_count - 1) / 2.0) * $seg_pitch} }
@@ -335,14 +335,14 @@ set mw $mirror_w
 set cl $casc_l
 set cw $casc_w
 set y_pg [expr {$p_bottom + 1.2}]
-set ym [expr {$y_pg + 0.2975 + $mw / 2}]
-set ym_vdd [expr {$ym - $mw / 4}]
-set ym_mid [expr {$ym + $mw / 4}]
-set y_jog [expr {$ym + $mw / 2 + 1.4}]
-set yc [expr {$y_jog + 1.4 + $cw / 2}]
-set yc_src [expr {$yc - $cw / 2 + 1.0}]
-set yc_c   [expr {$yc + $cw / 2 - 3.0}]
-set yc_pd  [expr {$yc + $cw / 2 - 1.5}]
+set ym [expr {$y_pg + 0.2975 + $mw / 2.0}]
+set ym_vdd [expr {$ym - $mw / 4.0}]
+set ym_mid [expr {$ym + $mw / 4.0}]
+set y_jog [expr {$ym + $mw / 2.0 + 1.4}]
+set yc [expr {$y_jog + 1.4 + $cw / 2.0}]
+set yc_src [expr {$yc - $cw / 2.0 + 1.0}]
+set yc_c   [expr {$yc + $cw / 2.0 - 3.0}]
+set yc_pd  [expr {$yc + $cw / 2.0 - 1.5}]
 set y_pcasc [expr {[bar_y $yc $cw 1]}]
 set y_pb [expr {$y_pcasc + 1.2 + $pb_w / 2 + 0.435}]
 set p_top [expr {$y_pb + $pb_w / 2 + 2.0}]
@@ -443,8 +443,9 @@ draw metal3 [expr {$x_mid - 0.5}] [expr {$y_pg - 0.3}] [expr {$x_mid + 0.5}] [ex
 # Each bottom plate reaches vdd through an m3 tab beside it, to keep via2 out from under capm.
 set x_tab_l [expr {$x_ml - $mim_half - 1.0}]
 set x_tab_r [expr {$x_mr + $mim_half + 1.0}]
-draw metal3 $x_tab_l [expr {$ym_vdd - 0.2}] [expr {$x_ml - $mim_half + 0.2}] [expr {$ym_vdd + 0.2}]
-draw metal3 [expr {$x_mr + $mim_half - 0.2}] [expr {$ym_vdd - 0.2}] $x_tab_r [expr {$ym_vdd + 0.2}]
+set y_tab_top [expr {$y_mim - $mim_side / 2.0 + 1.0}]
+draw metal3 $x_tab_l [expr {$ym_vdd - 0.2}] [expr {$x_ml - $mim_half + 0.4}] $y_tab_top
+draw metal3 [expr {$x_mr + $mim_half - 0.4}] [expr {$ym_vdd - 0.2}] $x_tab_r $y_tab_top
 hwire metal2 $ym_vdd [expr {$x_tab_l - 0.2}] [expr {$x_tab_r + 0.2}]
 via2 [expr {$x_tab_l + 0.2}] $ym_vdd
 via2 [expr {$x_tab_r - 0.2}] $ym_vdd
@@ -485,15 +486,6 @@ foreach r $runs {
     }
 }
 
-# pdiode joins pgate at the top level; until the cell has its own pdiode port it is
-# strapped to pgate here
-set x_join [expr {$xp_pg + 0.8}]
-dict set extent pdiode [list [lindex [dict get $extent pdiode] 0] [expr {max([lindex [dict get $extent pdiode] 1], $x_join)}]]
-dict set extent pgate [list [expr {min([lindex [dict get $extent pgate] 0], $x_join)}] [expr {max([lindex [dict get $extent pgate] 1], $x_join)}]]
-via1 $x_join [dict get $track_y pdiode]
-via1 $x_join [dict get $track_y pgate]
-vwire metal1 $x_join [dict get $track_y pgate] [dict get $track_y pdiode]
-
 dict for {net span} $extent {
     lassign $span xa xb
     hwire metal2 [dict get $track_y $net] [expr {$xa - 0.2}] [expr {$xb + 0.2}]
@@ -520,6 +512,7 @@ port_label vdd metal1 [expr {$xp_vdd - 0.6}] $p_top 1
 port_label vss metal1 [expr {$n_x0 + 1.0}] $n_bottom 2
 port_label pgate metal2 [lindex [dict get $extent pgate] 0] [dict get $track_y pgate] 3
 port_label pcasc metal2 [lindex [dict get $extent pcasc] 0] [dict get $track_y pcasc] 4
+port_label pdiode metal2 [lindex [dict get $extent pdiode] 0] [dict get $track_y pdiode] 5
 
 select top cell
 gds write hueptat_core

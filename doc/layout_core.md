@@ -12,6 +12,7 @@ The core is drawn by `layout/hueptat_core.tcl` with Magic's sky130 device genera
 | vss | metal 1 | bottom rail under both substrate rings |
 | pgate | metal 2 | channel track between the arrays and the PMOS block |
 | pcasc | metal 2 | channel track between the arrays and the PMOS block |
+| pdiode | metal 2 | channel track between the arrays and the PMOS block |
 
 ## Floorplan
 
@@ -21,7 +22,7 @@ The resistor array sits at the lower right in its own substrate ring. It is one 
 
 The PMOS block sits on top in one n-well. The mirror row holds MP0A, MP0B, MP1 and MP0C between two dummies, and each cascode sits directly above its mirror unit. MPB is above the cascode gates at the right. The two 31 x 31 um MIM capacitors cover the mirror and cascodes. Their top plates meet in the gap between them and drop to pgate, and their bottom plates reach the mirror row's vdd track through metal-3 tabs beside the plates.
 
-A channel of metal-2 tracks (pgate, pcasc, a, b, c and the MC1 and MNc1 drains) runs between the arrays and the PMOS block. The drains of MC1 and MNc1 are strapped to pgate in the channel, as the schematic has them.
+A channel of metal-2 tracks (pgate, pdiode, pcasc, a, b and c) runs between the arrays and the PMOS block. The drains of MC1 and MNc1 meet on pdiode, which the top level joins to pgate.
 
 ## Taps
 
