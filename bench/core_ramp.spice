@@ -1,4 +1,6 @@
 * Hueptat core and start-up alone from a 10 us supply ramp, with the branch and buffer loads on pgate and pcasc
+.include monitor.spice
+
 .param vdd=1.8
 
 * SUPPLY RAMP
@@ -15,9 +17,13 @@ xstartup vdd 0 pgate pcasc ok hueptat_startup
 cpgate pgate 0 0.5p
 cpcasc pcasc 0 0.5p
 
+* CURRENT MONITOR
+xmonitor vdd xcore.a xcore.b pgate pcasc xcore.mid1 xstartup.kick xstartup.sense xstartup.pbias
++ mon_core mon_kick_gate mon_kick_cascode mon_sense mon_pull hueptat_monitor
+
 .control
 set num_threads=1
-save i(vsupply)
+save i(vsupply) mon_core mon_kick_gate mon_kick_cascode
 tran 10n 50u 0 20n uic
 
 * PAIR SUPPLY CURRENT
@@ -27,6 +33,13 @@ meas tran core_current_ua find supply_ua at=50u
 * LAST TIME OUTSIDE 1 PERCENT
 let outside = abs(supply_ua - core_current_ua) gt 0.01 * abs(core_current_ua)
 let settle_us = 1e6 * vecmax(time * outside)
-print core_current_ua settle_us
+
+* MN0 AND KICK AT 50 US
+meas tran mn0_current find v(mon_core) at=50u
+meas tran kick_gate find v(mon_kick_gate) at=50u
+meas tran kick_cascode find v(mon_kick_cascode) at=50u
+let mn0_current_ua = 1e6 * mn0_current
+let kick_current_na = 1e9 * (abs(kick_gate) + abs(kick_cascode))
+print core_current_ua settle_us mn0_current_ua kick_current_na
 .endc
 .end
