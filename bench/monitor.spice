@@ -19,7 +19,7 @@ ecopy_pbias cpbias 0 pbias 0 1
 
 * MN0
 vmn0 cb dmn0 0
-xmn0 dmn0 ca 0 0 sky130_fd_pr__nfet_01v8 L=1 W=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xmn0 dmn0 ca 0 0 sky130_fd_pr__nfet_01v8 L=1 W=96 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 hmn0 core 0 vmn0 1
 
 * MC1, FOR ITS VDSAT

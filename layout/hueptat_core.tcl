@@ -1,6 +1,6 @@
 # DEVICE SIZES
 # Widths are totals, as in the schematic. The generators take the width of one finger.
-set unit_w 48;   set unit_l 1;   set unit_nf 4     ;# MN0, MN1A..H, MNc1
+set unit_w 96;   set unit_l 1;   set unit_nf 8     ;# MN0, MN1A..H, MNc1
 set dummy_nf 2                                     ;# NMOS array dummies, unit finger
 set nb_w 8;      set nb_l 1                        ;# MNB
 set mirror_w 2;  set mirror_l 4                    ;# MP0A..C, MP1 and their dummies
@@ -9,7 +9,7 @@ set pb_w 0.6;    set pb_l 5                        ;# MPB
 set seg_l 20                                       ;# every res_high_po 0.69 segment
 set r1_segments 12
 set rc_segments 20
-set mim_side 31                                    ;# CPG1, CPG2
+set mim_side 38                                    ;# CPG1, CPG2
 
 # HELPERS
 proc on_grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }

@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 720 -480 0 0 {name=l32 lab=vdd}
 T {NMOS CASCODE ON MN1} 640 -380 0 0 0.3 0.3 {}
 T {One unit wide. At MN0's current density it would carry exactly I0/3 at low current,
 which sets the loop gain to one there and leaves the core creeping at a few nA.} 740 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 0 {name=MNC1 L=1 W=48 nf=4 mult=1 ad=6.96 as=10.44 pd=49.16 ps=73.74 nrd=0.006042 nrs=0.006042 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 0 {name=MNC1 L=1 W=96 nf=8 mult=1 ad=13.92 as=17.4 pd=98.32 ps=122.9 nrd=0.003021 nrs=0.003021 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -330 0 0 {name=l33 lab=pdiode}
 C {devices/lab_pin.sym} 680 -300 0 0 {name=l34 lab=c}
 C {devices/lab_pin.sym} 720 -270 0 0 {name=l35 lab=d1}
@@ -84,48 +84,48 @@ C {devices/lab_pin.sym} 1160 -270 0 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 1160 -300 0 0 {name=l44 lab=vss}
 
 T {NMOS PAIR, N = 8} -20 -200 0 0 0.3 0.3 {}
-T {nine equal units, MN0 at IC 0.15 to 0.2 and MN1 at 0.02 to 0.03 (gm/Id against the weak-inversion slope)} -20 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MN0 L=1 W=48 nf=4 mult=1 ad=6.96 as=10.44 pd=49.16 ps=73.74 nrd=0.006042 nrs=0.006042 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {nine equal units, wide enough to hold MN0 near IC 0.07, where its square-root term bends VPTAT by under 1.6 mV from its chord} -20 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MN0 L=1 W=96 nf=8 mult=1 ad=13.92 as=17.4 pd=98.32 ps=122.9 nrd=0.003021 nrs=0.003021 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l45 lab=b}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l46 lab=a}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MN1A L=1 W=48 nf=4 mult=1 ad=6.96 as=10.44 pd=49.16 ps=73.74 nrd=0.006042 nrs=0.006042 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MN1A L=1 W=96 nf=8 mult=1 ad=13.92 as=17.4 pd=98.32 ps=122.9 nrd=0.003021 nrs=0.003021 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -130 0 0 {name=l49 lab=d1}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=l50 lab=b}
 C {devices/lab_pin.sym} 220 -70 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 220 -100 0 0 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 350 -100 0 0 {name=MN1B L=1 W=48 nf=4 mult=1 ad=6.96 as=10.44 pd=49.16 ps=73.74 nrd=0.006042 nrs=0.006042 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 350 -100 0 0 {name=MN1B L=1 W=96 nf=8 mult=1 ad=13.92 as=17.4 pd=98.32 ps=122.9 nrd=0.003021 nrs=0.003021 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 370 -130 0 0 {name=l53 lab=d1}
 C {devices/lab_pin.sym} 330 -100 0 0 {name=l54 lab=b}
 C {devices/lab_pin.sym} 370 -70 0 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 370 -100 0 0 {name=l56 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 0 {name=MN1C L=1 W=48 nf=4 mult=1 ad=6.96 as=10.44 pd=49.16 ps=73.74 nrd=0.006042 nrs=0.006042 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 0 {name=MN1C L=1 W=96 nf=8 mult=1 ad=13.92 as=17.4 pd=98.32 ps=122.9 nrd=0.003021 nrs=0.003021 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -130 0 0 {name=l57 lab=d1}
 C {devices/lab_pin.sym} 480 -100 0 0 {name=l58 lab=b}
 C {devices/lab_pin.sym} 520 -70 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 520 -100 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 650 -100 0 0 {name=MN1D L=1 W=48 nf=4 mult=1 ad=6.96 as=10.44 pd=49.16 ps=73.74 nrd=0.006042 nrs=0.006042 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 650 -100 0 0 {name=MN1D L=1 W=96 nf=8 mult=1 ad=13.92 as=17.4 pd=98.32 ps=122.9 nrd=0.003021 nrs=0.003021 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 670 -130 0 0 {name=l61 lab=d1}
 C {devices/lab_pin.sym} 630 -100 0 0 {name=l62 lab=b}
 C {devices/lab_pin.sym} 670 -70 0 0 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 670 -100 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=MN1E L=1 W=48 nf=4 mult=1 ad=6.96 as=10.44 pd=49.16 ps=73.74 nrd=0.006042 nrs=0.006042 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=MN1E L=1 W=96 nf=8 mult=1 ad=13.92 as=17.4 pd=98.32 ps=122.9 nrd=0.003021 nrs=0.003021 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -130 0 0 {name=l65 lab=d1}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l66 lab=b}
 C {devices/lab_pin.sym} 820 -70 0 0 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 820 -100 0 0 {name=l68 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 950 -100 0 0 {name=MN1F L=1 W=48 nf=4 mult=1 ad=6.96 as=10.44 pd=49.16 ps=73.74 nrd=0.006042 nrs=0.006042 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 950 -100 0 0 {name=MN1F L=1 W=96 nf=8 mult=1 ad=13.92 as=17.4 pd=98.32 ps=122.9 nrd=0.003021 nrs=0.003021 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 970 -130 0 0 {name=l69 lab=d1}
 C {devices/lab_pin.sym} 930 -100 0 0 {name=l70 lab=b}
 C {devices/lab_pin.sym} 970 -70 0 0 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 970 -100 0 0 {name=l72 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=MN1G L=1 W=48 nf=4 mult=1 ad=6.96 as=10.44 pd=49.16 ps=73.74 nrd=0.006042 nrs=0.006042 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=MN1G L=1 W=96 nf=8 mult=1 ad=13.92 as=17.4 pd=98.32 ps=122.9 nrd=0.003021 nrs=0.003021 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -130 0 0 {name=l73 lab=d1}
 C {devices/lab_pin.sym} 1080 -100 0 0 {name=l74 lab=b}
 C {devices/lab_pin.sym} 1120 -70 0 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 1120 -100 0 0 {name=l76 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 -100 0 0 {name=MN1H L=1 W=48 nf=4 mult=1 ad=6.96 as=10.44 pd=49.16 ps=73.74 nrd=0.006042 nrs=0.006042 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 -100 0 0 {name=MN1H L=1 W=96 nf=8 mult=1 ad=13.92 as=17.4 pd=98.32 ps=122.9 nrd=0.003021 nrs=0.003021 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1270 -130 0 0 {name=l77 lab=d1}
 C {devices/lab_pin.sym} 1230 -100 0 0 {name=l78 lab=b}
 C {devices/lab_pin.sym} 1270 -70 0 0 {name=l79 lab=vss}
@@ -239,9 +239,9 @@ C {devices/lab_pin.sym} -160 150 0 0 {name=l147 lab=b}
 T {PGATE COMPENSATION} 1340 -420 0 0 0.3 0.3 {}
 T {The loop through B, A and pgate has three poles within a decade and a gain of 2.2.
 These caps make pgate dominant, with at least 70 degrees of margin and no outside load.} 1340 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -300 0 0 {name=CPG1 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -300 0 0 {name=CPG1 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 -330 0 0 {name=l160 lab=pgate}
 C {devices/lab_pin.sym} 1360 -270 0 0 {name=l161 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 -300 0 0 {name=CPG2 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 -300 0 0 {name=CPG2 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -330 0 0 {name=l162 lab=pgate}
 C {devices/lab_pin.sym} 1460 -270 0 0 {name=l163 lab=vdd}

@@ -3,7 +3,7 @@
 .subckt hueptat_core vdd vss pgate pcasc pdiode
 rgate pgate vss 1meg
 rcasc pcasc vss 1meg
-xmn0 a a vss vss sky130_fd_pr__nfet_01v8 L=1 W=48 nf=4
+xmn0 a a vss vss sky130_fd_pr__nfet_01v8 L=1 W=96 nf=8
 rab a b 1
 rmid mid1 vdd 1meg
 * core loop from pgate to pdiode: two equal poles at 1.59 MHz and a gain of -4, so 60 degrees at 2.76 MHz

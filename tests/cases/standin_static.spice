@@ -1,6 +1,6 @@
 * Stand-in cells with known static curves
 .subckt hueptat_core vdd vss pgate pcasc pdiode
-xmn0 a a vss vss sky130_fd_pr__nfet_01v8 L=1 W=48 nf=4
+xmn0 a a vss vss sky130_fd_pr__nfet_01v8 L=1 W=96 nf=8
 rab a b 1
 rmid mid1 pgate 1
 vd1 d1 vss 0.2

@@ -4,7 +4,7 @@
 .subckt hueptat_core vdd vss pgate pcasc pdiode
 rgate pgate vss 1meg
 rcasc pcasc vss 1meg
-xmn0 a a vss vss sky130_fd_pr__nfet_01v8 L=1 W=48 nf=4
+xmn0 a a vss vss sky130_fd_pr__nfet_01v8 L=1 W=96 nf=8
 rab a b 1
 rmid mid1 vdd 1meg
 bcore vdd a i=1u*0.5*(1+tanh((v(vdd)-1.0)/0.001))
