@@ -31,9 +31,11 @@ meas tran vref_final find v(capref) at=33u
 let vptat_settle_us = 1e6 * vecmax(time * (abs(v(capptat) - vptat_final) gt 0.5m)) - 3
 let vref_settle_us = 1e6 * vecmax(time * (abs(v(capref) - vref_final) gt 0.5m)) - 3
 
-* FIRST ENTRY INTO 5 MV
-let vptat_reentry_us = 1e6 * vecmin(time + 1 * (abs(v(capptat) - vptat_final) gt 5m)) - 3
-let vref_reentry_us = 1e6 * vecmin(time + 1 * (abs(v(capref) - vref_final) gt 5m)) - 3
+* RECOVERY INTO 5 MV
+* Both outputs overshoot and ring after the switch closes, so the first entry into the band is
+* only a pass through it. Recovery is taken at the last sample outside the band.
+let vptat_recovery_us = 1e6 * vecmax(time * (abs(v(capptat) - vptat_final) gt 5m)) - 3
+let vref_recovery_us = 1e6 * vecmax(time * (abs(v(capref) - vref_final) gt 5m)) - 3
 
 * CORE AND KICK CURRENTS
 meas tran core_current find @m.xdut.xfrontend.xcore.xmn0.msky130_fd_pr__nfet_01v8[id] at=33u
@@ -54,7 +56,7 @@ let shift_ptat = abs(vptat_tight_us - tran1.vptat_settle_us)
 let shift_ref = abs(vref_tight_us - tran1.vref_settle_us)
 let tolerance_shift_us = (shift_ptat gt shift_ref) * shift_ptat + (shift_ptat le shift_ref) * shift_ref
 setplot tran1
-print vptat_settle_us vref_settle_us vptat_reentry_us vref_reentry_us vptat_final vref_final
+print vptat_settle_us vref_settle_us vptat_recovery_us vref_recovery_us vptat_final vref_final
 setplot tran2
 print tolerance_shift_us
 .endc

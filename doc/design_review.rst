@@ -50,7 +50,7 @@ come from the schematic unless stated otherwise.
      - Recovery after the switch closes takes over 1 us in the VPTAT buffer.
      - Minor
      - Second stage 4.3 uA against a 2.0 uA tail, and 1.5 us allowed for recovery.
-     - sample: first re-entry into 5 mV after 0.35 us at typical, 0.39 us at slow_cold, 0.56 us at fast_hot.
+     - sample, rows ptat_buffer_recovery and ref_buffer_recovery, taken at the last exit from 5 mV (design review T5): VPTAT 0.78 us at typical, 0.93 us at slow_cold, 0.55 us at fast_hot, VREF at most 0.45 us.
    * - R8
      - An inversion coefficient of 0.1 bends VPTAT.
      - Minor

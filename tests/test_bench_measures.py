@@ -100,8 +100,31 @@ def test_sample_known_time_constant(tmp_path):
     for name, volts, ohms in (("vptat", 0.54, 143e3), ("vref", 1.2, 100e3)):
         tau = ohms * 2e-12 * 1e6
         assert figures[f"{name}_settle_us"] == pytest.approx(tau * math.log(volts / 0.5e-3), rel=0.1)
-        assert figures[f"{name}_reentry_us"] == pytest.approx(tau * math.log(volts / 5e-3), rel=0.1)
+        assert figures[f"{name}_recovery_us"] == pytest.approx(tau * math.log(volts / 5e-3), rel=0.1)
     assert figures["tolerance_shift_us"] < 0.05
+
+
+
+def last_exit_us(volts, tau_us, freq_mhz, band):
+    """Last time at which volts * exp(-t / tau) * cos(2 pi f t) lies outside the band."""
+    step = 0.0005
+    times = (index * step for index in range(int(10 / step)))
+    error = lambda t: volts * math.exp(-t / tau_us) * math.cos(2 * math.pi * freq_mhz * t)
+    return max(t for t in times if abs(error(t)) > band)
+
+
+@pytest.mark.parametrize("standin, slow", [("standin_sample_ring_ptat.spice", "vptat"),
+                                           ("standin_sample_ring_ref.spice", "vref")])
+def test_sample_recovery_is_the_last_exit(tmp_path, standin, slow):
+    figures = run("sample", standin, tmp_path)
+    # The slower output rings at 2 MHz with a 0.4 us envelope, the other at 3 MHz with 0.15 us.
+    # Each first enters the 5 mV band within 0.1 us, so a first-entry answer fails here.
+    rings = {slow: (0.4, 2.0), ("vref" if slow == "vptat" else "vptat"): (0.15, 3.0)}
+    for name, volts in (("vptat", 0.54), ("vref", 1.2)):
+        tau, freq = rings[name]
+        assert figures[f"{name}_recovery_us"] == pytest.approx(last_exit_us(volts, tau, freq, 5e-3), abs=0.01)
+        assert figures[f"{name}_settle_us"] == pytest.approx(last_exit_us(volts, tau, freq, 0.5e-3), abs=0.01)
+    assert figures[f"{slow}_recovery_us"] > 1.5
 
 
 def test_stab_takes_the_smaller_margin(tmp_path):
@@ -113,3 +136,4 @@ def test_stab_takes_the_smaller_margin(tmp_path):
     assert figures["ref_pm_open_deg"] < figures["ref_pm_closed_deg"] - 3
     assert figures["ref_pm_deg"] == figures["ref_pm_open_deg"]
     assert figures["ref_ugf_closed_mhz"] == pytest.approx(1e-5 / (2 * math.pi * 2e-12) / 1e6, rel=0.1)
+

@@ -1,0 +1,29 @@
+* Stand-in buffers that ring after the switch closes, VPTAT the slower to settle
+.subckt hueptat_core vdd vss pgate pcasc
+rgate pgate vss 1meg
+rcasc pcasc vss 1meg
+xmn0 core core vss vss sky130_fd_pr__nfet_01v8 L=1 W=10
+icore vdd core 1u
+.ends
+.subckt hueptat_startup vdd vss pgate pcasc ok
+rok vdd ok 1k
+rload ok vss 1meg
+xmkg pgate vss vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
+xmkc pcasc vss vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
+.ends
+.subckt hueptat_refbranch vdd vss pgate pcasc vbg
+vvbg vbg vss 1.2
+.ends
+.subckt hueptat_ptatbranch vdd vss pgate pcasc vp
+vvp vp vss 0.54
+.ends
+.subckt hueptat_buf_ptat vdd vss pgate in fb out
+bout drive vss v = time > 3u ? v(in) * (1 - exp(-(time - 3u) / 0.4u) * cos(2*pi*2meg*(time - 3u))) : 0
+routput drive out 10
+rfb fb vss 1g
+.ends
+.subckt hueptat_buf_ref vdd vss pgate in fb out
+bout drive vss v = time > 3u ? v(in) * (1 - exp(-(time - 3u) / 0.15u) * cos(2*pi*3meg*(time - 3u))) : 0
+routput drive out 10
+rfb fb vss 1g
+.ends
