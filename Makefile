@@ -1,5 +1,5 @@
 CELLS := hueptat_core hueptat_startup hueptat_refbranch hueptat_ptatbranch hueptat_buf_ptat hueptat_buf_ref
-BENCHES := tempco line startup startup_slow sample function stab idle
+BENCHES := tempco line startup startup_slow sample function stab idle noise
 DRAWN := hueptat_core hueptat_startup
 CONFIG := signoff/hueptat.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 specification, the plan, the locked limits and the tool notes. A second
-reading of the plan added S1 and S2. Each case below has its failing case,
+reading of the plan added S1 and S2, and the review of the first transistor
+level added the T cases, of which T2 and T5 are listed here so far. Each case below has its failing case,
 its fix, and the run that covers it. Results name the run that made them and
 come from the schematic unless stated otherwise.
 
@@ -96,3 +97,13 @@ come from the schematic unless stated otherwise.
      - Serious
      - hueptat_startup has a pcasc port, the kick pulls pgate and pcasc, and the sense copy is cascoded from pcasc.
      - startup_slow passes at every corner. The planted fault startup_kick_pgate_only leaves VREF at 0.43 V at typical and 0.19 V at slow_cold after a 1 ms ramp.
+   * - T2
+     - Sampled noise had no budget line and no bench.
+     - Serious
+     - bench/noise.spice runs .noise with both switches closed on VPTAT less the operating-point ratio times VREF, 1 Hz to 1 GHz, over its temperature slope. Project row reading_noise, at most 0.1 K rms at every corner.
+     - noise: 0.26 K rms at typical, 0.23 K at slow_cold, 0.30 K at fast_hot. Missed at every corner and listed in signoff/pending until vp and vbg are band-limited.
+   * - T5
+     - The recovery figures took the first entry into 5 mV, which is only a pass through the band while the outputs overshoot.
+     - Minor
+     - sample takes the last exit from the band, checked on ringing stand-ins in both orders.
+     - sample: VPTAT 0.78 us at typical (0.35 us as first entry), 0.93 us at slow_cold, 0.55 us at fast_hot. VREF at most 0.45 us.

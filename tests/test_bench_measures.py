@@ -4,6 +4,8 @@ import pytest
 
 from benchrun import run
 
+BOLTZMANN = 1.380649e-23
+
 TEMPS = list(range(-40, 86, 5))
 
 
@@ -104,7 +106,6 @@ def test_sample_known_time_constant(tmp_path):
     assert figures["tolerance_shift_us"] < 0.05
 
 
-
 def last_exit_us(volts, tau_us, freq_mhz, band):
     """Last time at which volts * exp(-t / tau) * cos(2 pi f t) lies outside the band."""
     step = 0.0005
@@ -137,3 +138,33 @@ def test_stab_takes_the_smaller_margin(tmp_path):
     assert figures["ref_pm_deg"] == figures["ref_pm_open_deg"]
     assert figures["ref_ugf_closed_mhz"] == pytest.approx(1e-5 / (2 * math.pi * 2e-12) / 1e6, rel=0.1)
 
+
+def test_noise_known_weighted_difference(tmp_path):
+    figures = run("noise", "standin_noise.spice", tmp_path)
+    # pgate and each buffer's own node carry kT/C of 10 pF, white to 16 kHz. VPTAT takes 27 and
+    # 9 times them, VREF 30 and 9, and each capacitor adds its own kT/C of about 2 pF.
+    shared, own, sampled = (BOLTZMANN * 300.15 / capacitance for capacitance in (10e-12, 10e-12, 2e-12))
+    ratio = 0.0018 * 300.15 / 1.2
+    vptat = 27 ** 2 * shared + 9 ** 2 * own + sampled
+    vref = 30 ** 2 * shared + 9 ** 2 * own + sampled
+    reading = (27 - ratio * 30) ** 2 * shared + 9 ** 2 * own * (1 + ratio ** 2) + sampled * (1 + ratio ** 2)
+    slope = 1800 - ratio * 100
+    assert figures["reading_ratio"] == pytest.approx(ratio, rel=1e-4)
+    assert figures["reading_slope_uv_k"] == pytest.approx(slope, rel=1e-4)
+    assert figures["vptat_noise_uv"] == pytest.approx(1e6 * math.sqrt(vptat), rel=0.01)
+    assert figures["vref_noise_uv"] == pytest.approx(1e6 * math.sqrt(vref), rel=0.01)
+    assert figures["reading_noise_uv"] == pytest.approx(1e6 * math.sqrt(reading), rel=0.01)
+    assert figures["reading_noise_k"] == pytest.approx(math.sqrt(reading) * 1e6 / slope, rel=0.01)
+
+
+def test_noise_flat_outputs_cannot_pass(tmp_path):
+    try:
+        figures = run("noise", "standin_noise_flat.spice", tmp_path)
+    except RuntimeError:
+        return
+    assert not figures.get("reading_noise_k", math.inf) < 1e3
+
+
+def test_noise_missing_buffer_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        run("noise", "standin_noise_no_ref.spice", tmp_path)

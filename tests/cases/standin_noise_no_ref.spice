@@ -1,0 +1,23 @@
+* Stand-in cells without the VREF buffer
+.subckt hueptat_core vdd vss pgate pcasc
+rgate pgate vss 1meg
+cgate pgate vss 10p
+rcasc pcasc vss 1meg
+.ends
+.subckt hueptat_startup vdd vss pgate pcasc ok
+rok vdd ok 1k
+rload ok vss 1meg
+.ends
+.subckt hueptat_refbranch vdd vss pgate pcasc vbg
+bvbg vbg vss v=1.2+100e-6*(temper-27)
+.ends
+.subckt hueptat_ptatbranch vdd vss pgate pcasc vp
+bvp vp vss v=0.0018*(temper+273.15)
+.ends
+.subckt hueptat_buf_ptat vdd vss pgate in fb out
+rown own vss 1meg
+cown own vss 10p
+bout drive vss v=v(in)+27*v(pgate)+9*v(own)
+routput drive out 10
+rfb fb vss 1g
+.ends

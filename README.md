@@ -41,6 +41,7 @@ Every figure below comes from the schematic (xschem netlists with junction areas
 | Recovery from a 50 us supply dip to 1.3 V (project row) | at most 50 us | 1.75 us | every corner | startup_slow |
 | Recovery from a 50 us supply dip to 0 V (project row) | at most 50 us | 10.99 us | slow_cold | startup_slow |
 | Time ok reads high with the core under a tenth of its current (project row) | at most 10 us | 1 us | slow_cold | startup_slow |
+| Noise of one sampled reading, estimate from .noise (project row, not met) | at most 0.1 K rms | 0.30 K rms | fast_hot | noise |
 
 At the typical corner the whole circuit reads temperature through both sampling switches within 0.90 C (function: -40 C reads 0.90 C high, 27 C 0.71 C low, 85 C 0.53 C high), and the tempco sweep gives a two-point-trim error of 0.90 C at 1.8 V without mismatch and at most 1.18 C over 30 mismatch samples at 1.62 and 1.98 V. The real-number model, the trim logic and its flow are not built yet, so their rows are not measured. The project's own rows on start-up, headroom and recovery are in `signoff/hueptat.toml`.
 
