@@ -4,6 +4,8 @@ import pytest
 
 from benchrun import run
 
+BOLTZMANN = 1.380649e-23
+
 TEMPS = list(range(-40, 86, 5))
 
 
@@ -105,8 +107,30 @@ def test_sample_known_time_constant(tmp_path):
     for name, volts, ohms in (("vptat", 0.54, 143e3), ("vref", 1.2, 100e3)):
         tau = ohms * 2e-12 * 1e6
         assert figures[f"{name}_settle_us"] == pytest.approx(tau * math.log(volts / 0.5e-3), rel=0.1)
-        assert figures[f"{name}_reentry_us"] == pytest.approx(tau * math.log(volts / 5e-3), rel=0.1)
+        assert figures[f"{name}_recovery_us"] == pytest.approx(tau * math.log(volts / 5e-3), rel=0.1)
     assert figures["tolerance_shift_us"] < 0.05
+
+
+def last_exit_us(volts, tau_us, freq_mhz, band):
+    """Last time at which volts * exp(-t / tau) * cos(2 pi f t) lies outside the band."""
+    step = 0.0005
+    times = (index * step for index in range(int(10 / step)))
+    error = lambda t: volts * math.exp(-t / tau_us) * math.cos(2 * math.pi * freq_mhz * t)
+    return max(t for t in times if abs(error(t)) > band)
+
+
+@pytest.mark.parametrize("standin, slow", [("standin_sample_ring_ptat.spice", "vptat"),
+                                           ("standin_sample_ring_ref.spice", "vref")])
+def test_sample_recovery_is_the_last_exit(tmp_path, standin, slow):
+    figures = run("sample", standin, tmp_path)
+    # The slower output rings at 2 MHz with a 0.4 us envelope, the other at 3 MHz with 0.15 us.
+    # Each first enters the 5 mV band within 0.1 us, so a first-entry answer fails here.
+    rings = {slow: (0.4, 2.0), ("vref" if slow == "vptat" else "vptat"): (0.15, 3.0)}
+    for name, volts in (("vptat", 0.54), ("vref", 1.2)):
+        tau, freq = rings[name]
+        assert figures[f"{name}_recovery_us"] == pytest.approx(last_exit_us(volts, tau, freq, 5e-3), abs=0.01)
+        assert figures[f"{name}_settle_us"] == pytest.approx(last_exit_us(volts, tau, freq, 0.5e-3), abs=0.01)
+    assert figures[f"{slow}_recovery_us"] > 1.5
 
 
 def test_stab_takes_the_smaller_margin(tmp_path):
@@ -121,3 +145,34 @@ def test_stab_takes_the_smaller_margin(tmp_path):
     pole_khz = 1 / (2 * math.pi * 10e3 * 10e-12) / 1e3
     assert figures["core_pm_deg"] == pytest.approx(60, abs=1)
     assert figures["core_ugf_khz"] == pytest.approx(pole_khz * math.sqrt(3), rel=0.05)
+
+
+def test_noise_known_weighted_difference(tmp_path):
+    figures = run("noise", "standin_noise.spice", tmp_path)
+    # pgate and each buffer's own node carry kT/C of 10 pF, white to 16 kHz. VPTAT takes 27 and
+    # 9 times them, VREF 30 and 9, and each capacitor adds its own kT/C of about 2 pF.
+    shared, own, sampled = (BOLTZMANN * 300.15 / capacitance for capacitance in (10e-12, 10e-12, 2e-12))
+    ratio = 0.0018 * 300.15 / 1.2
+    vptat = 27 ** 2 * shared + 9 ** 2 * own + sampled
+    vref = 30 ** 2 * shared + 9 ** 2 * own + sampled
+    reading = (27 - ratio * 30) ** 2 * shared + 9 ** 2 * own * (1 + ratio ** 2) + sampled * (1 + ratio ** 2)
+    slope = 1800 - ratio * 100
+    assert figures["reading_ratio"] == pytest.approx(ratio, rel=1e-4)
+    assert figures["reading_slope_uv_k"] == pytest.approx(slope, rel=1e-4)
+    assert figures["vptat_noise_uv"] == pytest.approx(1e6 * math.sqrt(vptat), rel=0.01)
+    assert figures["vref_noise_uv"] == pytest.approx(1e6 * math.sqrt(vref), rel=0.01)
+    assert figures["reading_noise_uv"] == pytest.approx(1e6 * math.sqrt(reading), rel=0.01)
+    assert figures["reading_noise_k"] == pytest.approx(math.sqrt(reading) * 1e6 / slope, rel=0.01)
+
+
+def test_noise_flat_outputs_cannot_pass(tmp_path):
+    try:
+        figures = run("noise", "standin_noise_flat.spice", tmp_path)
+    except RuntimeError:
+        return
+    assert not figures.get("reading_noise_k", math.inf) < 1e3
+
+
+def test_noise_missing_buffer_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        run("noise", "standin_noise_no_ref.spice", tmp_path)
