@@ -1,11 +1,16 @@
 * Stand-in buffers that ring after the switch closes, VPTAT the slower to settle
-.subckt hueptat_core vdd vss pgate pcasc
+.subckt hueptat_core vdd vss pgate pcasc pdiode
 rgate pgate vss 1meg
 rcasc pcasc vss 1meg
-xmn0 core core vss vss sky130_fd_pr__nfet_01v8 L=1 W=10
-icore vdd core 1u
+xmn0 a a vss vss sky130_fd_pr__nfet_01v8 L=1 W=96 nf=8
+rab a b 1
+rmid mid1 vdd 1meg
+icore vdd a 1u
 .ends
 .subckt hueptat_startup vdd vss pgate pcasc ok
+rkick kick vss 1meg
+rsense sense vss 1meg
+rpbias pbias vss 1meg
 rok vdd ok 1k
 rload ok vss 1meg
 xmkg pgate vss vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
