@@ -134,6 +134,8 @@ set col1 [expr {$col0 + $dummy_width / 2 + $gap + $unit_width / 2}]
 set col2 [expr {$col1 + $unit_width + $gap}]
 set col3 [expr {$col2 + $unit_width + $gap}]
 set col4 [expr {$col3 + $unit_width / 2 + $gap + $dummy_width / 2}]
+set units_left  [expr {$col1 - $unit_width / 2}]
+set units_right [expr {$col3 + $unit_width / 2}]
 set row3_nb  $col2
 set row3_dum [expr {$col2 + $nb_width / 2 + $gap + $dummy_width / 2}]
 
@@ -188,8 +190,8 @@ foreach row {0 1 2} {
     }
 
     # row tracks
-    hwire metal2 $y_b  [expr {$col1 - 3}] $x_b
-    hwire metal2 $y_d1 $x_d1 [expr {$col3 + 2}]
+    hwire metal2 $y_b  $units_left $x_b
+    hwire metal2 $y_d1 $x_d1 $units_right
     hwire metal2 $y_ss $x_vss [expr {$col4 + 2}]
     via1 $x_b $y_b
     via1 $x_d1 $y_d1
@@ -222,10 +224,10 @@ gate_bar $row3_nb $y3 $nb_w $nb_l 1 1
 via1 [strip_x $row3_nb $nb_l 1 0] $y3_ss
 via1 [strip_x $row3_nb $nb_l 1 1] $y3_pc
 
-hwire metal2 $y3_pd [expr {$col1 - 2}] $x_pd
+hwire metal2 $y3_pd $units_left $x_pd
 hwire metal2 $y3_pc [expr {$row3_nb - 1}] $x_pc
 hwire metal2 $y3_ss $x_vss [expr {$row3_dum + 2}]
-hwire metal2 $y3_d1 $x_d1 [expr {$col1 + 3}]
+hwire metal2 $y3_d1 $x_d1 [expr {$col1 + $unit_width / 2}]
 via1 $x_pd $y3_pd
 via1 $x_pc $y3_pc
 via1 $x_vss $y3_ss
