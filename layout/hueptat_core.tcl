@@ -316,7 +316,8 @@ foreach {net p} $res_exits {
     via1 $x $y_exit
 }
 
-tap_ring $res_x0 $r_bottom [expr {[seg_x [expr {$seg_count - 1}]] + 2.0}] $r_top psc psd bottom
+set res_x1 [expr {[seg_x [expr {$seg_count - 1}]] + 2.0}]
+tap_ring $res_x0 $r_bottom $res_x1 $r_top psc psd bottom
 hwire metal1 $n_bottom $n_x1 $res_x0
 
 # PMOS MIRROR AND CASCODES
@@ -400,6 +401,7 @@ via1 $x_pb_src $p_top
 # PMOS tracks
 set first [expr {$x_p0 + $pitch}]
 hwire metal2 $y_pg [expr {$first - 1}] $xp_pg
+hwire metal2 $ym_vdd [expr {$xp_vdd - 0.2}] $p_right
 hwire metal2 $y_pcasc [expr {$first - 1}] $xp_pc
 hwire metal2 $yc_c $xp_c [expr {$x_p0 + 4 * $pitch + 3}]
 hwire metal2 $yc_pd $xp_pd [expr {$x_p0 + 3 * $pitch + 3}]
@@ -423,12 +425,14 @@ via1 $xp_vdd $ym_vdd
 vwire metal1 $xp_vdd $ym_vdd $p_top
 
 # MIM CAPACITORS
-# Two plates side by side over the mirror, the left one flipped so that both top plates
+# Two plates side by side above the channel, the left one flipped so that both top plates
 # face the gap. The gap carries a metal-4 strap down to pgate. The bottom plates meet
 # vdd on the mirror row's metal-2 track.
+# The pair is centred over the NMOS and resistor arrays, not over the mirror, because it
+# is much wider than the PMOS block. The pgate track is carried over to the strap.
 set mim_half [expr {$mim_side / 2.0 + 0.93}]
 set mim_gap 3.0
-set x_mid [expr {$x_p0 + 2.5 * $pitch}]
+set x_mid [expr {($n_x0 + $res_x1) / 2.0}]
 set x_ml [expr {$x_mid - $mim_gap / 2 - $mim_half}]
 set x_mr [expr {$x_mid + $mim_gap / 2 + $mim_half}]
 set y_mim [expr {$y_pg + 0.6 + $mim_side / 2.0 + 0.7}]
@@ -440,6 +444,7 @@ draw metal4 [expr {$x_ml + $plate_in - 1.0}] [expr {$y_mim - 5}] [expr {$x_mr - 
 draw metal4 [expr {$x_mid - 0.5}] [expr {$y_pg - 0.3}] [expr {$x_mid + 0.5}] $y_mim
 via3 $x_mid $y_pg
 via2 $x_mid $y_pg
+hwire metal2 $y_pg [expr {min($x_mid - 0.5, $xp_pg)}] [expr {max($x_mid + 0.5, $xp_pg)}]
 draw metal3 [expr {$x_mid - 0.5}] [expr {$y_pg - 0.3}] [expr {$x_mid + 0.5}] [expr {$y_pg + 0.3}]
 
 # Each bottom plate reaches vdd through an m3 tab beside it, to keep via2 out from under capm.
@@ -451,6 +456,11 @@ draw metal3 [expr {$x_mr + $mim_half - 0.4}] [expr {$ym_vdd - 0.2}] $x_tab_r $y_
 hwire metal2 $ym_vdd [expr {$x_tab_l - 0.2}] [expr {$x_tab_r + 0.2}]
 via2 [expr {$x_tab_l + 0.2}] $ym_vdd
 via2 [expr {$x_tab_r - 0.2}] $ym_vdd
+
+# A tab can land among the mirror's via1 pads on the vdd track. A metal-2 pad under the
+# whole tab keeps the via pads from leaving notches narrower than 0.14 um.
+draw metal2 $x_tab_l [expr {$ym_vdd - 0.25}] [expr {$x_ml - $mim_half + 0.4}] [expr {$ym_vdd + 0.25}]
+draw metal2 [expr {$x_mr + $mim_half - 0.4}] [expr {$ym_vdd - 0.25}] $x_tab_r [expr {$ym_vdd + 0.25}]
 
 # CHANNEL
 # Horizontal metal-2 tracks between the NMOS and resistor arrays below and the PMOS block
