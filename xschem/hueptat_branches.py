@@ -12,7 +12,7 @@ CASCODE = (28, 4)            # same VSG as the W=4 L=1 cascode pcasc is set for,
 R2_SEGMENTS = 54
 R3_SEGMENTS = 54
 WIRE_LOAD = "5f"
-FILTER = (45, 45)            # cap_mim_m3_1, about 4 pF against the 0.54 MOhm of the branch
+FILTER = (64, 64)            # cap_mim_m3_1, about 8 pF against the 0.54 MOhm of the branch
 
 
 def pfet(name, x, y, width, length, drain, gate, source, bulk, reason):
@@ -78,7 +78,7 @@ def noise_filter(net, x, y):
         f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name=CF model=cap_mim_m3_1 W={FILTER[0]} L={FILTER[1]} MF=1 spiceprefix=X}}",
         label(x, y - 30, net, right=True),
         label(x, y + 30, "vss", right=True),
-        f"T {{Band-limits the branch and core noise to about 70 kHz before the buffer, "
+        f"T {{Band-limits the branch and core noise to about 35 kHz before the buffer, "
         f"which would pass it to 1.4 MHz.}} {x + 40} {y - 10} 0 0 0.2 0.2 {{}}",
     ]
 

@@ -86,7 +86,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -80 -70 0 1 {name=l13 sig_type=std_logic lab=dl}
-C {devices/lab_pin.sym} -80 -10 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -80 -10 0 1 {name=l14 sig_type=std_logic lab=s3}
 C {devices/lab_pin.sym} -120 -40 0 0 {name=l15 sig_type=std_logic lab=dl}
 C {devices/lab_pin.sym} -80 -40 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {mirror load, W/L 2 keeps VGS low
@@ -106,10 +106,32 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 170 -70 0 1 {name=l17 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 170 -10 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 170 -10 0 1 {name=l18 sig_type=std_logic lab=s4}
 C {devices/lab_pin.sym} 130 -40 0 0 {name=l19 sig_type=std_logic lab=dl}
 C {devices/lab_pin.sym} 170 -40 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {matched to M3} 190 -30 0 0 0.2 0.2 {}
+T {LOAD DEGENERATION} -340 60 0 0 0.3 0.3 {}
+T {About 95 kOhm under each mirror load. The load's noise current dominated the sampled
+reading noise, and the 0.1 V drop still leaves the pair in saturation at 0.43 V input.} -340 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -80 180 0 0 {name=RS3
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -80 150 0 1 {name=l60 sig_type=std_logic lab=s3}
+C {devices/lab_pin.sym} -80 210 0 1 {name=l61 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -100 180 0 0 {name=l62 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 170 180 0 0 {name=RS4
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 170 150 0 1 {name=l63 sig_type=std_logic lab=s4}
+C {devices/lab_pin.sym} 170 210 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 150 180 0 0 {name=l65 sig_type=std_logic lab=vss}
+T {matched to RS3} 190 170 0 0 0.2 0.2 {}
 T {OUTPUT STAGE} 440 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -300 0 0 {name=M7
 L=4
@@ -163,10 +185,10 @@ C {devices/lab_pin.sym} 330 -170 0 1 {name=l30 sig_type=std_logic lab=cz}
 C {devices/lab_pin.sym} 310 -200 0 0 {name=l31 sig_type=std_logic lab=vss}
 T {about 20 kOhm, puts the zero in
 the left half plane past the UGF} 350 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 330 -60 0 0 {name=CC model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 330 -60 0 0 {name=CC model=cap_mim_m3_1 W=37 L=37 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 330 -90 0 1 {name=l32 sig_type=std_logic lab=cz}
 C {devices/lab_pin.sym} 330 -30 0 1 {name=l33 sig_type=std_logic lab=out}
-T {1.4 pF for 1.3 MHz at slow_cold.
+T {2.8 pF. The first stage's noise on the sampling capacitor falls with Cc.
 Bottom plate on out, the low-impedance side.} 350 -110 0 0 0.2 0.2 {}
 T {WIRE ESTIMATES} 680 -200 0 0 0.3 0.3 {}
 C {devices/capa.sym} 700 -120 0 0 {name=Cwire_out m=1 value=5f}

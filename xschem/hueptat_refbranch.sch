@@ -271,7 +271,7 @@ C {devices/capa.sym} 700 -60 0 0 {name=Cwire_vbg m=1 value=5f footprint=1206 dev
 C {devices/lab_pin.sym} 700 -90 0 1 {name=l190 sig_type=std_logic lab=vbg}
 C {devices/lab_pin.sym} 700 -30 0 1 {name=l191 sig_type=std_logic lab=vss}
 T {wire estimate, dropped once drawn} 740 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -60 0 0 {name=CF model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -60 0 0 {name=CF model=cap_mim_m3_1 W=64 L=64 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -90 0 1 {name=l192 sig_type=std_logic lab=vbg}
 C {devices/lab_pin.sym} 1000 -30 0 1 {name=l193 sig_type=std_logic lab=vss}
-T {Band-limits the branch and core noise to about 70 kHz before the buffer, which would pass it to 1.4 MHz.} 1040 -70 0 0 0.2 0.2 {}
+T {Band-limits the branch and core noise to about 35 kHz before the buffer, which would pass it to 1.4 MHz.} 1040 -70 0 0 0.2 0.2 {}
