@@ -2,7 +2,7 @@
 # Widths are totals, as in the schematic. The generators take the width of one finger.
 set unit_w 96;   set unit_l 1;   set unit_nf 8     ;# MN0, MN1A..H, MNc1
 set dummy_nf 2                                     ;# NMOS array dummies, unit finger
-set nb_w 8;      set nb_l 1                        ;# MNB
+set nb_w 16;     set nb_l 1;     set nb_nf 2       ;# MNB
 set mirror_w 2;  set mirror_l 4                    ;# MP0A..C, MP1 and their dummies
 set casc_w 28;   set casc_l 4                      ;# MC0A..C, MC1
 set pb_w 0.6;    set pb_l 5                        ;# MPB
@@ -111,7 +111,8 @@ box values 0 0 0 0
 set unit_fw [expr {double($unit_w) / $unit_nf}]
 set unit_def  [make_def nfet_01v8 w $unit_fw l $unit_l nf $unit_nf guard 0]
 set ndum_def  [make_def nfet_01v8 w $unit_fw l $unit_l nf $dummy_nf guard 0]
-set nb_def    [make_def nfet_01v8 w $nb_w l $nb_l nf 1 guard 0]
+set nb_fw [expr {double($nb_w) / $nb_nf}]
+set nb_def    [make_def nfet_01v8 w $nb_fw l $nb_l nf $nb_nf guard 0]
 set mirror_def [make_def pfet_01v8_lvt w $mirror_w l $mirror_l nf 1 guard 0]
 set casc_def  [make_def pfet_01v8_lvt w $casc_w l $casc_l nf 1 guard 0]
 set pb_def    [make_def pfet_01v8_lvt w $pb_w l $pb_l nf 1 guard 0]
@@ -126,7 +127,7 @@ set mim_def   [make_def cap_mim_m3_1 w $mim_side l $mim_side wmax 0 lmax 0]
 set gap 1.0
 set unit_width  [expr {$unit_nf * ($unit_l + 0.29) + 0.29}]
 set dummy_width [expr {$dummy_nf * ($unit_l + 0.29) + 0.29}]
-set nb_width    [expr {$nb_l + 0.58}]
+set nb_width    [expr {$nb_nf * ($nb_l + 0.29) + 0.29}]
 set row_pitch   [expr {$unit_fw + 2.5}]
 
 set col0 0.0
@@ -220,9 +221,11 @@ for {set k 0} {$k <= $unit_nf} {incr k} {
 }
 
 put $nb_def MNB $row3_nb $y3
-gate_bar $row3_nb $y3 $nb_w $nb_l 1 1
-via1 [strip_x $row3_nb $nb_l 1 0] $y3_ss
-via1 [strip_x $row3_nb $nb_l 1 1] $y3_pc
+gate_bar $row3_nb $y3 $nb_fw $nb_l $nb_nf 1
+for {set k 0} {$k <= $nb_nf} {incr k} {
+    if {$k % 2} { via1 [strip_x $row3_nb $nb_l $nb_nf $k] $y3_pc } \
+    else        { via1 [strip_x $row3_nb $nb_l $nb_nf $k] $y3_ss }
+}
 
 hwire metal2 $y3_pd $units_left $x_pd
 hwire metal2 $y3_pc [expr {$row3_nb - 1}] $x_pc
@@ -476,7 +479,7 @@ channel_run a $x_a [expr {$row_pitch + $fw / 2 + 1.3}] [dict get $track_y a]
 channel_run pdiode $x_pd $y3_pd [dict get $track_y pdiode]
 channel_run pcasc $x_pc $y3_pc [dict get $track_y pcasc]
 channel_run c [gate_x $col1 $L $unit_nf 0] [bar_y $y3 $fw 1] [dict get $track_y c]
-channel_run a [gate_x $row3_nb $nb_l 1 0] [bar_y $y3 $nb_w 1] [dict get $track_y a]
+channel_run a [gate_x $row3_nb $nb_l $nb_nf 0] [bar_y $y3 $nb_fw 1] [dict get $track_y a]
 foreach {net p} $res_exits { channel_run $net [seg_x $p] $y_exit [dict get $track_y $net] }
 
 # from above

@@ -76,8 +76,8 @@ C {devices/lab_pin.sym} 1160 -630 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 1120 -600 0 0 {name=l38 lab=pcasc}
 C {devices/lab_pin.sym} 1160 -570 0 0 {name=l39 lab=pcasc}
 C {devices/lab_pin.sym} 1160 -600 0 0 {name=l40 lab=vdd}
-T {gate on A sinks about I0/6 from the diode} 1180 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 -300 0 0 {name=MNB L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {gate on A, at the density of the MN0 units, sinks about I0/6 from the diode} 1180 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 -300 0 0 {name=MNB L=1 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 -330 0 0 {name=l41 lab=pcasc}
 C {devices/lab_pin.sym} 1120 -300 0 0 {name=l42 lab=a}
 C {devices/lab_pin.sym} 1160 -270 0 0 {name=l43 lab=vss}
