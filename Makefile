@@ -9,7 +9,7 @@ PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist layout test signoff $(BENCHES) clean
+.PHONY: all netlist layout test signoff crossings $(BENCHES) clean
 
 all: netlist layout
 
@@ -35,6 +35,11 @@ build/layout/%.gds: layout/%.tcl
 # BENCHES
 $(BENCHES): netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# CROSSINGS
+# Outside CI: the corners in bench/crossings.toml, one run of each block's shortest bench.
+crossings: netlist
+	$(PYTHON) bench/crossings.py
 
 # TESTS
 test:

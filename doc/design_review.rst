@@ -21,12 +21,12 @@ come from the schematic unless stated otherwise.
      - Reference branch out of headroom at ff, res low, 85 C, 1.62 V, where 1% of I2 is 5.5 mV of VREF.
      - Serious
      - Mirror units of W/L 2 (Vdsat at most 0.127 V there) under W=28 L=4 cascodes. The VREF buffer driver has Vdsat 0.113 V at VSD 0.37 V.
-     - line at fast_hot, 85 C, 1.62 V: MP2 and its cascode 113 mV and 60 mV above Vdsat, vref_change_mv 1.07. The crossing ss, res low, 85 C was run on the branch alone (118 and 91 mV), not on the whole IP.
+     - line at fast_hot, 85 C, 1.62 V: MP2 and its cascode 113 mV and 60 mV above Vdsat, vref_change_mv 1.07. At the crossing ss, res low, 85 C (line, whole IP, `make crossings`) they are 126.9 and 60.3 mV at 1.62 V, and vref_change_mv is 0.91.
    * - R2
      - Start-up never releases at ss, -40 C, 1.98 V, so the kick sets I0.
      - Serious
      - Pull-down fed from a gate-at-vdd reference chain and copied 1:8, so it stays flat with vdd. Sense ratio at least 5, released kick at most 0.5 nA.
-     - Rows startup_sense_ratio and startup_kick_leak on tempco: lowest ratio 14.7 (fast_hot, 1.98 V), kick at most 0.0069 nA (fast_hot). On the core and start-up alone the lowest ratio was 11.0 at ff, -40 C, 1.98 V, res high.
+     - Rows startup_sense_ratio and startup_kick_leak on tempco: lowest ratio 14.7 (fast_hot, 1.98 V), kick at most 0.0069 nA (fast_hot). On the core and start-up alone the lowest ratio was 11.0 at ff, -40 C, 1.98 V, res high, and on the whole IP at that crossing 10.9 (tempco, `make crossings`). startup at ss, res high, -40 C, 1.98 V (`signoff sim signoff/hueptat.toml startup --corner slow_cold --at vdd=1.98`): 10.17 us, core 0.738 uA, kick 0.0004 nA.
    * - R3
      - Core branch 1 does not fit 1.62 V at slow_cold with plain PMOS mirrors.
      - Serious

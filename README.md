@@ -59,6 +59,10 @@ The tests (measurement scripts and bench measures on stand-in cells with known a
 
     make test
 
+The four crossings of process, passives, supply and temperature that the locked corners leave out run outside CI, one run of each block's shortest bench, and write `doc/crossings.md`:
+
+    make crossings
+
 `bash .ci/run` does what CI does. It installs pytest, netlists the schematics, runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
 The project needs these tools on the path: ngspice, xschem, GNU make, python3 with pip, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the benches against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
