@@ -6,6 +6,7 @@
 .param ratio=0.45
 
 * SUPPLY
+* .noise aborts without an AC magnitude on its input source. Only the output noise is used.
 vsupply supply 0 dc {vdd} ac 1
 rsupply supply vdd 1
 vlogic logic 0 {vdd}
@@ -20,7 +21,8 @@ xdut vdd 0 vptat vref ok hueptat
 
 * READING NODES
 * The reading noise is taken between capptat and weighted, where weighted is VREF on its
-* capacitor times the operating-point ratio. Both sources only read nodes and make no noise.
+* capacitor times the operating-point ratio, and corner_temp carries the analysis temperature
+* to the control block. Both sources only read nodes and make no noise.
 eweighted weighted 0 capref 0 {ratio}
 bcorner corner_temp 0 v=temper
 

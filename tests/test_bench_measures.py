@@ -119,7 +119,7 @@ def last_exit_us(volts, tau_us, freq_mhz, band):
 def test_sample_recovery_is_the_last_exit(tmp_path, standin, slow):
     figures = run("sample", standin, tmp_path)
     # The slower output rings at 2 MHz with a 0.4 us envelope, the other at 3 MHz with 0.15 us.
-    # Each first enters the 5 mV band within 0.1 us, so a first-entry answer fails here.
+    # Each first enters the 5 mV band within 0.13 us, so a first-entry answer fails here.
     rings = {slow: (0.4, 2.0), ("vref" if slow == "vptat" else "vptat"): (0.15, 3.0)}
     for name, volts in (("vptat", 0.54), ("vref", 1.2)):
         tau, freq = rings[name]
