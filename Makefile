@@ -9,7 +9,7 @@ PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist layout plots test signoff $(BENCHES) clean
+.PHONY: all netlist layout plots test signoff crossings $(BENCHES) clean
 
 all: netlist layout
 
@@ -39,6 +39,11 @@ plots: $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard $(DRAWN:%=layout/%.
 # BENCHES
 $(BENCHES): netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# CROSSINGS
+# Outside CI: the corners in bench/crossings.toml, one run of each block's shortest bench.
+crossings: netlist layout
+	$(PYTHON) bench/crossings.py
 
 # TESTS
 test:
