@@ -45,7 +45,7 @@ Every figure below comes from the schematic (xschem netlists with junction areas
 
 At the typical corner the whole circuit reads temperature through both sampling switches within 0.90 C (function: -40 C reads 0.90 C high, 27 C 0.71 C low, 85 C 0.53 C high), and the tempco sweep gives a two-point-trim error of 0.90 C at 1.8 V without mismatch and at most 1.18 C over 30 mismatch samples at 1.62 and 1.98 V. The real-number model, the trim logic and its flow are not built yet, so their rows are not measured. The project's own rows on start-up, headroom and recovery are in `signoff/hueptat.toml`.
 
-These figures come from `signoff run signoff/hueptat.toml` (SIGNOFF OPEN, with only the unbuilt model and logic rows open) and from `signoff sim` of each bench at typical.
+These figures come from `signoff run signoff/hueptat.toml` (SIGNOFF OPEN, with the unbuilt model and logic rows and the reading_noise row open) and from `signoff sim` of each bench at typical.
 
 The rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
 
