@@ -9,7 +9,7 @@ set pb_w 0.6;    set pb_l 5                        ;# MPB
 set seg_l 20                                       ;# every res_high_po 0.69 segment
 set r1_segments 12
 set rc_segments 20
-set mim_side 38                                    ;# CPG1, CPG2
+set mim_side 44                                    ;# CPG1, CPG2
 
 # HELPERS
 proc on_grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }

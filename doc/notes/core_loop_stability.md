@@ -7,3 +7,9 @@ The self-bias loop is negative feedback with a DC gain of about 2.2 (7.1 dB), be
 We made pgate the dominant pole. Two cap_mim_m3_1 of 31 x 31 um (3.9 pF in all) go from pgate to vdd, so the mirrors keep their VSG when vdd moves. The loop gain, broken at the MP0 gates, now crosses unity at 290 to 520 kHz with 70 to 82 degrees to spare and no outside load (schematic, AC at typical, slow_cold, fast_hot, both supply ends and ff, -40 C). Extra load on pgate only adds margin, about 98 degrees with 5 pF and 108 degrees with 20 pF.
 
 Smaller MN0 and MN1 units (L = 0.5 um) would move the B and A poles up by four, but they bring more DIBL between MN0 and MN1, which sit at different drain voltages. We kept L = 1 um.
+
+## Loop gain at the pdiode port
+
+The figures above came from a run that broke the loop inside the cell, at the MP0 gates, which the design never does. The core now brings the drain of its diode side (MC1 and MNc1) out as the port pdiode, and the top level joins it to pgate. The stab bench cuts the loop there with Tian's probe, as it does at the buffers' fb pins, and a project row holds the margin to at least 60 degrees at every corner.
+
+The return ratio at that cut is not the 2.2 of the peak-current loop alone. MP1's diode connection closes there too, so the low-frequency loop gain is about 75 dB, and the 2.2 loop shows only as a shoulder. Widening MN0 and MN1 to W = 96 um (design review T4) loaded node B with twice the gate area and took the margin to 59 degrees at typical (schematic), so the pgate capacitors grew from 31 x 31 um to 38 x 38 um (5.8 pF in all). The figures of the extracted core are in the README.
