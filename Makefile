@@ -37,7 +37,7 @@ plots: $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard $(DRAWN:%=layout/%.
 	$(PYTHON_EXE) layout/plot.py
 
 # BENCHES
-$(BENCHES): netlist
+$(BENCHES): netlist layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # CROSSINGS
@@ -49,7 +49,7 @@ crossings: netlist layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
 
 clean:

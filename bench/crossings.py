@@ -21,8 +21,9 @@ go the other way or the supply sits at its other end. The reference branch has l
 1.62 V with low resistors (design review R1), and the start-up sense ratio is lowest cold at 1.98 V
 with high resistors (design review R2), so both cases are among them.
 
-We run tempco, line, startup, sample, stab and noise once at each crossing on the {netlist}
-netlists, with no mismatch samples. The function, idle and startup_slow benches are not run here.
+We run tempco, line, startup, sample, stab and noise once at each crossing, with {drawn}
+extracted from their layouts and the other blocks as schematics. signoff labels every figure of
+such a run {netlist}. There are no mismatch samples. The function, idle and startup_slow benches are not run here.
 The command applies every row of a bench at the crossing, including rows that the specification
 states at the typical corner only (ptat_slope), and a row with its own supplies or temperatures
 (tempco, line) runs at those. Rows with mismatch samples are left out by `--samples 0`, and their
@@ -148,6 +149,12 @@ def limit(row):
     return " and ".join(bounds) + (f" {row['unit']}" if row.get("unit") else "")
 
 
+def drawn_cells():
+    """Cells that the whole-circuit configuration simulates from their layouts."""
+    config = tomllib.loads((ROOT / "signoff/hueptat.toml").read_text())
+    return [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+
+
 def main():
     known = rows()
     open_rows = pending()
@@ -167,7 +174,9 @@ def main():
         f"| {corner['name']} | {corner['process']} | {corner['res']} | {corner['temp']} C | {corner['vdd']} V |"
         for corner in corners)
     summary_text = ("Misses:\n\n" + "\n".join(summary)) if summary else "Every row that was run is met."
-    text = NOTE.format(netlist=" and ".join(netlists) or "unknown", corners=rows_text, summary=summary_text)
+    drawn = " and ".join(drawn_cells()) or "no cell"
+    text = NOTE.format(netlist=" and ".join(netlists) or "unknown", drawn=drawn, corners=rows_text,
+                       summary=summary_text)
     (ROOT / DOC).write_text(text + "\n".join(body) + "\n")
     print(f"wrote {DOC}: {len(summary)} misses")
 

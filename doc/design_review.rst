@@ -3,10 +3,12 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 specification, the plan, the locked limits and the tool notes. A second
-reading of the plan added S1 and S2, and the review of the first transistor
-level added the T cases, of which T2 and T5 are listed here so far. Each case below has its failing case,
-its fix, and the run that covers it. Results name the run that made them and
-come from the schematic unless stated otherwise.
+reading of the plan added S1 and S2, and a review of the first transistor
+level added T1 to T8. Each case below has its failing case, its fix, and the
+run that covers it. Results of R and S cases come from the schematic unless
+stated otherwise. Results of T cases come from `signoff run
+signoff/hueptat.toml` with the core and start-up extracted from their layouts
+and the other blocks as schematics, except where a case names another run.
 
 .. list-table::
    :header-rows: 1
@@ -20,18 +22,18 @@ come from the schematic unless stated otherwise.
    * - R1
      - Reference branch out of headroom at ff, res low, 85 C, 1.62 V, where 1% of I2 is 5.5 mV of VREF.
      - Serious
-     - Mirror units of W/L 2 (Vdsat at most 0.127 V there) under W=28 L=4 cascodes. The VREF buffer driver has Vdsat 0.113 V at VSD 0.37 V.
-     - line at fast_hot, 85 C, 1.62 V: MP2 and its cascode 113 mV and 60 mV above Vdsat, vref_change_mv 1.07. At the crossing ss, res low, 85 C (line, whole IP, `make crossings`) they are 126.9 and 60.3 mV at 1.62 V, and vref_change_mv is 0.91.
+     - Mirror units under W=28 L=4 cascodes, sized with the unit's inversion (T1). The VREF buffer driver has Vdsat 0.113 V at VSD 0.37 V.
+     - line at fast_hot, 85 C, 1.62 V (extracted core): unit and cascode 35 mV and 56 mV above Vdsat, vref_change_mv 1.54. doc/crossings.md holds the crossings of the whole IP.
    * - R2
      - Start-up never releases at ss, -40 C, 1.98 V, so the kick sets I0.
      - Serious
      - Pull-down fed from a gate-at-vdd reference chain and copied 1:8, so it stays flat with vdd. Sense ratio at least 5, released kick at most 0.5 nA.
-     - Rows startup_sense_ratio and startup_kick_leak on tempco: lowest ratio 14.7 (fast_hot, 1.98 V), kick at most 0.0069 nA (fast_hot). On the core and start-up alone the lowest ratio was 11.0 at ff, -40 C, 1.98 V, res high, and on the whole IP at that crossing 10.9 (tempco, `make crossings`). startup at ss, res high, -40 C, 1.98 V (`signoff sim signoff/hueptat.toml startup --corner slow_cold --at vdd=1.98`): 10.17 us, core 0.738 uA, kick 0.0004 nA.
+     - Rows startup_sense_ratio and startup_kick_leak on tempco (extracted core): lowest ratio 14.3 (fast_hot, 1.98 V), kick at most 0.010 nA (fast_hot). doc/crossings.md gives the ratio at ff, -40 C, 1.98 V, res high. Before the T cases, startup at ss, res high, -40 C, 1.98 V (`signoff sim signoff/hueptat.toml startup --corner slow_cold --at vdd=1.98`, schematic) gave 10.17 us, core 0.738 uA, kick 0.0004 nA.
    * - R3
      - Core branch 1 does not fit 1.62 V at slow_cold with plain PMOS mirrors.
      - Serious
      - Every mirror device and cascode is pfet_01v8_lvt, and MP1 uses the low-voltage cascode connection.
-     - line at slow_cold, -40 C, 1.62 V: MN1 VDS 159 mV, MNc1 VDS 774 mV, vref_change_mv 0.53.
+     - line at slow_cold, -40 C, 1.62 V (extracted core): MN1 VDS 154 mV, vref_change_mv 0.58.
    * - R4
      - Temperature-error budget did not close, with bow and drift peaking together at -40 C.
      - Serious
@@ -51,22 +53,22 @@ come from the schematic unless stated otherwise.
      - Recovery after the switch closes takes over 1 us in the VPTAT buffer.
      - Minor
      - Second stage 4.3 uA against a 2.0 uA tail, and 1.5 us allowed for recovery.
-     - sample, rows ptat_buffer_recovery and ref_buffer_recovery, taken at the last exit from 5 mV (design review T5): VPTAT 0.78 us at typical, 0.93 us at slow_cold, 0.55 us at fast_hot, VREF at most 0.45 us.
+     - sample, rows ptat_buffer_recovery and ref_buffer_recovery, taken at the last exit from 5 mV (T5): VPTAT at most 1.35 us (slow_cold), VREF at most 0.44 us.
    * - R8
      - An inversion coefficient of 0.1 bends VPTAT.
      - Minor
-     - MN0 units of W=48 L=1, at IC 0.020 at fast_hot. The model will fit I0*R1 as a + bT.
-     - IC from a device run of the core alone at fast_hot. The model run is open.
+     - MN0 units of W=96 L=1 (T4 gives their inversion coefficient and its definition). The model will fit I0*R1 as a + bT.
+     - tempco: vptat_chord_mv at most 1.45 mV. The model run is open.
    * - R9
      - MN1 drain sits at I0*Rc/n, not I0*Rc.
      - Minor
      - Rc of 20 segments, so MN1's VDS stays near 8 VT.
-     - tempco prints mn1_vds_vt_min: 7.95 at fast_hot, 7.92 at typical.
+     - tempco prints mn1_vds_vt_min (extracted core): at least 7.67 (slow_cold, 1.62 V).
    * - R10
      - Default ngspice tolerances cannot resolve 0.5 mV.
      - Minor
      - reltol 1e-5, vntol 1e-7 and a 5 ns step in sample and function, and a second run ten times tighter.
-     - sample prints tolerance_shift_us: 0.0003 us at typical and slow_cold, 0.0043 us at fast_hot.
+     - sample prints tolerance_shift_us (extracted core): at most 0.0036 us.
    * - R11
      - The function bench needs five transients.
      - Minor
@@ -76,34 +78,64 @@ come from the schematic unless stated otherwise.
      - The one-point trim had no figure.
      - Minor
      - 27 C is its own operating point, and the trim takes the ratio as proportional to absolute temperature from its 27 C value.
-     - tempco at typical: temp_error_1pt_c 1.86 C. The sweep runs in 5 C steps, which matched a 1 C sweep to five digits (doc/notes/bench_dc_restart.md).
+     - tempco at typical (extracted core): temp_error_1pt_c 1.92 C. The sweep runs in 5 C steps, which matched a 1 C sweep to five digits (doc/notes/bench_dc_restart.md).
    * - R13
      - Start-up and CI-time budgets had no margin.
      - Minor
      - 15 us for the core after the ramp, 10 us for the buffers, and planted faults aimed at short benches.
-     - startup at slow_cold: 10.13 us with the switches open and 10.15 us with both closed onto their 2 pF, so both outputs settle within 0.2 us of the ramp's end. The two planted faults rerun one short bench each (5 s in the whole run). A whole `bash .ci/run` on a clean clone took 7.2 minutes on 8 cores before the closed-switch and dip runs were added.
+     - startup at slow_cold (extracted core): 32.4 us with the switches open and closed, longer than the first cut's 10.1 us because the 8 pF noise filters on vp and vbg settle after the core (T2). The start-up faults rerun two short benches. A whole `bash .ci/run` time is given in the README.
    * - R14
      - The pnp size decides VREF.
      - Minor
      - pnp_05v5_W3p40L3p40 (VEB 0.680 V at 1 uA) chosen first, then R2 of 54 segments.
-     - tempco at typical: VREF 1.2354 V, box drift 16.6 ppm/K.
+     - tempco at typical (extracted core): VREF 1.2257 V, box drift 18.6 ppm/K.
    * - S1
      - The trim was refitted at every supply, so a supply shift of VPTAT was never measured.
      - Serious
      - tempco takes the trim points at 1.8 V and applies them to the sweep at the row's supply. A project row holds VPTAT's supply change to 0.5 mV, about 0.3 C of the margin.
-     - tempco at typical, 1.98 V: temp_error_c 0.91 C with the 1.8 V trim. line: vptat_change_mv at most 0.23 mV over every corner and temperature.
+     - tempco at typical, 1.98 V (extracted core): temp_error_c 0.77 C with the 1.8 V trim. line: vptat_change_mv at most 0.29 mV over every corner and temperature.
    * - S2
      - A kick on pgate alone leaves a dead core with pcasc at vdd.
      - Serious
      - hueptat_startup has a pcasc port, the kick pulls pgate and pcasc, and the sense copy is cascoded from pcasc.
-     - startup_slow passes at every corner. The planted fault startup_kick_pgate_only leaves VREF at 0.43 V at typical and 0.19 V at slow_cold after a 1 ms ramp.
-   * - T2
-     - Sampled noise had no budget line and no bench.
+     - startup_slow passes its start-up rows at every corner. The planted fault startup_kick_pgate_only, which now patches the schematic and the drawn start-up alike, leaves VREF at 0.21 V at typical after a 1 ms ramp.
+   * - T1
+     - The PMOS mirror units (W=4 L=2) ran in moderate inversion, gm/Id 11.5 to 18 /V, where the topology puts them in strong inversion.
      - Serious
-     - bench/noise.spice runs .noise with both switches closed on VPTAT less the operating-point ratio times VREF, 1 Hz to 1 GHz, over its temperature slope. Project row reading_noise, at most 0.1 K rms at every corner.
-     - noise: 0.26 K rms at typical, 0.23 K at slow_cold, 0.30 K at fast_hot. Missed at every corner and listed in signoff/pending until vp and vbg are band-limited.
+     - Every unit on pgate is W=2 L=4 (W/L 0.5), the strongest inversion for which the cascoded reference branch keeps margin at ff, res low, 85 C, 1.62 V. W/L 0.375 left the unit 15 mV into triode there with the earlier pcasc bias (schematic). The buffers' pgate devices scale with it. tempco prints the unit's gm/Id.
+     - tempco: gm/Id 11.5 /V at -40 C and 7.8 /V at 85 C at typical, 12.6 and 8.5 at slow_cold, 10.4 and 7.2 at fast_hot. line at fast_hot, 85 C, 1.62 V: unit 35 mV and cascode 56 mV above Vdsat. The lowest unit margin is 28 mV (fast_hot, -40 C).
+   * - T2
+     - Sampled noise had no budget line and no bench, and a reading carried 0.26 K rms.
+     - Serious
+     - 8 pF MIM filters on vp and vbg, a degenerated mirror load and a 2.8 pF Miller capacitor in the VPTAT buffer (three attempts in doc/notes/reading_noise.md). bench/noise.spice runs .noise with both switches closed on VPTAT less the operating-point ratio times VREF, 1 Hz to 1 GHz, over its temperature slope, and the row reading_noise holds it to 0.1 K rms at every corner. The budget books 0.3 C (three sigma) of the 0.4 C margin for it.
+     - noise, an estimate from .noise: 0.082 K rms at typical, 0.069 K at slow_cold, 0.097 K at fast_hot.
+   * - T3
+     - MP1's low-voltage cascode MC1 was 11 mV from triode at fast_hot.
+     - Serious
+     - The larger VSG of the W=2 L=4 units lowers pgate against pcasc, and MPB (L=5) fed by MNB at MN0's density puts pcasc where the reference branch keeps its headroom. tempco and line print MC1's VDS above Vdsat as rows core_cascode_headroom and core_cascode_line_headroom.
+     - tempco: at least 135 mV (fast_hot, 1.98 V). line: at least 135 mV (fast_hot, 85 C).
+   * - T4
+     - MN0 ran at an inversion coefficient of 0.12 to 0.20, not the 0.02 that the schematic comment and R8 stated, and VPTAT lay 1.90 mV from its chord against a 1.6 mV budget.
+     - Minor
+     - MN0, the MN1 units and MNc1 are W=96 nf=8 (twice as wide), and MNB follows them. IC is taken from gm/Id as g(IC) = 2/(1 + sqrt(1 + 4 IC)) of the weak-inversion slope, with n*UT from the MN1 units, whose IC is MN0's over 24. That gives MN0 IC 0.09 to 0.13 at W=48 and 0.075 to 0.10 at W=96 (schematic, operating point at the three corners). Four times the width would give 1.15 mV, but it took the core loop below 50 degrees.
+     - tempco: vptat_chord_mv at most 1.45 mV (fast_hot), within the 1.6 mV budget. temp_error_c 0.81 C at most without mismatch.
    * - T5
      - The recovery figures took the first entry into 5 mV, which is only a pass through the band while the outputs overshoot.
      - Minor
      - sample takes the last exit from the band, checked on ringing stand-ins in both orders.
-     - sample: VPTAT 0.78 us at typical (0.35 us as first entry), 0.93 us at slow_cold, 0.55 us at fast_hot. VREF at most 0.45 us.
+     - sample: VPTAT 1.04 us at typical, 1.35 us at slow_cold, 0.73 us at fast_hot, against 1.5 us. VREF at most 0.44 us.
+   * - T6
+     - No CI bench showed the core loop's stability, and the note's margins came from a loop broken inside the cell.
+     - Serious
+     - hueptat_core brings MC1's drain out as pdiode, which the top level joins to pgate, and stab cuts the loop there with Tian's probe. Row core_loop_pm, at least 60 degrees. The wider NMOS units loaded node B, so the pgate capacitors grew to two 44 x 44 um MIMs. doc/notes/core_loop_stability.md is updated.
+     - stab: 65.1 degrees at 162 kHz (typical), 65.1 at 143 kHz (slow_cold), 64.6 at 189 kHz (fast_hot). With 38 x 38 um capacitors the extracted core gave 58.3 degrees.
+   * - T7
+     - The one-point trim reached 6.6 C under mismatch (1.86 C without).
+     - Minor
+     - Stretch row one_point_trim_mismatch with 30 samples at typical. tempco prints VPTAT at 27 C and the VPTAT buffer's offset. Over the samples, VPTAT moves by 12.6 mV rms almost without a change of slope (0.23%), because the PTAT branch units' VT mismatch (pfet_01v8_lvt, W=2 L=4) changes their current by gm/Id times the VT step, and gm/Id falls as VPTAT rises. The error follows that shift (correlation 0.90 with VPTAT's intercept), while the buffer offset (2.3 mV rms) is second. Larger units would be the fix.
+     - tempco with 30 samples at typical: 1.33 to 4.62 C, missed as a stretch row. The analysis used the samples of an earlier run with W=48 NMOS units (same PMOS units).
+   * - T8
+     - ok says only that the core runs, while VREF leaves its 1% window below 1.37 to 1.48 V.
+     - Minor
+     - The README's port table says so, and that the MCU must hold readings until its own brown-out level clears. On a 1 ms ramp at fast_hot ok rises near 1.0 V before the core has a tenth of its current, for 88.5 us, which stands in signoff/pending (doc/notes/startup_ok_slow_ramp.md).
+     - startup_slow: ok_dead_high_us 0 at typical, 1 at slow_cold, 88.5 at fast_hot (not met).

@@ -16,38 +16,50 @@ Hueptat is a temperature-sensor front end for a SKY130 microcontroller, built at
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads) with the whole IP and both ADC loads in the bench. The run is `signoff sim signoff/hueptat.toml BENCH --corner CORNER`, with the bench named in the table. Nothing here comes from an extracted layout or from the model, since neither exists yet.
+The core and start-up are simulated as extracted from their layouts (capacitance only), and the reference branch, PTAT branch and both buffers as schematics with junction areas and estimated wire loads. Every bench holds the whole IP and both ADC loads. The figures come from `signoff run signoff/hueptat.toml` (SIGNOFF OPEN) and `signoff run signoff/hueptat_core.toml` (SIGNOFF PASS) on a clean clone. Nothing here comes from the model, which is not built yet.
 
-| Row | Limit | Worst | Where | Bench |
+| Row | Limit | Worst (extracted core) | Where | Bench |
 |---|---|---|---|---|
-| Temperature error, two-point trim, 30 mismatch samples | at most 2.0 C | 1.20 C | fast_hot, 1.98 V, sample 15 | tempco |
-| VPTAT span over -40 to 85 C | at least 180 mV | 230.8 mV | typical, 1.98 V | tempco |
-| Lowest VPTAT | at least 0.3 V | 0.432 V | slow_cold, 1.62 V | tempco |
-| Highest VPTAT | at most 0.8 V | 0.668 V | fast_hot, 1.98 V | tempco |
-| VREF change over 1.62 to 1.98 V | at most 3 mV | 1.07 mV | fast_hot, 85 C | line |
-| Start-up to 1% from a 10 us ramp | at most 50 us | 10.13 us | slow_cold | startup |
-| VPTAT settling on 2 pF to 0.5 mV | at most 4 us | 1.05 us | slow_cold | sample |
-| VREF settling on 2 pF to 0.5 mV | at most 4 us | 0.78 us | typical | sample |
-| Supply current, switches open | at most 20 uA | 17.9 uA | typical | idle |
-| VPTAT slope | 1710 to 1890 uV/K | 1846.5 uV/K | typical | tempco |
-| Temperature read through both switches | at most 2.0 C | 0.96 C | fast_hot | function |
-| VPTAT buffer phase margin | at least 60 deg | 72.3 deg | fast_hot, switch closed | stab |
-| VREF buffer phase margin | at least 60 deg | 79.7 deg | fast_hot, switch closed | stab |
-| VREF box drift (stretch) | at most 80 ppm/K | 18.8 ppm/K | slow_cold, 1.98 V | tempco |
-| One-point trim error (stretch) | at most 3.0 C | 2.21 C | fast_hot, 1.98 V | tempco |
-| VPTAT change over 1.62 to 1.98 V (project row) | at most 0.5 mV | 0.23 mV | fast_hot, 85 C | line |
-| Start-up after a 1 ms ramp (project row) | at most 50 us | 0 us | every corner | startup_slow |
-| Start-up with both switches closed (project row) | at most 50 us | 10.15 us | slow_cold | startup |
-| Recovery from a 50 us supply dip to 1.3 V (project row) | at most 50 us | 1.75 us | every corner | startup_slow |
-| Recovery from a 50 us supply dip to 0 V (project row) | at most 50 us | 10.99 us | slow_cold | startup_slow |
-| Time ok reads high with the core under a tenth of its current (project row) | at most 10 us | 1 us | slow_cold | startup_slow |
-| Noise of one sampled reading, estimate from .noise (project row, not met) | at most 0.1 K rms | 0.30 K rms | fast_hot | noise |
+| Temperature error, two-point trim, 30 mismatch samples | at most 2.0 C | 1.05 C | fast_hot, 1.62 V, sample 20 | tempco |
+| VPTAT span over -40 to 85 C | at least 180 mV | 230.6 mV | fast_hot, 1.62 V | tempco |
+| Lowest VPTAT | at least 0.3 V | 0.422 V | slow_cold, 1.62 V | tempco |
+| Highest VPTAT | at most 0.8 V | 0.656 V | fast_hot, 1.98 V | tempco |
+| VREF change over 1.62 to 1.98 V | at most 3 mV | 1.54 mV | fast_hot, 85 C | line |
+| Start-up to 1% from a 10 us ramp | at most 50 us | 32.4 us | slow_cold | startup |
+| VPTAT settling on 2 pF to 0.5 mV | at most 4 us | 1.78 us | slow_cold | sample |
+| VREF settling on 2 pF to 0.5 mV | at most 4 us | 0.72 us | typical | sample |
+| Supply current, switches open | at most 20 uA | 16.9 uA | typical | idle |
+| VPTAT slope | 1710 to 1890 uV/K | 1845.6 uV/K | typical | tempco |
+| Temperature read through both switches | at most 2.0 C | 0.80 C | fast_hot | function |
+| VPTAT buffer phase margin | at least 60 deg | 85.9 deg | fast_hot | stab |
+| VREF buffer phase margin | at least 60 deg | 81.7 deg | fast_hot | stab |
+| VREF box drift (stretch) | at most 80 ppm/K | 20.0 ppm/K | slow_cold, 1.98 V | tempco |
+| One-point trim error (stretch) | at most 3.0 C | 2.14 C | slow_cold, 1.62 V | tempco |
+| One-point trim error, 30 mismatch samples (stretch, project row, not met) | at most 3.0 C | 4.62 C | typical, 1.62 V, sample 21 | tempco |
+| VPTAT change over 1.62 to 1.98 V (project row) | at most 0.5 mV | 0.29 mV | fast_hot, 85 C | line |
+| Noise of one sampled reading, an estimate from .noise (project row) | at most 0.1 K rms | 0.097 K rms | fast_hot | noise |
+| Core loop phase margin at pdiode (project row) | at least 60 deg | 64.6 deg | fast_hot | stab |
+| MC1 above Vdsat (project rows) | at least 0 mV | 135 mV | fast_hot | tempco, line |
+| Reference unit and cascode above Vdsat at 1.62 V (project rows) | at least 0 mV | 28 mV, 56 mV | fast_hot | line |
+| Start-up with both switches closed (project row) | at most 50 us | 32.4 us | slow_cold | startup |
+| Recovery from a 50 us supply dip to 1.3 V (project row) | at most 50 us | 7.25 us | typical | startup_slow |
+| Recovery from a 50 us supply dip to 0 V (project row) | at most 50 us | 29.4 us | slow_cold | startup_slow |
+| Time ok reads high with the core under a tenth of its current (project row, not met) | at most 10 us | 88.5 us | fast_hot, 1 ms ramp | startup_slow |
+| Core current of the drawn core and start-up alone, 10 us ramp (project row) | 0.5 to 2.0 uA | 0.73 to 1.36 uA | slow_cold, fast_hot | core_ramp |
 
-At the typical corner the whole circuit reads temperature through both sampling switches within 0.90 C (function: -40 C reads 0.90 C high, 27 C 0.71 C low, 85 C 0.53 C high), and the tempco sweep gives a two-point-trim error of 0.90 C at 1.8 V without mismatch and at most 1.18 C over 30 mismatch samples at 1.62 and 1.98 V. The real-number model, the trim logic and its flow are not built yet, so their rows are not measured. The project's own rows on start-up, headroom and recovery are in `signoff/hueptat.toml`.
+At the typical corner the whole circuit reads temperature through both sampling switches within 0.76 C (function), and the tempco sweep gives a two-point-trim error of 0.76 C at 1.8 V without mismatch. The drawn cells pass DRC in KLayout and Magic, match in LVS, and occupy 11516 um2 (core) and 1706 um2 (start-up). `doc/crossings.md` holds the four crossings of process, passives, supply and temperature that the corners leave out (`make crossings`, outside CI).
 
-These figures come from `signoff run signoff/hueptat.toml` (SIGNOFF OPEN, with the unbuilt model and logic rows and the reading_noise row open) and from `signoff sim` of each bench at typical.
+The rows that are not met, and every part not yet built (the model, the trim logic and its flow, the datasheet), are listed in `signoff/pending`, which CI prints.
 
-The rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
+## Design
+
+The NMOS pair is nine equal units of W = 96 um, L = 1 um (eight fingers), with MN0 in the centre of a 3 x 3 common-centroid array. MN0 runs at an inversion coefficient of 0.075 to 0.10 over the corners, taken from gm/Id as g(IC) = 2/(1 + sqrt(1 + 4 IC)) of the weak-inversion slope. At that density VPTAT lies at most 1.45 mV from its -20/70 C chord. R1 (12 segments) and Rc (20 segments) are one interdigitated res_high_po array.
+
+Every PMOS mirror unit on pgate is a pfet_01v8_lvt of W = 2 um, L = 4 um under its own W = 28 um, L = 4 um cascode. We moved the units as far toward strong inversion as the reference branch allows at ff, res low, 85 C, 1.62 V. They read gm/Id of 11.5 /V at -40 C and 7.8 /V at 85 C at typical (12.6 to 8.5 at slow_cold, 10.4 to 7.2 at fast_hot), and at that worst crossing the reference unit and its cascode keep 35 mV and 56 mV above Vdsat (line, fast_hot, 85 C). A smaller W/L put the unit into triode there. The pcasc diode (MPB, W = 0.6 um, L = 5 um) is fed by MNB at MN0's current density, and MP1's low-voltage cascode keeps at least 135 mV above Vdsat.
+
+The core's self-bias loop closes at the port pdiode, which the top level joins to pgate, so the stability bench measures it with Tian's probe. Two 44 x 44 um MIM capacitors on pgate give it 64.6 degrees or more. An 8 pF MIM on vp and on vbg band-limits the branch and core noise, and the VPTAT buffer has a degenerated mirror load and a 2.8 pF Miller capacitor (doc/notes/reading_noise.md).
+
+The temperature-error budget of the plan (VPTAT chord 0.9 C, VREF drift 0.7 C, margin 0.4 C) gains a noise line. At most 0.1 K rms per reading, three sigma takes 0.3 C of the margin.
 
 ## Running it
 
@@ -63,25 +75,25 @@ The four crossings of process, passives, supply and temperature that the locked 
 
     make crossings
 
-`bash .ci/run` does what CI does. It installs pytest, netlists the schematics, runs `make test` and then `signoff run` on every configuration in `signoff/`.
+`bash .ci/run` does what CI does. It installs pytest, netlists the schematics, draws the core and start-up with Magic (`make layout`), runs `make test` and then `signoff run` on every configuration in `signoff/`: `hueptat.toml` judges every row on the whole IP with the drawn cells extracted, and `hueptat_core.toml` judges the two drawn cells' DRC, LVS and extraction with rows on the core and start-up alone. `make plots` redraws `doc/hueptat_core.png` and `doc/hueptat_startup.png` from the built layout.
 
-The project needs these tools on the path: ngspice, xschem, GNU make, python3 with pip, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the benches against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools on the path: ngspice, xschem, Magic, GNU make, python3 with pip, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the benches against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Ports
 
 | Cell | Ports | Contents |
 |---|---|---|
 | hueptat | vdd vss vptat vref ok | top level, hand-written SPICE in `spice/hueptat.spice` |
-| hueptat_core | vdd vss pgate pcasc | MN0, MN1 (8 units), MNc1, R1, Rc, MP0 (3 units) and MP1 with cascodes, pcasc bias, 3.9 pF on pgate |
-| hueptat_startup | vdd vss pgate pcasc ok | cascoded sense copy, reference-chain pull-down, kick on pgate and pcasc, inverter pair to `ok` |
+| hueptat_core | vdd vss pgate pcasc pdiode | MN0, MN1 (8 units), MNc1, R1, Rc, MP0 (3 units) and MP1 with cascodes, pcasc bias, 7.8 pF on pgate; drawn in `layout/hueptat_core.tcl` |
+| hueptat_startup | vdd vss pgate pcasc ok | cascoded sense copy, reference-chain pull-down, kick on pgate and pcasc, inverter pair to `ok`; drawn in `layout/hueptat_startup.tcl` |
 | hueptat_refbranch | vdd vss pgate pcasc vbg | three cascoded units, R2 (54 segments), Q1 pnp_05v5_W3p40L3p40 |
 | hueptat_ptatbranch | vdd vss pgate pcasc vp | three cascoded units, R3 (54 segments) |
 | hueptat_buf_ptat | vdd vss pgate in fb out | two-stage Miller buffer, pfet_01v8_lvt input pair |
 | hueptat_buf_ref | vdd vss pgate in fb out | two-stage Miller buffer, nfet_01v8 input pair |
 
-`ok` is high once the core conducts. The buffers bring their inverting input out as `fb`, which the top level ties to `out`, so that the stability bench can break each follower loop at a pin.
+`ok` is high once the core conducts, and only says that. VREF leaves its 1% window below a supply of 1.37 to 1.48 V, while the core keeps its current to about 0.9 V, so the MCU must hold readings until its own brown-out level clears. pdiode is the drain of the core's diode side and is joined to pgate at the top level. The buffers bring their inverting input out as `fb`, which the top level ties to `out`, so that the stability bench can break each follower loop at a pin.
 
-Every resistor is a string of one res_high_po unit segment (W = 0.69 um, L = 20 um), so R2/R1 and R3/R1 hold over corners. Every mirror device is a pfet_01v8_lvt unit of W = 4 um, L = 2 um with its own W = 28 um, L = 4 um cascode.
+Every resistor is a string of one res_high_po unit segment (W = 0.69 um, L = 20 um), so R2/R1 and R3/R1 hold over corners. Every mirror device is a pfet_01v8_lvt unit of W = 2 um, L = 4 um with its own W = 28 um, L = 4 um cascode.
 
 ## Layout of the repository
 

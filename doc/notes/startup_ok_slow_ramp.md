@@ -1,0 +1,15 @@
+# ok rises early on a slow ramp at fast_hot
+
+The row startup_ok_dead_high allows ok to read high for at most 10 us while the core carries under a tenth of its current. It read 1 us before the mirror units moved to W/L 0.5 (design review T1). Afterwards startup_slow at fast_hot read 73 us on the extracted core, all of it on the 1 ms ramp.
+
+On that ramp the sense copy beats its pull-down at about 0.99 V of supply, because the gate-at-vdd reference chain carries little current there. The kick lets go with the core at about 3% of its current, and ok follows vdd from then on. The core then has to regenerate on its own, which it does slowly near 1 V. The stronger units need more headroom, and pgate carries the large compensation capacitors. The core reached 10% at 1.02 V (schematic, MNB at its old size), 30 mV and 15 us after ok.
+
+We made three attempts, each a `signoff sim ... startup_slow --corner fast_hot` run.
+
+1. MNB back at MN0's current density (W = 16 um). The wider MN0 had lowered node A and with it the pcasc bias current, so pcasc sat high and the MP0 units were short of headroom at low supply. This took the figure from 73 us to 15 us (schematic) and 16.5 us (extracted), and it is kept because the reference branch needed it too.
+2. A pull-down twice as strong (MNPD W = 2 um), so that the kick holds to a higher core current. This gave 14.5 us (schematic). The release point hardly matters, because the core current climbs steeply with supply there. It was not kept.
+3. pcasc 20 mV lower (MPB L = 6 um). This gave 11 us (schematic), but it left the reference-branch cascode 27 mV above Vdsat at ff, res low, 85 C, 1.62 V. It was not kept.
+
+The pgate capacitors then grew from 38 to 44 um squares, so that the core loop keeps 60 degrees on the extracted core (design review T6). The slower regeneration moved this row to 88.5 us at fast_hot, and the row stands in `signoff/pending` with that figure.
+
+All of this happens near 1 V, well below the 1.62 V supply range, where the MCU is held in reset by its own brown-out detector. The fix we expect to work is a separate sense node for ok with a pull-down several times that of the kick's node, so that ok waits for a larger share of the core current. That changes the drawn start-up and is not done yet.
