@@ -47,7 +47,7 @@ The core and start-up are simulated as extracted from their layouts (capacitance
 | Time ok reads high with the core under a tenth of its current (project row, not met) | at most 10 us | 88.5 us | fast_hot, 1 ms ramp | startup_slow |
 | Core current of the drawn core and start-up alone, 10 us ramp (project row) | 0.5 to 2.0 uA | 0.73 to 1.36 uA | slow_cold, fast_hot | core_ramp |
 
-At the typical corner the whole circuit reads temperature through both sampling switches within 0.76 C (function), and the tempco sweep gives a two-point-trim error of 0.76 C at 1.8 V without mismatch. The drawn cells pass DRC in KLayout and Magic, match in LVS, and occupy 11516 um2 (core) and 1706 um2 (start-up). `doc/crossings.md` holds the four crossings of process, passives, supply and temperature that the corners leave out (`make crossings`, outside CI).
+At the typical corner the whole circuit reads temperature through both sampling switches within 0.77 C (function), and the tempco sweep gives a two-point-trim error of 0.76 C at 1.8 V without mismatch. The drawn cells pass DRC in KLayout and Magic, match in LVS, and occupy 11516 um2 (core) and 1706 um2 (start-up). `doc/crossings.md` holds the four crossings of process, passives, supply and temperature that the corners leave out (`make crossings`, outside CI).
 
 The rows that are not met, and every part not yet built (the model, the trim logic and its flow, the datasheet), are listed in `signoff/pending`, which CI prints.
 
@@ -101,7 +101,8 @@ Every resistor is a string of one res_high_po unit segment (W = 0.69 um, L = 20 
 |---|---|
 | `xschem/` | leaf schematics and symbols; `hueptat_branches.py` generates the two branch cells |
 | `spice/hueptat.spice` | top level |
+| `layout/` | Magic scripts that draw the core and start-up, and `plot.py`, which draws their pictures in `doc/` |
 | `bench/` | one ngspice deck per bench, the ADC load fixture, and `trim_reading.py`, the function bench's trim |
 | `signoff/` | the sign-off configuration, the locked limits (a copy, never edited) and the pending list |
 | `tests/` | pytest tests; `tests/cases/` holds their inputs and stand-in cells, `tests/faults/` the planted faults |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes, the crossings record and pictures of the drawn cells |

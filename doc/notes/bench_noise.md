@@ -2,13 +2,13 @@
 
 The noise bench closes both switches, so each 2 pF capacitor tracks its buffer, and runs `.noise` at the corner's own operating point. The reading is taken as v(capptat) less r·v(capref), where r is VPTAT/VREF at that operating point, because the ADC code follows VPTAT/VREF and a small change of it is proportional to that difference. The difference is a noiseless VCVS in the bench, so correlated noise from the shared core partly cancels as it does in the code. Its rms over 1 Hz to 1 GHz is divided by the slope of VPTAT − r·VREF, taken from two operating points 0.5 K either side of the corner temperature.
 
-| Corner (schematic, `signoff sim signoff/hueptat.toml noise`) | VPTAT | VREF | Reading | Slope | Reading noise |
+| Corner (first transistor level, schematic, `signoff sim signoff/hueptat.toml noise`) | VPTAT | VREF | Reading | Slope | Reading noise |
 |---|---|---|---|---|---|
 | typical | 604 uV | 615 uV | 485 uV | 1848 uV/K | 0.26 K |
 | slow_cold | 485 uV | 485 uV | 400 uV | 1741 uV/K | 0.23 K |
 | fast_hot | 725 uV | 745 uV | 580 uV | 1931 uV/K | 0.30 K |
 
-The row `reading_noise` (at most 0.1 K rms) is missed at every corner and stands in `signoff/pending`. The band edges hardly matter. At typical, starting at 10 mHz raises the reading noise by 0.2%, stopping at 10 GHz changes it by under 0.1%, and 100 points a decade in place of 20 moves it by 0.1%.
+These are the first transistor level's figures. The design changes that bring the row `reading_noise` (at most 0.1 K rms) within its limit are in `reading_noise.md`. The band edges hardly matter. At typical, starting at 10 mHz raises the reading noise by 0.2%, stopping at 10 GHz changes it by under 0.1%, and 100 points a decade in place of 20 moves it by 0.1%.
 
 ## Bench traps
 
