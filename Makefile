@@ -33,7 +33,7 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@
 
 # Needs KLayout's Python module, which $(PYTHON_EXE) has.
-plots: $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard $(DRAWN:%=layout/%.tcl)))
+plots: layout
 	$(PYTHON_EXE) layout/plot.py
 
 # BENCHES

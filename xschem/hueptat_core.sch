@@ -238,7 +238,7 @@ C {devices/lab_pin.sym} -160 150 0 0 {name=l147 lab=b}
 
 T {PGATE COMPENSATION} 1340 -420 0 0 0.3 0.3 {}
 T {The loop through B, A and pgate has three poles within a decade and a gain of 2.2.
-These caps make pgate dominant, with at least 70 degrees of margin and no outside load.} 1340 -390 0 0 0.2 0.2 {}
+Two 44 x 44 um caps make pgate dominant, with about 65 degrees at pdiode on the extracted core.} 1340 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -300 0 0 {name=CPG1 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 -330 0 0 {name=l160 lab=pgate}
 C {devices/lab_pin.sym} 1360 -270 0 0 {name=l161 lab=vdd}
