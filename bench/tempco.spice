@@ -30,7 +30,7 @@ xmonitor vdd xdut.xfrontend.xcore.a xdut.xfrontend.xcore.b xdut.pgate xdut.xfron
 set num_threads=1
 save vptat vref xdut.xfrontend.xcore.d1 mon_core
 save mon_kick_gate mon_kick_cascode
-save mon_sense mon_pull xdut.pgate xdut.xfrontend.xcore.mid1 xdut.xfrontend.vp
+save ok vdd mon_sense mon_pull xdut.pgate xdut.xfrontend.xcore.mid1 xdut.xfrontend.vp
 save @m.xmonitor.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xfrontend.xptatbranch.xmp3a.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xdut.xfrontend.xptatbranch.xmp3a.msky130_fd_pr__pfet_01v8_lvt[id]
 
@@ -46,6 +46,7 @@ let icore = v(mon_core)
 let ikick = abs(v(mon_kick_gate)) + abs(v(mon_kick_cascode))
 let isense = abs(v(mon_sense))
 let ipull = abs(v(mon_pull))
+let ok_share = v(ok) / v(vdd)
 let vds_mn1 = v(xdut.xfrontend.xcore.d1)
 let mc1_margin = v(xdut.xfrontend.xcore.mid1) - v(xdut.pgate) - abs(@m.xmonitor.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let unit_gm_id = @m.xdut.xfrontend.xptatbranch.xmp3a.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xdut.xfrontend.xptatbranch.xmp3a.msky130_fd_pr__pfet_01v8_lvt[id])
@@ -106,7 +107,8 @@ let mn1_vds_vt_min = vecmin(vds_mn1 / (8.617333e-5 * (t + 273.15)))
 
 print core_current_ua core_current_cold_ua core_current_hot_ua
 let mc1_margin_mv = 1000 * vecmin(mc1_margin)
-print kick_current_na sense_ratio_min mn1_vds_vt_min mc1_margin_mv
+let ok_high_min = vecmin(ok_share)
+print kick_current_na sense_ratio_min ok_high_min mn1_vds_vt_min mc1_margin_mv
 
 * MIRROR UNIT INVERSION
 * A unit of the PTAT branch stands for every unit on pgate.

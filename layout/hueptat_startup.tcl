@@ -2,6 +2,8 @@
 set mps_w 2;     set mps_l 4       ;# sense copy, one core mirror unit
 set mcs_w 28;    set mcs_l 4       ;# sense cascode
 set mnpd_w 1;    set mnpd_l 20     ;# sense pull-down
+set mnpo_w 4;    set mnpo_l 20     ;# ok pull-down, four times the sense pull-down
+set mco_w 2;     set mco_l 4       ;# ok copy and its cascode
 set mnrd_w 8;    set mnrd_l 20     ;# pull-down diode
 set mnr_w 0.6;   set mnr_l 20      ;# reference chain segment
 set inv_pw 1;    set inv_nw 0.42;  set inv_l 0.35
@@ -104,6 +106,8 @@ set y_rd [expr {$yc(10) + [ring_n $mnr_w] + $gap + [ring_n $mnrd_w]}]
 set y_pd [expr {$y_rd + [ring_n $mnrd_w] + $gap + [ring_n $mnpd_w]}]
 place MNRD $nfet 0 $y_rd w $mnrd_w l $mnrd_l viagl 100 viagr 100
 place MNPD $nfet 0 $y_pd w $mnpd_w l $mnpd_l viagl 100
+set y_po [expr {$y_pd + [ring_n $mnpd_w] + $gap + [ring_n $mnpo_w]}]
+place MNPO $nfet 0 $y_po w $mnpo_w l $mnpo_l viagl 100
 
 # gates of the chain at vdd, first segment's drain at vdd
 set gy [gate_n $mnr_w]
@@ -119,10 +123,20 @@ rect m1 -1 [expr {$y_rd+$gy}] 1 [expr {$y_pd-[gate_n $mnpd_w]}]
 # sources to the ring
 rect m1 [expr {$sx-0.115}] [expr {$y_rd-0.5}] [expr {[ring_x $mnrd_l]+0.03}] [expr {$y_rd+0.5}]
 tie_left 0 $y_pd $mnpd_l
+tie_left 0 $y_po $mnpo_l
+
+# pbias to the ok pull-down on metal 2, from the diode's own gate contact, beside the sense
+# pull-down rather than through its gate
+set pbias_x -6.0
+set pbias_y1 [expr {$y_rd + [gate_n $mnrd_w]}]
+set pbias_y2 [expr {$y_po - [gate_n $mnpo_w]}]
+via1 $pbias_x $pbias_y1
+via1 $pbias_x $pbias_y2
+wire m2 0.3 $pbias_x $pbias_y1 $pbias_x $pbias_y2
 
 # vss spine on the left ring sides
 set rx [ring_x $mnr_l]
-rect m1 [expr {-$rx-0.03}] -3.25 [expr {-$rx+0.2}] [expr {$y_pd + [ring_n $mnpd_w] - 0.11}]
+rect m1 [expr {-$rx-0.03}] -3.25 [expr {-$rx+0.2}] [expr {$y_po + [ring_n $mnpo_w] - 0.11}]
 
 # PMOS COLUMN
 set px 15.0
@@ -146,6 +160,28 @@ rect m1 $sx [expr {$y_pd-0.115}] [expr {$px-[sd $mcs_l]}] [expr {$y_pd+0.115}]
 rect m1 [expr {$sense_x-0.2}] [expr {$y_pd-0.115}] [expr {$sense_x+0.2}] $sense_y
 via1 $sense_x $sense_y
 
+# OK COPY
+# A row above the sense cascode. MCO takes pcasc from the top gate contact of MCS.
+set y_ok [expr {$y_cs + [ring_p $mcs_w] + 1.5 + [ring_p $mco_w]}]
+set px2 [expr {$px + 2*[ring_x $mco_l] + 1.5}]
+place MCO $pfet_lvt $px $y_ok w $mco_w l $mco_l
+place MPO $pfet_lvt $px2 $y_ok w $mco_w l $mco_l viagl 100
+rect nwell [expr {$px-[ring_x $mcs_l]-0.18}] [expr {$y_cs+[ring_p $mcs_w]}] \
+    [expr {$px2+[ring_x $mco_l]+0.18}] [expr {$y_ok+[ring_p $mco_w]+0.18}]
+tie_left $px2 $y_ok $mco_l
+rect m1 [expr {$px-1}] [expr {$y_cs+[gate_p $mcs_w]}] [expr {$px+1}] [expr {$y_ok-[gate_p $mco_w]}]
+
+# okmid: cascode source to copy drain, over the copy's source strip
+set okmid_y [expr {$y_ok - 0.5}]
+via1 [expr {$px+[sd $mco_l]}] $okmid_y
+via1 [expr {$px2+[sd $mco_l]}] $okmid_y
+wire m2 0.3 [expr {$px+[sd $mco_l]}] $okmid_y [expr {$px2+[sd $mco_l]}] $okmid_y
+
+# oksense: ok pull-down drain to cascode drain
+rect m1 $sx [expr {$y_ok-0.115}] [expr {$px-[sd $mco_l]}] [expr {$y_ok+0.115}]
+set oksense_y [expr {$y_ok + 0.6}]
+via1 [expr {$px-[sd $mco_l]}] $oksense_y
+
 # LOGIC COLUMN
 set lx0 20.5
 proc lx {l} { expr {$::lx0 + [ring_x $l]} }
@@ -155,21 +191,26 @@ set y_i2n [expr {$y_kg + $pitch}]
 set y_i1n [expr {$y_i2n + $pitch}]
 set y_i2p [expr {$y_i1n + 5.5}]
 set y_i1p [expr {$y_i2p + 4.0}]
+set y_i3n 4.0
+set y_i3p [expr {$y_i1p + 4.0}]
 place MKC $nfet [lx $kick_l] $y_kc w $kick_w l $kick_l viagl 100
 place MKG $nfet [lx $kick_l] $y_kg w $kick_w l $kick_l viagl 100
 place MI2N $nfet [lx $inv_l] $y_i2n w $inv_nw l $inv_l viagl 100
 place MI1N $nfet [lx $inv_l] $y_i1n w $inv_nw l $inv_l viagl 100
 place MI2P $pfet [lx $inv_l] $y_i2p w $inv_pw l $inv_l viagl 100
 place MI1P $pfet [lx $inv_l] $y_i1p w $inv_pw l $inv_l viagl 100
+place MI3N $nfet [lx $inv_l] $y_i3n w $inv_nw l $inv_l viagl 100
+place MI3P $pfet [lx $inv_l] $y_i3p w $inv_pw l $inv_l viagl 100
 rect nwell [expr {$lx0-0.18}] [expr {$y_i2p-[ring_p $inv_pw]-0.18}] \
-    [expr {$lx0+2*[ring_x $inv_l]+0.18}] [expr {$y_i1p+[ring_p $inv_pw]+0.18}]
-foreach {y l} [list $y_kc $kick_l $y_kg $kick_l $y_i2n $inv_l $y_i1n $inv_l $y_i2p $inv_l $y_i1p $inv_l] {
+    [expr {$lx0+2*[ring_x $inv_l]+0.18}] [expr {$y_i3p+[ring_p $inv_pw]+0.18}]
+foreach {y l} [list $y_kc $kick_l $y_kg $kick_l $y_i2n $inv_l $y_i1n $inv_l $y_i2p $inv_l $y_i1p $inv_l \
+        $y_i3n $inv_l $y_i3p $inv_l] {
     tie_left [lx $l] $y $l
 }
 
 # ring spines: vss below, vdd above
 rect m1 [expr {$lx0-0.03}] -3.25 [expr {$lx0+0.2}] [expr {$y_i1n+[ring_n $inv_nw]-0.11}]
-rect m1 [expr {$lx0-0.03}] [expr {$y_i2p-[ring_p $inv_pw]+0.11}] [expr {$lx0+0.2}] [expr {$y_i1p+[ring_p $inv_pw]-0.11}]
+rect m1 [expr {$lx0-0.03}] [expr {$y_i2p-[ring_p $inv_pw]+0.11}] [expr {$lx0+0.2}] [expr {$y_i3p+[ring_p $inv_pw]-0.11}]
 via1 [expr {$lx0+0.085}] [expr {$y_i1p-0.5}]
 
 # gate contacts lifted above each ring to a via
@@ -185,14 +226,16 @@ gate_via $ix $y_i2n [expr {$y_i2n+[gate_n $inv_nw]}] [expr {$y_i2n+1.5}]
 gate_via $ix $y_i1n [expr {$y_i1n+[gate_n $inv_nw]}] [expr {$y_i1n+1.5}]
 gate_via $ix $y_i2p [expr {$y_i2p+[gate_p $inv_pw]}] [expr {$y_i2p+2.0}]
 gate_via $ix $y_i1p [expr {$y_i1p+[gate_p $inv_pw]}] [expr {$y_i1p+1.9}]
+gate_via $ix $y_i3n [expr {$y_i3n+[gate_n $inv_nw]}] [expr {$y_i3n+1.5}]
+gate_via $ix $y_i3p [expr {$y_i3p+[gate_p $inv_pw]}] [expr {$y_i3p+1.9}]
 
 # The unused bottom gate contacts of the short devices are below the metal1 minimum
 # area, so each is extended outwards.
-foreach {y w} [list $y_i2n $inv_nw $y_i1n $inv_nw] {
+foreach {y w} [list $y_i2n $inv_nw $y_i1n $inv_nw $y_i3n $inv_nw] {
     set g [expr {$y - [gate_n $w]}]
     rect m1 [expr {$ix-0.155}] [expr {$g-0.27}] [expr {$ix+0.155}] [expr {$g+0.115}]
 }
-foreach {y w} [list $y_i2p $inv_pw $y_i1p $inv_pw] {
+foreach {y w} [list $y_i2p $inv_pw $y_i1p $inv_pw $y_i3p $inv_pw] {
     set g [expr {$y - [gate_p $w]}]
     rect m1 [expr {$ix-0.155}] [expr {$g-0.27}] [expr {$ix+0.155}] [expr {$g+0.115}]
 }
@@ -200,7 +243,7 @@ foreach {y w} [list $y_i2p $inv_pw $y_i1p $inv_pw] {
 # drain vias
 set kd [expr {$kx + [sd $kick_l]}]
 set id [expr {$ix + [sd $inv_l]}]
-foreach {x y} [list $kd $y_kc $kd $y_kg $id $y_i2n $id $y_i1n $id $y_i2p $id $y_i1p] {
+foreach {x y} [list $kd $y_kc $kd $y_kg $id $y_i2n $id $y_i1n $id $y_i2p $id $y_i1p $id $y_i3n $id $y_i3p] {
     via1 $x $y
 }
 
@@ -210,9 +253,10 @@ set ok_x 25.0
 set sense_trunk 26.0
 set pgate_x 23.2
 set vdd_x 19.5
+set okb_x 27.0
+set oksense_x 28.0
 
-foreach {x y} [list $kx [expr {$y_kc+1.5}] $kx [expr {$y_kg+1.5}] $ix [expr {$y_i2n+1.5}] \
-        $id $y_i1n $ix [expr {$y_i2p+2.0}] $id $y_i1p] {
+foreach {x y} [list $kx [expr {$y_kc+1.5}] $kx [expr {$y_kg+1.5}] $id $y_i1n $id $y_i1p] {
     wire m2 0.3 $x $y $kick_x $y
     via2 $kick_x $y
 }
@@ -223,6 +267,18 @@ foreach y [list $y_i2n $y_i2p] {
     via2 $ok_x $y
 }
 wire m3 0.3 $ok_x $y_i2n $ok_x $y_i2p
+
+foreach {x y} [list $ix [expr {$y_i2n+1.5}] $ix [expr {$y_i2p+2.0}] $id $y_i3n $id $y_i3p] {
+    wire m2 0.3 $x $y $okb_x $y
+    via2 $okb_x $y
+}
+wire m3 0.3 $okb_x $y_i3n $okb_x $y_i3p
+
+foreach {x y} [list $ix [expr {$y_i3n+1.5}] $ix [expr {$y_i3p+1.9}] [expr {$px-[sd $mco_l]}] $oksense_y] {
+    wire m2 0.3 $x $y $oksense_x $y
+    via2 $oksense_x $y
+}
+wire m3 0.3 $oksense_x [expr {$y_i3n+1.5}] $oksense_x $oksense_y
 
 foreach {x y} [list $ix [expr {$y_i1n+1.5}] $ix [expr {$y_i1p+1.9}]] {
     wire m2 0.3 $x $y $sense_trunk $y
@@ -242,6 +298,14 @@ wire m3 0.3 $pgate_x $pgate_y $pgate_x $y_kg
 via2 $pgate_x $y_kg
 wire m2 0.3 $kd $y_kg $pgate_x $y_kg
 
+# pgate on to the ok copy's bottom gate contact
+set gb [expr {$y_ok - [gate_p $mco_w]}]
+set pgate_top [expr {$y_ok - [ring_p $mco_w] - 0.6}]
+gate_via $px2 $gb $gb $pgate_top
+wire m2 0.3 $px2 $pgate_top $pgate_x $pgate_top
+via2 $pgate_x $pgate_top
+wire m3 0.3 $pgate_x $y_kg $pgate_x $pgate_top
+
 # pcasc: kick drain to the bottom gate contact of the cascode
 set gb [expr {$y_cs - [gate_p $mcs_w]}]
 set pcasc_y [expr {$y_cs - [ring_p $mcs_w] - 0.75}]
@@ -260,6 +324,12 @@ via2 $vdd_x $vdd_y
 wire m3 0.3 $vdd_x $vdd_y $vdd_x [expr {$y_i1p-0.5}]
 via2 $vdd_x [expr {$y_i1p-0.5}]
 wire m2 0.3 $vdd_x [expr {$y_i1p-0.5}] [expr {$lx0+0.085}] [expr {$y_i1p-0.5}]
+
+# vdd on up to the ring of the ok copy, whose source is tied to it
+set ok_ring_y [expr {$y_ok - 1.3}]
+wire m3 0.3 $vdd_x [expr {$y_i1p-0.5}] $vdd_x $ok_ring_y
+via2 $vdd_x $ok_ring_y
+via1 [expr {$px2-[ring_x $mco_l]+0.085}] $ok_ring_y
 
 # vss rail
 rect m1 [expr {-$rx-0.03}] -3.25 [expr {$lx0+0.2}] -2.75

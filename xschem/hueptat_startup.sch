@@ -97,8 +97,8 @@ C {devices/lab_pin.sym} -280 260 0 0 {name=l88 lab=vdd}
 C {devices/lab_pin.sym} -240 290 0 0 {name=l89 lab=pbias}
 C {devices/lab_pin.sym} -240 260 0 0 {name=l90 lab=vss}
 
-T {INVERTER PAIR} 400 -500 0 0 0.3 0.3 {}
-T {minimum logic, L = 0.35} 400 -470 0 0 0.2 0.2 {}
+T {INVERTERS} 400 -500 0 0 0.3 0.3 {}
+T {minimum logic, L = 0.35. MI1 drives the kick, MI3 and MI2 buffer ok.} 400 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MI1P L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -430 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l22 lab=sense}
@@ -111,12 +111,12 @@ C {devices/lab_pin.sym} 420 -250 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 420 -280 0 0 {name=l28 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MI2P L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -430 0 0 {name=l29 lab=vdd}
-C {devices/lab_pin.sym} 580 -400 0 0 {name=l30 lab=kick}
+C {devices/lab_pin.sym} 580 -400 0 0 {name=l30 lab=okb}
 C {devices/lab_pin.sym} 620 -370 0 0 {name=l31 lab=ok}
 C {devices/lab_pin.sym} 620 -400 0 0 {name=l32 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -280 0 0 {name=MI2N L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -310 0 0 {name=l33 lab=ok}
-C {devices/lab_pin.sym} 580 -280 0 0 {name=l34 lab=kick}
+C {devices/lab_pin.sym} 580 -280 0 0 {name=l34 lab=okb}
 C {devices/lab_pin.sym} 620 -250 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 620 -280 0 0 {name=l36 lab=vss}
 
@@ -133,3 +133,34 @@ C {devices/lab_pin.sym} 620 -90 0 0 {name=l41 lab=pcasc}
 C {devices/lab_pin.sym} 580 -60 0 0 {name=l42 lab=kick}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 620 -60 0 0 {name=l44 lab=vss}
+
+T {OK SENSE} 800 -500 0 0 0.3 0.3 {}
+T {A second copy against a pull-down four times MNPD, so ok rises only once the core carries
+about four times the current that releases the kick. A slow ramp near 1 V then leaves ok low
+while the core regenerates.} 800 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 0 0 {name=MPO L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 -430 0 0 {name=l91 lab=vdd}
+C {devices/lab_pin.sym} 780 -400 0 0 {name=l92 lab=pgate}
+C {devices/lab_pin.sym} 820 -370 0 0 {name=l93 lab=okmid}
+C {devices/lab_pin.sym} 820 -400 0 0 {name=l94 lab=vdd}
+T {cascode on pcasc, as MCS, so a dead pcasc keeps ok low} 840 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -280 0 0 {name=MCO L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 -310 0 0 {name=l95 lab=okmid}
+C {devices/lab_pin.sym} 780 -280 0 0 {name=l96 lab=pcasc}
+C {devices/lab_pin.sym} 820 -250 0 0 {name=l97 lab=oksense}
+C {devices/lab_pin.sym} 820 -280 0 0 {name=l98 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -160 0 0 {name=MNPO L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -190 0 0 {name=l99 lab=oksense}
+C {devices/lab_pin.sym} 780 -160 0 0 {name=l100 lab=pbias}
+C {devices/lab_pin.sym} 820 -130 0 0 {name=l101 lab=vss}
+C {devices/lab_pin.sym} 820 -160 0 0 {name=l102 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=MI3P L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -430 0 0 {name=l103 lab=vdd}
+C {devices/lab_pin.sym} 980 -400 0 0 {name=l104 lab=oksense}
+C {devices/lab_pin.sym} 1020 -370 0 0 {name=l105 lab=okb}
+C {devices/lab_pin.sym} 1020 -400 0 0 {name=l106 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -280 0 0 {name=MI3N L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -310 0 0 {name=l107 lab=okb}
+C {devices/lab_pin.sym} 980 -280 0 0 {name=l108 lab=oksense}
+C {devices/lab_pin.sym} 1020 -250 0 0 {name=l109 lab=vss}
+C {devices/lab_pin.sym} 1020 -280 0 0 {name=l110 lab=vss}

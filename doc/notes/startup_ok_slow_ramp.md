@@ -12,4 +12,13 @@ We made three attempts, each a `signoff sim ... startup_slow --corner fast_hot` 
 
 The pgate capacitors then grew from 38 to 44 um squares, so that the core loop keeps 60 degrees on the extracted core (design review T6). The slower regeneration moved this row to 88.5 us at fast_hot, and the row stands in `signoff/pending` with that figure.
 
-All of this happens near 1 V, well below the 1.62 V supply range, where the MCU is held in reset by its own brown-out detector. The fix we expect to work is a separate sense node for ok with a pull-down several times that of the kick's node, so that ok waits for a larger share of the core current. That changes the drawn start-up and is not done yet.
+All of this happens near 1 V, well below the 1.62 V supply range, where the MCU is held in reset by its own brown-out detector.
+
+## Fix
+
+The fourth attempt gave ok its own sense node. A second copy (MPO with its cascode MCO, both W=2 L=4 on pgate and pcasc) works against a pull-down MNPO four times MNPD (W=4 L=20 on pbias), and two inverters (MI3, MI2) buffer it to ok. ok now rises only once the core carries about four times the current that releases the kick, so the kick still lets go early and the core regenerates while ok stays low. The kick node keeps its own copy and pull-down, and its sense ratio row is unchanged.
+
+- startup_slow on the extracted start-up: ok_dead_high_us 1.77 at fast_hot, 2.55 at slow_cold and 0.34 at typical (schematic before drawing: 2.0, 0.23 and 0.47).
+- The ok node's pull-down draws at most a quarter of a unit's current once ok is high, and idle still reads 16.97 uA at typical.
+- tempco prints ok_high_min, the lowest ok as a share of vdd over -40 to 85 C, for the new row startup_ok_high. It reads 1.0 at slow_cold and 1.98 V, where the sense ratio is lowest (19.9, so 5.0 on the ok node).
+- The start-up grew from 1706 to 2006 um2. MNPO sits above MNPD and takes pbias on metal 2 from MNRD's gate contact, so the planted pull-down fault still leaves it on pbias, as in the schematic.
