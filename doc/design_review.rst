@@ -137,5 +137,5 @@ and the other blocks as schematics, except where a case names another run.
    * - T8
      - ok says only that the core runs, while VREF leaves its 1% window below 1.37 to 1.48 V.
      - Minor
-     - The README's port table says so, and that the MCU must hold readings until its own brown-out level clears. On a 1 ms ramp at fast_hot ok rises near 1.0 V before the core has a tenth of its current, for 88.5 us, which stands in signoff/pending (doc/notes/startup_ok_slow_ramp.md).
-     - startup_slow: ok_dead_high_us 0 at typical, 1 at slow_cold, 88.5 at fast_hot (not met).
+     - The README's port table says so, and that the MCU must hold readings until its own brown-out level clears. On a 1 ms ramp at fast_hot ok rose near 1.0 V before the core had a tenth of its current, for 88.5 us. ok now has its own sense node with a pull-down four times that of the kick's, so it waits for the core (doc/notes/startup_ok_slow_ramp.md), and tempco's row startup_ok_high shows it high in normal operation.
+     - startup_slow on the extracted start-up: ok_dead_high_us 0.34 at typical, 2.55 at slow_cold, 1.77 at fast_hot. tempco: ok_high_min 1.0 at slow_cold, 1.98 V.

@@ -44,10 +44,10 @@ The core and start-up are simulated as extracted from their layouts (capacitance
 | Start-up with both switches closed (project row) | at most 50 us | 32.4 us | slow_cold | startup |
 | Recovery from a 50 us supply dip to 1.3 V (project row) | at most 50 us | 7.25 us | typical | startup_slow |
 | Recovery from a 50 us supply dip to 0 V (project row) | at most 50 us | 29.4 us | slow_cold | startup_slow |
-| Time ok reads high with the core under a tenth of its current (project row, not met) | at most 10 us | 88.5 us | fast_hot, 1 ms ramp | startup_slow |
+| Time ok reads high with the core under a tenth of its current (project row) | at most 10 us | 2.55 us | slow_cold, 1 ms ramp | startup_slow |
 | Core current of the drawn core and start-up alone, 10 us ramp (project row) | 0.5 to 2.0 uA | 0.73 to 1.36 uA | slow_cold, fast_hot | core_ramp |
 
-At the typical corner the whole circuit reads temperature through both sampling switches within 0.77 C (function), and the tempco sweep gives a two-point-trim error of 0.76 C at 1.8 V without mismatch. The drawn cells pass DRC in KLayout and Magic, match in LVS, and occupy 11516 um2 (core) and 1706 um2 (start-up). `doc/crossings.md` holds the four crossings of process, passives, supply and temperature that the corners leave out (`make crossings`, outside CI).
+At the typical corner the whole circuit reads temperature through both sampling switches within 0.77 C (function), and the tempco sweep gives a two-point-trim error of 0.76 C at 1.8 V without mismatch. The drawn cells pass DRC in KLayout and Magic, match in LVS, and occupy 11516 um2 (core) and 2006 um2 (start-up). `doc/crossings.md` holds the four crossings of process, passives, supply and temperature that the corners leave out (`make crossings`, outside CI).
 
 The rows that are not met, and every part not yet built (the model, the trim logic and its flow, the datasheet), are listed in `signoff/pending`, which CI prints.
 
@@ -85,7 +85,7 @@ The project needs these tools on the path: ngspice, xschem, Magic, GNU make, pyt
 |---|---|---|
 | hueptat | vdd vss vptat vref ok | top level, hand-written SPICE in `spice/hueptat.spice` |
 | hueptat_core | vdd vss pgate pcasc pdiode | MN0, MN1 (8 units), MNc1, R1, Rc, MP0 (3 units) and MP1 with cascodes, pcasc bias, 7.8 pF on pgate; drawn in `layout/hueptat_core.tcl` |
-| hueptat_startup | vdd vss pgate pcasc ok | cascoded sense copy, reference-chain pull-down, kick on pgate and pcasc, inverter pair to `ok`; drawn in `layout/hueptat_startup.tcl` |
+| hueptat_startup | vdd vss pgate pcasc ok | cascoded sense copy, reference-chain pull-down, kick on pgate and pcasc, and a second copy against a pull-down four times stronger that drives `ok` through two inverters; drawn in `layout/hueptat_startup.tcl` |
 | hueptat_refbranch | vdd vss pgate pcasc vbg | three cascoded units, R2 (54 segments), Q1 pnp_05v5_W3p40L3p40 |
 | hueptat_ptatbranch | vdd vss pgate pcasc vp | three cascoded units, R3 (54 segments) |
 | hueptat_buf_ptat | vdd vss pgate in fb out | two-stage Miller buffer, pfet_01v8_lvt input pair |
