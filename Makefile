@@ -54,3 +54,17 @@ signoff: netlist layout
 
 clean:
 	rm -rf build
+
+# MODEL
+# model runs the characterisation bench at $(CORNER). model-params regenerates the committed
+# typical parameters from that bench's run folder, and model-records runs outside CI.
+.PHONY: model model-params model-records
+MODEL_RUN := build/signoff/hueptat.sim.model/spec/model
+
+model: netlist layout
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+model-params: netlist layout
+	signoff sim $(CONFIG) model --corner typical
+	@test -s $(MODEL_RUN)/typical/hueptat_params.svh
+	cp $(MODEL_RUN)/typical/hueptat_params.svh model/typical/hueptat_params.svh

@@ -1,0 +1,353 @@
+"""Characterise the Hueptat blocks at one corner, fit the model and compare it with the transistors.
+
+Runs as the signoff command bench `model`, which sets SIGNOFF_DIR, SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_CORNER and SIGNOFF_VDD, and prints its figures as "name = number".
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fit  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+T0 = 27.0
+SUPPLY_ENDS = (1.62, 1.98)
+SUPPLY_MIDDLE = 1.8
+MAIN_TEMPS = [float(t) for t in range(-40, 86, 5)]
+SUPPLY_TEMPS = [float(t) for t in range(-40, 86, 25)]
+WHOLE_TEMPS = [float(t) for t in range(-40, 86, 1)]
+BLOCK_TERMS = ["core", "ptat_gain", "ref_gain", "veb", "ptat_offset", "ref_offset"]
+WHOLE_NODES = ["vptat", "vref", "core", "vp", "vbg", "veb"]
+PARAM_PREFIX = {"core": "CORE", "ptat_gain": "PTAT_GAIN", "ref_gain": "REF_GAIN",
+                "veb": "VEB", "ptat_offset": "PTAT_OFFSET", "ref_offset": "REF_OFFSET"}
+
+# Levels that vp and vbg take at the typical corner, which the buffers' bench sources follow
+PTAT_INPUT_27 = 0.545
+PTAT_INPUT_SLOPE = 1.845e-3
+REF_INPUT = 1.2257
+SOURCE_RESISTANCE = "535k"   # R3 and R2, 54 segments each
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+# DECKS
+
+SPICEINIT = """set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck
+"""
+
+COMMON = """.include {header}
+.include {netlist}
+.include {root}/bench/adc_load.spice
+
+* SUPPLY
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vlogic logic 0 {vdd}
+
+* ADC LOADS, SWITCHES OPEN AND CAPACITORS RESET
+vtrack track 0 0
+vreset reset 0 {vdd}
+xadcptat vptat capptat track reset logic 0 adc_load
+xadcref vref capref track reset logic 0 adc_load
+"""
+
+BLOCKS_DECK = """* Hueptat model characterisation of the core, branches and buffers
+""" + COMMON + """
+* CORE WITH ITS START-UP
+* pdiode joins pgate as at the top level.
+xcore vdd 0 pgate pcasc pgate hueptat_core
+xstartup vdd 0 pgate pcasc ok hueptat_startup
+
+* BRANCHES
+xrefbranch vdd 0 pgate pcasc vbg hueptat_refbranch
+xptatbranch vdd 0 pgate pcasc vp hueptat_ptatbranch
+
+* BUFFERS
+* Each input follows its branch's typical level over temperature through the branch's
+* own resistance, so the buffer sees the product's input level and no branch node.
+bsource_ptat source_ptat 0 V = {ptat_27} + {ptat_slope} * (temper - 27)
+rsource_ptat source_ptat in_ptat {resistance}
+bsource_ref source_ref 0 V = {ref_level}
+rsource_ref source_ref in_ref {resistance}
+xbufptat vdd 0 pgate in_ptat vptat vptat hueptat_buf_ptat
+xbufref vdd 0 pgate in_ref vref vref hueptat_buf_ref
+
+.option reltol=1e-6 vntol=1e-9
+
+.control
+set num_threads=1
+save xcore.a xcore.b vp vbg xrefbranch.emitter vptat vref in_ptat in_ref
+{sweeps}
+.endc
+.end
+"""
+
+SWEEP = """
+alter vsupply dc = {vdd}
+dc temp -40 85 {step}
+let core = v(xcore.a) - v(xcore.b)
+let ptat_gain = v(vp) / core
+let ref_gain = (v(vbg) - v(xrefbranch.emitter)) / core
+let veb = v(xrefbranch.emitter)
+let ptat_offset = v(vptat) - v(in_ptat)
+let ref_offset = v(vref) - v(in_ref)
+wrdata {output} core ptat_gain ref_gain veb ptat_offset ref_offset
+"""
+
+WHOLE_DECK = """* Hueptat model comparison against the whole circuit over temperature
+.include {root}/spice/hueptat.spice
+""" + COMMON + """
+xdut vdd 0 vptat vref ok hueptat
+
+.option reltol=1e-6 vntol=1e-9
+
+.control
+set num_threads=1
+save vptat vref xdut.xfrontend.xcore.a xdut.xfrontend.xcore.b xdut.xfrontend.vp
+save xdut.xfrontend.vbg xdut.xfrontend.xrefbranch.emitter
+dc temp -40 85 1
+let out_ptat = v(vptat)
+let out_ref = v(vref)
+let core = v(xdut.xfrontend.xcore.a) - v(xdut.xfrontend.xcore.b)
+let node_vp = v(xdut.xfrontend.vp)
+let node_vbg = v(xdut.xfrontend.vbg)
+let node_veb = v(xdut.xfrontend.xrefbranch.emitter)
+wrdata whole.dat out_ptat out_ref core node_vp node_vbg node_veb
+.endc
+.end
+"""
+
+
+def other_supplies(vdd0):
+    """The two points of 1.62, 1.8 and 1.98 V that are not the corner's own supply."""
+    points = [SUPPLY_ENDS[0], SUPPLY_MIDDLE, SUPPLY_ENDS[1]]
+    others = [v for v in points if abs(v - vdd0) > 1e-3]
+    if len(others) == 3:
+        others = list(SUPPLY_ENDS)
+    return others
+
+
+def blocks_deck(header, netlist, vdd0):
+    sweeps = SWEEP.format(vdd=vdd0, step=5, output="blocks_main.dat")
+    for index, vdd in enumerate(other_supplies(vdd0), 1):
+        sweeps += SWEEP.format(vdd=vdd, step=25, output=f"blocks_supply_{index}.dat")
+    return BLOCKS_DECK.format(header=header, netlist=netlist, root=ROOT, vdd="{vdd}",
+                              ptat_27=PTAT_INPUT_27, ptat_slope=PTAT_INPUT_SLOPE,
+                              ref_level=REF_INPUT, resistance=SOURCE_RESISTANCE,
+                              sweeps=sweeps)
+
+
+def whole_deck(header, netlist):
+    return WHOLE_DECK.format(header=header, netlist=netlist, root=ROOT, vdd="{vdd}")
+
+
+# SIMULATION
+
+FATAL_MARKS = ("error", "aborted", "timestep too small", "singular matrix",
+               "no convergence", "iteration limit", "cannot recover")
+
+
+def start_ngspice(folder, name):
+    log = open(folder / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.spice"], cwd=folder,
+                               stdout=log, stderr=subprocess.STDOUT)
+    return process, log
+
+
+def finish_ngspice(folder, name, process, log):
+    code = process.wait()
+    log.close()
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if code != 0:
+        raise CharacteriseError(f"ngspice {name}.spice exited with {code}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if any(mark in lowered for mark in FATAL_MARKS):
+            raise CharacteriseError(f"ngspice {name}.spice: {line.strip()}")
+
+
+def simulate(folder, header, netlist, vdd0):
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "blocks.spice").write_text(blocks_deck(header, netlist, vdd0))
+    (folder / "whole.spice").write_text(whole_deck(header, netlist))
+
+    # The two runs share nothing, so they run side by side, one thread each.
+    runs = [(name, *start_ngspice(folder, name)) for name in ("blocks", "whole")]
+    failures = []
+    for name, process, log in runs:
+        try:
+            finish_ngspice(folder, name, process, log)
+        except CharacteriseError as error:
+            failures.append(str(error))
+    if failures:
+        raise CharacteriseError("; ".join(failures))
+
+
+def read_blocks(folder, vdd0):
+    main = fit.read_wrdata(folder / "blocks_main.dat", BLOCK_TERMS, len(MAIN_TEMPS))
+    fit.check_sweep(main["sweep"], MAIN_TEMPS, "blocks_main.dat")
+    supply = []
+    for index, vdd in enumerate(other_supplies(vdd0), 1):
+        name = f"blocks_supply_{index}.dat"
+        table = fit.read_wrdata(folder / name, BLOCK_TERMS, len(SUPPLY_TEMPS))
+        fit.check_sweep(table["sweep"], SUPPLY_TEMPS, name)
+        supply.append((vdd, table))
+    return main, supply
+
+
+def read_whole(folder):
+    table = fit.read_wrdata(folder / "whole.dat", WHOLE_NODES, len(WHOLE_TEMPS))
+    fit.check_sweep(table["sweep"], WHOLE_TEMPS, "whole.dat")
+    return table
+
+
+# FITS
+
+def fit_blocks(main, supply, vdd0):
+    """Model parameters from the block runs, with the largest residual of each fit."""
+    params = {"T0_C": T0, "VDD0": vdd0}
+    residuals = {}
+    for term in BLOCK_TERMS:
+        prefix = PARAM_PREFIX[term]
+        if term == "veb":
+            (value, slope, eta), worst = fit.fit_veb(main["sweep"], main[term], T0)
+            params.update({f"{prefix}_0": value, f"{prefix}_SLOPE": slope, f"{prefix}_ETA": eta})
+        else:
+            (value, slope, bow), worst = fit.fit_temperature(main["sweep"], main[term], T0)
+            params.update({f"{prefix}_0": value, f"{prefix}_T": slope, f"{prefix}_T2": bow})
+        residuals[term] = worst
+
+        temps, supplies, deltas = [], [], []
+        for vdd, table in supply:
+            for temp, value in zip(table["sweep"], table[term]):
+                temps.append(temp)
+                supplies.append(vdd)
+                deltas.append(value - main[term][MAIN_TEMPS.index(temp)])
+        coefficients, worst = fit.fit_supply(temps, supplies, deltas, T0, vdd0)
+        names = ["S", "ST", "ST2", "SS", "SST", "SST2"]
+        params.update({f"{prefix}_{name}": value for name, value in zip(names, coefficients)})
+        residuals[term + "_supply"] = worst
+    return params, residuals
+
+
+def write_params(path, params, corner, vdd0):
+    lines = [f"// Generated by model/characterise.py from block runs at the {corner} corner, {vdd0:g} V.",
+             "// The committed copy in model/typical is regenerated by make model-params."]
+    lines += [f"parameter real {name} = {value:.10e};" for name, value in params.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# MODEL RUN
+
+def run_model(folder, vdd_low, vdd_high=None, vdd_step=0.01):
+    """Sweep the model in Icarus with the parameters in folder; rows of (vdd, T, vptat, vref, core, vp, vbg, veb)."""
+    folder = Path(folder)
+    binary = folder / "hueptat_sweep.vvp"
+    compile_command = ["iverilog", "-g2012", "-I", str(folder), "-o", str(binary),
+                       str(ROOT / "model/hueptat_model.sv"), str(ROOT / "model/hueptat_sweep.sv")]
+    result = subprocess.run(compile_command, capture_output=True, text=True)
+    if result.returncode != 0 or result.stderr.strip():
+        raise CharacteriseError(f"iverilog: {result.stderr.strip() or result.returncode}")
+
+    high = vdd_low if vdd_high is None else vdd_high
+    result = subprocess.run(["vvp", "-n", str(binary), f"+vdd_low={vdd_low}",
+                             f"+vdd_high={high}", f"+vdd_step={vdd_step}"],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise CharacteriseError(f"vvp exited with {result.returncode}: {result.stderr.strip()}")
+    return fit.read_points(result.stdout)
+
+
+# MAIN
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise CharacteriseError("not set: " + " ".join(missing))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise CharacteriseError(f"{name} names no file: {os.environ[name]}")
+    return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+            os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_CORNER"],
+            float(os.environ["SIGNOFF_VDD"]))
+
+
+def main():
+    folder, header, netlist, corner, vdd0 = environment()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    simulate(folder, header, netlist, vdd0)
+    main_table, supply = read_blocks(folder, vdd0)
+    whole = read_whole(folder)
+
+    params, residuals = fit_blocks(main_table, supply, vdd0)
+    write_params(folder / "hueptat_params.svh", params, corner, vdd0)
+    points = run_model(folder, vdd0)
+    if len(points) != len(WHOLE_TEMPS):
+        raise CharacteriseError(f"the model printed {len(points)} points, expected {len(WHOLE_TEMPS)}")
+    fit.check_sweep([point[1] for point in points], WHOLE_TEMPS, "model sweep")
+
+    temps = WHOLE_TEMPS
+    model = {name: [point[index] for point in points]
+             for index, name in enumerate(["vdd", "temp", "vptat", "vref", "core", "vp", "vbg", "veb"])}
+    room = temps.index(T0)
+
+    # MODEL AGAINST THE TRANSISTORS
+    vptat_error, vptat_at = fit.worst_error(temps, model["vptat"], whole["vptat"])
+    vref_error, vref_at = fit.worst_error(temps, model["vref"], whole["vref"])
+    print(f"vptat_error_mv = {1e3 * vptat_error:.4f}")
+    print(f"vptat_error_temp_c = {vptat_at:.0f}")
+    print(f"vref_error_mv = {1e3 * vref_error:.4f}")
+    print(f"vref_error_temp_c = {vref_at:.0f}")
+
+    # BLOCK TERMS AGAINST THE SAME NODES OF THE WHOLE CIRCUIT
+    for name, scale, unit in (("core", 1e6, "uv"), ("vp", 1e3, "mv"), ("vbg", 1e3, "mv"), ("veb", 1e3, "mv")):
+        error, _ = fit.worst_error(temps, model[name], whole[name])
+        print(f"{name}_node_error_{unit} = {scale * error:.4f}")
+
+    # MODEL FIGURES
+    print(f"model_slope_uv_k = {1e6 * fit.end_slope(temps, model['vptat']):.2f}")
+    print(f"model_vptat_v = {model['vptat'][room]:.6f}")
+    print(f"model_vref_v = {model['vref'][room]:.6f}")
+    print(f"transistor_slope_uv_k = {1e6 * fit.end_slope(temps, whole['vptat']):.2f}")
+    print(f"transistor_vref_v = {whole['vref'][room]:.6f}")
+
+    # FITTED PARAMETERS
+    print(f"core_27_mv = {1e3 * params['CORE_0']:.4f}")
+    print(f"core_slope_uv_k = {1e6 * params['CORE_T']:.4f}")
+    print(f"core_bow_nv_k2 = {1e9 * params['CORE_T2']:.4f}")
+    print(f"ptat_gain = {params['PTAT_GAIN_0']:.6f}")
+    print(f"ref_gain = {params['REF_GAIN_0']:.6f}")
+    print(f"veb_27_v = {params['VEB_0']:.6f}")
+    print(f"veb_slope_mv_k = {1e3 * params['VEB_SLOPE']:.4f}")
+    print(f"veb_eta = {params['VEB_ETA']:.4f}")
+    print(f"ptat_offset_mv = {1e3 * params['PTAT_OFFSET_0']:.4f}")
+    print(f"ref_offset_mv = {1e3 * params['REF_OFFSET_0']:.4f}")
+    ptat_supply = (params["PTAT_GAIN_0"] * params["CORE_S"] + params["CORE_0"] * params["PTAT_GAIN_S"]
+                   + params["PTAT_OFFSET_S"])
+    ref_supply = (params["REF_GAIN_0"] * params["CORE_S"] + params["CORE_0"] * params["REF_GAIN_S"]
+                  + params["VEB_S"] + params["REF_OFFSET_S"])
+    print(f"model_vptat_supply_mv_v = {1e3 * ptat_supply:.4f}")
+    print(f"model_vref_supply_mv_v = {1e3 * ref_supply:.4f}")
+
+    # FIT RESIDUALS
+    for term, worst in residuals.items():
+        scale, unit = (1e6, "ppm") if "gain" in term else (1e6, "uv")
+        print(f"fit_{term}_{unit} = {scale * worst:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (CharacteriseError, fit.FitError, OSError, ValueError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        sys.exit(1)

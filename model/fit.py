@@ -1,0 +1,190 @@
+"""Least-squares fits of the block terms of the Hueptat real-number model."""
+
+import math
+
+BOLTZMANN_OVER_Q = 8.617333262e-5   # V/K
+ZERO_C = 273.15                     # K
+
+
+class FitError(Exception):
+    pass
+
+
+# READING SIMULATOR OUTPUT
+
+def read_wrdata(path, names, rows):
+    """Columns of an ngspice wrdata file written as `wrdata FILE v1 v2 ...`.
+
+    Every vector comes with its own copy of the sweep, so a line holds 2 * len(names)
+    numbers. Returns {"sweep": [...], name: [...]}, and fails on a missing file, a
+    short or garbled line, a sweep that differs between vectors, or a wrong row count."""
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle if line.strip()]
+    except OSError as error:
+        raise FitError(f"{path}: {error.strerror}") from error
+
+    width = 2 * len(names)
+    table = {"sweep": []}
+    table.update({name: [] for name in names})
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if len(fields) != width:
+            raise FitError(f"{path}:{number}: {len(fields)} fields, expected {width}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise FitError(f"{path}:{number}: {error}") from error
+        if not all(math.isfinite(value) for value in values):
+            raise FitError(f"{path}:{number}: value is not finite")
+        sweep = values[0::2]
+        if max(sweep) - min(sweep) > 1e-9 * max(1.0, abs(sweep[0])):
+            raise FitError(f"{path}:{number}: the sweep differs between vectors")
+        table["sweep"].append(sweep[0])
+        for name, value in zip(names, values[1::2]):
+            table[name].append(value)
+
+    if len(table["sweep"]) != rows:
+        raise FitError(f"{path}: {len(table['sweep'])} rows, expected {rows}")
+    return table
+
+
+def check_sweep(sweep, expected, what):
+    if len(sweep) != len(expected) or any(abs(a - b) > 1e-6 for a, b in zip(sweep, expected)):
+        raise FitError(f"{what}: sweep points differ from the planned grid")
+
+
+# LINEAR LEAST SQUARES
+
+def least_squares(columns, values):
+    """Coefficients c minimising |sum_j c_j * columns[j] - values|, by Householder QR.
+
+    Each column is scaled to unit length first, since t and t^2 differ by orders of
+    magnitude. Fails when the columns are rank deficient or the lengths differ."""
+    count = len(values)
+    width = len(columns)
+    if width == 0 or count < width:
+        raise FitError(f"{count} points cannot fix {width} coefficients")
+    if any(len(column) != count for column in columns):
+        raise FitError("columns and values differ in length")
+
+    scales = []
+    for column in columns:
+        norm = math.sqrt(sum(x * x for x in column))
+        if norm == 0.0:
+            raise FitError("a basis column is zero")
+        scales.append(norm)
+    matrix = [[columns[j][i] / scales[j] for j in range(width)] for i in range(count)]
+    rhs = list(values)
+
+    for k in range(width):
+        norm = math.sqrt(sum(matrix[i][k] ** 2 for i in range(k, count)))
+        if norm < 1e-10:
+            raise FitError("basis columns are linearly dependent")
+        alpha = -norm if matrix[k][k] >= 0 else norm
+        vector = [0.0] * count
+        vector[k] = matrix[k][k] - alpha
+        for i in range(k + 1, count):
+            vector[i] = matrix[i][k]
+        length = sum(v * v for v in vector[k:])
+        for j in range(k, width):
+            dot = sum(vector[i] * matrix[i][j] for i in range(k, count))
+            for i in range(k, count):
+                matrix[i][j] -= 2.0 * dot / length * vector[i]
+        dot = sum(vector[i] * rhs[i] for i in range(k, count))
+        for i in range(k, count):
+            rhs[i] -= 2.0 * dot / length * vector[i]
+
+    solution = [0.0] * width
+    for k in reversed(range(width)):
+        partial = rhs[k] - sum(matrix[k][j] * solution[j] for j in range(k + 1, width))
+        solution[k] = partial / matrix[k][k]
+    return [value / scale for value, scale in zip(solution, scales)]
+
+
+def residual(columns, values, coefficients):
+    """Largest |fit - value| over the points."""
+    worst = 0.0
+    for i, value in enumerate(values):
+        fitted = sum(c * column[i] for c, column in zip(coefficients, columns))
+        worst = max(worst, abs(fitted - value))
+    return worst
+
+
+# BLOCK TERMS
+
+def fit_temperature(temps, values, t0):
+    """Q(T) = q0 + qt * (T - t0) + qt2 * (T - t0)^2 over a temperature sweep."""
+    t = [temp - t0 for temp in temps]
+    columns = [[1.0] * len(t), t, [x * x for x in t]]
+    coefficients = least_squares(columns, values)
+    return coefficients, residual(columns, values, coefficients)
+
+
+def fit_supply(temps, supplies, deltas, t0, vdd0):
+    """Q(T, vdd) - Q(T, vdd0) = (s + st * t + st2 * t^2) * dv + (ss + sst * t + sst2 * t^2) * dv^2,
+    with t = T - t0 and dv = vdd - vdd0."""
+    dv = [vdd - vdd0 for vdd in supplies]
+    t = [temp - t0 for temp in temps]
+    columns = [[x ** k * d ** n for x, d in zip(t, dv)] for n in (1, 2) for k in (0, 1, 2)]
+    coefficients = least_squares(columns, deltas)
+    return coefficients, residual(columns, deltas, coefficients)
+
+
+def veb_curvature(temp, t0):
+    """VT * ln(T / T0), in volts, with both temperatures in C."""
+    kelvin = temp + ZERO_C
+    return BOLTZMANN_OVER_Q * kelvin * math.log(kelvin / (t0 + ZERO_C))
+
+
+def fit_veb(temps, veb, t0):
+    """VEB(T) = veb0 - slope * (T - t0) - eta * VT * ln(T / T0)."""
+    columns = [[1.0] * len(temps), [-(temp - t0) for temp in temps],
+               [-veb_curvature(temp, t0) for temp in temps]]
+    coefficients = least_squares(columns, veb)
+    return coefficients, residual(columns, veb, coefficients)
+
+
+# COMPARISON
+
+def worst_error(keys, model, reference):
+    """Largest |model - reference| and the key where it falls; the first such key wins a tie."""
+    if not keys or len(keys) != len(model) or len(keys) != len(reference):
+        raise FitError("model and reference differ in length or are empty")
+    worst_value = -1.0
+    worst_key = None
+    for key, a, b in zip(keys, model, reference):
+        if not (math.isfinite(a) and math.isfinite(b)):
+            raise FitError(f"value at {key} is not finite")
+        if abs(a - b) > worst_value:
+            worst_value = abs(a - b)
+            worst_key = key
+    return worst_value, worst_key
+
+
+def end_slope(temps, values):
+    """Slope between the first and last points of a sweep."""
+    if len(temps) < 2 or temps[-1] == temps[0]:
+        raise FitError("a slope needs two distinct points")
+    return (values[-1] - values[0]) / (temps[-1] - temps[0])
+
+
+def read_points(text, width=8):
+    """Rows of numbers from the model sweep's "point ..." lines; other lines are the simulator's own."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.startswith("point"):
+            continue
+        fields = line.split()[1:]
+        if len(fields) != width:
+            raise FitError(f"model output line {number}: {len(fields)} fields, expected {width}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError as error:
+            raise FitError(f"model output line {number}: {error}") from error
+        if not all(math.isfinite(value) for value in row):
+            raise FitError(f"model output line {number}: value is not finite")
+        rows.append(row)
+    if not rows:
+        raise FitError("the model printed no points")
+    return rows
