@@ -150,8 +150,17 @@ def whole_deck(header, netlist):
 
 # SIMULATION
 
-FATAL_MARKS = ("error", "aborted", "timestep too small", "singular matrix",
+FATAL_MARKS = ("error", "aborted", "dc solution failed", "timestep too small", "singular matrix",
                "no convergence", "iteration limit", "cannot recover")
+
+
+def log_failure(text):
+    """The first line of an ngspice log that voids the run, or None."""
+    for line in text.splitlines():
+        lowered = line.lower()
+        if any(mark in lowered for mark in FATAL_MARKS):
+            return line.strip()
+    return None
 
 
 def start_ngspice(folder, name):
@@ -167,10 +176,9 @@ def finish_ngspice(folder, name, process, log):
     text = (folder / f"{name}.log").read_text(errors="replace")
     if code != 0:
         raise CharacteriseError(f"ngspice {name}.spice exited with {code}")
-    for line in text.splitlines():
-        lowered = line.lower()
-        if any(mark in lowered for mark in FATAL_MARKS):
-            raise CharacteriseError(f"ngspice {name}.spice: {line.strip()}")
+    failure = log_failure(text)
+    if failure:
+        raise CharacteriseError(f"ngspice {name}.spice: {failure}")
 
 
 def simulate(folder, header, netlist, vdd0):
