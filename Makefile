@@ -68,3 +68,8 @@ model-params: netlist layout
 	signoff sim $(CONFIG) model --corner typical
 	@test -s $(MODEL_RUN)/typical/hueptat_params.svh
 	cp $(MODEL_RUN)/typical/hueptat_params.svh model/typical/hueptat_params.svh
+
+# Outside CI: three corners of the model over the whole supply range, written to
+# doc/model_records.md.
+model-records: netlist layout
+	$(PYTHON) model/records.py

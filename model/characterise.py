@@ -1,8 +1,5 @@
-"""Characterise the Hueptat blocks at one corner, fit the model and compare it with the transistors.
-
-Runs as the signoff command bench `model`, which sets SIGNOFF_DIR, SIGNOFF_HEADER,
-SIGNOFF_NETLIST, SIGNOFF_CORNER and SIGNOFF_VDD, and prints its figures as "name = number".
-"""
+#!/usr/bin/env python3
+"""Block characterisation, model fit and model-against-transistor comparison at one corner."""
 
 import os
 import subprocess
@@ -112,6 +109,7 @@ xdut vdd 0 vptat vref ok hueptat
 set num_threads=1
 save vptat vref xdut.xfrontend.xcore.a xdut.xfrontend.xcore.b xdut.xfrontend.vp
 save xdut.xfrontend.vbg xdut.xfrontend.xrefbranch.emitter
+alter vsupply dc = {supply}
 dc temp -40 85 1
 let out_ptat = v(vptat)
 let out_ref = v(vref)
@@ -119,7 +117,7 @@ let core = v(xdut.xfrontend.xcore.a) - v(xdut.xfrontend.xcore.b)
 let node_vp = v(xdut.xfrontend.vp)
 let node_vbg = v(xdut.xfrontend.vbg)
 let node_veb = v(xdut.xfrontend.xrefbranch.emitter)
-wrdata whole.dat out_ptat out_ref core node_vp node_vbg node_veb
+wrdata {output} out_ptat out_ref core node_vp node_vbg node_veb
 .endc
 .end
 """
@@ -144,8 +142,9 @@ def blocks_deck(header, netlist, vdd0):
                               sweeps=sweeps)
 
 
-def whole_deck(header, netlist):
-    return WHOLE_DECK.format(header=header, netlist=netlist, root=ROOT, vdd="{vdd}")
+def whole_deck(header, netlist, supply, output="whole.dat"):
+    return WHOLE_DECK.format(header=header, netlist=netlist, root=ROOT, vdd="{vdd}",
+                             supply=supply, output=output)
 
 
 # SIMULATION
@@ -184,7 +183,7 @@ def finish_ngspice(folder, name, process, log):
 def simulate(folder, header, netlist, vdd0):
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "blocks.spice").write_text(blocks_deck(header, netlist, vdd0))
-    (folder / "whole.spice").write_text(whole_deck(header, netlist))
+    (folder / "whole.spice").write_text(whole_deck(header, netlist, vdd0))
 
     # The two runs share nothing, so they run side by side, one thread each.
     runs = [(name, *start_ngspice(folder, name)) for name in ("blocks", "whole")]
@@ -210,9 +209,9 @@ def read_blocks(folder, vdd0):
     return main, supply
 
 
-def read_whole(folder):
-    table = fit.read_wrdata(folder / "whole.dat", WHOLE_NODES, len(WHOLE_TEMPS))
-    fit.check_sweep(table["sweep"], WHOLE_TEMPS, "whole.dat")
+def read_whole(folder, name="whole.dat"):
+    table = fit.read_wrdata(folder / name, WHOLE_NODES, len(WHOLE_TEMPS))
+    fit.check_sweep(table["sweep"], WHOLE_TEMPS, name)
     return table
 
 

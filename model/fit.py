@@ -1,4 +1,4 @@
-"""Least-squares fits of the block terms of the Hueptat real-number model."""
+"""Fits and readers for the real-number model's characterisation."""
 
 import math
 
@@ -188,3 +188,24 @@ def read_points(text, width=8):
     if not rows:
         raise FitError("the model printed no points")
     return rows
+
+
+# TWO-POINT TRIM
+
+def trimmed_errors(temps, ratios, trim_low, trim_high, t_low=-20.0, t_high=70.0):
+    """Reading minus true temperature at each point, for the straight line through the
+    ratios trim_low at t_low and trim_high at t_high."""
+    if len(temps) != len(ratios) or not temps:
+        raise FitError("temperatures and ratios differ in length or are empty")
+    if trim_high == trim_low:
+        raise FitError("the two trim readings are equal")
+    gain = (t_high - t_low) / (trim_high - trim_low)
+    return [t_low + (ratio - trim_low) * gain - temp for temp, ratio in zip(temps, ratios)]
+
+
+def adc_code(vptat, vref, bits=12):
+    """Code of an ideal converter with VREF as its reference, truncating and clamped."""
+    full = 2 ** bits
+    if vref <= 0:
+        raise FitError("reference is not positive")
+    return min(full - 1, max(0, math.floor(full * vptat / vref)))
