@@ -1,0 +1,333 @@
+`timescale 1ns / 1ps
+
+module logic_tb;
+
+  localparam real PERIOD_NS = 20.0;
+  localparam real READY_NS = 64000.0;
+  localparam real TRIM_COLD_C = -20.0;
+  localparam real TRIM_HOT_C = 70.0;
+  localparam real LIMIT_C = 2.0;  // temperature error after the two-point trim
+  localparam int SEED = 20240;
+
+  // DEVICE AND MODEL
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic [11:0] code = '0;
+  logic [15:0] gain = '0;
+  logic signed [15:0] offset = '0;
+  logic ok = 1'b0;
+  logic signed [15:0] temperature;
+  logic ready;
+
+  real temp_c = 27.0;
+  real vdd = 1.8;
+  real vptat, vref;
+
+  hueptat_trim dut (.*);
+  hueptat_model model (.temp_c, .vdd, .vptat, .vref);
+
+  always #(PERIOD_NS / 2) clk = ~clk;
+
+  // BOOKKEEPING
+  int failures = 0;
+  int checks = 0;
+  int high_saturated = 0;
+  int low_bound = 0;
+  real worst_error_c = 0.0;
+  real worst_error_at_c = 0.0;
+  real worst_error_vdd_v = 0.0;
+
+  task automatic fail(input string what);
+    failures++;
+    if (failures <= 20) $display("FAIL at %0t ns: %s", $realtime, what);
+  endtask
+
+  // REFERENCE ARITHMETIC
+  // Computed in reals from the words, never from the logic's own expression.
+  function automatic real expected_reading(input real gain_word, input real code_word, input real offset_word);
+    real value;
+    value = $floor(gain_word * code_word / 4096.0) + offset_word;
+    if (value > 32767.0) value = 32767.0;
+    if (value < -32768.0) value = -32768.0;
+    return value;
+  endfunction
+
+  // ADC
+  function automatic int adc_code(input real input_v, input real reference_v);
+    real ratio;
+    ratio = $floor(4096.0 * input_v / reference_v);
+    if (ratio < 0.0) return 0;
+    if (ratio > 4095.0) return 4095;
+    return int'(ratio);
+  endfunction
+
+  task automatic read_model(input real at_c, input real supply_v, output int result);
+    temp_c = at_c;
+    vdd = supply_v;
+    #1;
+    result = adc_code(vptat, vref);
+  endtask
+
+  // ONE READING
+  // Inputs change on the falling edge, and the result is two rising edges later.
+  task automatic apply(input int code_word, input int gain_word, input int offset_word, output int reading);
+    @(negedge clk);
+    code = 12'(code_word);
+    gain = 16'(gain_word);
+    offset = 16'(offset_word);
+    repeat (2) @(posedge clk);
+    @(negedge clk);
+    reading = int'(temperature);
+  endtask
+
+  task automatic check_word(input int code_word, input int gain_word, input int offset_word);
+    int reading;
+    real expected;
+    apply(code_word, gain_word, offset_word, reading);
+    expected = expected_reading(real'(gain_word), real'(code_word), real'(offset_word));
+    checks++;
+    if (expected == 32767.0 && real'(gain_word) * real'(code_word) / 4096.0 + real'(offset_word) >= 32768.0)
+      high_saturated++;
+    if (expected == -32768.0) low_bound++;
+    if (real'(reading) != expected)
+      fail($sformatf("code %0d gain %0d offset %0d reads %0d, expected %0.0f",
+                     code_word, gain_word, offset_word, reading, expected));
+  endtask
+
+  // TRIM
+  int code_cold, code_hot;
+  int trim_gain, trim_offset;
+
+  // The MCU's own calculation: 16 counts a degree across the two trim points, with
+  // half a count added to the offset because the logic truncates the shifted product.
+  task automatic trim(input real supply_v);
+    real span;
+    read_model(TRIM_COLD_C, supply_v, code_cold);
+    read_model(TRIM_HOT_C, supply_v, code_hot);
+    span = 16.0 * (TRIM_HOT_C - TRIM_COLD_C) * 4096.0 / real'(code_hot - code_cold);
+    trim_gain = int'(span);
+    trim_offset = int'(16.0 * TRIM_COLD_C - real'(trim_gain) * real'(code_cold) / 4096.0 + 0.5);
+    $display("trim codes %0d at %0.0f C and %0d at %0.0f C, gain %0d, offset %0d",
+             code_cold, TRIM_COLD_C, code_hot, TRIM_HOT_C, trim_gain, trim_offset);
+  endtask
+
+  task automatic check_temperature(input real at_c, input real supply_v);
+    int code_word, reading;
+    real expected, error_c;
+    read_model(at_c, supply_v, code_word);
+    apply(code_word, trim_gain, trim_offset, reading);
+    expected = expected_reading(real'(trim_gain), real'(code_word), real'(trim_offset));
+    checks++;
+    if (real'(reading) != expected)
+      fail($sformatf("%0.1f C code %0d reads %0d, expected %0.0f", at_c, code_word, reading, expected));
+    error_c = real'(reading) / 16.0 - at_c;
+    if (error_c < 0.0) error_c = -error_c;
+    if (error_c > worst_error_c) begin
+      worst_error_c = error_c;
+      worst_error_at_c = at_c;
+      worst_error_vdd_v = supply_v;
+    end
+    checks++;
+    if (error_c > LIMIT_C)
+      fail($sformatf("%0.1f C at %0.2f V reads %0.3f C", at_c, supply_v, real'(reading) / 16.0));
+  endtask
+
+  // READY
+  real ok_rise_ns, ok_fall_ns, ready_rise_ns, ready_fall_ns;
+
+  always @(posedge ready) ready_rise_ns = $realtime;
+  always @(negedge ready) ready_fall_ns = $realtime;
+
+  // ok changes away from the clock edges, as an asynchronous input would.
+  task automatic set_ok(input logic level);
+    @(posedge clk);
+    #(PERIOD_NS * 0.37);
+    ok = level;
+    if (level) ok_rise_ns = $realtime;
+    else ok_fall_ns = $realtime;
+  endtask
+
+  // The synchroniser takes one to two clock periods after ok rises, and ready follows
+  // exactly 3200 periods after the synchronised ok.
+  task automatic expect_ready_after(input real start_ns, input string what);
+    real earliest_ns, latest_ns;
+    earliest_ns = start_ns + READY_NS + PERIOD_NS;
+    latest_ns = start_ns + READY_NS + 2.0 * PERIOD_NS;
+    ready_rise_ns = -1.0;
+    while ($realtime < latest_ns + PERIOD_NS && ready_rise_ns < 0.0) @(posedge clk or posedge ready);
+    checks++;
+    if (ready_rise_ns < earliest_ns || ready_rise_ns > latest_ns)
+      fail($sformatf("%s: ready rose %0.1f ns after its start, expected %0.1f to %0.1f ns", what,
+                     ready_rise_ns - start_ns, earliest_ns - start_ns, latest_ns - start_ns));
+    else
+      $display("%s: ready rose %0.1f ns after its start", what, ready_rise_ns - start_ns);
+  endtask
+
+  task automatic expect_ready_low_for(input real time_ns, input string what);
+    real end_ns;
+    end_ns = $realtime + time_ns;
+    checks++;
+    while ($realtime < end_ns) begin
+      @(negedge clk);
+      if (ready !== 1'b0) begin
+        fail($sformatf("%s: ready is %b", what, ready));
+        break;
+      end
+    end
+  endtask
+
+  task automatic expect_ready_high_for(input real time_ns, input string what);
+    real end_ns;
+    end_ns = $realtime + time_ns;
+    checks++;
+    while ($realtime < end_ns) begin
+      @(negedge clk);
+      if (ready !== 1'b1) begin
+        fail($sformatf("%s: ready is %b", what, ready));
+        break;
+      end
+    end
+  endtask
+
+  task automatic expect_ready_fall(input string what);
+    real latest_ns;
+    latest_ns = ok_fall_ns + 3.0 * PERIOD_NS;
+    ready_fall_ns = -1.0;
+    while ($realtime < latest_ns + PERIOD_NS && ready_fall_ns < 0.0) @(posedge clk or negedge ready);
+    checks++;
+    if (ready_fall_ns < 0.0 || ready_fall_ns > latest_ns)
+      fail($sformatf("%s: ready did not fall within three periods of ok", what));
+  endtask
+
+  // RANDOM WORDS
+  int seed = SEED;
+
+  function automatic int random_below(input int limit);
+    return int'($unsigned($random(seed)) % limit);
+  endfunction
+
+  // SEQUENCE
+  int reading;
+  int codes[6] = '{0, 1, 1410, 1798, 2162, 4095};
+  int gains[3] = '{0, 1, 65535};
+  int offsets[5] = '{-32768, -1, 0, 1, 32767};
+
+  initial begin
+
+    // reset, inputs known and ok low
+    repeat (3) @(posedge clk);
+    checks++;
+    if (temperature !== 16'sd0 || ready !== 1'b0) fail("outputs not cleared in reset");
+    @(negedge clk);
+    rst_n = 1'b1;
+
+    // trim and the listed codes
+    trim(1.8);
+    foreach (codes[i]) check_word(codes[i], trim_gain, trim_offset);
+    apply(code_cold, trim_gain, trim_offset, reading);
+    checks++;
+    if (reading < int'(16.0 * TRIM_COLD_C) - 1 || reading > int'(16.0 * TRIM_COLD_C) + 1)
+      fail($sformatf("cold trim point reads %0d", reading));
+    apply(code_hot, trim_gain, trim_offset, reading);
+    checks++;
+    if (reading < int'(16.0 * TRIM_HOT_C) - 1 || reading > int'(16.0 * TRIM_HOT_C) + 1)
+      fail($sformatf("hot trim point reads %0d", reading));
+
+    // extreme words, saturation both ways
+    foreach (codes[i])
+      foreach (gains[j])
+        foreach (offsets[k]) check_word(codes[i], gains[j], offsets[k]);
+    check_word(4095, 65535, 32767);
+    check_word(4095, 65535, -32768);
+    check_word(2048, 65535, 0);
+    check_word(4095, 32768, 0);
+    check_word(4095, 32776, 0);
+    check_word(0, 0, -32768);
+    checks++;
+    if (high_saturated == 0 || low_bound == 0) fail("saturation not reached at both ends");
+
+    // random words, fixed seed
+    repeat (400) check_word(random_below(4096), random_below(65536), random_below(65536) - 32768);
+
+    // readings against the true temperature
+    for (int supply = 0; supply < 3; supply++)
+      for (int at_c = -40; at_c <= 85; at_c++)
+        check_temperature(real'(at_c), 1.62 + 0.18 * supply);
+
+    // new words every clock
+    begin
+      int last_code, last_gain, last_offset, next_code, next_gain, next_offset;
+      for (int cycle = 0; cycle < 200; cycle++) begin
+        @(negedge clk);
+        if (cycle >= 2) begin
+          checks++;
+          if (real'(temperature) != expected_reading(real'(last_gain), real'(last_code), real'(last_offset)))
+            fail($sformatf("streamed code %0d gain %0d offset %0d reads %0d", last_code, last_gain, last_offset,
+                           temperature));
+        end
+        last_code = next_code;
+        last_gain = next_gain;
+        last_offset = next_offset;
+        next_code = random_below(4096);
+        next_gain = random_below(65536);
+        next_offset = random_below(65536) - 32768;
+        code = 12'(next_code);
+        gain = 16'(next_gain);
+        offset = 16'(next_offset);
+      end
+    end
+
+    // ready waits for ok
+    expect_ready_low_for(100000.0, "ok still low");
+    set_ok(1'b1);
+    expect_ready_after(ok_rise_ns, "first ok");
+    expect_ready_high_for(100000.0, "ok held high");
+
+    // ok drops and returns
+    set_ok(1'b0);
+    expect_ready_fall("ok dropped");
+    expect_ready_low_for(1000.0, "ok low");
+    set_ok(1'b1);
+    expect_ready_after(ok_rise_ns, "ok back");
+
+    // ok drops before ready, so the count starts again
+    set_ok(1'b0);
+    expect_ready_fall("second drop");
+    #2000;
+    set_ok(1'b1);
+    #40000;
+    set_ok(1'b0);
+    #300;
+    set_ok(1'b1);
+    expect_ready_low_for(READY_NS - 4.0 * PERIOD_NS, "count restarted");
+    expect_ready_after(ok_rise_ns, "after the short drop");
+
+    // reset in operation clears both outputs at once
+    check_word(1798, trim_gain, trim_offset);
+    #3;
+    rst_n = 1'b0;
+    #1;
+    checks++;
+    if (temperature !== 16'sd0 || ready !== 1'b0)
+      fail($sformatf("reset leaves temperature %0d and ready %b", temperature, ready));
+    repeat (4) @(posedge clk);
+    @(negedge clk);
+    rst_n = 1'b1;
+    ok_rise_ns = $realtime;
+    expect_ready_after(ok_rise_ns, "after reset with ok high");
+
+    $display("checks = %0d", checks);
+    $display("temp_error_c = %0.4f", worst_error_c);
+    $display("temp_error_at_c = %0.1f", worst_error_at_c);
+    $display("temp_error_vdd_v = %0.2f", worst_error_vdd_v);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  // A hung sequence must not end quietly.
+  initial begin
+    #5ms;
+    $fatal(1, "the sequence did not finish");
+  end
+
+endmodule

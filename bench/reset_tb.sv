@@ -1,0 +1,56 @@
+`timescale 1ns / 1ps
+
+module reset_tb;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'bx;
+  logic [11:0] code = 'x;
+  logic [15:0] gain = 'x;
+  logic signed [15:0] offset = 'x;
+  logic ok = 1'bx;
+  logic signed [15:0] temperature;
+  logic ready;
+  logic running = 1'b0;
+
+  hueptat_trim dut (.*);
+
+  always #10 if (running) clk = ~clk;
+
+  int unknown_outputs = 0;
+
+  task automatic count_unknown(input string where);
+    int found;
+    found = 0;
+    foreach (temperature[i]) if (temperature[i] !== 1'b0 && temperature[i] !== 1'b1) found++;
+    if (ready !== 1'b0 && ready !== 1'b1) found++;
+    if (found != 0) $display("%s: %0d unknown output bits (temperature %b, ready %b)", where, found, temperature, ready);
+    unknown_outputs += found;
+  endtask
+
+  initial begin
+    // ASYNCHRONOUS ASSERTION
+    // Nothing has clocked yet and every input is unknown.
+    #5 rst_n = 1'b0;
+    #1 count_unknown("reset without a clock");
+
+    // CLOCKED IN RESET
+    running = 1'b1;
+    repeat (4) @(posedge clk);
+    #1 count_unknown("reset with the clock running");
+
+    // RELEASE
+    // Known words and ok low; the pipeline is two edges deep.
+    @(negedge clk);
+    code = 12'd1798;
+    gain = 16'd10724;
+    offset = -16'sd4338;
+    ok = 1'b0;
+    rst_n = 1'b1;
+    repeat (3) @(posedge clk);
+    #1 count_unknown("after release");
+
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+
+endmodule
