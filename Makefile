@@ -9,7 +9,7 @@ PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist layout plots test signoff crossings $(BENCHES) clean
+.PHONY: all netlist layout plots test signoff crossings $(BENCHES) logic reset flow clean
 
 all: netlist layout
 
@@ -39,6 +39,16 @@ plots: layout
 # BENCHES
 $(BENCHES): netlist layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# LOGIC
+logic:
+	bash bench/logic.sh
+
+reset:
+	bash bench/reset.sh
+
+flow:
+	bash flow/run.sh
 
 # CROSSINGS
 # Outside CI: the corners in bench/crossings.toml, one run of each block's shortest bench.
