@@ -39,7 +39,7 @@ module logic_tb;
 
   task automatic fail(input string what);
     failures++;
-    if (failures <= 20) $display("FAIL at %0t ns: %s", $realtime, what);
+    if (failures <= 20) $display("FAIL at %0.1f ns: %s", $realtime, what);
   endtask
 
   // REFERENCE ARITHMETIC
@@ -304,6 +304,8 @@ module logic_tb;
 
     // reset in operation clears both outputs at once
     check_word(1798, trim_gain, trim_offset);
+    checks++;
+    if (temperature === 16'sd0 || ready !== 1'b1) fail("nothing for the reset to clear");
     #3;
     rst_n = 1'b0;
     #1;

@@ -1,0 +1,102 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = (ROOT / "rtl" / "hueptat_trim.sv").read_text()
+
+# Each slip replaces one exact piece of the RTL.
+SLIPS = {
+    "precedence": ("$signed({2'b00, product[27:12]}) + 18'(offset_held)", "product >> 12 + offset_held"),
+    "zero_extended_offset": ("$signed({2'b00, product[27:12]}) + 18'(offset_held)", "product[27:12] + offset_held"),
+    "product_truncated": ("logic        [27:0] product;", "logic        [15:0] product;"),
+    "shift_by_eleven": ("product[27:12]", "product[26:11]"),
+    "no_saturation": ("else if (sum > 32767)    temperature <= 16'sh7fff;", ""),
+    "offset_not_held": ("+ 18'(offset_held)", "+ 18'($signed(offset))"),
+    "ready_early": ("12'(READY_CYCLES - 1)", "12'(READY_CYCLES - 2)"),
+    "ready_late": ("12'(READY_CYCLES - 1)", "12'(READY_CYCLES)"),
+    "no_restart": ("end else if (!ok_sync) begin", "end else if (1'b0) begin"),
+    "one_flop_synchroniser": ("{ok_sync, ok_meta} <= {ok_meta, ok};", "{ok_sync, ok_meta} <= {ok, ok};"),
+}
+
+
+def slipped(name):
+    old, new = SLIPS[name]
+    assert old in RTL
+    return RTL.replace(old, new)
+
+
+def copy_project(folder, rtl_text):
+    for path in ["bench/logic.sh", "bench/logic_tb.sv", "bench/reset.sh", "bench/reset_tb.sv",
+                 "model/hueptat_model.sv", "model/typical/hueptat_params.svh"]:
+        (folder / path).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / path, folder / path)
+    (folder / "rtl").mkdir()
+    (folder / "rtl" / "hueptat_trim.sv").write_text(rtl_text)
+
+
+def run(folder, script):
+    done = subprocess.run(["bash", script], cwd=folder, capture_output=True, text=True, timeout=300,
+                          env={"PATH": os.environ["PATH"]})
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
+    return done.returncode, figures
+
+
+def test_logic_bench_passes_the_rtl(tmp_path):
+    copy_project(tmp_path, RTL)
+    code, figures = run(tmp_path, "bench/logic.sh")
+    assert code == 0
+    assert figures["failures"] == 0
+    assert figures["checks"] > 1400
+    assert 0 < figures["temp_error_c"] < 2.0
+
+
+@pytest.mark.parametrize("name", sorted(SLIPS))
+def test_logic_bench_catches(tmp_path, name):
+    copy_project(tmp_path, slipped(name))
+    code, figures = run(tmp_path, "bench/logic.sh")
+    assert code == 0
+    assert figures["failures"] > 0
+
+
+def test_logic_bench_fails_without_the_model(tmp_path):
+    copy_project(tmp_path, RTL)
+    (tmp_path / "model" / "hueptat_model.sv").unlink()
+    code, figures = run(tmp_path, "bench/logic.sh")
+    assert code != 0
+    assert "failures" not in figures
+
+
+def test_logic_bench_fails_on_broken_rtl(tmp_path):
+    copy_project(tmp_path, RTL.replace("endmodule", ""))
+    code, figures = run(tmp_path, "bench/logic.sh")
+    assert code != 0
+    assert "failures" not in figures
+
+
+@pytest.mark.parametrize("old, new, unknown", [
+    (None, None, 0),
+    ("if (!rst_n)              temperature <= '0;", "if (1'b0)                temperature <= '0;", 16),
+    ("      ready <= 1'b0;\n    end else if (!ok_sync)", "    end else if (!ok_sync)", 2),
+])
+def test_reset_bench_counts_unknown_bits(tmp_path, old, new, unknown):
+    if old is not None:
+        assert old in RTL
+    copy_project(tmp_path, RTL if old is None else RTL.replace(old, new))
+    code, figures = run(tmp_path, "bench/reset.sh")
+    assert code == 0
+    assert figures["unknown_outputs"] == unknown
+
+
+def test_reset_bench_fails_on_broken_rtl(tmp_path):
+    copy_project(tmp_path, RTL.replace("endmodule", ""))
+    code, figures = run(tmp_path, "bench/reset.sh")
+    assert code != 0
+    assert "unknown_outputs" not in figures
