@@ -45,4 +45,14 @@ where the half count makes up for the truncation of the shifted product.
 - `ready` staying low without `ok`, rising 64 us after `ok`, falling within three cycles when `ok` drops, and counting the full 64 us again after a drop of 300 ns in mid-count;
 - reset in operation, which clears both outputs at once.
 
-It prints `failures`, the number of checks, and the largest reading error with its temperature. `bench/reset_tb.sv` asserts reset with every input unknown, first with no clock and then with the clock running, releases it with known words, and prints `unknown_outputs`, the count of output bits that are X or Z at those three points.
+It prints `failures`, the number of checks, and the largest reading error with its temperature and supply.
+
+| Figure | Value |
+|---|---|
+| failures | 0 |
+| checks | 1473 |
+| trim codes at -20 and 70 C | 1536, 2090 |
+| trim words | gain 10647, offset -4312 |
+| largest reading error | 0.75 C at 22 C, 1.8 V |
+
+These come from `signoff sim signoff/hueptat.toml logic --corner typical` with the real-number model at its typical parameters. Nothing here is simulated on transistors. `bench/reset_tb.sv` asserts reset with every input unknown, first with no clock and then with the clock running, releases it with known words, and prints `unknown_outputs`, the count of output bits that are X or Z at those three points.
