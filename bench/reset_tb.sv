@@ -38,12 +38,11 @@ module reset_tb;
     repeat (4) @(posedge clk);
     #1 count_unknown("reset with the clock running");
 
-    // RELEASE
-    // Known words and ok low; the pipeline is two edges deep.
+    // RELEASE WITH KNOWN WORDS
     @(negedge clk);
     code = 12'd1798;
-    gain = 16'd10724;
-    offset = -16'sd4338;
+    gain = 16'd10647;
+    offset = -16'sd4312;
     ok = 1'b0;
     rst_n = 1'b1;
     repeat (3) @(posedge clk);
