@@ -9,7 +9,7 @@ PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist layout plots test signoff crossings $(BENCHES) clean
+.PHONY: all netlist layout plots datasheet-plots test signoff crossings $(BENCHES) clean
 
 all: netlist layout
 
@@ -44,6 +44,13 @@ $(BENCHES): netlist layout
 # Outside CI: the corners in bench/crossings.toml, one run of each block's shortest bench.
 crossings: netlist layout
 	$(PYTHON) bench/crossings.py
+
+# DATASHEET PLOTS
+# Outside CI: reruns the decks that signoff sim leaves with their waveforms written out, and
+# draws doc/plots/. About 60 tempco runs, two at a time.
+datasheet-plots: netlist layout
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py
 
 # TESTS
 test:
