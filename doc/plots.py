@@ -182,7 +182,7 @@ def plot_spread(pyplot, command, runs, nominal, limit):
     for run in runs:
         vdd, _ = sample_label(run["where"])
         colour = colours.setdefault(vdd, f"C{len(colours)}")
-        axes.plot(run["temps"], run["errors"], color=colour, linewidth=0.6, alpha=0.7)
+        axes.plot(run["temps"], run["errors"], color=colour, linewidth=0.5)
     for vdd, colour in colours.items():
         axes.plot([], [], color=colour, label=f"{vdd:g} V, {sum(sample_label(run['where'])[0] == vdd for run in runs)} samples")
     for run in nominal:
@@ -199,9 +199,9 @@ def plot_spread(pyplot, command, runs, nominal, limit):
                   textcoords="offset points", xytext=(-6, 8), ha="right", fontsize=8)
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("Read less true temperature (C)")
-    axes.set_ylim(-1.2 * limit, 1.2 * limit)
+    axes.set_ylim(-1.25 * limit, 1.45 * limit)
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=8, loc="lower center", ncol=4)
+    axes.legend(fontsize=8, loc="upper center", ncol=4)
     axes.set_title("Temperature error after the two-point trim at -20 and 70 C (trimmed at 1.8 V), typical",
                    fontsize=9)
     save(figure, "temp_error_mismatch.png", command)
