@@ -12,6 +12,19 @@ class FitError(Exception):
 
 # READING SIMULATOR OUTPUT
 
+def numbers(fields, width, where):
+    """The fields of one output line as finite floats, or a FitError naming the line."""
+    if len(fields) != width:
+        raise FitError(f"{where}: {len(fields)} fields, expected {width}")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError as error:
+        raise FitError(f"{where}: {error}") from error
+    if not all(math.isfinite(value) for value in values):
+        raise FitError(f"{where}: value is not finite")
+    return values
+
+
 def read_wrdata(path, names, rows):
     """Columns of an ngspice wrdata file written as `wrdata FILE v1 v2 ...`.
 
@@ -28,15 +41,7 @@ def read_wrdata(path, names, rows):
     table = {"sweep": []}
     table.update({name: [] for name in names})
     for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if len(fields) != width:
-            raise FitError(f"{path}:{number}: {len(fields)} fields, expected {width}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise FitError(f"{path}:{number}: {error}") from error
-        if not all(math.isfinite(value) for value in values):
-            raise FitError(f"{path}:{number}: value is not finite")
+        values = numbers(line.split(), width, f"{path}:{number}")
         sweep = values[0::2]
         if max(sweep) - min(sweep) > 1e-9 * max(1.0, abs(sweep[0])):
             raise FitError(f"{path}:{number}: the sweep differs between vectors")
@@ -175,16 +180,7 @@ def read_points(text, width=8):
     for number, line in enumerate(text.splitlines(), 1):
         if not line.startswith("point"):
             continue
-        fields = line.split()[1:]
-        if len(fields) != width:
-            raise FitError(f"model output line {number}: {len(fields)} fields, expected {width}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError as error:
-            raise FitError(f"model output line {number}: {error}") from error
-        if not all(math.isfinite(value) for value in row):
-            raise FitError(f"model output line {number}: value is not finite")
-        rows.append(row)
+        rows.append(numbers(line.split()[1:], width, f"model output line {number}"))
     if not rows:
         raise FitError("the model printed no points")
     return rows
