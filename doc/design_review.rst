@@ -43,12 +43,12 @@ and the other blocks as schematics, except where a case names another run.
      - Trim arithmetic wrong at every code as written.
      - Serious
      - Registered 28-bit product, shift by 12, signed offset, saturation, and a bench with independent expected values.
-     - Open: the trim logic is not built yet (signoff/pending).
+     - logic (Icarus, around the real-number model at typical): failures 0 in 1473 checks, covering codes 0, 1, 1410, 1798, 2162 and 4095, gains 0 to 65535, offsets -32768 to 32767, saturation and readings over -40 to 85 C at 1.62 to 1.98 V (largest error 0.75 C). reset: unknown_outputs 0. The planted fault logic_offset_zero_extended (the offset added without its sign) is caught by the logic row.
    * - R6
      - ready was only a timer, blind to a stopped core.
      - Minor
-     - The start-up drives ok through an inverter pair, and ready will wait for a synchronised ok.
-     - startup_slow, every corner: after the 1 ms ramp, a 50 us dip to 1.3 V leaves the core running (0.737 uA against 0.738 uA before it at slow_cold) and both outputs are back within 1% 1.75 us into the rise; after a 50 us dip to 0 V the core restarts and both outputs are back within 10.99 us (slow_cold). ok reads high with the core under a tenth of its current for at most 1 us, on the rise after the dip to 0 V at slow_cold. The logic bench that drops ok comes with the trim logic (signoff/pending).
+     - The start-up drives ok from its own sense node (T8), and ready waits 64 us of a two-flop synchronised ok, restarting whenever it falls.
+     - startup_slow, every corner: after the 1 ms ramp, a 50 us dip to 1.3 V leaves the core running (0.737 uA against 0.738 uA before it at slow_cold) and both outputs are back within 1% 1.75 us into the rise; after a 50 us dip to 0 V the core restarts and both outputs are back within 10.99 us (slow_cold). ok reads high with the core under a tenth of its current for at most 1 us, on the rise after the dip to 0 V at slow_cold. That figure is now at most 2.55 us (slow_cold, extracted start-up, T8). The logic bench drops ok for 300 ns in mid-count and sees ready fall within three cycles and count the full 64 us again.
    * - R7
      - Recovery after the switch closes takes over 1 us in the VPTAT buffer.
      - Minor
@@ -57,8 +57,8 @@ and the other blocks as schematics, except where a case names another run.
    * - R8
      - An inversion coefficient of 0.1 bends VPTAT.
      - Minor
-     - MN0 units of W=96 L=1 (T4 gives their inversion coefficient and its definition). The model will fit I0*R1 as a + bT.
-     - tempco: vptat_chord_mv at most 1.45 mV. The model run is open.
+     - MN0 units of W=96 L=1 (T4 gives their inversion coefficient and its definition). The model fits I0*R1 as a + bT plus a square term, because a straight line left 1.4 mV on VPTAT at typical (doc/notes/model_characterisation.md).
+     - tempco: vptat_chord_mv at most 1.45 mV. model at every corner (extracted core): vptat_error_mv 0.128 (typical), 0.120 (slow_cold), 0.136 (fast_hot).
    * - R9
      - MN1 drain sits at I0*Rc/n, not I0*Rc.
      - Minor
