@@ -16,40 +16,33 @@ Hueptat is a temperature-sensor front end for a SKY130 microcontroller, built at
 
 ## Results
 
-The core and start-up are simulated as extracted from their layouts (capacitance only), and the reference branch, PTAT branch and both buffers as schematics with junction areas and estimated wire loads. Every bench holds the whole IP and both ADC loads. The figures come from `signoff run signoff/hueptat.toml` (SIGNOFF OPEN) and `signoff run signoff/hueptat_core.toml` (SIGNOFF PASS) on a clean clone. Nothing here comes from the model, which is not built yet.
+`signoff run signoff/hueptat.toml` and `signoff run signoff/hueptat_core.toml` both read SIGNOFF PASS. Every bench holds the whole IP and both ADC loads, with the core and start-up extracted from their layouts (capacitance only) and the branches and buffers as schematics with junction areas and estimated wire loads. The model rows compare the real-number model with those transistors, and the logic rows come from Icarus and the routed trim logic. The table is the one in `doc/datasheet.md`, where each row's source, the design's own rows and the plots are given.
 
-| Row | Limit | Worst (extracted core) | Where | Bench |
-|---|---|---|---|---|
-| Temperature error, two-point trim, 30 mismatch samples | at most 2.0 C | 1.05 C | fast_hot, 1.62 V, sample 20 | tempco |
-| VPTAT span over -40 to 85 C | at least 180 mV | 230.6 mV | fast_hot, 1.62 V | tempco |
-| Lowest VPTAT | at least 0.3 V | 0.422 V | slow_cold, 1.62 V | tempco |
-| Highest VPTAT | at most 0.8 V | 0.656 V | fast_hot, 1.98 V | tempco |
-| VREF change over 1.62 to 1.98 V | at most 3 mV | 1.54 mV | fast_hot, 85 C | line |
-| Start-up to 1% from a 10 us ramp | at most 50 us | 32.4 us | slow_cold | startup |
-| VPTAT settling on 2 pF to 0.5 mV | at most 4 us | 1.78 us | slow_cold | sample |
-| VREF settling on 2 pF to 0.5 mV | at most 4 us | 0.72 us | typical | sample |
-| Supply current, switches open | at most 20 uA | 16.9 uA | typical | idle |
-| VPTAT slope | 1710 to 1890 uV/K | 1845.6 uV/K | typical | tempco |
-| Temperature read through both switches | at most 2.0 C | 0.80 C | fast_hot | function |
-| VPTAT buffer phase margin | at least 60 deg | 85.9 deg | fast_hot | stab |
-| VREF buffer phase margin | at least 60 deg | 81.7 deg | fast_hot | stab |
-| VREF box drift (stretch) | at most 80 ppm/K | 20.0 ppm/K | slow_cold, 1.98 V | tempco |
-| One-point trim error (stretch) | at most 3.0 C | 2.14 C | slow_cold, 1.62 V | tempco |
-| One-point trim error, 30 mismatch samples (stretch, project row, not met) | at most 3.0 C | 4.62 C | typical, 1.62 V, sample 21 | tempco |
-| VPTAT change over 1.62 to 1.98 V (project row) | at most 0.5 mV | 0.29 mV | fast_hot, 85 C | line |
-| Noise of one sampled reading, an estimate from .noise (project row) | at most 0.1 K rms | 0.097 K rms | fast_hot | noise |
-| Core loop phase margin at pdiode (project row) | at least 60 deg | 64.6 deg | fast_hot | stab |
-| MC1 above Vdsat (project rows) | at least 0 mV | 135 mV | fast_hot | tempco, line |
-| Reference unit and cascode above Vdsat at 1.62 V (project rows) | at least 0 mV | 28 mV, 56 mV | fast_hot | line |
-| Start-up with both switches closed (project row) | at most 50 us | 32.4 us | slow_cold | startup |
-| Recovery from a 50 us supply dip to 1.3 V (project row) | at most 50 us | 7.25 us | typical | startup_slow |
-| Recovery from a 50 us supply dip to 0 V (project row) | at most 50 us | 29.4 us | slow_cold | startup_slow |
-| Time ok reads high with the core under a tenth of its current (project row) | at most 10 us | 2.55 us | slow_cold, 1 ms ramp | startup_slow |
-| Core current of the drawn core and start-up alone, 10 us ramp (project row) | 0.5 to 2.0 uA | 0.73 to 1.36 uA | slow_cold, fast_hot | core_ramp |
+| Parameter | Limit | Typical | Worst | Where | Source | Bench |
+|---|---|---|---|---|---|---|
+| Temperature error after the two-point trim, -40 to 85 C, 30 mismatch samples | ±2.0 C | 0.66 to 0.87 C | 0.90 C | fast_hot, 1.62 V, sample 18 | extracted | tempco |
+| VPTAT span, -40 to 85 C | at least 180 mV | 230.7 mV | 230.6 mV | fast_hot, 1.62 V | extracted | tempco |
+| Lowest VPTAT | at least 0.3 V | 0.423 V | 0.422 V | slow_cold, 1.62 V | extracted | tempco |
+| Highest VPTAT | at most 0.8 V | 0.654 V | 0.656 V | fast_hot, 1.98 V | extracted | tempco |
+| VREF change over 1.62 to 1.98 V | at most 3 mV | 0.62 to 1.15 mV | 1.54 mV | fast_hot, 85 C | extracted | line |
+| Start-up to 1% of final from a 10 us supply ramp | at most 50 us | 27.7 us | 32.6 us | slow_cold | extracted | startup |
+| VPTAT on 2 pF from 0 V to 0.5 mV of final | at most 4 us | 1.39 us | 1.78 us | slow_cold | extracted | sample |
+| VREF on 2 pF from 0 V to 0.5 mV of final | at most 4 us | 0.72 us | 0.72 us | typical | extracted | sample |
+| Supply current, switches open (typical only) | at most 20 uA | 16.97 uA | | | extracted | idle |
+| VPTAT slope (typical only) | 1710 to 1890 uV/K | 1845.6 uV/K | | | extracted | tempco |
+| Temperature read through both switches, five transients | ±2.0 C | 0.77 C | 0.80 C | fast_hot | extracted | function |
+| VPTAT buffer phase margin, switch open and closed | at least 60 deg | 86.6 deg | 85.9 deg | fast_hot | extracted | stab |
+| VREF buffer phase margin, switch open and closed | at least 60 deg | 88.8 deg | 81.7 deg | fast_hot | extracted | stab |
+| Model against transistors, VPTAT, -40 to 85 C | at most 2 mV | 0.128 mV | 0.136 mV | fast_hot | model and extracted | model |
+| Failed checks of the logic testbench | 0 | 0 | | | RTL and model | logic |
+| Unknown outputs after reset | 0 | 0 | | | RTL | reset |
+| Setup slack, slow and fast corners, 5% derate | at least 0 ns | | 1.297 ns | | routed | flow |
+| Hold slack, slow and fast corners, 5% derate | at least 0 ns | | 0.211 ns | | routed | flow |
+| Router violations | 0 | | 0 | | routed | flow |
+| Untrimmed VREF box drift (stretch) | at most 80 ppm/K | 16.1 to 18.6 ppm/K | 20.0 ppm/K | slow_cold, 1.98 V | extracted | tempco |
+| Error after a one-point trim at 27 C (stretch) | ±3.0 C | 1.91 to 2.04 C | 2.14 C | slow_cold, 1.62 V | extracted | tempco |
 
-At the typical corner the whole circuit reads temperature through both sampling switches within 0.77 C (function), and the tempco sweep gives a two-point-trim error of 0.76 C at 1.8 V without mismatch. The drawn cells pass DRC in KLayout and Magic, match in LVS, and occupy 11516 um2 (core) and 2006 um2 (start-up). `doc/crossings.md` holds the four crossings of process, passives, supply and temperature that the corners leave out (`make crossings`, outside CI).
-
-The rows that are not met, and every part not yet built (the model, the trim logic and its flow, the datasheet), are listed in `signoff/pending`, which CI prints.
+The drawn cells pass DRC and LVS and occupy 11516 um2 (core) and 2006 um2 (start-up). Typical is the typical corner, and worst is the worst over every corner and mismatch sample. The one row not met is a stretch record of the one-point trim under mismatch (3.74 C against 3 C), which gates nothing and stays in `signoff/pending` with its figure. `doc/crossings.md` holds the four crossings of process, passives, supply and temperature that the corners leave out (`make crossings`, outside CI).
 
 ## Design
 
@@ -67,17 +60,21 @@ The main job is the temperature sweep at the typical corner, which prints the tw
 
     make tempco
 
-The tests (measurement scripts and bench measures on stand-in cells with known answers):
+The tests (measurement scripts, the model's fit, the flow's report reader and the logic testbench's own checks, on inputs with known answers):
 
     make test
+
+The real-number model is characterised and compared with the transistors at one corner by `make model` (CORNER=typical by default). `make logic reset flow` runs the trim logic's testbench, its reset test in Icarus and its OpenROAD flow, which needs `$FLOW_HOME` and takes about four minutes on two threads.
 
 The four crossings of process, passives, supply and temperature that the locked corners leave out run outside CI, one run of each block's shortest bench, and write `doc/crossings.md`:
 
     make crossings
 
+Two more records run outside CI: `make model-records` sweeps the model over the whole supply range at every corner into `doc/model_records.md`, and `make datasheet-plots` draws the plots in `doc/plots/` from reruns of the benches.
+
 `bash .ci/run` does what CI does, and took 16.6 minutes on 8 cores on a clean clone with an empty HOME. It installs pytest, netlists the schematics, draws the core and start-up with Magic (`make layout`), runs `make test` and then `signoff run` on every configuration in `signoff/`: `hueptat.toml` judges every row on the whole IP with the drawn cells extracted, and `hueptat_core.toml` judges the two drawn cells' DRC, LVS and extraction with rows on the core and start-up alone. `make plots` redraws `doc/hueptat_core.png` and `doc/hueptat_startup.png` from the built layout.
 
-The project needs these tools on the path: ngspice, xschem, Magic, GNU make, python3 with pip, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the benches against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools on the path: ngspice, xschem, Magic, GNU make, python3 with pip, Icarus Verilog 13 (iverilog and vvp), Yosys, OpenROAD with OpenSTA (sta) and KLayout, the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the benches against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Ports
 
@@ -90,6 +87,7 @@ The project needs these tools on the path: ngspice, xschem, Magic, GNU make, pyt
 | hueptat_ptatbranch | vdd vss pgate pcasc vp | three cascoded units, R3 (54 segments) |
 | hueptat_buf_ptat | vdd vss pgate in fb out | two-stage Miller buffer, pfet_01v8_lvt input pair |
 | hueptat_buf_ref | vdd vss pgate in fb out | two-stage Miller buffer, nfet_01v8 input pair |
+| hueptat_trim | clk rst_n code gain offset ok temperature ready | trim logic in `rtl/hueptat_trim.sv`, described in `doc/datasheet.md` |
 
 `ok` is high once the core conducts, and only says that. VREF leaves its 1% window below a supply of 1.37 to 1.48 V, while the core keeps its current to about 0.9 V, so the MCU must hold readings until its own brown-out level clears. pdiode is the drain of the core's diode side and is joined to pgate at the top level. The buffers bring their inverting input out as `fb`, which the top level ties to `out`, so that the stability bench can break each follower loop at a pin.
 
@@ -102,7 +100,10 @@ Every resistor is a string of one res_high_po unit segment (W = 0.69 um, L = 20 
 | `xschem/` | leaf schematics and symbols; `hueptat_branches.py` generates the two branch cells |
 | `spice/hueptat.spice` | top level |
 | `layout/` | Magic scripts that draw the core and start-up, and `plot.py`, which draws their pictures in `doc/` |
-| `bench/` | one ngspice deck per bench, the ADC load fixture, and `trim_reading.py`, the function bench's trim |
+| `bench/` | one ngspice deck per bench, the ADC load fixture, `trim_reading.py` (the function bench's trim), and the logic and reset testbenches |
+| `model/` | the real-number model, its characterisation bench and fit, the model records, and the committed typical parameters |
+| `rtl/` | the trim logic |
+| `flow/` | the OpenROAD flow script, its configuration and constraints, and the reader of its reports |
 | `signoff/` | the sign-off configuration, the locked limits (a copy, never edited) and the pending list |
 | `tests/` | pytest tests; `tests/cases/` holds their inputs and stand-in cells, `tests/faults/` the planted faults |
-| `doc/` | design review table, design notes, the crossings record and pictures of the drawn cells |
+| `doc/` | datasheet, design review table, design notes, the crossings and model records, the plots and pictures of the drawn cells |
