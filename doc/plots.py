@@ -195,14 +195,16 @@ def plot_spread(pyplot, command, runs, nominal, limit):
     worst = max(runs, key=lambda run: abs(run["worst"]))
     vdd, sample = sample_label(worst["where"])
     axes.plot([worst["worst_at"]], [worst["worst"]], "kx")
+    # label on the inner side of the point, so that it stays inside the axes
+    inner = "left" if worst["worst_at"] < 22.5 else "right"
     axes.annotate(f"worst {worst['worst']:+.2f} C (sample {sample}, {vdd:g} V)", (worst["worst_at"], worst["worst"]),
-                  textcoords="offset points", xytext=(-6, 8), ha="right", fontsize=8)
+                  textcoords="offset points", xytext=(6 if inner == "left" else -6, 8), ha=inner, fontsize=8)
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("Read less true temperature (C)")
     axes.set_ylim(-1.25 * limit, 1.45 * limit)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8, loc="upper center", ncol=4)
-    axes.set_title("Temperature error after the two-point trim at -20 and 70 C (trimmed at 1.8 V), typical",
+    axes.set_title("Error after the two-point trim at -20 and 70 C (trimmed at 1.8 V), tempco, typical",
                    fontsize=9)
     save(figure, "temp_error_mismatch.png", command)
     pyplot.close(figure)

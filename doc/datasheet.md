@@ -113,7 +113,7 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 
 ## Start-up, ok and ready
 
-The start-up copies the core current onto a sense node against a pull-down fed from a gate-at-vdd reference chain. While the copy is weaker, the kick pulls pgate and pcasc low. A second copy works against a pull-down four times stronger and drives ok through two inverters, so ok rises only once the core carries about four times the current that releases the kick. From a 10 us ramp at typical, ok rises at about 6 us and both outputs are within 1% of final at 27.7 us (startup). On a 1 ms ramp, ok reads high for at most 2.55 us while the core carries under a tenth of its current (startup_slow, slow_cold).
+The start-up copies the core current onto a sense node against a pull-down fed from a gate-at-vdd reference chain. While the copy is weaker, the kick pulls pgate and pcasc low. A second copy works against a pull-down four times stronger and drives ok through two inverters, so ok rises only once the core carries about four times the current that releases the kick. From a 10 us ramp at typical, ok rises at 5.3 us, near 0.95 V of supply, and both outputs are within 1% of final from 27.7 us (startup, and `doc/plots/startup.png`). On a 1 ms ramp, ok reads high for at most 2.55 us while the core carries under a tenth of its current (startup_slow, slow_cold).
 
 ok only says that the core conducts. VREF leaves its 1% window below a supply of 1.37 to 1.48 V while the core keeps its current to about 0.9 V, so the MCU must hold readings until its own brown-out level clears. The logic's `ready` waits for ok through a two-flop synchroniser, rises 64 us after the synchronised ok (3201 to 3202 clock cycles after ok), and falls within three cycles whenever ok falls, restarting its count when ok returns.
 

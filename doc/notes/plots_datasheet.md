@@ -22,9 +22,9 @@ All figures below are from the runs above, with the core and start-up extracted.
 | slow_cold | 1.62 V | 0.4217 V | 0.5435 V | 0.6525 V | 1.2224 V | 1.2248 V | 1.2251 V | 0.743 C |
 | fast_hot | 1.98 V | 0.4258 V | 0.5472 V | 0.6565 V | 1.2248 V | 1.2269 V | 1.2276 V | 0.810 C |
 
-- The worst error after the two-point trim over the 60 mismatch runs at typical is +0.874 C, at 85 C in sample 20 at 1.62 V. The bench prints temp_error_c = 0.874358 C for that run. Without mismatch the worst is +0.774 C at 1.62 V and +0.772 C at 1.98 V, both at -40 C.
-- Over the 65 tempco runs that are plotted, the worst residual computed from the written sweep agrees with the bench's temp_error_c within 2.2e-8 C.
+- The worst error after the two-point trim over the 60 mismatch runs at typical is +0.869 C, at -40 C in sample 14 at 1.98 V. The bench prints temp_error_c = 0.869328 C for that run. Without mismatch the worst is +0.774 C at 1.62 V and +0.772 C at 1.98 V, both at -40 C.
+- Over the 65 tempco runs that are plotted, the worst residual computed from the written sweep agrees with the bench's temp_error_c within 2.1e-8 C.
 - On the 2 pF capacitors at typical, VPTAT stays within 0.5 mV of final from 1.39 us after the switch closes, and VREF from 0.72 us.
-- From the 10 us ramp at typical, VPTAT and VREF stay within 1% of final from 27.6 us, and ok rises at 5.7 us.
+- From the 10 us ramp at typical, VPTAT and VREF stay within 1% of final from 27.7 us, and ok rises at 5.3 us.
 
 The tempco sweep has 5 C steps, so the curves and the worst error are read at those points. The 27 C values come from the bench's own point at 27 C.
