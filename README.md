@@ -72,7 +72,7 @@ The four crossings of process, passives, supply and temperature that the locked 
 
 Two more records run outside CI: `make model-records` sweeps the model over the whole supply range at every corner into `doc/model_records.md`, and `make datasheet-plots` draws the plots in `doc/plots/` from reruns of the benches.
 
-`bash .ci/run` does what CI does, and took 16.6 minutes on 8 cores on a clean clone with an empty HOME. It installs pytest, netlists the schematics, draws the core and start-up with Magic (`make layout`), runs `make test` and then `signoff run` on every configuration in `signoff/`: `hueptat.toml` judges every row on the whole IP with the drawn cells extracted, and `hueptat_core.toml` judges the two drawn cells' DRC, LVS and extraction with rows on the core and start-up alone. `make plots` redraws `doc/hueptat_core.png` and `doc/hueptat_startup.png` from the built layout.
+`bash .ci/run` does what CI does, and took 17.5 minutes on 8 cores on a clean clone with an empty HOME, the model at three corners and the trim logic's flow included. It installs pytest, netlists the schematics, draws the core and start-up with Magic (`make layout`), runs `make test` and then `signoff run` on every configuration in `signoff/`: `hueptat.toml` judges every row on the whole IP with the drawn cells extracted, the model, the logic and its flow, and `hueptat_core.toml` judges the two drawn cells' DRC, LVS and extraction with rows on the core and start-up alone. `make plots` redraws `doc/hueptat_core.png` and `doc/hueptat_startup.png` from the built layout.
 
 The project needs these tools on the path: ngspice, xschem, Magic, GNU make, python3 with pip, Icarus Verilog 13 (iverilog and vvp), Yosys, OpenROAD with OpenSTA (sta) and KLayout, the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the benches against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
