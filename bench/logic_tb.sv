@@ -163,26 +163,13 @@ module logic_tb;
       $display("%s: ready rose %0.1f ns after its start", what, ready_rise_ns - start_ns);
   endtask
 
-  task automatic expect_ready_low_for(input real time_ns, input string what);
+  task automatic expect_ready_held(input logic level, input real time_ns, input string what);
     real end_ns;
     end_ns = $realtime + time_ns;
     checks++;
     while ($realtime < end_ns) begin
       @(negedge clk);
-      if (ready !== 1'b0) begin
-        fail($sformatf("%s: ready is %b", what, ready));
-        break;
-      end
-    end
-  endtask
-
-  task automatic expect_ready_high_for(input real time_ns, input string what);
-    real end_ns;
-    end_ns = $realtime + time_ns;
-    checks++;
-    while ($realtime < end_ns) begin
-      @(negedge clk);
-      if (ready !== 1'b1) begin
+      if (ready !== level) begin
         fail($sformatf("%s: ready is %b", what, ready));
         break;
       end
@@ -278,15 +265,15 @@ module logic_tb;
     end
 
     // ready waits for ok
-    expect_ready_low_for(100000.0, "ok still low");
+    expect_ready_held(1'b0, 100000.0, "ok still low");
     set_ok(1'b1);
     expect_ready_after(ok_rise_ns, "first ok");
-    expect_ready_high_for(100000.0, "ok held high");
+    expect_ready_held(1'b1, 100000.0, "ok held high");
 
     // ok drops and returns
     set_ok(1'b0);
     expect_ready_fall("ok dropped");
-    expect_ready_low_for(1000.0, "ok low");
+    expect_ready_held(1'b0, 1000.0, "ok low");
     set_ok(1'b1);
     expect_ready_after(ok_rise_ns, "ok back");
 
@@ -299,7 +286,7 @@ module logic_tb;
     set_ok(1'b0);
     #300;
     set_ok(1'b1);
-    expect_ready_low_for(READY_NS - 4.0 * PERIOD_NS, "count restarted");
+    expect_ready_held(1'b0, READY_NS - 4.0 * PERIOD_NS, "count restarted");
     expect_ready_after(ok_rise_ns, "after the short drop");
 
     // reset in operation clears both outputs at once
