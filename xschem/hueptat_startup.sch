@@ -138,6 +138,7 @@ T {OK SENSE} 800 -500 0 0 0.3 0.3 {}
 T {A second copy against a pull-down four times MNPD, so ok rises only once the core carries
 about four times the current that releases the kick. A slow ramp near 1 V then leaves ok low
 while the core regenerates.} 800 -470 0 0 0.2 0.2 {}
+T {one core mirror unit, as MPS} 840 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 0 0 {name=MPO L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -430 0 0 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l92 lab=pgate}
@@ -149,6 +150,7 @@ C {devices/lab_pin.sym} 820 -310 0 0 {name=l95 lab=okmid}
 C {devices/lab_pin.sym} 780 -280 0 0 {name=l96 lab=pcasc}
 C {devices/lab_pin.sym} 820 -250 0 0 {name=l97 lab=oksense}
 C {devices/lab_pin.sym} 820 -280 0 0 {name=l98 lab=vdd}
+T {W = 4, four times MNPD on the same pbias} 840 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -160 0 0 {name=MNPO L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -190 0 0 {name=l99 lab=oksense}
 C {devices/lab_pin.sym} 780 -160 0 0 {name=l100 lab=pbias}
