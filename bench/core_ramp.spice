@@ -6,10 +6,16 @@
 * SUPPLY RAMP
 vsupply vdd 0 pwl(0 0 10u {vdd})
 
+* ENABLE
+* en ramps with the supply through 10 kOhm from a source of its own, so that the
+* supply current is the pair's alone.
+venable enable 0 pwl(0 0 10u {vdd})
+ren enable en 10k
+
 * CORE AND START-UP
 * pdiode joins pgate, as at the top level.
-xcore vdd 0 pgate pcasc pgate hueptat_core
-xstartup vdd 0 pgate pcasc ok hueptat_startup
+xcore vdd 0 pgate pcasc pgate awake sleep hueptat_core
+xstartup vdd 0 pgate pcasc ok en awake sleep hueptat_startup
 
 * LOADS
 * Each of the two branches and two buffers puts its mirror gates and wiring on pgate and

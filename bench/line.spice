@@ -1,6 +1,7 @@
 * Hueptat line regulation, 1.62 to 1.98 V
 .include ../spice/hueptat.spice
 .include adc_load.spice
+.include enable_drive.spice
 .include monitor.spice
 
 .param vdd=1.8
@@ -10,13 +11,17 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 1
 vlogic logic 0 {vdd}
 
+* ENABLE
+venable enable 0 {vdd}
+xenable enable en logic 0 enable_drive
+
 * ADC LOADS, SWITCHES OPEN AND CAPACITORS RESET
 vtrack track 0 0
 vreset reset 0 {vdd}
 xadcptat vptat capptat track reset logic 0 adc_load
 xadcref vref capref track reset logic 0 adc_load
 
-xdut vdd 0 vptat vref ok hueptat
+xdut vdd 0 en vptat vref ok hueptat
 
 * CURRENT MONITOR
 xmonitor vdd xdut.xfrontend.xcore.a xdut.xfrontend.xcore.b xdut.pgate xdut.xfrontend.pcasc

@@ -1,6 +1,7 @@
 * Hueptat noise of one sampled reading, both switches closed
 .include ../spice/hueptat.spice
 .include adc_load.spice
+.include enable_drive.spice
 
 .param vdd=1.8
 .param ratio=0.45
@@ -11,13 +12,17 @@ vsupply supply 0 dc {vdd} ac 1
 rsupply supply vdd 1
 vlogic logic 0 {vdd}
 
+* ENABLE
+venable enable 0 {vdd}
+xenable enable en logic 0 enable_drive
+
 * ADC LOADS, BOTH SWITCHES CLOSED
 vtrack track 0 {vdd}
 vreset reset 0 0
 xadcptat vptat capptat track reset logic 0 adc_load
 xadcref vref capref track reset logic 0 adc_load
 
-xdut vdd 0 vptat vref ok hueptat
+xdut vdd 0 en vptat vref ok hueptat
 
 * READING NODES
 * The reading noise is taken between capptat and weighted, where weighted is VREF on its

@@ -1,6 +1,7 @@
 * Hueptat sampling of both outputs onto reset 2 pF capacitors
 .include ../spice/hueptat.spice
 .include adc_load.spice
+.include enable_drive.spice
 .include monitor.spice
 
 .param vdd=1.8
@@ -10,6 +11,10 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 1
 vlogic logic 0 {vdd}
 
+* ENABLE
+venable enable 0 {vdd}
+xenable enable en logic 0 enable_drive
+
 * SWITCH TIMING
 * Reset ends at 2 us and both switches close at 3 us, so the figures count from 3 us.
 vreset reset 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
@@ -17,7 +22,7 @@ vtrack track 0 pwl(0 0 3u 0 3.001u {vdd})
 xadcptat vptat capptat track reset logic 0 adc_load
 xadcref vref capref track reset logic 0 adc_load
 
-xdut vdd 0 vptat vref ok hueptat
+xdut vdd 0 en vptat vref ok hueptat
 
 * CURRENT MONITOR
 xmonitor vdd xdut.xfrontend.xcore.a xdut.xfrontend.xcore.b xdut.pgate xdut.xfrontend.pcasc

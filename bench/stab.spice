@@ -1,6 +1,7 @@
 * Hueptat buffer loop gain in the follower connection, switch open and closed
 .include ../spice/hueptat.spice
 .include adc_load.spice
+.include enable_drive.spice
 .include monitor.spice
 
 .param vdd=1.8
@@ -10,6 +11,10 @@
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 vlogic logic 0 {vdd}
+
+* ENABLE
+venable enable 0 {vdd}
+xenable enable en logic 0 enable_drive
 
 * ADC LOADS
 vtrack track 0 {vdd * closed}
@@ -29,7 +34,7 @@ iproberef 0 fbr dc 0 ac 0
 vprobecore pgate pdiode dc 0 ac 0
 iprobecore 0 pgate dc 0 ac 0
 
-xdut vdd 0 vptat vref ok fbp fbr pgate pdiode hueptat_frontend
+xdut vdd 0 en vptat vref ok fbp fbr pgate pdiode hueptat_frontend
 
 * CURRENT MONITOR
 xmonitor vdd xdut.xcore.a xdut.xcore.b pgate xdut.pcasc xdut.xcore.mid1

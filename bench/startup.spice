@@ -1,6 +1,7 @@
 * Hueptat start-up from a 10 us supply ramp, sampling switches open and then closed
 .include ../spice/hueptat.spice
 .include adc_load.spice
+.include enable_drive.spice
 .include monitor.spice
 
 .param vdd=1.8
@@ -11,6 +12,10 @@ vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 1
 vlogic logic 0 {vdd}
 
+* ENABLE
+venable enable 0 {vdd}
+xenable enable en logic 0 enable_drive
+
 * ADC LOADS
 * First run: switches open and capacitors reset. Second run: switches closed from the start,
 * so that each buffer starts up into its 2 pF.
@@ -19,7 +24,7 @@ vreset reset 0 {vdd * (1 - closed)}
 xadcptat vptat capptat track reset logic 0 adc_load
 xadcref vref capref track reset logic 0 adc_load
 
-xdut vdd 0 vptat vref ok hueptat
+xdut vdd 0 en vptat vref ok hueptat
 
 * CURRENT MONITOR
 xmonitor vdd xdut.xfrontend.xcore.a xdut.xfrontend.xcore.b xdut.pgate xdut.xfrontend.pcasc

@@ -1,6 +1,7 @@
 * Hueptat start-up from a 1 ms supply ramp, then supply dips to 1.3 V and to 0 V and their recovery
 .include ../spice/hueptat.spice
 .include adc_load.spice
+.include enable_drive.spice
 .include monitor.spice
 
 .param vdd=1.8
@@ -15,13 +16,17 @@ vsupply supply 0 pwl(0 0 1m {vdd} 1.2m {vdd} 1.21m 1.3 1.26m 1.3 1.27m {vdd}
 rsupply supply vdd 1
 vlogic logic 0 {vdd}
 
+* ENABLE
+venable enable 0 {vdd}
+xenable enable en logic 0 enable_drive
+
 * ADC LOADS, SWITCHES OPEN AND CAPACITORS RESET
 vtrack track 0 0
 vreset reset 0 {vdd}
 xadcptat vptat capptat track reset logic 0 adc_load
 xadcref vref capref track reset logic 0 adc_load
 
-xdut vdd 0 vptat vref ok hueptat
+xdut vdd 0 en vptat vref ok hueptat
 
 * CURRENT MONITOR
 xmonitor vdd xdut.xfrontend.xcore.a xdut.xfrontend.xcore.b xdut.pgate xdut.xfrontend.pcasc

@@ -1,6 +1,7 @@
 * Hueptat temperature sweep with two-point and one-point trims
 .include ../spice/hueptat.spice
 .include adc_load.spice
+.include enable_drive.spice
 .include monitor.spice
 
 .param vdd=1.8
@@ -10,13 +11,19 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 1
 vlogic logic 0 {vdd}
 
+* ENABLE
+* en comes from a logic domain on the lowest rail, so at 1.98 V it sits 0.36 V below vdd.
+vdomain domain 0 1.62
+venable enable 0 1.62
+xenable enable en domain 0 enable_drive
+
 * ADC LOADS, SWITCHES OPEN AND CAPACITORS RESET
 vtrack track 0 0
 vreset reset 0 {vdd}
 xadcptat vptat capptat track reset logic 0 adc_load
 xadcref vref capref track reset logic 0 adc_load
 
-xdut vdd 0 vptat vref ok hueptat
+xdut vdd 0 en vptat vref ok hueptat
 
 * CURRENT MONITOR
 xmonitor vdd xdut.xfrontend.xcore.a xdut.xfrontend.xcore.b xdut.pgate xdut.xfrontend.pcasc

@@ -42,11 +42,16 @@ set ng_nomodcheck
 COMMON = """.include {header}
 .include {netlist}
 .include {root}/bench/adc_load.spice
+.include {root}/bench/enable_drive.spice
 
 * SUPPLY
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 vlogic logic 0 {vdd}
+
+* ENABLE
+venable enable 0 {vdd}
+xenable enable en logic 0 enable_drive
 
 * ADC LOADS, SWITCHES OPEN AND CAPACITORS RESET
 vtrack track 0 0
@@ -59,12 +64,12 @@ BLOCKS_DECK = """* Hueptat model characterisation of the core, branches and buff
 """ + COMMON + """
 * CORE WITH ITS START-UP
 * pdiode joins pgate as at the top level.
-xcore vdd 0 pgate pcasc pgate hueptat_core
-xstartup vdd 0 pgate pcasc ok hueptat_startup
+xcore vdd 0 pgate pcasc pgate awake sleep hueptat_core
+xstartup vdd 0 pgate pcasc ok en awake sleep hueptat_startup
 
 * BRANCHES
-xrefbranch vdd 0 pgate pcasc vbg hueptat_refbranch
-xptatbranch vdd 0 pgate pcasc vp hueptat_ptatbranch
+xrefbranch vdd 0 pgate pcasc vbg sleep hueptat_refbranch
+xptatbranch vdd 0 pgate pcasc vp sleep hueptat_ptatbranch
 
 * BUFFERS
 * Each input follows its branch's typical level over temperature through the branch's
@@ -73,8 +78,8 @@ bsource_ptat source_ptat 0 V = {ptat_27} + {ptat_slope} * (temper - 27)
 rsource_ptat source_ptat in_ptat {resistance}
 bsource_ref source_ref 0 V = {ref_level}
 rsource_ref source_ref in_ref {resistance}
-xbufptat vdd 0 pgate in_ptat vptat vptat hueptat_buf_ptat
-xbufref vdd 0 pgate in_ref vref vref hueptat_buf_ref
+xbufptat vdd 0 pgate in_ptat vptat vptat sleep hueptat_buf_ptat
+xbufref vdd 0 pgate in_ref vref vref awake sleep hueptat_buf_ref
 
 .option reltol=1e-6 vntol=1e-9
 
@@ -101,7 +106,7 @@ wrdata {output} core ptat_gain ref_gain veb ptat_offset ref_offset
 WHOLE_DECK = """* Hueptat model comparison against the whole circuit over temperature
 .include {root}/spice/hueptat.spice
 """ + COMMON + """
-xdut vdd 0 vptat vref ok hueptat
+xdut vdd 0 en vptat vref ok hueptat
 
 .option reltol=1e-6 vntol=1e-9
 

@@ -4,25 +4,29 @@
 * fbp and fbr are the buffers' inverting inputs, and pdiode is the drain of the core's
 * diode side, whose loop closes through pgate. hueptat closes all three loops, and the
 * stability bench breaks them here so that it measures the circuit as built.
-.subckt hueptat_frontend vdd vss vptat vref ok fbp fbr pgate pdiode
-xcore vdd vss pgate pcasc pdiode hueptat_core
-xstartup vdd vss pgate pcasc ok hueptat_startup
-xrefbranch vdd vss pgate pcasc vbg hueptat_refbranch
-xptatbranch vdd vss pgate pcasc vp hueptat_ptatbranch
-xbufptat vdd vss pgate vp fbp vptat hueptat_buf_ptat
-xbufref vdd vss pgate vbg fbr vref hueptat_buf_ref
+.subckt hueptat_frontend vdd vss en vptat vref ok fbp fbr pgate pdiode
+xcore vdd vss pgate pcasc pdiode awake sleep hueptat_core
+xstartup vdd vss pgate pcasc ok en awake sleep hueptat_startup
+xrefbranch vdd vss pgate pcasc vbg sleep hueptat_refbranch
+xptatbranch vdd vss pgate pcasc vp sleep hueptat_ptatbranch
+xbufptat vdd vss pgate vp fbp vptat sleep hueptat_buf_ptat
+xbufref vdd vss pgate vbg fbr vref awake sleep hueptat_buf_ref
 
 * ROUTING ESTIMATES
-* pgate and pcasc run to every block, about 300 um each on metal 2.
+* pgate and pcasc run to every block, about 300 um each on metal 2, and the
+* power-down lines from the start-up's en receiver as far.
 cwire_pgate pgate vss 30f
 cwire_pcasc pcasc vss 25f
 cwire_vbg vbg vss 10f
 cwire_vp vp vss 10f
 cwire_vptat vptat vss 20f
 cwire_vref vref vss 20f
+cwire_awake awake vss 30f
+cwire_sleep sleep vss 30f
+cwire_en en vss 10f
 .ends hueptat_frontend
 
 * TOP LEVEL
-.subckt hueptat vdd vss vptat vref ok
-xfrontend vdd vss vptat vref ok vptat vref pgate pgate hueptat_frontend
+.subckt hueptat vdd vss en vptat vref ok
+xfrontend vdd vss en vptat vref ok vptat vref pgate pgate hueptat_frontend
 .ends hueptat

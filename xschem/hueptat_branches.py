@@ -13,6 +13,7 @@ R2_SEGMENTS = 54
 R3_SEGMENTS = 54
 WIRE_LOAD = "5f"
 FILTER = (64, 64)            # cap_mim_m3_1, about 8 pF against the 0.54 MOhm of the branch
+OFF_SWITCH = (0.42, 0.5)     # regular VT, a few pA at ff, 85 C against the 1 uA branch
 
 
 def pfet(name, x, y, width, length, drain, gate, source, bulk, reason):
@@ -30,6 +31,23 @@ def pfet(name, x, y, width, length, drain, gate, source, bulk, reason):
         f"T {{{reason}}} {x + 90} {y - 10} 0 0 0.2 0.2 {{}}",
     ]
     return lines
+
+
+def switch(name, x, y, drain, reason):
+    width, length = OFF_SWITCH
+    area = 0.29 * width
+    perimeter = 2 * (width + 0.29)
+    nr = 0.29 / width
+    return [
+        f"C {{sky130_fd_pr/nfet_01v8.sym}} {x} {y} 0 0 {{name={name} L={length} W={width} nf=1 mult=1 "
+        f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g} nrd={nr:.4g} nrs={nr:.4g} "
+        f"sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}}",
+        label(x + 20, y - 30, drain, right=True),
+        label(x - 20, y, "sleep"),
+        label(x + 20, y + 30, "vss", right=True),
+        label(x + 20, y, "vss", right=True),
+        f"T {{{reason}}} {x + 90} {y - 10} 0 0 0.2 0.2 {{}}",
+    ]
 
 
 def label(x, y, net, right=False):
@@ -108,6 +126,7 @@ def symbol(cell, output):
         ("pgate", "in", (-100, -20), "L 4 -100 -20 -80 -20 {}", (-75, -28)),
         ("pcasc", "in", (-100, 20), "L 4 -100 20 -80 20 {}", (-75, 12)),
         (output, "out", (100, 0), "L 4 80 0 100 0 {}", (45, -8)),
+        ("sleep", "in", (-100, 40), "L 4 -100 40 -80 40 {}", (-75, 32)),
     ]
     lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}",
              'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
@@ -136,7 +155,9 @@ ref += [
 ]
 ref += wire_load("vbg", 700, -60)
 ref += noise_filter("vbg", 1000, -60)
-schematic("hueptat_refbranch", ["vdd", "vss", "pgate", "pcasc", "vbg"], ["iopin", "iopin", "ipin", "ipin", "opin"], ref)
+ref += switch("MSR", 1300, -60, "vbg", "holds vbg at vss while off, where Q1 and the filter would keep it for ms")
+schematic("hueptat_refbranch", ["vdd", "vss", "pgate", "pcasc", "vbg", "sleep"],
+          ["iopin", "iopin", "ipin", "ipin", "opin", "ipin"], ref)
 symbol("hueptat_refbranch", "vbg")
 
 # PTAT BRANCH
@@ -145,5 +166,7 @@ ptat += resistor_string("R3", "vp", "vss", R3_SEGMENTS, 0, 200)
 ptat.append(f"T {{R3, {R3_SEGMENTS} segments, 0.54 V at 27 C}} 0 120 0 0 0.25 0.25 {{}}")
 ptat += wire_load("vp", 700, -60)
 ptat += noise_filter("vp", 1000, -60)
-schematic("hueptat_ptatbranch", ["vdd", "vss", "pgate", "pcasc", "vp"], ["iopin", "iopin", "ipin", "ipin", "opin"], ptat)
+ptat += switch("MSV", 1300, -60, "vp", "holds vp at vss while off")
+schematic("hueptat_ptatbranch", ["vdd", "vss", "pgate", "pcasc", "vp", "sleep"],
+          ["iopin", "iopin", "ipin", "ipin", "opin", "ipin"], ptat)
 symbol("hueptat_ptatbranch", "vp")

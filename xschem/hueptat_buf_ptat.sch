@@ -12,6 +12,7 @@ C {devices/ipin.sym} -600 -310 0 0 {name=p3 lab=pgate}
 C {devices/ipin.sym} -600 -280 0 0 {name=p4 lab=in}
 C {devices/ipin.sym} -600 -250 0 0 {name=p5 lab=fb}
 C {devices/opin.sym} -600 -220 0 0 {name=p6 lab=out}
+C {devices/ipin.sym} -600 -190 0 0 {name=p7 lab=sleep}
 T {INPUT STAGE} -140 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MT
 L=4
@@ -203,3 +204,18 @@ C {devices/lab_pin.sym} 860 -90 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 940 -120 0 0 {name=Cwire_in m=1 value=2f}
 C {devices/lab_pin.sym} 940 -150 0 1 {name=l40 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 940 -90 0 1 {name=l41 sig_type=std_logic lab=vss}
+
+T {OFF SWITCHES} 680 -420 0 0 0.3 0.3 {}
+T {Regular VT and L = 0.5, a few pA when on. x low turns M6 off, and out is held at vss.} 680 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 0 {name=MSX L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 -330 0 0 {name=l66 lab=x}
+C {devices/lab_pin.sym} 680 -300 0 0 {name=l67 lab=sleep}
+C {devices/lab_pin.sym} 720 -270 0 0 {name=l68 lab=vss}
+C {devices/lab_pin.sym} 720 -300 0 0 {name=l69 lab=vss}
+T {M6 gate to vss} 740 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=MSO L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -330 0 0 {name=l70 lab=out}
+C {devices/lab_pin.sym} 880 -300 0 0 {name=l71 lab=sleep}
+C {devices/lab_pin.sym} 920 -270 0 0 {name=l72 lab=vss}
+C {devices/lab_pin.sym} 920 -300 0 0 {name=l73 lab=vss}
+T {output to vss} 940 -350 0 0 0.2 0.2 {}

@@ -12,6 +12,8 @@ C {devices/ipin.sym} -600 -310 0 0 {name=p3 lab=pgate}
 C {devices/ipin.sym} -600 -280 0 0 {name=p4 lab=in}
 C {devices/ipin.sym} -600 -250 0 0 {name=p5 lab=fb}
 C {devices/opin.sym} -600 -220 0 0 {name=p6 lab=out}
+C {devices/ipin.sym} -600 -190 0 0 {name=p7 lab=awake}
+C {devices/ipin.sym} -600 -160 0 0 {name=p8 lab=sleep}
 T {NMOS BIAS} -360 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -300 0 0 {name=MB
 L=4
@@ -218,3 +220,24 @@ C {devices/lab_pin.sym} 860 -10 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 940 -40 0 0 {name=Cwire_in m=1 value=2f}
 C {devices/lab_pin.sym} 940 -70 0 1 {name=l48 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 940 -10 0 1 {name=l49 sig_type=std_logic lab=vss}
+
+T {OFF SWITCHES} 680 -420 0 0 0.3 0.3 {}
+T {Regular VT and L = 0.5, a few pA when on. x at vdd turns the driver M6 off, which vbg would otherwise hold on.} 680 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=MSX L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 -330 0 0 {name=l50 lab=vdd}
+C {devices/lab_pin.sym} 680 -300 0 0 {name=l51 lab=awake}
+C {devices/lab_pin.sym} 720 -270 0 0 {name=l52 lab=x}
+C {devices/lab_pin.sym} 720 -300 0 0 {name=l53 lab=vdd}
+T {M6 gate to vdd} 740 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=MSN L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -330 0 0 {name=l54 lab=nb}
+C {devices/lab_pin.sym} 880 -300 0 0 {name=l55 lab=sleep}
+C {devices/lab_pin.sym} 920 -270 0 0 {name=l56 lab=vss}
+C {devices/lab_pin.sym} 920 -300 0 0 {name=l57 lab=vss}
+T {tail and sink gates to vss} 940 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -300 0 0 {name=MSO L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -330 0 0 {name=l58 lab=out}
+C {devices/lab_pin.sym} 1080 -300 0 0 {name=l59 lab=sleep}
+C {devices/lab_pin.sym} 1120 -270 0 0 {name=l60 lab=vss}
+C {devices/lab_pin.sym} 1120 -300 0 0 {name=l61 lab=vss}
+T {output to vss} 1140 -350 0 0 0.2 0.2 {}

@@ -10,6 +10,8 @@ C {devices/iopin.sym} -440 -790 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -440 -760 0 0 {name=p3 lab=pgate}
 C {devices/iopin.sym} -440 -730 0 0 {name=p4 lab=pcasc}
 C {devices/iopin.sym} -440 -700 0 0 {name=p5 lab=pdiode}
+C {devices/ipin.sym} -440 -670 0 0 {name=p6 lab=awake}
+C {devices/ipin.sym} -440 -640 0 0 {name=p7 lab=sleep}
 
 T {PMOS MIRROR, P = 3} -20 -720 0 0 0.3 0.3 {}
 T {mirror units, W/L 0.5 as near strong inversion as the reference branch allows at ff, 85 C, 1.62 V} -20 -690 0 0 0.2 0.2 {}
@@ -245,3 +247,30 @@ C {devices/lab_pin.sym} 1360 -270 0 0 {name=l161 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 -300 0 0 {name=CPG2 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -330 0 0 {name=l162 lab=pgate}
 C {devices/lab_pin.sym} 1460 -270 0 0 {name=l163 lab=vdd}
+
+T {OFF SWITCHES} 1340 -880 0 0 0.3 0.3 {}
+T {Regular VT and L = 0.5: each leaks a few pA into its node when on at ff, 85 C, against 1 uA in the core.} 1340 -850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 -760 0 0 {name=MSG L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 -790 0 0 {name=l164 lab=vdd}
+C {devices/lab_pin.sym} 1340 -760 0 0 {name=l165 lab=awake}
+C {devices/lab_pin.sym} 1380 -730 0 0 {name=l166 lab=pgate}
+C {devices/lab_pin.sym} 1380 -760 0 0 {name=l167 lab=vdd}
+T {pgate to vdd while off} 1400 -810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 -760 0 0 {name=MSP L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 -790 0 0 {name=l168 lab=vdd}
+C {devices/lab_pin.sym} 1540 -760 0 0 {name=l169 lab=awake}
+C {devices/lab_pin.sym} 1580 -730 0 0 {name=l170 lab=pcasc}
+C {devices/lab_pin.sym} 1580 -760 0 0 {name=l171 lab=vdd}
+T {pcasc to vdd while off} 1600 -810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 -580 0 0 {name=MSC L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 -610 0 0 {name=l172 lab=c}
+C {devices/lab_pin.sym} 1340 -580 0 0 {name=l173 lab=sleep}
+C {devices/lab_pin.sym} 1380 -550 0 0 {name=l174 lab=vss}
+C {devices/lab_pin.sym} 1380 -580 0 0 {name=l175 lab=vss}
+T {MNc1 gate to vss} 1400 -630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 -580 0 0 {name=MSB L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 -610 0 0 {name=l176 lab=b}
+C {devices/lab_pin.sym} 1540 -580 0 0 {name=l177 lab=sleep}
+C {devices/lab_pin.sym} 1580 -550 0 0 {name=l178 lab=vss}
+C {devices/lab_pin.sym} 1580 -580 0 0 {name=l179 lab=vss}
+T {MN1 gates to vss; a lies between b and c} 1600 -630 0 0 0.2 0.2 {}

@@ -9,6 +9,7 @@ C {devices/iopin.sym} -600 -160 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -600 -120 0 1 {name=p3 lab=pgate}
 C {devices/ipin.sym} -600 -80 0 1 {name=p4 lab=pcasc}
 C {devices/opin.sym} -600 -40 0 0 {name=p5 lab=vp}
+C {devices/ipin.sym} -600 0 0 1 {name=p6 lab=sleep}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=MP3A L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l1 sig_type=std_logic lab=mid_a}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 sig_type=std_logic lab=pgate}
@@ -270,3 +271,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -60 0 0 {name=CF model=cap_mim_m3_1 W=64 
 C {devices/lab_pin.sym} 1000 -90 0 1 {name=l189 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 1000 -30 0 1 {name=l190 sig_type=std_logic lab=vss}
 T {Band-limits the branch and core noise to about 35 kHz before the buffer, which would pass it to 1.4 MHz.} 1040 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -60 0 0 {name=MSV L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -90 0 1 {name=l191 sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} 1280 -60 0 0 {name=l192 sig_type=std_logic lab=sleep}
+C {devices/lab_pin.sym} 1320 -30 0 1 {name=l193 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 -60 0 1 {name=l194 sig_type=std_logic lab=vss}
+T {holds vp at vss while off} 1390 -70 0 0 0.2 0.2 {}

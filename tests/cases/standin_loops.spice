@@ -1,6 +1,6 @@
 * Stand-in buffers with known loops: the VPTAT one loses margin with the load, the VREF one gains it.
 * The core loop has a known margin too.
-.subckt hueptat_core vdd vss pgate pcasc pdiode
+.subckt hueptat_core vdd vss pgate pcasc pdiode awake sleep
 rgate pgate vss 1meg
 rcasc pcasc vss 1meg
 xmn0 a a vss vss sky130_fd_pr__nfet_01v8 L=1 W=96 nf=8
@@ -15,7 +15,7 @@ rsecond pdiode vss 10k
 csecond pdiode vss 10p
 icore vdd a 1u
 .ends
-.subckt hueptat_startup vdd vss pgate pcasc ok
+.subckt hueptat_startup vdd vss pgate pcasc ok en awake sleep
 rkick kick vss 1meg
 rsense sense vss 1meg
 rpbias pbias vss 1meg
@@ -24,20 +24,20 @@ rload ok vss 1meg
 xmkg pgate vss vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
 xmkc pcasc vss vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
 .ends
-.subckt hueptat_refbranch vdd vss pgate pcasc vbg
+.subckt hueptat_refbranch vdd vss pgate pcasc vbg sleep
 vvbg vbg vss 1.2
 .ends
-.subckt hueptat_ptatbranch vdd vss pgate pcasc vp
+.subckt hueptat_ptatbranch vdd vss pgate pcasc vp sleep
 vvp vp vss 0.54
 .ends
-.subckt hueptat_buf_ptat vdd vss pgate in fb out
+.subckt hueptat_buf_ptat vdd vss pgate in fb out sleep
 ginput vss inner in fb 1e-4
 rinner inner vss 1e8
 cinner inner vss 1p
 eoutput drive vss inner vss 1
 routput drive out 1k
 .ends
-.subckt hueptat_buf_ref vdd vss pgate in fb out
+.subckt hueptat_buf_ref vdd vss pgate in fb out awake sleep
 ginput vss inner in fb 1e-3
 rinner inner vss 1k
 cinner inner vss 1p

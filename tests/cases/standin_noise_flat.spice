@@ -1,27 +1,27 @@
 * Stand-in cells whose outputs do not move with temperature
-.subckt hueptat_core vdd vss pgate pcasc pdiode
+.subckt hueptat_core vdd vss pgate pcasc pdiode awake sleep
 rgate pgate vss 1meg
 cgate pgate vss 10p
 rcasc pcasc vss 1meg
 .ends
-.subckt hueptat_startup vdd vss pgate pcasc ok
+.subckt hueptat_startup vdd vss pgate pcasc ok en awake sleep
 rok vdd ok 1k
 rload ok vss 1meg
 .ends
-.subckt hueptat_refbranch vdd vss pgate pcasc vbg
+.subckt hueptat_refbranch vdd vss pgate pcasc vbg sleep
 bvbg vbg vss v=1.2
 .ends
-.subckt hueptat_ptatbranch vdd vss pgate pcasc vp
+.subckt hueptat_ptatbranch vdd vss pgate pcasc vp sleep
 bvp vp vss v=0.54
 .ends
-.subckt hueptat_buf_ptat vdd vss pgate in fb out
+.subckt hueptat_buf_ptat vdd vss pgate in fb out sleep
 rown own vss 1meg
 cown own vss 10p
 bout drive vss v=v(in)+27*v(pgate)+9*v(own)
 routput drive out 10
 rfb fb vss 1g
 .ends
-.subckt hueptat_buf_ref vdd vss pgate in fb out
+.subckt hueptat_buf_ref vdd vss pgate in fb out awake sleep
 rown own vss 1meg
 cown own vss 10p
 bout drive vss v=v(in)+30*v(pgate)+9*v(own)

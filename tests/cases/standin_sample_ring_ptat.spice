@@ -1,5 +1,5 @@
 * Stand-in buffers that ring after the switch closes, VPTAT the slower to settle
-.subckt hueptat_core vdd vss pgate pcasc pdiode
+.subckt hueptat_core vdd vss pgate pcasc pdiode awake sleep
 rgate pgate vss 1meg
 rcasc pcasc vss 1meg
 xmn0 a a vss vss sky130_fd_pr__nfet_01v8 L=1 W=96 nf=8
@@ -7,7 +7,7 @@ rab a b 1
 rmid mid1 vdd 1meg
 icore vdd a 1u
 .ends
-.subckt hueptat_startup vdd vss pgate pcasc ok
+.subckt hueptat_startup vdd vss pgate pcasc ok en awake sleep
 rkick kick vss 1meg
 rsense sense vss 1meg
 rpbias pbias vss 1meg
@@ -16,18 +16,18 @@ rload ok vss 1meg
 xmkg pgate vss vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
 xmkc pcasc vss vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
 .ends
-.subckt hueptat_refbranch vdd vss pgate pcasc vbg
+.subckt hueptat_refbranch vdd vss pgate pcasc vbg sleep
 vvbg vbg vss 1.2
 .ends
-.subckt hueptat_ptatbranch vdd vss pgate pcasc vp
+.subckt hueptat_ptatbranch vdd vss pgate pcasc vp sleep
 vvp vp vss 0.54
 .ends
-.subckt hueptat_buf_ptat vdd vss pgate in fb out
+.subckt hueptat_buf_ptat vdd vss pgate in fb out sleep
 bout drive vss v = time > 3u ? v(in) * (1 - exp(-(time - 3u) / 0.4u) * cos(2*pi*2meg*(time - 3u))) : 0
 routput drive out 10
 rfb fb vss 1g
 .ends
-.subckt hueptat_buf_ref vdd vss pgate in fb out
+.subckt hueptat_buf_ref vdd vss pgate in fb out awake sleep
 bout drive vss v = time > 3u ? v(in) * (1 - exp(-(time - 3u) / 0.15u) * cos(2*pi*3meg*(time - 3u))) : 0
 routput drive out 10
 rfb fb vss 1g
