@@ -8,6 +8,12 @@ module logic_tb;
   localparam real TRIM_HOT_C = 70.0;
   localparam real LIMIT_C = 2.0;  // temperature error after the two-point trim
   localparam int SEED = 20240;
+  localparam real CLOCK_TO_OUTPUT_NS = 2.0;  // of the MCU register that drives enable
+
+  // Stand-ins for the front end's ok, which is not simulated here.
+  localparam real OK_FALL_NS = 200.0;
+  localparam real OK_WAKE_NS = 3000.0;
+  localparam real OFF_NS = 5000.0;
 
   // DEVICE AND MODEL
   logic clk = 1'b0;
@@ -15,9 +21,11 @@ module logic_tb;
   logic [11:0] code = '0;
   logic [15:0] gain = '0;
   logic signed [15:0] offset = '0;
+  logic enable = 1'b0;
   logic ok = 1'b0;
   logic signed [15:0] temperature;
   logic ready;
+  logic en;
 
   real temp_c = 27.0;
   real vdd = 1.8;
@@ -134,13 +142,19 @@ module logic_tb;
 
   // READY
   real ok_rise_ns, ok_fall_ns, ready_rise_ns, ready_fall_ns;
+  real ok_rise_edge_ns = 0.0;
+  int ready_rises = 0;
 
-  always @(posedge ready) ready_rise_ns = $realtime;
+  always @(posedge ready) begin
+    ready_rise_ns = $realtime;
+    ready_rises++;
+  end
   always @(negedge ready) ready_fall_ns = $realtime;
 
   // ok changes away from the clock edges, as an asynchronous input would.
   task automatic set_ok(input logic level);
     @(posedge clk);
+    if (level) ok_rise_edge_ns = $realtime;
     #(PERIOD_NS * 0.37);
     ok = level;
     if (level) ok_rise_ns = $realtime;
@@ -186,6 +200,121 @@ module logic_tb;
       fail($sformatf("%s: ready did not fall within three periods of ok", what));
   endtask
 
+  // ENABLE
+  real enable_rise_edge_ns = 0.0;
+  real enable_fall_edge_ns = 0.0;
+  real en_rise_ns, en_fall_ns;
+
+  always @(posedge en) en_rise_ns = $realtime;
+  always @(negedge en) en_fall_ns = $realtime;
+
+  task automatic wait_for_edge(input real edge_ns);
+    while ($realtime < edge_ns) @(posedge clk);
+    if ($realtime != edge_ns) $fatal(1, "the sequence missed the edge at %0.1f ns", edge_ns);
+  endtask
+
+  // enable is an MCU register, so it changes just after the edge that launches it.
+  task automatic launch_enable(input logic level, input real edge_ns);
+    wait_for_edge(edge_ns);
+    #(CLOCK_TO_OUTPUT_NS);
+    enable = level;
+    if (level) enable_rise_edge_ns = edge_ns;
+    else enable_fall_edge_ns = edge_ns;
+  endtask
+
+  task automatic set_enable(input logic level);
+    @(posedge clk);
+    launch_enable(level, $realtime);
+  endtask
+
+  // ready is due 3200 periods after the later of the edge that launches enable high and
+  // the edge that raises the synchronised ok, the second edge after ok rises.
+  function automatic real ready_due_ns();
+    real ok_synchronised_ns;
+    ok_synchronised_ns = ok_rise_edge_ns + 2.0 * PERIOD_NS;
+    return (enable_rise_edge_ns > ok_synchronised_ns ? enable_rise_edge_ns : ok_synchronised_ns) + READY_NS;
+  endfunction
+
+  task automatic restart_ready_record;
+    ready_rises = 0;
+    ready_rise_ns = -1.0;
+  endtask
+
+  task automatic expect_ready_at(input real due_ns, input string what);
+    wait_for_edge(due_ns);
+    @(negedge clk);
+    checks++;
+    if (ready_rises != 1 || ready_rise_ns != due_ns)
+      fail($sformatf("%s: ready rose %0d times, last at %0.1f ns, expected once at %0.1f ns", what,
+                     ready_rises, ready_rise_ns, due_ns));
+    else
+      $display("%s: ready rose %0.1f ns after enable and %0.1f ns after ok", what,
+               ready_rise_ns - enable_rise_edge_ns, ready_rise_ns - ok_rise_ns);
+  endtask
+
+  // After enable falls, en and ready fall at the next edge, and ready has risen in the run
+  // only if it was due before that edge.
+  task automatic expect_power_down(input real due_ns, input string what);
+    real first_low_ns;
+    first_low_ns = enable_fall_edge_ns + PERIOD_NS;
+    wait_for_edge(first_low_ns);
+    @(negedge clk);
+    checks++;
+    if (en_fall_ns != first_low_ns)
+      fail($sformatf("%s: en fell at %0.1f ns, expected %0.1f ns", what, en_fall_ns, first_low_ns));
+    checks++;
+    if (due_ns < first_low_ns) begin
+      if (ready_rises != 1 || ready_rise_ns != due_ns || ready_fall_ns != first_low_ns)
+        fail($sformatf("%s: ready rose %0d times, last at %0.1f ns, and fell at %0.1f ns", what,
+                       ready_rises, ready_rise_ns, ready_fall_ns));
+    end else if (ready_rises != 0) begin
+      fail($sformatf("%s: ready rose at %0.1f ns, before it was due", what, ready_rise_ns));
+    end
+    restart_ready_record();
+  endtask
+
+  // WAKE-UP
+  // The front end's ok follows en down and, a few microseconds after en, back up.
+  task automatic power_cycle(input string what, output real due_ns);
+    #(OK_FALL_NS);
+    set_ok(1'b0);
+    expect_ready_held(1'b0, OFF_NS, what);
+    checks++;
+    if (ready_rises != 0) fail($sformatf("%s: ready rose while off", what));
+    restart_ready_record();
+    set_enable(1'b1);
+    wait_for_edge(enable_rise_edge_ns + PERIOD_NS);
+    @(negedge clk);
+    checks++;
+    if (en_rise_ns != enable_rise_edge_ns + PERIOD_NS)
+      fail($sformatf("%s: en rose at %0.1f ns, not one edge after enable", what, en_rise_ns));
+    #(OK_WAKE_NS);
+    set_ok(1'b1);
+    due_ns = ready_due_ns();
+  endtask
+
+  // POWER-DOWN MONITOR
+  // Read three quarters into every period, after every input of the bench has moved.
+  // en must be the enable of the last edge, and low in reset, and ready must never be
+  // high while en or the enable of the last edge is low.
+  logic enable_at_edge = 1'b0;
+  logic running_at_edge = 1'b0;
+  int monitored_edges = 0;
+
+  always @(posedge clk) begin
+    enable_at_edge = enable;
+    running_at_edge = rst_n;
+    #(PERIOD_NS * 0.75);
+    monitored_edges++;
+    if (!rst_n || !running_at_edge) begin
+      if (en !== 1'b0) fail($sformatf("en is %b in reset", en));
+    end else if (en !== enable_at_edge) begin
+      fail($sformatf("en is %b one edge after enable %b", en, enable_at_edge));
+    end
+    if (ready !== 1'b0 && (en !== 1'b1 || enable_at_edge !== 1'b1))
+      fail($sformatf("ready is %b with en %b and enable %b at the last edge", ready, en, enable_at_edge));
+  end
+
   // RANDOM WORDS
   int seed = SEED;
 
@@ -198,15 +327,30 @@ module logic_tb;
   int codes[6] = '{0, 1, 1410, 1798, 2162, 4095};
   int gains[3] = '{0, 1, 65535};
   int offsets[5] = '{-32768, -1, 0, 1, 32767};
+  int cycles_before_due[9] = '{3200, 3199, 3000, 1600, 2, 1, 0, -1, -200};
+  int brief_drop_before_due[5] = '{3100, 1600, 1, 0, -1};
+  int brief_drop_cycles[5] = '{1, 2, 1, 3, 1};
+  real due_ns;
 
   initial begin
 
     // reset, inputs known and ok low
     repeat (3) @(posedge clk);
     checks++;
-    if (temperature !== 16'sd0 || ready !== 1'b0) fail("outputs not cleared in reset");
+    if (temperature !== 16'sd0 || ready !== 1'b0 || en !== 1'b0) fail("outputs not cleared in reset");
+
+    // enable moves in reset and is high at the release
+    set_enable(1'b1);
+    repeat (2) @(posedge clk);
+    set_enable(1'b0);
+    set_enable(1'b1);
     @(negedge clk);
+    checks++;
+    if (en !== 1'b0) fail("en follows enable in reset");
     rst_n = 1'b1;
+    @(negedge clk);
+    checks++;
+    if (en !== 1'b1) fail("en not high one edge after the release");
 
     // trim and the listed codes
     trim(1.8);
@@ -289,7 +433,7 @@ module logic_tb;
     expect_ready_held(1'b0, READY_NS - 4.0 * PERIOD_NS, "count restarted");
     expect_ready_after(ok_rise_ns, "after the short drop");
 
-    // reset in operation clears both outputs at once
+    // reset in operation clears every output at once, and enable moves in it
     check_word(1798, trim_gain, trim_offset);
     checks++;
     if (temperature === 16'sd0 || ready !== 1'b1) fail("nothing for the reset to clear");
@@ -297,18 +441,60 @@ module logic_tb;
     rst_n = 1'b0;
     #1;
     checks++;
-    if (temperature !== 16'sd0 || ready !== 1'b0)
-      fail($sformatf("reset leaves temperature %0d and ready %b", temperature, ready));
-    repeat (4) @(posedge clk);
+    if (temperature !== 16'sd0 || ready !== 1'b0 || en !== 1'b0)
+      fail($sformatf("reset leaves temperature %0d, ready %b and en %b", temperature, ready, en));
+    set_enable(1'b0);
+    set_enable(1'b1);
+    repeat (2) @(posedge clk);
     @(negedge clk);
+    restart_ready_record();
     rst_n = 1'b1;
     ok_rise_ns = $realtime;
     expect_ready_after(ok_rise_ns, "after reset with ok high");
+
+    // enable falls with ready high and ok held high, and ready waits for the whole count
+    set_enable(1'b0);
+    expect_power_down(ready_rise_ns, "enable low with ready high");
+    expect_ready_held(1'b0, READY_NS + 10.0 * PERIOD_NS, "enable low with ok high");
+    restart_ready_record();
+    set_enable(1'b1);
+    expect_ready_at(ready_due_ns(), "enable back with ok high");
+
+    // enable falls at each phase of the count, and ok follows en
+    set_enable(1'b0);
+    expect_power_down(ready_rise_ns, "off from ready high");
+    power_cycle("off from ready high", due_ns);
+    foreach (cycles_before_due[i]) begin
+      string what;
+      what = $sformatf("enable low %0d cycles before ready", cycles_before_due[i]);
+      launch_enable(1'b0, due_ns - real'(cycles_before_due[i] + 1) * PERIOD_NS);
+      expect_power_down(due_ns, what);
+      power_cycle(what, due_ns);
+    end
+    expect_ready_at(due_ns, "after the last power cycle");
+
+    // brief drops of enable, too short for ok to fall
+    set_enable(1'b0);
+    expect_power_down(ready_rise_ns, "off before the brief drops");
+    power_cycle("off before the brief drops", due_ns);
+    foreach (brief_drop_before_due[i]) begin
+      string what;
+      what = $sformatf("enable low for %0d cycles, %0d cycles before ready", brief_drop_cycles[i],
+                       brief_drop_before_due[i]);
+      launch_enable(1'b0, due_ns - real'(brief_drop_before_due[i] + 1) * PERIOD_NS);
+      fork
+        launch_enable(1'b1, enable_fall_edge_ns + real'(brief_drop_cycles[i]) * PERIOD_NS);
+        expect_power_down(due_ns, what);
+      join
+      due_ns = ready_due_ns();
+    end
+    expect_ready_at(due_ns, "after the brief drops");
 
     $display("checks = %0d", checks);
     $display("temp_error_c = %0.4f", worst_error_c);
     $display("temp_error_at_c = %0.1f", worst_error_at_c);
     $display("temp_error_vdd_v = %0.2f", worst_error_vdd_v);
+    $display("monitored_edges = %0d", monitored_edges);
     $display("failures = %0d", failures);
     $finish;
   end

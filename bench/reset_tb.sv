@@ -7,9 +7,11 @@ module reset_tb;
   logic [11:0] code = 'x;
   logic [15:0] gain = 'x;
   logic signed [15:0] offset = 'x;
+  logic enable = 1'bx;
   logic ok = 1'bx;
   logic signed [15:0] temperature;
   logic ready;
+  logic en;
   logic running = 1'b0;
 
   hueptat_trim dut (.*);
@@ -17,14 +19,22 @@ module reset_tb;
   always #10 if (running) clk = ~clk;
 
   int unknown_outputs = 0;
+  int en_high = 0;
 
+  // en must also be low at each point, since a known 1 would power the front end up.
   task automatic count_unknown(input string where);
     int found;
     found = 0;
     foreach (temperature[i]) if (temperature[i] !== 1'b0 && temperature[i] !== 1'b1) found++;
     if (ready !== 1'b0 && ready !== 1'b1) found++;
-    if (found != 0) $display("%s: %0d unknown output bits (temperature %b, ready %b)", where, found, temperature, ready);
+    if (en !== 1'b0 && en !== 1'b1) found++;
+    if (found != 0)
+      $display("%s: %0d unknown output bits (temperature %b, ready %b, en %b)", where, found, temperature, ready, en);
     unknown_outputs += found;
+    if (en === 1'b1) begin
+      $display("%s: en is high", where);
+      en_high++;
+    end
   endtask
 
   initial begin
@@ -43,11 +53,13 @@ module reset_tb;
     code = 12'd1798;
     gain = 16'd10647;
     offset = -16'sd4312;
+    enable = 1'b0;
     ok = 1'b0;
     rst_n = 1'b1;
     repeat (3) @(posedge clk);
     #1 count_unknown("after release");
 
+    if (en_high != 0) $fatal(1, "en is high in or after reset");
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
   end

@@ -1,16 +1,18 @@
-// Trim of the sensor's ADC code into temperature, with the ready timer.
+// Trim of the sensor's ADC code into temperature, with the power-down flop and the ready timer.
 module hueptat_trim (
   input  logic               clk,          // 50 MHz
   input  logic               rst_n,        // asserted asynchronously, released in step with clk
   input  logic        [11:0] code,
   input  logic        [15:0] gain,
   input  logic        [15:0] offset,       // two's complement
+  input  logic               enable,       // MCU register, high for on
   input  logic               ok,           // from the analog start-up, asynchronous
   output logic        [15:0] temperature,  // two's complement, 1/16 C
-  output logic               ready
+  output logic               ready,
+  output logic               en            // to the analog front end
 );
 
-  localparam int READY_CYCLES = 3200;  // 64 us
+  localparam int WAKE_UP_CYCLES = 3200;  // 64 us after ok, over the 50 us wake-up limit
 
   // PRODUCT
   // The offset is held beside the product, so that the words of one edge read out
@@ -47,20 +49,27 @@ module hueptat_trim (
     if (!rst_n) {ok_sync, ok_meta} <= 2'b00;
     else        {ok_sync, ok_meta} <= {ok_meta, ok};
 
-  // READY TIMER
-  logic [11:0] count;
+  // POWER-DOWN
+  // en goes straight from a flop to the front end, so that it never glitches.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) en <= 1'b0;
+    else        en <= enable;
+
+  // WAKE-UP TIMER
+  // ready clears on the MCU's enable itself rather than on en, one edge sooner.
+  logic [11:0] wake_up_count;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      count <= '0;
-      ready <= 1'b0;
-    end else if (!ok_sync) begin
-      count <= '0;
-      ready <= 1'b0;
-    end else if (count == 12'(READY_CYCLES - 1)) begin
+      wake_up_count <= '0;
+      ready         <= 1'b0;
+    end else if (!enable || !ok_sync) begin
+      wake_up_count <= '0;
+      ready         <= 1'b0;
+    end else if (wake_up_count == 12'(WAKE_UP_CYCLES - 1)) begin
       ready <= 1'b1;
     end else begin
-      count <= count + 12'd1;
+      wake_up_count <= wake_up_count + 12'd1;
     end
 
 endmodule

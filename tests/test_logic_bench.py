@@ -16,9 +16,9 @@ SLIPS = {
     "shift_by_eleven": ("product[27:12]", "product[26:11]"),
     "no_saturation": ("else if (sum > 32767)    temperature <= 16'sh7fff;", ""),
     "offset_not_held": ("+ 18'(offset_held)", "+ 18'($signed(offset))"),
-    "ready_early": ("12'(READY_CYCLES - 1)", "12'(READY_CYCLES - 2)"),
-    "ready_late": ("12'(READY_CYCLES - 1)", "12'(READY_CYCLES)"),
-    "no_restart": ("end else if (!ok_sync) begin", "end else if (1'b0) begin"),
+    "ready_early": ("12'(WAKE_UP_CYCLES - 1)", "12'(WAKE_UP_CYCLES - 2)"),
+    "ready_late": ("12'(WAKE_UP_CYCLES - 1)", "12'(WAKE_UP_CYCLES)"),
+    "no_restart": ("end else if (!enable || !ok_sync) begin", "end else if (1'b0) begin"),
     "one_flop_synchroniser": ("{ok_sync, ok_meta} <= {ok_meta, ok};", "{ok_sync, ok_meta} <= {ok, ok};"),
 }
 
@@ -84,7 +84,7 @@ def test_logic_bench_fails_on_broken_rtl(tmp_path):
 @pytest.mark.parametrize("old, new, unknown", [
     (None, None, 0),
     ("if (!rst_n)              temperature <= '0;", "if (1'b0)                temperature <= '0;", 16),
-    ("      ready <= 1'b0;\n    end else if (!ok_sync)", "    end else if (!ok_sync)", 2),
+    ("      ready         <= 1'b0;\n    end else if (!enable", "    end else if (!enable", 2),
 ])
 def test_reset_bench_counts_unknown_bits(tmp_path, old, new, unknown):
     if old is not None:
