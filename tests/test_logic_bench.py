@@ -8,6 +8,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 RTL = (ROOT / "rtl" / "hueptat_trim.sv").read_text()
 
+EN_FLOP = """  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) en <= 1'b0;
+    else        en <= enable;
+"""
+
 # Each slip replaces one exact piece of the RTL.
 SLIPS = {
     "precedence": ("$signed({2'b00, product[27:12]}) + 18'(offset_held)", "product >> 12 + offset_held"),
@@ -20,6 +25,16 @@ SLIPS = {
     "ready_late": ("12'(WAKE_UP_CYCLES - 1)", "12'(WAKE_UP_CYCLES)"),
     "no_restart": ("end else if (!enable || !ok_sync) begin", "end else if (1'b0) begin"),
     "one_flop_synchroniser": ("{ok_sync, ok_meta} <= {ok_meta, ok};", "{ok_sync, ok_meta} <= {ok, ok};"),
+    "en_not_registered": (EN_FLOP, "  assign en = enable;\n"),
+    "en_resets_on": ("if (!rst_n) en <= 1'b0;", "if (!rst_n) en <= 1'b1;"),
+    "en_reset_synchronous": ("always_ff @(posedge clk or negedge rst_n)\n    if (!rst_n) en",
+                             "always_ff @(posedge clk)\n    if (!rst_n) en"),
+    "ready_ignores_enable": ("end else if (!enable || !ok_sync) begin", "end else if (!ok_sync) begin"),
+    "ready_falls_on_en": ("end else if (!enable || !ok_sync) begin", "end else if (!en || !ok_sync) begin"),
+    "no_restart_on_ok": ("end else if (!enable || !ok_sync) begin", "end else if (!enable) begin"),
+    "no_restart_on_enable": (
+        "end else if (!enable || !ok_sync) begin\n",
+        "end else if (!enable) begin\n      ready         <= 1'b0;\n    end else if (!ok_sync) begin\n"),
 }
 
 
@@ -85,6 +100,7 @@ def test_logic_bench_fails_on_broken_rtl(tmp_path):
     (None, None, 0),
     ("if (!rst_n)              temperature <= '0;", "if (1'b0)                temperature <= '0;", 16),
     ("      ready         <= 1'b0;\n    end else if (!enable", "    end else if (!enable", 2),
+    (EN_FLOP, "  always_ff @(posedge clk)\n    en <= enable;\n", 2),
 ])
 def test_reset_bench_counts_unknown_bits(tmp_path, old, new, unknown):
     if old is not None:
@@ -93,6 +109,13 @@ def test_reset_bench_counts_unknown_bits(tmp_path, old, new, unknown):
     code, figures = run(tmp_path, "bench/reset.sh")
     assert code == 0
     assert figures["unknown_outputs"] == unknown
+
+
+def test_reset_bench_fails_when_en_resets_high(tmp_path):
+    copy_project(tmp_path, slipped("en_resets_on"))
+    code, figures = run(tmp_path, "bench/reset.sh")
+    assert code != 0
+    assert "unknown_outputs" not in figures
 
 
 def test_reset_bench_fails_on_broken_rtl(tmp_path):
