@@ -32,7 +32,7 @@ module logic_tb;
   real vptat, vref;
 
   hueptat_trim dut (.*);
-  hueptat_model model (.temp_c, .vdd, .vptat, .vref);
+  hueptat_model model (.temp_c, .vdd, .en, .vptat, .vref);
 
   always #(PERIOD_NS / 2) clk = ~clk;
 
@@ -73,6 +73,7 @@ module logic_tb;
     temp_c = at_c;
     vdd = supply_v;
     #1;
+    if (vref == 0.0) fail("a reading of the model while it is off");
     result = adc_code(vptat, vref);
   endtask
 
@@ -313,6 +314,9 @@ module logic_tb;
     end
     if (ready !== 1'b0 && (en !== 1'b1 || enable_at_edge !== 1'b1))
       fail($sformatf("ready is %b with en %b and enable %b at the last edge", ready, en, enable_at_edge));
+    if (en !== 1'b1 && (vptat != 0.0 || vref != 0.0))
+      fail($sformatf("the model reads %0.4f V and %0.4f V with en %b", vptat, vref, en));
+    if (ready === 1'b1 && vref == 0.0) fail("ready is high while the model's vref is 0 V");
   end
 
   // RANDOM WORDS
@@ -351,6 +355,11 @@ module logic_tb;
     @(negedge clk);
     checks++;
     if (en !== 1'b1) fail("en not high one edge after the release");
+
+    // The model's outputs are 0 V until its wake-up time has passed, so the MCU's trim
+    // readings wait for vref.
+    wait (vref != 0.0);
+    $display("model_wake_up_us = %0.3f", ($realtime - en_rise_ns) / 1000.0);
 
     // trim and the listed codes
     trim(1.8);

@@ -27,6 +27,14 @@ PTAT_INPUT_SLOPE = 1.845e-3
 REF_INPUT = 1.2257
 SOURCE_RESISTANCE = "535k"   # R3 and R2, 54 segments each
 
+# Wake-up run: en rises at WAKE_START_US, and every node must hold within WAKE_BAND_V of
+# its final value over the last WAKE_HOLD_US of the run.
+WAKE_START_US = 10.0
+WAKE_END_US = 130.0
+WAKE_HOLD_US = 20.0
+WAKE_BAND_V = 0.5e-3
+WAKE_NODES = ["vp", "vbg", "vptat", "vref"]
+
 
 class CharacteriseError(Exception):
     pass
@@ -50,7 +58,7 @@ rsupply supply vdd 1
 vlogic logic 0 {vdd}
 
 * ENABLE
-venable enable 0 {vdd}
+venable enable 0 {enable}
 xenable enable en logic 0 enable_drive
 
 * ADC LOADS, SWITCHES OPEN AND CAPACITORS RESET
@@ -60,9 +68,7 @@ xadcptat vptat capptat track reset logic 0 adc_load
 xadcref vref capref track reset logic 0 adc_load
 """
 
-BLOCKS_DECK = """* Hueptat model characterisation of the core, branches and buffers
-""" + COMMON + """
-* CORE WITH ITS START-UP
+BLOCKS = """* CORE WITH ITS START-UP
 * pdiode joins pgate as at the top level.
 xcore vdd 0 pgate pcasc pgate awake sleep hueptat_core
 xstartup vdd 0 pgate pcasc ok en awake sleep hueptat_startup
@@ -81,6 +87,10 @@ rsource_ref source_ref in_ref {resistance}
 xbufptat vdd 0 pgate in_ptat vptat vptat sleep hueptat_buf_ptat
 xbufref vdd 0 pgate in_ref vref vref awake sleep hueptat_buf_ref
 
+"""
+
+BLOCKS_DECK = """* Hueptat model characterisation of the core, branches and buffers
+""" + COMMON + BLOCKS + """
 .option reltol=1e-6 vntol=1e-9
 
 .control
@@ -101,6 +111,20 @@ let veb = v(xrefbranch.emitter)
 let ptat_offset = v(vptat) - v(in_ptat)
 let ref_offset = v(vref) - v(in_ref)
 wrdata {output} core ptat_gain ref_gain veb ptat_offset ref_offset
+"""
+
+WAKE_DECK = """* Hueptat model characterisation of the wake-up from power-down
+""" + COMMON + BLOCKS + """
+* A 0.5 mV band needs tight tolerances.
+.option reltol=1e-5 vntol=1e-7
+
+.control
+set num_threads=1
+save vp vbg vptat vref
+tran 10n {wake_end}u 0 20n
+wrdata wake.dat v(vp) v(vbg) v(vptat) v(vref)
+.endc
+.end
 """
 
 WHOLE_DECK = """* Hueptat model comparison against the whole circuit over temperature
@@ -141,15 +165,22 @@ def blocks_deck(header, netlist, vdd0):
     sweeps = SWEEP.format(vdd=vdd0, step=5, output="blocks_main.dat")
     for index, vdd in enumerate(other_supplies(vdd0), 1):
         sweeps += SWEEP.format(vdd=vdd, step=25, output=f"blocks_supply_{index}.dat")
-    return BLOCKS_DECK.format(header=header, netlist=netlist, root=ROOT, vdd="{vdd}",
+    return BLOCKS_DECK.format(header=header, netlist=netlist, root=ROOT, vdd="{vdd}", enable="{vdd}",
                               ptat_27=PTAT_INPUT_27, ptat_slope=PTAT_INPUT_SLOPE,
                               ref_level=REF_INPUT, resistance=SOURCE_RESISTANCE,
                               sweeps=sweeps)
 
 
 def whole_deck(header, netlist, supply, output="whole.dat"):
-    return WHOLE_DECK.format(header=header, netlist=netlist, root=ROOT, vdd="{vdd}",
+    return WHOLE_DECK.format(header=header, netlist=netlist, root=ROOT, vdd="{vdd}", enable="{vdd}",
                              supply=supply, output=output)
+
+
+def wake_deck(header, netlist):
+    return WAKE_DECK.format(header=header, netlist=netlist, root=ROOT, vdd="{vdd}",
+                            enable=f"pwl(0 0 {WAKE_START_US}u 0 {WAKE_START_US + 0.001}u {{vdd}})",
+                            wake_end=WAKE_END_US, ptat_27=PTAT_INPUT_27, ptat_slope=PTAT_INPUT_SLOPE,
+                            ref_level=REF_INPUT, resistance=SOURCE_RESISTANCE)
 
 
 # SIMULATION
@@ -189,15 +220,23 @@ def simulate(folder, header, netlist, vdd0):
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "blocks.spice").write_text(blocks_deck(header, netlist, vdd0))
     (folder / "whole.spice").write_text(whole_deck(header, netlist, vdd0))
+    (folder / "wake.spice").write_text(wake_deck(header, netlist))
 
-    # The two runs share nothing, so they run side by side, one thread each.
-    runs = [(name, *start_ngspice(folder, name)) for name in ("blocks", "whole")]
+    # The runs share nothing, so two run side by side, one thread each, and the wake-up
+    # run takes the place of the block run when that ends.
     failures = []
-    for name, process, log in runs:
+
+    def finish(name, process, log):
         try:
             finish_ngspice(folder, name, process, log)
         except CharacteriseError as error:
             failures.append(str(error))
+
+    whole = start_ngspice(folder, "whole")
+    finish("blocks", *start_ngspice(folder, "blocks"))
+    wake = start_ngspice(folder, "wake")
+    finish("whole", *whole)
+    finish("wake", *wake)
     if failures:
         raise CharacteriseError("; ".join(failures))
 
@@ -212,6 +251,15 @@ def read_blocks(folder, vdd0):
         fit.check_sweep(table["sweep"], SUPPLY_TEMPS, name)
         supply.append((vdd, table))
     return main, supply
+
+
+def read_wake(folder):
+    """Time from en rising until vp, vbg and both buffer outputs hold within the band, in us."""
+    table = fit.read_wrdata(folder / "wake.dat", WAKE_NODES)
+    times = table["sweep"]
+    return {name: 1e6 * fit.settling_time(times, table[name], WAKE_BAND_V, 1e-6 * WAKE_START_US,
+                                          1e-6 * WAKE_HOLD_US)
+            for name in WAKE_NODES}
 
 
 def read_whole(folder, name="whole.dat"):
@@ -301,6 +349,8 @@ def main():
     whole = read_whole(folder)
 
     params, residuals = fit_blocks(main_table, supply, vdd0)
+    wake = read_wake(folder)
+    params["WAKE_US"] = max(wake.values())
     write_params(folder / "hueptat_params.svh", params, corner, vdd0)
     points = run_model(folder, vdd0)
     if len(points) != len(WHOLE_TEMPS):
@@ -349,6 +399,12 @@ def main():
                   + params["VEB_S"] + params["REF_OFFSET_S"])
     print(f"model_vptat_supply_mv_v = {1e3 * ptat_supply:.4f}")
     print(f"model_vref_supply_mv_v = {1e3 * ref_supply:.4f}")
+
+    # WAKE-UP
+    # The branches set it, through their filters; each buffer here follows a bench source.
+    for name in WAKE_NODES:
+        print(f"wake_{name}_us = {wake[name]:.3f}")
+    print(f"model_wake_up_us = {params['WAKE_US']:.3f}")
 
     # FIT RESIDUALS
     for term, worst in residuals.items():

@@ -25,12 +25,13 @@ def numbers(fields, width, where):
     return values
 
 
-def read_wrdata(path, names, rows):
+def read_wrdata(path, names, rows=None):
     """Columns of an ngspice wrdata file written as `wrdata FILE v1 v2 ...`.
 
     Every vector comes with its own copy of the sweep, so a line holds 2 * len(names)
     numbers. Returns {"sweep": [...], name: [...]}, and fails on a missing file, a
-    short or garbled line, a sweep that differs between vectors, or a wrong row count."""
+    short or garbled line, a sweep that differs between vectors, or a wrong row count.
+    A transient has no fixed count, so rows=None takes any number of rows but none."""
     try:
         with open(path) as handle:
             lines = [line for line in handle if line.strip()]
@@ -49,9 +50,33 @@ def read_wrdata(path, names, rows):
         for name, value in zip(names, values[1::2]):
             table[name].append(value)
 
-    if len(table["sweep"]) != rows:
+    if rows is None and not table["sweep"]:
+        raise FitError(f"{path}: no rows")
+    if rows is not None and len(table["sweep"]) != rows:
         raise FitError(f"{path}: {len(table['sweep'])} rows, expected {rows}")
     return table
+
+
+def settling_time(times, values, band, start, hold):
+    """Time from start after which values stay within band of their last value.
+
+    The last hold seconds must lie within the band, or the waveform has not settled and
+    the call fails, as it does on unequal lengths, a time axis that does not rise, or
+    a start outside the run."""
+    if len(times) != len(values) or len(times) < 2:
+        raise FitError("a waveform needs equal time and value columns of two points or more")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise FitError("the time axis does not rise")
+    if not times[0] <= start < times[-1] - hold:
+        raise FitError(f"start {start:g} s leaves no {hold:g} s hold inside the run")
+    final = values[-1]
+    last_out = start
+    for time, value in zip(times, values):
+        if time >= start and abs(value - final) > band:
+            last_out = time
+    if last_out > times[-1] - hold:
+        raise FitError(f"still outside {band:g} of its final value {times[-1] - last_out:g} s before the end")
+    return last_out - start
 
 
 def check_sweep(sweep, expected, what):

@@ -1,9 +1,11 @@
 // Real-number model of the Hueptat VPTAT and VREF outputs.
+`timescale 1ns / 1ps
 module hueptat_model (
-  input  real temp_c,   // junction temperature, C
-  input  real vdd,      // supply, V
-  output real vptat,    // V
-  output real vref      // V
+  input  real  temp_c,  // junction temperature, C
+  input  real  vdd,     // supply, V
+  input  logic en,      // power-down pin, high for on
+  output real  vptat,   // V
+  output real  vref     // V
 );
 
   `include "hueptat_params.svh"
@@ -50,11 +52,36 @@ module hueptat_model (
   assign vbg = ref_gain * core + veb;
 
   // BUFFERS
-  assign vptat = vp + PTAT_OFFSET_0 + PTAT_OFFSET_T * t + PTAT_OFFSET_T2 * t * t
+  real vptat_on;
+  real vref_on;
+  assign vptat_on = vp + PTAT_OFFSET_0 + PTAT_OFFSET_T * t + PTAT_OFFSET_T2 * t * t
                + (PTAT_OFFSET_S  + PTAT_OFFSET_ST  * t + PTAT_OFFSET_ST2  * t * t) * dv
                + (PTAT_OFFSET_SS + PTAT_OFFSET_SST * t + PTAT_OFFSET_SST2 * t * t) * dv * dv;
-  assign vref = vbg + REF_OFFSET_0 + REF_OFFSET_T * t + REF_OFFSET_T2 * t * t
+  assign vref_on = vbg + REF_OFFSET_0 + REF_OFFSET_T * t + REF_OFFSET_T2 * t * t
               + (REF_OFFSET_S  + REF_OFFSET_ST  * t + REF_OFFSET_ST2  * t * t) * dv
               + (REF_OFFSET_SS + REF_OFFSET_SST * t + REF_OFFSET_SST2 * t * t) * dv * dv;
+
+  // POWER-DOWN
+  // Both outputs sit at 0 V while en is low and take their values WAKE_US after it
+  // rises. Each rise starts its own wait, and only the wait of the latest rise, with en
+  // still high, wakes the outputs, so a short pulse low restarts the whole wake-up.
+  logic awake = 1'b0;
+  realtime rose_at = 0.0;
+
+  always @(en) begin
+    awake = 1'b0;
+    if (en === 1'b1) begin
+      rose_at = $realtime;
+      fork
+        begin
+          #(WAKE_US * 1000.0);
+          if (en === 1'b1 && $realtime - rose_at >= WAKE_US * 1000.0 - 0.001) awake = 1'b1;
+        end
+      join_none
+    end
+  end
+
+  assign vptat = awake ? vptat_on : 0.0;
+  assign vref = awake ? vref_on : 0.0;
 
 endmodule

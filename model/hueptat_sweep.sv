@@ -1,4 +1,5 @@
 // Temperature and supply sweep of the real-number model, printed one point a line.
+`timescale 1ns / 1ps
 module hueptat_sweep;
 
   real temp_c;
@@ -9,11 +10,14 @@ module hueptat_sweep;
   real vdd_high;
   real vdd_step;
   integer supplies;
+  logic en = 1'b0;
 
-  hueptat_model dut (.temp_c(temp_c), .vdd(vdd), .vptat(vptat), .vref(vref));
+  hueptat_model dut (.temp_c(temp_c), .vdd(vdd), .en(en), .vptat(vptat), .vref(vref));
 
   // SUPPLY GRID
   initial begin
+    #1 en = 1'b1;
+    #(dut.WAKE_US * 1000.0 + 1.0);
     if (!$value$plusargs("vdd_low=%f", vdd_low)) $fatal(1, "vdd_low is not given");
     if (!$value$plusargs("vdd_high=%f", vdd_high)) vdd_high = vdd_low;
     if (!$value$plusargs("vdd_step=%f", vdd_step)) vdd_step = 0.01;

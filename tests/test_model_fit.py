@@ -1,4 +1,5 @@
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -187,6 +188,13 @@ def test_wrdata_row_count_checked():
         fit.read_wrdata(CASES / "model_wrdata_good.dat", NAMES[:2], 4)
 
 
+def test_wrdata_any_row_count_for_a_transient():
+    table = fit.read_wrdata(CASES / "model_wrdata_good.dat", NAMES)
+    assert len(table["sweep"]) == 4
+    with pytest.raises(fit.FitError):
+        fit.read_wrdata(CASES / "model_wrdata_empty.dat", NAMES)
+
+
 def test_sweep_grid_checked():
     fit.check_sweep([-40.0, -15.0], [-40.0, -15.0], "grid")
     with pytest.raises(fit.FitError):
@@ -215,6 +223,56 @@ def test_ngspice_logs():
     assert "no such vector" in characterise.log_failure((CASES / "model_ngspice_unknown_node.log").read_text())
 
 
+# WAKE-UP
+
+def exponential(tau, start=10e-6, end=130e-6, step=20e-9, final=0.545):
+    times = [k * step for k in range(int(round(end / step)) + 1)]
+    values = [0.0 if time < start else final * (1.0 - math.exp(-(time - start) / tau)) for time in times]
+    return times, values
+
+
+def test_settling_time_of_an_exponential():
+    # 0.545 V to within 0.5 mV takes ln(1090) time constants.
+    times, values = exponential(4.5e-6)
+    settle = fit.settling_time(times, values, 0.5e-3, 10e-6, 20e-6)
+    assert settle == pytest.approx(4.5e-6 * math.log(545.0 / 0.5), abs=40e-9)
+
+
+def test_settling_time_scales_with_tau():
+    fast = fit.settling_time(*exponential(2.25e-6), 0.5e-3, 10e-6, 20e-6)
+    slow = fit.settling_time(*exponential(4.5e-6), 0.5e-3, 10e-6, 20e-6)
+    assert slow == pytest.approx(2.0 * fast, rel=0.02)
+
+
+def test_settling_time_takes_the_last_exit():
+    # Rings through the band and leaves it again at 30 us, then holds.
+    times = [k * 1e-6 for k in range(121)]
+    values = [1.2] * 121
+    values[12] = 1.3
+    values[20] = 1.2004
+    values[30] = 1.199
+    assert fit.settling_time(times, values, 0.5e-3, 10e-6, 20e-6) == pytest.approx(20e-6)
+    falling = [2.4 - value for value in values]
+    assert fit.settling_time(times, falling, 0.5e-3, 10e-6, 20e-6) == pytest.approx(20e-6)
+
+
+def test_settling_time_fails_when_still_moving():
+    times, values = exponential(30e-6)
+    with pytest.raises(fit.FitError):
+        fit.settling_time(times, values, 0.5e-3, 10e-6, 20e-6)
+
+
+@pytest.mark.parametrize("times, values, start", [
+    ([0.0, 1e-6], [0.0], 0.0),
+    ([0.0, 2e-6, 1e-6], [0.0, 0.0, 0.0], 0.0),
+    ([0.0, 1e-6, 2e-6], [0.0, 0.0, 0.0], 5e-6),
+    ([0.0], [0.0], 0.0),
+])
+def test_settling_time_bad_input_fails(times, values, start):
+    with pytest.raises(fit.FitError):
+        fit.settling_time(times, values, 0.5e-3, start, 0.5e-6)
+
+
 # CHARACTERISATION PLAN
 
 def test_supply_points_around_the_corner():
@@ -238,7 +296,7 @@ def params_with(**given):
         names += [f"{prefix}_{s}" for s in ["0", "T", "T2", "S", "ST", "ST2", "SS", "SST", "SST2"]]
     names += [f"VEB_{s}" for s in ["0", "SLOPE", "ETA", "S", "ST", "ST2", "SS", "SST", "SST2"]]
     params = {name: 0.0 for name in names}
-    params.update(T0_C=27.0, VDD0=1.8)
+    params.update(T0_C=27.0, VDD0=1.8, WAKE_US=30.0)
     params.update(given)
     return params
 
@@ -286,6 +344,45 @@ def test_model_missing_parameter_fails(tmp_path):
     characterise.write_params(tmp_path / "hueptat_params.svh", params, "test", 1.8)
     with pytest.raises(characterise.CharacteriseError):
         characterise.run_model(tmp_path, 1.8)
+
+
+def model_steps(tmp_path, params):
+    characterise.write_params(tmp_path / "hueptat_params.svh", params, "test", params["VDD0"])
+    binary = tmp_path / "wake.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-o", str(binary),
+                            str(ROOT / "model/hueptat_model.sv"), str(CASES / "model_wake_tb.sv")],
+                           capture_output=True, text=True)
+    assert built.returncode == 0 and not built.stderr.strip(), built.stderr
+    done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    assert done.returncode == 0
+    steps = {}
+    for line in done.stdout.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "sample":
+            steps[fields[1]] = tuple(float(field) for field in fields[2:])
+    return steps
+
+
+def test_model_outputs_follow_en(tmp_path):
+    params = params_with(CORE_0=0.12, PTAT_GAIN_0=4.5, REF_GAIN_0=4.49, VEB_0=0.68, WAKE_US=12.5)
+    steps = model_steps(tmp_path, params)
+    assert steps["off"][1:] == (0.0, 0.0)
+    assert steps["before"][1:] == (0.0, 0.0)
+    assert steps["after"][0] == pytest.approx(100.0 + 12500.0 + 1.0)
+    assert steps["after"][1] == pytest.approx(4.5 * 0.12)
+    assert steps["after"][2] == pytest.approx(4.49 * 0.12 + 0.68)
+    assert steps["low"][1:] == (0.0, 0.0)
+    assert steps["restarted"][1:] == (0.0, 0.0)
+    assert steps["again"][1] == pytest.approx(4.5 * 0.12)
+    assert steps["open"][1:] == (0.0, 0.0)
+
+
+def test_model_wake_time_is_the_parameter(tmp_path):
+    params = params_with(CORE_0=0.12, PTAT_GAIN_0=4.5, REF_GAIN_0=4.49, VEB_0=0.68, WAKE_US=25.0)
+    steps = model_steps(tmp_path, params)
+    assert steps["before"][0] == pytest.approx(100.0 + 25000.0 - 1.0)
+    assert steps["before"][1:] == (0.0, 0.0)
+    assert steps["after"][2] == pytest.approx(4.49 * 0.12 + 0.68)
 
 
 def test_params_file_says_where_it_came_from(tmp_path):
