@@ -6,6 +6,7 @@ set nb_w 16;     set nb_l 1;     set nb_nf 2       ;# MNB
 set mirror_w 2;  set mirror_l 4                    ;# MP0A..C, MP1 and their dummies
 set casc_w 28;   set casc_l 4                      ;# MC0A..C, MC1
 set pb_w 0.6;    set pb_l 5                        ;# MPB
+set sw_w 0.42;   set sw_l 0.5                      ;# MSG, MSP, MSC, MSB
 set seg_l 20                                       ;# every res_high_po 0.69 segment
 set r1_segments 12
 set rc_segments 20
@@ -116,6 +117,8 @@ set nb_def    [make_def nfet_01v8 w $nb_fw l $nb_l nf $nb_nf guard 0]
 set mirror_def [make_def pfet_01v8_lvt w $mirror_w l $mirror_l nf 1 guard 0]
 set casc_def  [make_def pfet_01v8_lvt w $casc_w l $casc_l nf 1 guard 0]
 set pb_def    [make_def pfet_01v8_lvt w $pb_w l $pb_l nf 1 guard 0]
+set nsw_def   [make_def nfet_01v8 w $sw_w l $sw_l nf 1 guard 0]
+set psw_def   [make_def pfet_01v8 w $sw_w l $sw_l nf 1 guard 0]
 set seg_count [expr {$r1_segments + $rc_segments + 2}]
 set res_def   [make_def res_high_po_0p69 l $seg_l nx $seg_count guard 0]
 set mim_def   [make_def cap_mim_m3_1 w $mim_side l $mim_side wmax 0 lmax 0]
@@ -227,9 +230,27 @@ for {set k 0} {$k <= $nb_nf} {incr k} {
     else        { via1 [strip_x $row3_nb $nb_l $nb_nf $k] $y3_ss }
 }
 
+# MSC and MSB in the free end of row 3, sources on the vss track. Each drain is carried
+# outwards to a channel run, and each gate rises on metal 1 to the sleep wire.
+set x_msc [expr {$row3_dum + $dummy_width / 2 + 3.4}]
+set x_msb [expr {$x_msc + 3.0}]
+set y_sleep [expr {$y3 + $fw / 2 - 0.3}]
+set y_awake [expr {$y_sleep + 0.9}]
+foreach {name x} [list MSC $x_msc MSB $x_msb] {
+    put $nsw_def $name $x $y3_ss
+    via1 [strip_x $x $sw_l 1 0] $y3_ss
+    set xd [strip_x $x $sw_l 1 1]
+    draw metal1 [expr {$xd - 0.115}] [expr {$y3_ss - 0.115}] [expr {$xd + 0.65}] [expr {$y3_ss + 0.115}]
+    set yg [bar_y $y3_ss $sw_w 1]
+    draw metal1 [expr {$x - 0.115}] [expr {$yg - 0.1}] [expr {$x + 0.115}] $y_sleep
+    via1 $x $y_sleep
+}
+set x_c_sw [expr {[strip_x $x_msc $sw_l 1 1] + 0.5}]
+set x_b_sw [expr {[strip_x $x_msb $sw_l 1 1] + 0.5}]
+
 hwire metal2 $y3_pd $units_left $x_pd
 hwire metal2 $y3_pc [expr {$row3_nb - 1}] $x_pc
-hwire metal2 $y3_ss $x_vss [expr {$row3_dum + 2}]
+hwire metal2 $y3_ss $x_vss [expr {[strip_x $x_msb $sw_l 1 0] + 0.3}]
 hwire metal2 $y3_d1 $x_d1 [expr {$col1 + $unit_width / 2}]
 via1 $x_pd $y3_pd
 via1 $x_pc $y3_pc
@@ -360,6 +381,8 @@ set xp_c   [expr {$p_left - 1.6}]
 set xp_pd  [expr {$p_left - 0.8}]
 set xp_pg  [expr {$p_right + 0.8}]
 set xp_pc  [expr {$p_right + 1.6}]
+set x_sw   [expr {$xp_pc + 2.6}]
+set p_ring_x1 [expr {$x_sw + 1.8}]
 
 foreach name $mirror_cols casc $casc_cols col {0 1 2 3 4 5} {
     set x [expr {$x_p0 + $col * $pitch}]
@@ -401,11 +424,30 @@ via1 $x_pb_src $y_pb
 vwire metal2 $x_pb_src $y_pb $p_top
 via1 $x_pb_src $p_top
 
+# MSG and MSP in a column of their own right of the pgate and pcasc runs. MSG sits on the
+# vdd track and drops its drain onto the pgate track, MSP sits beside MPB and drains onto
+# pcasc. One metal-1 run joins their gates and goes on down through the channel as awake.
+put $psw_def MSG $x_sw $ym_vdd
+put $psw_def MSP $x_sw $y_pb
+set xs_sw [strip_x $x_sw $sw_l 1 0]
+set xd_sw [strip_x $x_sw $sw_l 1 1]
+set x_pg_sw [expr {$xd_sw + 0.5}]
+via1 $xs_sw $ym_vdd
+draw metal1 [expr {$xd_sw - 0.115}] [expr {$ym_vdd - 0.115}] [expr {$x_pg_sw + 0.15}] [expr {$ym_vdd + 0.115}]
+vwire metal1 $x_pg_sw $y_pg $ym_vdd
+via1 $x_pg_sw $y_pg
+via1 $xs_sw $y_pb
+vwire metal2 $xs_sw $y_pb $p_top
+via1 $xs_sw $p_top
+via1 $xd_sw $y_pb
+vwire metal2 $xd_sw $y_pcasc $y_pb
+draw metal1 [expr {$x_sw - 0.115}] [bar_y $ym_vdd $sw_w 1] [expr {$x_sw + 0.115}] [bar_y $y_pb $sw_w -1]
+
 # PMOS tracks
 set first [expr {$x_p0 + $pitch}]
 hwire metal2 $y_pg [expr {$first - 1}] $xp_pg
 hwire metal2 $ym_vdd [expr {$xp_vdd - 0.2}] $p_right
-hwire metal2 $y_pcasc [expr {$first - 1}] $xp_pc
+hwire metal2 $y_pcasc [expr {$first - 1}] [expr {$xd_sw + 0.15}]
 hwire metal2 $yc_c $xp_c [expr {$x_p0 + 4 * $pitch + 3}]
 hwire metal2 $yc_pd $xp_pd [expr {$x_p0 + 3 * $pitch + 3}]
 via1 $xp_pg $y_pg
@@ -414,9 +456,9 @@ via1 $xp_c $yc_c
 via1 $xp_pd $yc_pd
 
 # well and tap ring, tied to vdd along the top
-draw nwell [expr {$xp_vdd - 1.7}] [expr {$p_bottom - 0.5}] [expr {$xp_pc + 1.7}] [expr {$p_top + 0.5}]
-tap_ring [expr {$xp_vdd - 1.2}] $p_bottom [expr {$xp_pc + 1.2}] $p_top nsc nsd top
-hwire metal2 $p_top [expr {$xp_vdd - 1.2}] [expr {$xp_pc + 1.2}]
+draw nwell [expr {$xp_vdd - 1.7}] [expr {$p_bottom - 0.5}] [expr {$p_ring_x1 + 0.5}] [expr {$p_top + 0.5}]
+tap_ring [expr {$xp_vdd - 1.2}] $p_bottom $p_ring_x1 $p_top nsc nsd top
+hwire metal2 $p_top [expr {$xp_vdd - 1.2}] $p_ring_x1
 
 # Tap columns between the device columns, for the same latch-up distance in the well.
 foreach col {0 1 2 3 4} {
@@ -480,6 +522,8 @@ channel_run pdiode $x_pd $y3_pd [dict get $track_y pdiode]
 channel_run pcasc $x_pc $y3_pc [dict get $track_y pcasc]
 channel_run c [gate_x $col1 $L $unit_nf 0] [bar_y $y3 $fw 1] [dict get $track_y c]
 channel_run a [gate_x $row3_nb $nb_l $nb_nf 0] [bar_y $y3 $nb_fw 1] [dict get $track_y a]
+channel_run c $x_c_sw $y3_ss [dict get $track_y c]
+channel_run b $x_b_sw $y3_ss [dict get $track_y b]
 foreach {net p} $res_exits { channel_run $net [seg_x $p] $y_exit [dict get $track_y $net] }
 
 # from above
@@ -488,9 +532,16 @@ channel_run pdiode $xp_pd $yc_pd [dict get $track_y pdiode]
 channel_run pgate $xp_pg $y_pg [dict get $track_y pgate]
 channel_run pcasc $xp_pc $y_pcasc [dict get $track_y pcasc]
 
+# awake crosses the channel without a track, to the wire that leaves at the right edge.
+set y_gate_sw [bar_y $ym_vdd $sw_w -1]
+vwire metal1 $x_sw $y_awake $y_gate_sw
+via1 $x_sw $y_awake
+lappend runs [list awake $x_sw $y_awake $y_gate_sw]
+
 set extent {}
 foreach r $runs {
     lassign $r net x
+    if {![dict exists $track_y $net]} continue
     set y [dict get $track_y $net]
     via1 $x $y
     if {[dict exists $extent $net]} {
@@ -517,6 +568,11 @@ foreach r1 $runs {
     }
 }
 
+# POWER-DOWN LINES
+# awake and sleep leave on metal 2 at the right edge, between the resistor array and the channel.
+hwire metal2 $y_sleep [expr {$x_msc - 0.15}] $res_x1
+hwire metal2 $y_awake [expr {$x_sw - 0.15}] $res_x1
+
 # PORTS
 proc port_label {name layer x y index} {
     setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
@@ -528,6 +584,8 @@ port_label vss metal1 [expr {$n_x0 + 1.0}] $n_bottom 2
 port_label pgate metal2 [lindex [dict get $extent pgate] 0] [dict get $track_y pgate] 3
 port_label pcasc metal2 [lindex [dict get $extent pcasc] 0] [dict get $track_y pcasc] 4
 port_label pdiode metal2 [lindex [dict get $extent pdiode] 0] [dict get $track_y pdiode] 5
+port_label awake metal2 [expr {$res_x1 - 0.3}] $y_awake 6
+port_label sleep metal2 [expr {$res_x1 - 0.3}] $y_sleep 7
 
 select top cell
 gds write hueptat_core
