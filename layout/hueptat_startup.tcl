@@ -5,9 +5,12 @@ set mnpd_w 1;    set mnpd_l 20     ;# sense pull-down
 set mnpo_w 4;    set mnpo_l 20     ;# ok pull-down, four times the sense pull-down
 set mco_w 2;     set mco_l 4       ;# ok copy and its cascode
 set mnrd_w 8;    set mnrd_l 20     ;# pull-down diode
-set mnr_w 0.6;   set mnr_l 20      ;# reference chain segment
-set inv_pw 1;    set inv_nw 0.42;  set inv_l 0.35
+set mnr_w 0.6;   set mnr_l 20      ;# reference chain segment, also MEN1..MEN4
+set inv_pw 1;    set inv_nw 0.42;  set inv_l 0.35   ;# also MR2P, MR1N and MR2N
 set kick_w 0.42; set kick_l 1
+set mr1p_w 0.42; set mr1p_l 1      ;# en receiver input pfet
+set sw_w 0.42;   set sw_l 0.5      ;# MSS, MSO
+set msk_w 1;     set msk_l 0.35    ;# MSK
 set cap_w 10;    set cap_l 10
 
 set gap 0.6       ;# between neighbouring guard rings
@@ -102,6 +105,16 @@ for {set k 1} {$k < 10} {incr k} {
     }
 }
 
+# en pull-down: four more segments below the chain, en at the top, vss at the bottom
+for {set k 1} {$k <= 4} {incr k} {
+    set ye($k) [expr {-$k * $chain_pitch}]
+    place MEN$k $nfet 0 $ye($k) w $mnr_w l $mnr_l viagl 100
+}
+rect m1 $jx1 $ye(1) $jx2 $ye(2)
+rect m1 -$jx1 $ye(2) -$jx2 $ye(3)
+rect m1 $jx1 $ye(3) $jx2 $ye(4)
+tie_left 0 $ye(4) $mnr_l
+
 set y_rd [expr {$yc(10) + [ring_n $mnr_w] + $gap + [ring_n $mnrd_w]}]
 set y_pd [expr {$y_rd + [ring_n $mnrd_w] + $gap + [ring_n $mnpd_w]}]
 place MNRD $nfet 0 $y_rd w $mnrd_w l $mnrd_l viagl 100 viagr 100
@@ -109,10 +122,13 @@ place MNPD $nfet 0 $y_pd w $mnpd_w l $mnpd_l viagl 100
 set y_po [expr {$y_pd + [ring_n $mnpd_w] + $gap + [ring_n $mnpo_w]}]
 place MNPO $nfet 0 $y_po w $mnpo_w l $mnpo_l viagl 100
 
-# gates of the chain at vdd, first segment's drain at vdd
+# Gates of the chain on awake, gates of the pull-down at vdd. The first segment's drain
+# reaches the pull-down gates on a jumper that passes clear of its own gate contact.
 set gy [gate_n $mnr_w]
 rect m1 -0.2 [expr {$yc(1)-$gy-0.115}] 0.2 [expr {$yc(10)+$gy+0.115}]
-rect m1 -[expr {$sx+0.115}] [expr {$yc(1)-$gy-0.115}] [expr {-$mnr_l/2.0+0.1}] $yc(1)
+rect m1 -0.2 [expr {$ye(4)-$gy-0.115}] 0.2 [expr {$ye(1)+$gy+0.115}]
+rect m1 -$jx2 [expr {$ye(1)+$gy-0.115}] -$jx1 $yc(1)
+rect m1 -$jx2 [expr {$ye(1)+$gy-0.115}] [expr {-$mnr_l/2.0+0.1}] [expr {$ye(1)+$gy+0.115}]
 
 # pbias: chain end to diode drain, diode gate to drain, diode gate to pull-down gate
 rect m1 -$jx1 $yc(10) -$jx2 [expr {$y_rd - $mnrd_w/2.0 + 0.5}]
@@ -136,7 +152,9 @@ wire m2 0.3 $pbias_x $pbias_y1 $pbias_x $pbias_y2
 
 # vss spine on the left ring sides
 set rx [ring_x $mnr_l]
-rect m1 [expr {-$rx-0.03}] -3.25 [expr {-$rx+0.2}] [expr {$y_po + [ring_n $mnpo_w] - 0.11}]
+set rail_y [expr {$ye(4) - [ring_n $mnr_w] - 0.65}]
+set rail_bottom [expr {$rail_y - 0.25}]
+rect m1 [expr {-$rx-0.03}] $rail_bottom [expr {-$rx+0.2}] [expr {$y_po + [ring_n $mnpo_w] - 0.11}]
 
 # PMOS COLUMN
 set px 15.0
@@ -193,6 +211,11 @@ set y_i2p [expr {$y_i1n + 5.5}]
 set y_i1p [expr {$y_i2p + 4.0}]
 set y_i3n 4.0
 set y_i3p [expr {$y_i1p + 4.0}]
+set y_msk [expr {$y_kc - $pitch}]
+set y_r1 [expr {$y_i3n - $pitch}]     ;# MR1N, and MR1P beside the column
+set y_r2 [expr {$y_r1 - $pitch}]      ;# MR2N and MR2P
+set y_mss [expr {$y_r2 - $pitch}]
+set y_mso [expr {$y_mss - $pitch}]
 place MKC $nfet [lx $kick_l] $y_kc w $kick_w l $kick_l viagl 100
 place MKG $nfet [lx $kick_l] $y_kg w $kick_w l $kick_l viagl 100
 place MI2N $nfet [lx $inv_l] $y_i2n w $inv_nw l $inv_l viagl 100
@@ -201,15 +224,42 @@ place MI2P $pfet [lx $inv_l] $y_i2p w $inv_pw l $inv_l viagl 100
 place MI1P $pfet [lx $inv_l] $y_i1p w $inv_pw l $inv_l viagl 100
 place MI3N $nfet [lx $inv_l] $y_i3n w $inv_nw l $inv_l viagl 100
 place MI3P $pfet [lx $inv_l] $y_i3p w $inv_pw l $inv_l viagl 100
+place MSK $nfet [lx $msk_l] $y_msk w $msk_w l $msk_l viagl 100 viagr 100
+place MR1N $nfet [lx $inv_l] $y_r1 w $inv_nw l $inv_l viagl 100
+place MR2N $nfet [lx $inv_l] $y_r2 w $inv_nw l $inv_l viagl 100
+place MSS $nfet [lx $sw_l] $y_mss w $sw_w l $sw_l viagl 100
+place MSO $nfet [lx $sw_l] $y_mso w $sw_w l $sw_l viagl 100
 rect nwell [expr {$lx0-0.18}] [expr {$y_i2p-[ring_p $inv_pw]-0.18}] \
     [expr {$lx0+2*[ring_x $inv_l]+0.18}] [expr {$y_i3p+[ring_p $inv_pw]+0.18}]
-foreach {y l} [list $y_kc $kick_l $y_kg $kick_l $y_i2n $inv_l $y_i1n $inv_l $y_i2p $inv_l $y_i1p $inv_l \
-        $y_i3n $inv_l $y_i3p $inv_l] {
+foreach {y l} [list $y_i2n $inv_l $y_i1n $inv_l $y_i2p $inv_l $y_i1p $inv_l $y_i3n $inv_l $y_i3p $inv_l \
+        $y_r1 $inv_l $y_r2 $inv_l $y_mss $sw_l $y_mso $sw_l] {
     tie_left [lx $l] $y $l
 }
 
+# MSK has its source on the right ring side and its drain on the left, where one jumper
+# joins it to the sources of both kick devices (kicksrc), clear of their gate contacts.
+set kx_src [expr {[lx $kick_l] - [sd $kick_l]}]
+rect m1 [expr {[lx $msk_l]+[sd $msk_l]-0.115}] [expr {$y_msk-0.115}] [expr {[lx $msk_l]+[ring_x $msk_l]+0.03}] [expr {$y_msk+0.115}]
+rect m1 [expr {$kx_src-0.265}] $y_msk [expr {$kx_src+0.015}] $y_kg
+
+# EN RECEIVER PFETS
+# Beside the column at the heights of MR1N and MR2N, so that each pair shares its gate and
+# drain wires to the trunks.
+set lxp 16.0
+set xr1p [expr {$lxp + [ring_x $mr1p_l]}]
+set xr2p [expr {$lxp + [ring_x $inv_l]}]
+place MR1P $pfet $xr1p $y_r1 w $mr1p_w l $mr1p_l viagl 100
+place MR2P $pfet $xr2p $y_r2 w $inv_pw l $inv_l viagl 100
+rect nwell [expr {$lxp-0.18}] [expr {$y_r2-[ring_p $inv_pw]-0.18}] \
+    [expr {$lxp+2*[ring_x $mr1p_l]+0.18}] [expr {$y_r1+[ring_p $mr1p_w]+0.18}]
+tie_left $xr1p $y_r1 $mr1p_l
+tie_left $xr2p $y_r2 $inv_l
+set rcv_vdd_y [expr {$y_i3n - 0.2}]
+rect m1 [expr {$lxp-0.03}] [expr {$y_r2-[ring_p $inv_pw]+0.11}] [expr {$lxp+0.2}] $rcv_vdd_y
+via1 [expr {$lxp+0.085}] $rcv_vdd_y
+
 # ring spines: vss below, vdd above
-rect m1 [expr {$lx0-0.03}] -3.25 [expr {$lx0+0.2}] [expr {$y_i1n+[ring_n $inv_nw]-0.11}]
+rect m1 [expr {$lx0-0.03}] $rail_bottom [expr {$lx0+0.2}] [expr {$y_i1n+[ring_n $inv_nw]-0.11}]
 rect m1 [expr {$lx0-0.03}] [expr {$y_i2p-[ring_p $inv_pw]+0.11}] [expr {$lx0+0.2}] [expr {$y_i3p+[ring_p $inv_pw]-0.11}]
 via1 [expr {$lx0+0.085}] [expr {$y_i1p-0.5}]
 
@@ -228,22 +278,37 @@ gate_via $ix $y_i2p [expr {$y_i2p+[gate_p $inv_pw]}] [expr {$y_i2p+2.0}]
 gate_via $ix $y_i1p [expr {$y_i1p+[gate_p $inv_pw]}] [expr {$y_i1p+1.9}]
 gate_via $ix $y_i3n [expr {$y_i3n+[gate_n $inv_nw]}] [expr {$y_i3n+1.5}]
 gate_via $ix $y_i3p [expr {$y_i3p+[gate_p $inv_pw]}] [expr {$y_i3p+1.9}]
+set swx [lx $sw_l]
+gate_via $ix $y_r1 [expr {$y_r1+[gate_n $inv_nw]}] [expr {$y_r1+1.5}]
+gate_via $ix $y_r2 [expr {$y_r2+[gate_n $inv_nw]}] [expr {$y_r2+1.5}]
+gate_via $swx $y_mss [expr {$y_mss+[gate_n $sw_w]}] [expr {$y_mss+1.5}]
+gate_via $swx $y_mso [expr {$y_mso+[gate_n $sw_w]}] [expr {$y_mso+1.5}]
+gate_via $xr1p $y_r1 [expr {$y_r1+[gate_p $mr1p_w]}] [expr {$y_r1+1.5}]
+gate_via $xr2p $y_r2 [expr {$y_r2+[gate_p $inv_pw]}] [expr {$y_r2+1.5}]
 
 # The unused bottom gate contacts of the short devices are below the metal1 minimum
 # area, so each is extended outwards.
-foreach {y w} [list $y_i2n $inv_nw $y_i1n $inv_nw $y_i3n $inv_nw] {
+foreach {y w} [list $y_i2n $inv_nw $y_i1n $inv_nw $y_i3n $inv_nw $y_r1 $inv_nw $y_r2 $inv_nw] {
     set g [expr {$y - [gate_n $w]}]
     rect m1 [expr {$ix-0.155}] [expr {$g-0.27}] [expr {$ix+0.155}] [expr {$g+0.115}]
 }
-foreach {y w} [list $y_i2p $inv_pw $y_i1p $inv_pw $y_i3p $inv_pw] {
+foreach {x y w} [list $ix $y_i2p $inv_pw $ix $y_i1p $inv_pw $ix $y_i3p $inv_pw $xr2p $y_r2 $inv_pw] {
     set g [expr {$y - [gate_p $w]}]
-    rect m1 [expr {$ix-0.155}] [expr {$g-0.27}] [expr {$ix+0.155}] [expr {$g+0.115}]
+    rect m1 [expr {$x-0.155}] [expr {$g-0.27}] [expr {$x+0.155}] [expr {$g+0.115}]
 }
+# MSK uses its bottom contact, so the top one is extended instead.
+set skx [lx $msk_l]
+set g [expr {$y_msk + [gate_n $msk_w]}]
+rect m1 [expr {$skx-0.155}] [expr {$g-0.115}] [expr {$skx+0.155}] [expr {$g+0.27}]
 
 # drain vias
 set kd [expr {$kx + [sd $kick_l]}]
 set id [expr {$ix + [sd $inv_l]}]
-foreach {x y} [list $kd $y_kc $kd $y_kg $id $y_i2n $id $y_i1n $id $y_i2p $id $y_i1p $id $y_i3n $id $y_i3p] {
+set sd_sw [expr {$swx + [sd $sw_l]}]
+set r1p_d [expr {$xr1p + [sd $mr1p_l]}]
+set r2p_d [expr {$xr2p + [sd $inv_l]}]
+foreach {x y} [list $kd $y_kc $kd $y_kg $id $y_i2n $id $y_i1n $id $y_i2p $id $y_i1p $id $y_i3n $id $y_i3p \
+        $id $y_r1 $id $y_r2 $sd_sw $y_mss $sd_sw $y_mso $r1p_d $y_r1 $r2p_d $y_r2] {
     via1 $x $y
 }
 
@@ -255,6 +320,9 @@ set pgate_x 23.2
 set vdd_x 19.5
 set okb_x 27.0
 set oksense_x 28.0
+set en_x 23.2      ;# below the pgate trunk
+set sleep_x 24.0   ;# below the kick trunk
+set awake_x 25.0   ;# below the ok trunk
 
 foreach {x y} [list $kx [expr {$y_kc+1.5}] $kx [expr {$y_kg+1.5}] $id $y_i1n $id $y_i1p] {
     wire m2 0.3 $x $y $kick_x $y
@@ -278,7 +346,9 @@ foreach {x y} [list $ix [expr {$y_i3n+1.5}] $ix [expr {$y_i3p+1.9}] [expr {$px-[
     wire m2 0.3 $x $y $oksense_x $y
     via2 $oksense_x $y
 }
-wire m3 0.3 $oksense_x [expr {$y_i3n+1.5}] $oksense_x $oksense_y
+wire m2 0.3 $sd_sw $y_mso $oksense_x $y_mso
+via2 $oksense_x $y_mso
+wire m3 0.3 $oksense_x $y_mso $oksense_x $oksense_y
 
 foreach {x y} [list $ix [expr {$y_i1n+1.5}] $ix [expr {$y_i1p+1.9}]] {
     wire m2 0.3 $x $y $sense_trunk $y
@@ -286,7 +356,35 @@ foreach {x y} [list $ix [expr {$y_i1n+1.5}] $ix [expr {$y_i1p+1.9}]] {
 }
 wire m2 0.3 $sense_x $sense_y $sense_trunk $sense_y
 via2 $sense_trunk $sense_y
-wire m3 0.3 $sense_trunk [expr {$y_i1n+1.5}] $sense_trunk $sense_y
+wire m2 0.3 $sd_sw $y_mss $sense_trunk $y_mss
+via2 $sense_trunk $y_mss
+wire m3 0.3 $sense_trunk $y_mss $sense_trunk $sense_y
+
+# en, sleep and awake run down to the bottom edge, where they are labelled. The receiver
+# pfets share the wires of MR1N and MR2N.
+wire m2 0.3 $xr1p [expr {$y_r1+1.5}] $en_x [expr {$y_r1+1.5}]
+via2 $en_x [expr {$y_r1+1.5}]
+via1 -$sx $ye(1)
+wire m2 0.3 -$sx $ye(1) $en_x $ye(1)
+via2 $en_x $ye(1)
+wire m3 0.3 $en_x $rail_bottom $en_x [expr {$y_r1+1.5}]
+
+foreach {x y} [list $r1p_d $y_r1 $xr2p [expr {$y_r2+1.5}] $swx [expr {$y_mss+1.5}] $swx [expr {$y_mso+1.5}]] {
+    wire m2 0.3 $x $y $sleep_x $y
+    via2 $sleep_x $y
+}
+wire m3 0.3 $sleep_x $rail_bottom $sleep_x $y_r1
+
+# awake also reaches the chain gates and MSK's gate on a wire in the chain gap above the
+# third segment.
+set awake_y [expr {2.5 * $chain_pitch}]
+wire m2 0.3 $r2p_d $y_r2 $awake_x $y_r2
+via2 $awake_x $y_r2
+via1 0 $awake_y
+wire m2 0.3 0 $awake_y $awake_x $awake_y
+via2 $awake_x $awake_y
+gate_via $skx $y_msk [expr {$y_msk-[gate_n $msk_w]}] $awake_y
+wire m3 0.3 $awake_x $rail_bottom $awake_x $awake_y
 
 # pgate: kick drain to the bottom gate contact of the sense copy
 set gb [expr {$y_ps - [gate_p $mps_w]}]
@@ -313,17 +411,23 @@ gate_via $px $gb $gb $pcasc_y
 wire m2 0.3 $px $pcasc_y $kd $pcasc_y
 wire m2 0.3 $kd $pcasc_y $kd $y_kc
 
-# vdd: chain gates to the sense copy source and the logic wells
+# vdd: sense copy source and the logic wells
 set vdd_y [expr {(round($y_ps / $chain_pitch - 0.5) + 0.5) * $chain_pitch}]   ;# chain gap nearest the sense copy
 set vdd_source [expr {$px - [sd $mps_l]}]
-via1 0 $vdd_y
 via1 $vdd_source $y_ps
 wire m2 0.3 $vdd_source $vdd_y $vdd_source $y_ps
-wire m2 0.3 0 $vdd_y $vdd_x $vdd_y
+wire m2 0.3 -$sx $vdd_y $vdd_x $vdd_y
 via2 $vdd_x $vdd_y
 wire m3 0.3 $vdd_x $vdd_y $vdd_x [expr {$y_i1p-0.5}]
 via2 $vdd_x [expr {$y_i1p-0.5}]
 wire m2 0.3 $vdd_x [expr {$y_i1p-0.5}] [expr {$lx0+0.085}] [expr {$y_i1p-0.5}]
+
+# vdd down the left strips to the drain of the first chain segment, and down to the receiver
+via1 -$sx $yc(1)
+wire m2 0.3 -$sx $yc(1) -$sx $vdd_y
+wire m3 0.3 $vdd_x $rcv_vdd_y $vdd_x $vdd_y
+via2 $vdd_x $rcv_vdd_y
+wire m2 0.3 [expr {$lxp+0.085}] $rcv_vdd_y $vdd_x $rcv_vdd_y
 
 # vdd on up to the ring of the ok copy, whose source is tied to it
 set ok_ring_y [expr {$y_ok - 1.3}]
@@ -332,7 +436,7 @@ via2 $vdd_x $ok_ring_y
 via1 [expr {$px2-[ring_x $mco_l]+0.085}] $ok_ring_y
 
 # vss rail
-rect m1 [expr {-$rx-0.03}] -3.25 [expr {$lx0+0.2}] -2.75
+rect m1 [expr {-$rx-0.03}] $rail_bottom [expr {$lx0+0.2}] [expr {$rail_y+0.25}]
 
 # SENSE CAPACITOR
 set y_cap $y_rd
@@ -354,10 +458,13 @@ proc pin {name layer x y n} {
     port make $n
 }
 pin vdd metal2 5.0 $vdd_y 1
-pin vss metal1 5.0 -3.0 2
+pin vss metal1 5.0 $rail_y 2
 pin pgate metal2 [expr {$px+2}] $pgate_y 3
 pin pcasc metal2 [expr {$px+2}] $pcasc_y 4
 pin ok metal3 $ok_x [expr {($y_i2n+$y_i2p)/2.0}] 5
+pin en metal3 $en_x [expr {$rail_bottom+0.3}] 6
+pin awake metal3 $awake_x [expr {$rail_bottom+0.3}] 7
+pin sleep metal3 $sleep_x [expr {$rail_bottom+0.3}] 8
 
 select top cell
 drc catchup
