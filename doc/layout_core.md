@@ -13,6 +13,8 @@ The core is drawn by `layout/hueptat_core.tcl` with Magic's sky130 device genera
 | pgate | metal 2 | channel track between the arrays and the PMOS block |
 | pcasc | metal 2 | channel track between the arrays and the PMOS block |
 | pdiode | metal 2 | channel track between the arrays and the PMOS block |
+| awake | metal 2 | right edge, wire between the resistor array and the channel |
+| sleep | metal 2 | right edge, wire between the resistor array and the channel, below awake |
 
 ## Floorplan
 
@@ -20,10 +22,47 @@ The NMOS array sits at the lower left inside one substrate ring. Rows 0 to 2 are
 
 The resistor array sits at the lower right in its own substrate ring. It is one generator array of 34 res_high_po segments (W = 0.69, L = 20). The 12 R1 segments and 20 Rc segments are interleaved symmetrically about the centre, and the two end segments are dummies shorted to vss. Rc is strapped on metal 1 outside the contacts and R1 on metal 2 over them, so the two chains cross without touching.
 
-The PMOS block sits on top in one n-well. The mirror row holds MP0A, MP0B, MP1 and MP0C between two dummies, and each cascode sits directly above its mirror unit. MPB is above the cascode gates at the right. The two 38 x 38 um MIM capacitors lie side by side above the channel, centred over the NMOS and resistor arrays, and cover the PMOS block. Their top plates meet in the gap between them and drop to pgate, which is carried there on metal 2 from the mirror gates. Their bottom plates reach the mirror row's vdd track through metal-3 tabs beside the plates.
+The PMOS block sits on top in one n-well. The mirror row holds MP0A, MP0B, MP1 and MP0C between two dummies, and each cascode sits directly above its mirror unit. MPB is above the cascode gates at the right. The two 44 x 44 um MIM capacitors lie side by side above the channel, centred over the NMOS and resistor arrays, and cover the PMOS block. Their top plates meet in the gap between them and drop to pgate, which is carried there on metal 2 from the mirror gates. Their bottom plates reach the mirror row's vdd track through metal-3 tabs beside the plates.
 
 A channel of metal-2 tracks (pgate, pdiode, pcasc, a, b and c) runs between the arrays and the PMOS block. The drains of MC1 and MNc1 meet on pdiode, which the top level joins to pgate.
 
+## Power-down switches
+
+The four switches are W = 0.42, L = 0.5 um, drawn without guard rings inside the existing rings.
+
+- MSC and MSB sit at the free right end of row 3, with their sources on the row's vss track. Their drains reach the c and b tracks of the channel on metal-1 runs, and their gates rise on metal 1 to the sleep wire.
+- MSG and MSP have a column of their own to the right of the pgate and pcasc runs, for which the PMOS ring and well are widened. MSG sits on the mirror row's vdd track and drops its drain onto the mirror's pgate track below it. MSP sits beside MPB, takes vdd from the top of the ring and drains onto the pcasc track over the cascode gates.
+- One metal-1 run joins the gates of MSP and MSG and continues down through the channel, which has no awake track, to the awake wire.
+
+The awake and sleep wires run on metal 2 between the resistor ring and the channel, where no capacitor covers them, and end at the right edge. The switches take space that was free before, and the core stays 11516 um2 (hueptat_core.area_um2 of `signoff run signoff/hueptat_core.toml`, drawn layout).
+
 ## Taps
 
-Tap rows between the NMOS rows and tap columns between the PMOS columns keep every diffusion within the 15 um latch-up distance of a tap (rules LU.2 and LU.3 in Magic's deck). Every ring is tied on metal 1 along one side only, so that the channel runs can cross the others in metal 1.
+Tap rows between the NMOS rows and tap columns between the PMOS columns keep every diffusion within the 15 um latch-up distance of a tap (rules LU.2 and LU.3 in Magic's deck). MSG and MSP are within 2 um of the ring's right side. Every ring is tied on metal 1 along one side only, so that the channel runs can cross the others in metal 1.
+
+# hueptat_startup layout
+
+The start-up is drawn by `layout/hueptat_startup.tcl` in the same way, with every device in its own guard ring. `make plots` writes `doc/hueptat_startup.png`.
+
+![hueptat_startup](hueptat_startup.png)
+
+## Ports
+
+| Port | Layer | Place |
+|---|---|---|
+| vdd | metal 2 | wire across the reference chain in the gap nearest the sense copy |
+| vss | metal 1 | bottom rail under the chain column and the PMOS column |
+| pgate | metal 2 | wire below the sense copy, from its gate to the pgate trunk |
+| pcasc | metal 2 | wire below the sense cascode, from its gate to the kick drain |
+| ok | metal 3 | ok trunk right of the logic column |
+| en | metal 3 | bottom edge, first trunk right of the logic column |
+| sleep | metal 3 | bottom edge, second trunk |
+| awake | metal 3 | bottom edge, third trunk |
+
+## Floorplan
+
+The left column holds the reference chain (MNR1..MNR10) with the pull-down diode, the sense pull-down and the ok pull-down above it. The en pull-down (MEN1..MEN4) is four more chain segments stacked below MNR1, with en at the top and vss at the bottom. Its gates are at vdd, and a separate metal-1 spine carries awake to the chain gates above it. The drain of MNR1 reaches vdd on metal 2 down the left strips of the chain, and a jumper beside the strips joins it to the en pull-down's gates.
+
+The PMOS column (sense copy, sense cascode, ok copy) sits in the middle. The logic column at the right holds the inverters and the kick devices, with the nfet rings on a vss spine and the pfet rings on a vdd spine. The en receiver's nfets (MR1N, MR2N) and the two off switches MSS and MSO extend the logic column downwards. MR1P and MR2P sit in an n-well of their own beside MR1N and MR2N, so that each inverter's gate and drain wires run straight through to the trunks. MSK sits below the kick devices, with its source on its right ring side and its drain on a jumper that carries kicksrc up to both kick sources.
+
+Every net leaves the logic column on metal 2 to a metal-3 trunk. The en, sleep and awake trunks run down to the bottom edge. awake also crosses the PMOS column on metal 2 to the chain's gate spine. The cell is 2427 um2 (hueptat_startup.area_um2 of `signoff run signoff/hueptat_core.toml`, drawn layout), against 2006 um2 before the en pull-down was stacked under the chain.
