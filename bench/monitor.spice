@@ -43,3 +43,43 @@ vmnpd csense dmnpd 0
 xmnpd dmnpd cpbias 0 0 sky130_fd_pr__nfet_01v8 L=20 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 hmnpd pull_current 0 vmnpd 1
 .ends hueptat_monitor
+
+* Replicas of the off switches on the core and branch nodes, each a kit device of its switch's
+* size at the switch's terminal voltages. Each output is the current that its switch puts into
+* or takes from its node, 1 V per A. Under mismatch each replica takes its own draw, so a
+* current printed in a sample run is the replica's and not the sample switch's.
+.subckt hueptat_switch_monitor vdd awake sleep pgate pcasc c b vp vbg leak_pgate leak_pcasc leak_c leak_b leak_vp leak_vbg
+
+* VOLTAGE COPIES
+ecopy_vdd cvdd 0 vdd 0 1
+ecopy_awake cawake 0 awake 0 1
+ecopy_sleep csleep 0 sleep 0 1
+ecopy_pgate cpgate 0 pgate 0 1
+ecopy_pcasc cpcasc 0 pcasc 0 1
+ecopy_c cc 0 c 0 1
+ecopy_b cb 0 b 0 1
+ecopy_vp cvp 0 vp 0 1
+ecopy_vbg cvbg 0 vbg 0 1
+
+* CORE: MSG, MSP, MSC, MSB
+vmsg cpgate dmsg 0
+xmsg dmsg cawake cvdd cvdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+hmsg leak_pgate 0 vmsg 1
+vmsp cpcasc dmsp 0
+xmsp dmsp cawake cvdd cvdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+hmsp leak_pcasc 0 vmsp 1
+vmsc cc dmsc 0
+xmsc dmsc csleep 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+hmsc leak_c 0 vmsc 1
+vmsb cb dmsb 0
+xmsb dmsb csleep 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+hmsb leak_b 0 vmsb 1
+
+* BRANCHES: MSV, MSR
+vmsv cvp dmsv 0
+xmsv dmsv csleep 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+hmsv leak_vp 0 vmsv 1
+vmsr cvbg dmsr 0
+xmsr dmsr csleep 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+hmsr leak_vbg 0 vmsr 1
+.ends hueptat_switch_monitor

@@ -31,12 +31,18 @@ xmonitor vdd xdut.xfrontend.xcore.a xdut.xfrontend.xcore.b xdut.pgate xdut.xfron
 + xdut.xfrontend.xstartup.pbias
 + mon_core mon_kick_gate mon_kick_cascode mon_sense mon_pull hueptat_monitor
 
+* OFF SWITCH MONITOR
+xswitches vdd xdut.xfrontend.awake xdut.xfrontend.sleep xdut.pgate xdut.xfrontend.pcasc
++ xdut.xfrontend.xcore.c xdut.xfrontend.xcore.b xdut.xfrontend.vp xdut.xfrontend.vbg
++ leak_pgate leak_pcasc leak_c leak_b leak_vp leak_vbg hueptat_switch_monitor
+
 .option reltol=1e-6 vntol=1e-9
 
 .control
 set num_threads=1
 save vptat vref xdut.xfrontend.xcore.d1 mon_core
 save mon_kick_gate mon_kick_cascode
+save leak_pgate leak_pcasc leak_c leak_b leak_vp leak_vbg
 save ok vdd mon_sense mon_pull xdut.pgate xdut.xfrontend.xcore.mid1 xdut.xfrontend.vp
 save @m.xmonitor.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xfrontend.xptatbranch.xmp3a.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xdut.xfrontend.xptatbranch.xmp3a.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -51,6 +57,7 @@ let vp = v(vptat)
 let vr = v(vref)
 let icore = v(mon_core)
 let ikick = abs(v(mon_kick_gate)) + abs(v(mon_kick_cascode))
+let ileak = abs(v(leak_pgate)) + abs(v(leak_pcasc)) + abs(v(leak_c)) + abs(v(leak_b)) + abs(v(leak_vp)) + abs(v(leak_vbg))
 let isense = abs(v(mon_sense))
 let ipull = abs(v(mon_pull))
 let ok_share = v(ok) / v(vdd)
@@ -109,13 +116,14 @@ print vref_27_v vref_drift_ppm_k vptat_27_v ptat_buffer_offset_mv
 
 * START-UP AND CASCODE MARGINS
 let kick_current_na = 1e9 * vecmax(ikick)
+let switch_leakage_na = 1e9 * vecmax(ileak)
 let sense_ratio_min = vecmin(isense / ipull)
 let mn1_vds_vt_min = vecmin(vds_mn1 / (8.617333e-5 * (t + 273.15)))
 
 print core_current_ua core_current_cold_ua core_current_hot_ua
 let mc1_margin_mv = 1000 * vecmin(mc1_margin)
 let ok_high_min = vecmin(ok_share)
-print kick_current_na sense_ratio_min ok_high_min mn1_vds_vt_min mc1_margin_mv
+print kick_current_na switch_leakage_na sense_ratio_min ok_high_min mn1_vds_vt_min mc1_margin_mv
 
 * MIRROR UNIT INVERSION
 * A unit of the PTAT branch stands for every unit on pgate.
