@@ -222,7 +222,7 @@ C {devices/lab_pin.sym} 940 -70 0 1 {name=l48 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 940 -10 0 1 {name=l49 sig_type=std_logic lab=vss}
 
 T {OFF SWITCHES} 680 -420 0 0 0.3 0.3 {}
-T {Regular VT and L = 0.5, a few pA when on. x at vdd turns the driver M6 off, which vbg would otherwise hold on.} 680 -390 0 0 0.2 0.2 {}
+T {Regular VT and L = 0.5, a few pA when on. x at vdd turns the driver M6 off. Left alone, x keeps its running level long after en falls, and M6 then drives about 80 uA into MSO.} 680 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=MSX L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -330 0 0 {name=l50 lab=vdd}
 C {devices/lab_pin.sym} 680 -300 0 0 {name=l51 lab=awake}
