@@ -16,7 +16,7 @@ NOTE = """\
 # Crossings
 
 The locked corners pair slow transistors with high resistors and cold, and fast transistors with low
-resistors and hot. The specification's ranges also allow the four crossings below, where the passives
+resistors and hot. The specification's ranges also allow the crossings below, where the passives
 go the other way or the supply sits at its other end. The reference branch has least headroom hot at
 1.62 V with low resistors (design review R1), and the start-up sense ratio is lowest cold at 1.98 V
 with high resistors (design review R2), so both cases are among them.
