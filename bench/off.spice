@@ -11,8 +11,9 @@ rsupply supply vdd 1
 vlogic logic 0 {vdd}
 
 * ENABLE
-* High at the operating point, falling at 10 us with a 1 ns edge.
-venable enable 0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
+* High at the operating point, falling at 10 us with a 1 ns edge. The point at 10.1 us puts a
+* time step where the count of ok starts.
+venable enable 0 pwl(0 {vdd} 10u {vdd} 10.001u 0 10.1u 0)
 xenable enable en logic 0 enable_drive
 
 * ADC LOADS, SWITCHES OPEN AND CAPACITORS RESET
@@ -54,12 +55,11 @@ let off_fall_us = 1e6 * vecmax(time * (highest gt 10m) * (time gt 10u)) - 10
 
 * OK
 * ok reads high above half the logic supply. The count starts 0.1 us after en falls, five
-* periods of the trim logic's clock, and ok_fall_ns is the time ok took to read low.
+* periods of the trim logic's clock.
 let ok_high = v(ok) gt 0.5 * v(logic)
 let ok_off = ok_high * (time gt 10.1u)
 let ok_off_s = integ(ok_off)
 let off_ok_high_us = 1e6 * ok_off_s[length(ok_off_s) - 1]
-let ok_fall_ns = 1e9 * vecmax(time * ok_high * (time gt 10u)) - 1e4
-print off_current_na open_current_na off_outputs_mv off_fall_us off_ok_high_us ok_fall_ns
+print off_current_na open_current_na off_outputs_mv off_fall_us off_ok_high_us
 .endc
 .end

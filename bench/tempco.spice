@@ -57,7 +57,6 @@ let vp = v(vptat)
 let vr = v(vref)
 let icore = v(mon_core)
 let ikick = abs(v(mon_kick_gate)) + abs(v(mon_kick_cascode))
-let ileak = abs(v(leak_pgate)) + abs(v(leak_pcasc)) + abs(v(leak_c)) + abs(v(leak_b)) + abs(v(leak_vp)) + abs(v(leak_vbg))
 let isense = abs(v(mon_sense))
 let ipull = abs(v(mon_pull))
 let ok_share = v(ok) / v(vdd)
@@ -116,19 +115,29 @@ print vref_27_v vref_drift_ppm_k vptat_27_v ptat_buffer_offset_mv
 
 * START-UP AND CASCODE MARGINS
 let kick_current_na = 1e9 * vecmax(ikick)
-let switch_leakage_na = 1e9 * vecmax(ileak)
 let sense_ratio_min = vecmin(isense / ipull)
 let mn1_vds_vt_min = vecmin(vds_mn1 / (8.617333e-5 * (t + 273.15)))
 
 print core_current_ua core_current_cold_ua core_current_hot_ua
 let mc1_margin_mv = 1000 * vecmin(mc1_margin)
 let ok_high_min = vecmin(ok_share)
-print kick_current_na switch_leakage_na sense_ratio_min ok_high_min mn1_vds_vt_min mc1_margin_mv
+print kick_current_na sense_ratio_min ok_high_min mn1_vds_vt_min mc1_margin_mv
 
 * MIRROR UNIT INVERSION
 * A unit of the PTAT branch stands for every unit on pgate.
 let unit_gm_id_cold = unit_gm_id[0]
 let unit_gm_id_hot = unit_gm_id[25]
 print unit_gm_id_cold unit_gm_id_hot
+
+* OFF SWITCH LEAKAGE AT 85 C
+* Leakage is highest at the hot end, so one point there is taken last, with abstol at 1 fA,
+* since the default 1 pA is a fifth of a switch's current. reset puts the row supply back and
+* clears the 1 pS on every node that a failed gmin step of the sweep can leave behind.
+reset
+option abstol=1e-15
+dc temp 85 85 1
+let ileak = abs(v(leak_pgate)) + abs(v(leak_pcasc)) + abs(v(leak_c)) + abs(v(leak_b)) + abs(v(leak_vp)) + abs(v(leak_vbg))
+let switch_leakage_na = 1e9 * ileak
+print switch_leakage_na
 .endc
 .end

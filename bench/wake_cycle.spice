@@ -13,9 +13,10 @@ vlogic logic 0 {vdd}
 
 * ENABLE
 * Low through the ramp and for 100 us after it, then high from 110 us. Each pulse low starts
-* 80 us after the last rise: 190 to 191 us, 270 to 280 us and 360 to 460 us.
-venable enable 0 pwl(0 0 110u 0 110.001u {vdd} 190u {vdd} 190.001u 0 191u 0 191.001u {vdd}
-+ 270u {vdd} 270.001u 0 280u 0 280.001u {vdd} 360u {vdd} 360.001u 0 460u 0 460.001u {vdd})
+* 80 us after the last rise: 190 to 191 us, 270 to 280 us and 360 to 460 us. The points 0.1 us
+* after each fall put a time step where the count of ok starts.
+venable enable 0 pwl(0 0 110u 0 110.001u {vdd} 190u {vdd} 190.001u 0 190.1u 0 191u 0 191.001u {vdd}
++ 270u {vdd} 270.001u 0 270.1u 0 280u 0 280.001u {vdd} 360u {vdd} 360.001u 0 360.1u 0 460u 0 460.001u {vdd})
 xenable enable en logic 0 enable_drive
 
 * ADC LOADS, SWITCHES OPEN AND CAPACITORS RESET
