@@ -1,8 +1,11 @@
 import math
+import os
+import re
+import subprocess
 
 import pytest
 
-from benchrun import run
+from benchrun import PDK, run
 
 BOLTZMANN = 1.380649e-23
 
@@ -176,3 +179,152 @@ def test_noise_flat_outputs_cannot_pass(tmp_path):
 def test_noise_missing_buffer_fails(tmp_path):
     with pytest.raises(RuntimeError):
         run("noise", "standin_noise_no_ref.spice", tmp_path)
+
+
+# POWER-DOWN DECKS
+# The stand-ins' outputs follow awake through 1 pF lags, and the top level adds 10 fF of wire
+# estimate on vp and vbg, so each lag is 1% longer than its stand-in's resistor sets.
+WIRE_SHARE = 1.01
+LEAK_NA = 1.8 / 360e6 * 1e9
+# The stand-in core current passes a tenth of its final value 0.692 lags after awake rises.
+CORE_TENTH = -math.log(1 - (0.9 - 0.001 * math.atanh(0.8)) / 1.8)
+
+POWER_CASES = {
+    "standin_power_ref_slow.spice": dict(vptat_off=3e-3, vref_off=7e-3, vptat_tau=2.0, vref_tau=3.0,
+                                         ok_tau=0.1, core_tau=1.0, open_on=False),
+    "standin_power_ptat_slow.spice": dict(vptat_off=7e-3, vref_off=3e-3, vptat_tau=4.0, vref_tau=1.0,
+                                          ok_tau=1.0, core_tau=2.0, open_on=True),
+}
+
+
+def settle_us(error, tau_us, band):
+    return WIRE_SHARE * tau_us * math.log(error / band)
+
+
+def dead_high_us(case):
+    return max(0.0, case["core_tau"] * CORE_TENTH - case["ok_tau"] * math.log(2))
+
+
+@pytest.mark.parametrize("standin", POWER_CASES)
+def test_off_known_current_levels_and_ok(tmp_path, standin):
+    case = POWER_CASES[standin]
+    figures = run("off", standin, tmp_path)
+    vptat_tau, vref_tau = WIRE_SHARE * case["vptat_tau"], WIRE_SHARE * case["vref_tau"]
+    assert figures["off_current_na"] == pytest.approx(LEAK_NA, rel=1e-3)
+    # en left open is pulled up in one case, and that copy stays on
+    assert figures["open_current_na"] == pytest.approx(LEAK_NA + 1000 * case["open_on"], rel=1e-3)
+    # both outputs decay from 0.54 V and 1.2 V above their off levels; the higher one at 10 us
+    highest = max(case["vptat_off"] + 0.54 * math.exp(-10 / vptat_tau),
+                  case["vref_off"] + 1.2 * math.exp(-10 / vref_tau))
+    assert figures["off_outputs_mv"] == pytest.approx(1000 * highest, rel=0.01)
+    fall = max(vptat_tau * math.log(0.54 / (10e-3 - case["vptat_off"])),
+               vref_tau * math.log(1.2 / (10e-3 - case["vref_off"])))
+    assert figures["off_fall_us"] == pytest.approx(fall, abs=0.06)
+    # ok reads low once its lag crosses half the supply, and counts from 0.1 us after en falls
+    assert figures["off_ok_high_us"] == pytest.approx(max(0.0, case["ok_tau"] * math.log(2) - 0.1), abs=0.04)
+
+
+@pytest.mark.parametrize("standin", POWER_CASES)
+def test_wake_takes_the_later_output(tmp_path, standin):
+    case = POWER_CASES[standin]
+    figures = run("wake", standin, tmp_path)
+    later = max(settle_us(0.54, case["vptat_tau"], 0.5e-3), settle_us(1.2, case["vref_tau"], 0.5e-3))
+    assert figures["wake_up_us"] == pytest.approx(later, abs=0.05)
+    assert figures["closed_wake_us"] == pytest.approx(later, abs=0.05)
+    later_1pct = max(settle_us(0.54, case["vptat_tau"], 0.01 * (0.54 + case["vptat_off"])),
+                     settle_us(1.2, case["vref_tau"], 0.01 * (1.2 + case["vref_off"])))
+    assert figures["wake_1pct_us"] == pytest.approx(later_1pct, abs=0.05)
+    assert figures["ok_rise_us"] == pytest.approx(case["ok_tau"] * math.log(2), abs=0.03)
+    # The monitor's MN0 replica follows the stand-in's gate, which lags the core current by a
+    # few tens of ns, so each dead-high time reads up to 0.1 us long.
+    for name in ("dead_open_us", "dead_closed_us"):
+        assert figures[name] == pytest.approx(dead_high_us(case) + 0.05, abs=0.05)
+    assert figures["ok_dead_high_us"] == pytest.approx(figures["dead_open_us"] + figures["dead_closed_us"], rel=1e-4)
+
+
+def pulse_wake_us(off_us, vptat_tau, vref_tau):
+    """Wake-up after en was low for off_us, each output having fallen along its lag."""
+    vptat = 0.54 * (1 - math.exp(-off_us / (WIRE_SHARE * vptat_tau)))
+    vref = 1.2 * (1 - math.exp(-off_us / (WIRE_SHARE * vref_tau)))
+    return max(settle_us(vptat, vptat_tau, 0.5e-3), settle_us(vref, vref_tau, 0.5e-3))
+
+
+def test_wake_cycle_worst_is_the_ramp(tmp_path):
+    figures = run("wake_cycle", "standin_power_ref_slow.spice", tmp_path)
+    # VREF lags 3 us until 150 us and 1.5 us after, so the ramp's wake-up is the slowest.
+    assert figures["ramp_outputs_mv"] == pytest.approx(7.0, abs=0.05)
+    assert figures["ramp_wake_us"] == pytest.approx(settle_us(1.2, 3.0, 0.5e-3), abs=0.05)
+    for name, off_us in (("pulse_1us_wake_us", 1), ("pulse_10us_wake_us", 10), ("pulse_100us_wake_us", 100)):
+        assert figures[name] == pytest.approx(pulse_wake_us(off_us, 2.0, 1.5), abs=0.05)
+    assert figures["cycle_wake_us"] == figures["ramp_wake_us"]
+    assert figures["cycle_ok_high_us"] == pytest.approx(0, abs=1e-3)
+    # Three wake-ups from a core that is fully off, and one after 1 us, when the core's lag
+    # has only fallen to exp(-1) of the supply.
+    short = math.log((1.8 - 1.8 * math.exp(-1)) / (1.8 - (0.9 - 0.001 * math.atanh(0.8)))) - 0.1 * math.log(2)
+    full = dead_high_us(POWER_CASES["standin_power_ref_slow.spice"])
+    assert figures["cycle_ok_dead_high_us"] == pytest.approx(3 * full + short + 4 * 0.05, abs=0.2)
+
+
+def test_wake_cycle_worst_is_the_last_pulse(tmp_path):
+    figures = run("wake_cycle", "standin_power_late_slow.spice", tmp_path)
+    # VREF's lag doubles to 6 us during the last 100 us of en low.
+    assert figures["ramp_wake_us"] == pytest.approx(settle_us(1.2, 3.0, 0.5e-3), abs=0.05)
+    assert figures["pulse_1us_wake_us"] == pytest.approx(pulse_wake_us(1, 2.0, 3.0), abs=0.05)
+    assert figures["pulse_100us_wake_us"] == pytest.approx(settle_us(1.2, 6.0, 0.5e-3), abs=0.1)
+    assert figures["cycle_wake_us"] == figures["pulse_100us_wake_us"]
+
+
+def test_ok_stuck_high_is_counted_while_off(tmp_path):
+    (tmp_path / "off").mkdir()
+    (tmp_path / "cycle").mkdir()
+    off = run("off", "standin_power_ok_stuck.spice", tmp_path / "off")
+    cycle = run("wake_cycle", "standin_power_ok_stuck.spice", tmp_path / "cycle")
+    # From 0.1 us after en falls to the end at 60 us. Through the ramp ok follows vdd and reads
+    # high from 5 us until en rises at 110 us, then in every pulse but its first 0.1 us. The
+    # integral of a step is good to half a time step at each edge.
+    assert off["off_ok_high_us"] == pytest.approx(49.9, abs=0.03)
+    assert cycle["cycle_ok_high_us"] == pytest.approx(105 + 0.9 + 9.9 + 99.9, abs=0.05)
+
+
+@pytest.mark.parametrize("bench", ["off", "wake", "wake_cycle"])
+def test_power_decks_fail_without_a_buffer(tmp_path, bench):
+    with pytest.raises(RuntimeError):
+        run(bench, "standin_power_no_ref.spice", tmp_path)
+
+
+def kit_switch_leakage_na(folder, vdd):
+    """The six off switches as kit devices at the stand-in's node voltages, at 85 C."""
+    vp = 0.0018 * (85 + 273.15) + 0.002 * (vdd - 1.8)
+    vbg = 1.2 + 2e-6 * 58 ** 2 + 0.004 * (vdd - 1.8)
+    size = "L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+    deck = [
+        "six switches",
+        f".lib {PDK}/libs.tech/combined/sky130.lib.spice tt",
+        f"vdd vdd 0 {vdd}",
+        *(f"v{name} {name} 0 {volts}" for name, volts in
+          (("pgate", 1.2), ("pcasc", 1.05), ("c", 0.45), ("b", 0.3), ("vp", vp), ("vbg", vbg))),
+        f"xpgate pgate vdd vdd vdd sky130_fd_pr__pfet_01v8 {size}",
+        f"xpcasc pcasc vdd vdd vdd sky130_fd_pr__pfet_01v8 {size}",
+        *(f"x{name} {name} 0 0 0 sky130_fd_pr__nfet_01v8 {size}" for name in ("c", "b", "vp", "vbg")),
+        ".control", "option abstol=1e-15", "dc temp 85 85 1",
+        "print i(vpgate) i(vpcasc) i(vc) i(vb) i(vvp) i(vvbg)", ".endc", ".end",
+    ]
+    folder.mkdir()
+    (folder / "kit.spice").write_text("\n".join(deck) + "\n")
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", "kit.spice"], cwd=folder, capture_output=True, text=True, timeout=600,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    currents = [float(value) for value in re.findall(r"^i\(v\w+\) = (\S+)", done.stdout, re.M)]
+    assert done.returncode == 0 and len(currents) == 6, done.stdout + done.stderr
+    return 1e9 * sum(abs(current) for current in currents)
+
+
+def test_switch_leakage_sums_the_six_replicas(tmp_path):
+    (tmp_path / "deck").mkdir()
+    figures = run("tempco", "standin_switches.spice", tmp_path / "deck", vdd=1.98)
+    assert figures["switch_leakage_na"] == pytest.approx(kit_switch_leakage_na(tmp_path / "kit", 1.98), rel=1e-3)
+
+
+def test_switch_leakage_fails_without_node_c(tmp_path):
+    with pytest.raises(RuntimeError):
+        run("tempco", "standin_switches_no_c.spice", tmp_path, vdd=1.98)

@@ -3,6 +3,7 @@
 xmn0 a a vss vss sky130_fd_pr__nfet_01v8 L=1 W=96 nf=8
 rab a b 1
 rmid mid1 pgate 1
+rc c vss 1meg
 vd1 d1 vss 0.2
 icore vdd a 1u
 xmp1 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2
@@ -18,6 +19,8 @@ rsense sense pbias 1
 rkick kick vss 1meg
 xmkg pgate vss vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
 xmkc pcasc vss vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
+eawake awake vss vdd vss 1
+rsleep sleep vss 1meg
 .ends
 .subckt hueptat_refbranch vdd vss pgate pcasc vbg sleep
 bvbg vbg vss v=1.2+2e-6*(temper-27)*(temper-27)+0.004*(v(vdd)-1.8)
