@@ -241,53 +241,53 @@ T {WAKE TIMER} 2000 -420 0 0 0.3 0.3 {}
 T {While off, and until the timing node crosses the first inverter 10 to 13 us after en rises, the filter hangs on the output.} 2000 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -300 0 0 {name=MW1 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -330 0 0 {name=l84 lab=vdd}
-C {devices/lab_pin.sym} 1980 -300 0 0 {name=l85 lab=sleep}
+C {devices/lab_pin.sym} 1980 -300 0 0 {name=l85 lab=hold}
 C {devices/lab_pin.sym} 2020 -270 0 0 {name=l86 lab=wait1}
 C {devices/lab_pin.sym} 2020 -300 0 0 {name=l87 lab=vdd}
-T {ten long devices from vdd, about 0.1 uA, held off by sleep. A mirror unit on pgate would end the wait within 1 us, because the kick raises its current tenfold.} 2000 -350 0 0 0.2 0.2 {}
+T {ten long devices from vdd, 26 to 81 nA over the corners, off while hold is high. A mirror unit on pgate would end the wait within 1 us, because the kick raises its current tenfold.} 2000 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2120 -300 0 0 {name=MW2 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 -330 0 0 {name=l88 lab=wait1}
-C {devices/lab_pin.sym} 2100 -300 0 0 {name=l89 lab=sleep}
+C {devices/lab_pin.sym} 2100 -300 0 0 {name=l89 lab=hold}
 C {devices/lab_pin.sym} 2140 -270 0 0 {name=l90 lab=wait2}
 C {devices/lab_pin.sym} 2140 -300 0 0 {name=l91 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2240 -300 0 0 {name=MW3 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2260 -330 0 0 {name=l92 lab=wait2}
-C {devices/lab_pin.sym} 2220 -300 0 0 {name=l93 lab=sleep}
+C {devices/lab_pin.sym} 2220 -300 0 0 {name=l93 lab=hold}
 C {devices/lab_pin.sym} 2260 -270 0 0 {name=l94 lab=wait3}
 C {devices/lab_pin.sym} 2260 -300 0 0 {name=l95 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2360 -300 0 0 {name=MW4 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2380 -330 0 0 {name=l96 lab=wait3}
-C {devices/lab_pin.sym} 2340 -300 0 0 {name=l97 lab=sleep}
+C {devices/lab_pin.sym} 2340 -300 0 0 {name=l97 lab=hold}
 C {devices/lab_pin.sym} 2380 -270 0 0 {name=l98 lab=wait4}
 C {devices/lab_pin.sym} 2380 -300 0 0 {name=l99 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2480 -300 0 0 {name=MW5 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 -330 0 0 {name=l100 lab=wait4}
-C {devices/lab_pin.sym} 2460 -300 0 0 {name=l101 lab=sleep}
+C {devices/lab_pin.sym} 2460 -300 0 0 {name=l101 lab=hold}
 C {devices/lab_pin.sym} 2500 -270 0 0 {name=l102 lab=wait5}
 C {devices/lab_pin.sym} 2500 -300 0 0 {name=l103 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -300 0 0 {name=MW6 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 -330 0 0 {name=l104 lab=wait5}
-C {devices/lab_pin.sym} 2580 -300 0 0 {name=l105 lab=sleep}
+C {devices/lab_pin.sym} 2580 -300 0 0 {name=l105 lab=hold}
 C {devices/lab_pin.sym} 2620 -270 0 0 {name=l106 lab=wait6}
 C {devices/lab_pin.sym} 2620 -300 0 0 {name=l107 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2720 -300 0 0 {name=MW7 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2740 -330 0 0 {name=l108 lab=wait6}
-C {devices/lab_pin.sym} 2700 -300 0 0 {name=l109 lab=sleep}
+C {devices/lab_pin.sym} 2700 -300 0 0 {name=l109 lab=hold}
 C {devices/lab_pin.sym} 2740 -270 0 0 {name=l110 lab=wait7}
 C {devices/lab_pin.sym} 2740 -300 0 0 {name=l111 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2840 -300 0 0 {name=MW8 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2860 -330 0 0 {name=l112 lab=wait7}
-C {devices/lab_pin.sym} 2820 -300 0 0 {name=l113 lab=sleep}
+C {devices/lab_pin.sym} 2820 -300 0 0 {name=l113 lab=hold}
 C {devices/lab_pin.sym} 2860 -270 0 0 {name=l114 lab=wait8}
 C {devices/lab_pin.sym} 2860 -300 0 0 {name=l115 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2960 -300 0 0 {name=MW9 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2980 -330 0 0 {name=l116 lab=wait8}
-C {devices/lab_pin.sym} 2940 -300 0 0 {name=l117 lab=sleep}
+C {devices/lab_pin.sym} 2940 -300 0 0 {name=l117 lab=hold}
 C {devices/lab_pin.sym} 2980 -270 0 0 {name=l118 lab=wait9}
 C {devices/lab_pin.sym} 2980 -300 0 0 {name=l119 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 3080 -300 0 0 {name=MW10 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3100 -330 0 0 {name=l120 lab=wait9}
-C {devices/lab_pin.sym} 3060 -300 0 0 {name=l121 lab=sleep}
+C {devices/lab_pin.sym} 3060 -300 0 0 {name=l121 lab=hold}
 C {devices/lab_pin.sym} 3100 -270 0 0 {name=l122 lab=timer}
 C {devices/lab_pin.sym} 3100 -300 0 0 {name=l123 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -140 0 0 {name=MWR L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -326,3 +326,24 @@ C {devices/lab_pin.sym} 2980 -40 0 0 {name=l145 lab=charging}
 C {devices/lab_pin.sym} 3020 -10 0 0 {name=l146 lab=vss}
 C {devices/lab_pin.sym} 3020 -40 0 0 {name=l147 lab=vss}
 T {matched to MI2P} 3050 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -160 0 0 {name=MH1P L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -190 0 0 {name=l148 lab=vdd}
+C {devices/lab_pin.sym} 1480 -160 0 0 {name=l149 lab=sleep}
+C {devices/lab_pin.sym} 1520 -130 0 0 {name=l150 lab=awoken}
+C {devices/lab_pin.sym} 1520 -160 0 0 {name=l151 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -40 0 0 {name=MH1N L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -70 0 0 {name=l152 lab=awoken}
+C {devices/lab_pin.sym} 1480 -40 0 0 {name=l153 lab=sleep}
+C {devices/lab_pin.sym} 1520 -10 0 0 {name=l154 lab=vss}
+C {devices/lab_pin.sym} 1520 -40 0 0 {name=l155 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -160 0 0 {name=MH2P L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -190 0 0 {name=l156 lab=vdd}
+C {devices/lab_pin.sym} 1680 -160 0 0 {name=l157 lab=awoken}
+C {devices/lab_pin.sym} 1720 -130 0 0 {name=l158 lab=hold}
+C {devices/lab_pin.sym} 1720 -160 0 0 {name=l159 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -40 0 0 {name=MH2N L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -70 0 0 {name=l160 lab=hold}
+C {devices/lab_pin.sym} 1680 -40 0 0 {name=l161 lab=awoken}
+C {devices/lab_pin.sym} 1720 -10 0 0 {name=l162 lab=vss}
+C {devices/lab_pin.sym} 1720 -40 0 0 {name=l163 lab=vss}
+T {local copy of sleep for the stack's gates, so that MR1P in the start-up does not also charge their 0.7 pF. L = 1 keeps the leakage small while off.} 1450 40 0 0 0.2 0.2 {}

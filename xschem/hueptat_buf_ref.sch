@@ -263,53 +263,53 @@ T {WAKE TIMER} 2200 -420 0 0 0.3 0.3 {}
 T {While off, and until the timing node crosses the first inverter 10 to 13 us after en rises, the filter hangs on the output.} 2200 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -300 0 0 {name=MW1 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -330 0 0 {name=l72 lab=vdd}
-C {devices/lab_pin.sym} 2180 -300 0 0 {name=l73 lab=sleep}
+C {devices/lab_pin.sym} 2180 -300 0 0 {name=l73 lab=hold}
 C {devices/lab_pin.sym} 2220 -270 0 0 {name=l74 lab=wait1}
 C {devices/lab_pin.sym} 2220 -300 0 0 {name=l75 lab=vdd}
-T {ten long devices from vdd, about 0.1 uA, held off by sleep. A mirror unit on pgate would end the wait within 1 us, because the kick raises its current tenfold.} 2200 -350 0 0 0.2 0.2 {}
+T {ten long devices from vdd, 26 to 81 nA over the corners, off while hold is high. A mirror unit on pgate would end the wait within 1 us, because the kick raises its current tenfold.} 2200 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2320 -300 0 0 {name=MW2 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2340 -330 0 0 {name=l76 lab=wait1}
-C {devices/lab_pin.sym} 2300 -300 0 0 {name=l77 lab=sleep}
+C {devices/lab_pin.sym} 2300 -300 0 0 {name=l77 lab=hold}
 C {devices/lab_pin.sym} 2340 -270 0 0 {name=l78 lab=wait2}
 C {devices/lab_pin.sym} 2340 -300 0 0 {name=l79 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2440 -300 0 0 {name=MW3 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2460 -330 0 0 {name=l80 lab=wait2}
-C {devices/lab_pin.sym} 2420 -300 0 0 {name=l81 lab=sleep}
+C {devices/lab_pin.sym} 2420 -300 0 0 {name=l81 lab=hold}
 C {devices/lab_pin.sym} 2460 -270 0 0 {name=l82 lab=wait3}
 C {devices/lab_pin.sym} 2460 -300 0 0 {name=l83 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2560 -300 0 0 {name=MW4 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2580 -330 0 0 {name=l84 lab=wait3}
-C {devices/lab_pin.sym} 2540 -300 0 0 {name=l85 lab=sleep}
+C {devices/lab_pin.sym} 2540 -300 0 0 {name=l85 lab=hold}
 C {devices/lab_pin.sym} 2580 -270 0 0 {name=l86 lab=wait4}
 C {devices/lab_pin.sym} 2580 -300 0 0 {name=l87 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2680 -300 0 0 {name=MW5 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 -330 0 0 {name=l88 lab=wait4}
-C {devices/lab_pin.sym} 2660 -300 0 0 {name=l89 lab=sleep}
+C {devices/lab_pin.sym} 2660 -300 0 0 {name=l89 lab=hold}
 C {devices/lab_pin.sym} 2700 -270 0 0 {name=l90 lab=wait5}
 C {devices/lab_pin.sym} 2700 -300 0 0 {name=l91 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 -300 0 0 {name=MW6 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -330 0 0 {name=l92 lab=wait5}
-C {devices/lab_pin.sym} 2780 -300 0 0 {name=l93 lab=sleep}
+C {devices/lab_pin.sym} 2780 -300 0 0 {name=l93 lab=hold}
 C {devices/lab_pin.sym} 2820 -270 0 0 {name=l94 lab=wait6}
 C {devices/lab_pin.sym} 2820 -300 0 0 {name=l95 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2920 -300 0 0 {name=MW7 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2940 -330 0 0 {name=l96 lab=wait6}
-C {devices/lab_pin.sym} 2900 -300 0 0 {name=l97 lab=sleep}
+C {devices/lab_pin.sym} 2900 -300 0 0 {name=l97 lab=hold}
 C {devices/lab_pin.sym} 2940 -270 0 0 {name=l98 lab=wait7}
 C {devices/lab_pin.sym} 2940 -300 0 0 {name=l99 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 3040 -300 0 0 {name=MW8 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3060 -330 0 0 {name=l100 lab=wait7}
-C {devices/lab_pin.sym} 3020 -300 0 0 {name=l101 lab=sleep}
+C {devices/lab_pin.sym} 3020 -300 0 0 {name=l101 lab=hold}
 C {devices/lab_pin.sym} 3060 -270 0 0 {name=l102 lab=wait8}
 C {devices/lab_pin.sym} 3060 -300 0 0 {name=l103 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 3160 -300 0 0 {name=MW9 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3180 -330 0 0 {name=l104 lab=wait8}
-C {devices/lab_pin.sym} 3140 -300 0 0 {name=l105 lab=sleep}
+C {devices/lab_pin.sym} 3140 -300 0 0 {name=l105 lab=hold}
 C {devices/lab_pin.sym} 3180 -270 0 0 {name=l106 lab=wait9}
 C {devices/lab_pin.sym} 3180 -300 0 0 {name=l107 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 3280 -300 0 0 {name=MW10 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3300 -330 0 0 {name=l108 lab=wait9}
-C {devices/lab_pin.sym} 3260 -300 0 0 {name=l109 lab=sleep}
+C {devices/lab_pin.sym} 3260 -300 0 0 {name=l109 lab=hold}
 C {devices/lab_pin.sym} 3300 -270 0 0 {name=l110 lab=timer}
 C {devices/lab_pin.sym} 3300 -300 0 0 {name=l111 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 -140 0 0 {name=MWR L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -348,3 +348,24 @@ C {devices/lab_pin.sym} 3180 -40 0 0 {name=l133 lab=charging}
 C {devices/lab_pin.sym} 3220 -10 0 0 {name=l134 lab=vss}
 C {devices/lab_pin.sym} 3220 -40 0 0 {name=l135 lab=vss}
 T {matched to MI2P} 3250 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -160 0 0 {name=MH1P L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -190 0 0 {name=l136 lab=vdd}
+C {devices/lab_pin.sym} 1780 -160 0 0 {name=l137 lab=sleep}
+C {devices/lab_pin.sym} 1820 -130 0 0 {name=l138 lab=awoken}
+C {devices/lab_pin.sym} 1820 -160 0 0 {name=l139 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -40 0 0 {name=MH1N L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -70 0 0 {name=l140 lab=awoken}
+C {devices/lab_pin.sym} 1780 -40 0 0 {name=l141 lab=sleep}
+C {devices/lab_pin.sym} 1820 -10 0 0 {name=l142 lab=vss}
+C {devices/lab_pin.sym} 1820 -40 0 0 {name=l143 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -160 0 0 {name=MH2P L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -190 0 0 {name=l144 lab=vdd}
+C {devices/lab_pin.sym} 1980 -160 0 0 {name=l145 lab=awoken}
+C {devices/lab_pin.sym} 2020 -130 0 0 {name=l146 lab=hold}
+C {devices/lab_pin.sym} 2020 -160 0 0 {name=l147 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -40 0 0 {name=MH2N L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -70 0 0 {name=l148 lab=hold}
+C {devices/lab_pin.sym} 1980 -40 0 0 {name=l149 lab=awoken}
+C {devices/lab_pin.sym} 2020 -10 0 0 {name=l150 lab=vss}
+C {devices/lab_pin.sym} 2020 -40 0 0 {name=l151 lab=vss}
+T {local copy of sleep for the stack's gates, so that MR1P in the start-up does not also charge their 0.7 pF. L = 1 keeps the leakage small while off.} 1750 40 0 0 0.2 0.2 {}
