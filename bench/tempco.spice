@@ -31,12 +31,18 @@ xmonitor vdd xdut.xfrontend.xcore.a xdut.xfrontend.xcore.b xdut.pgate xdut.xfron
 + xdut.xfrontend.xstartup.pbias
 + mon_core mon_kick_gate mon_kick_cascode mon_sense mon_pull hueptat_monitor
 
+* OFF SWITCH MONITOR
+xswitches vdd xdut.xfrontend.awake xdut.xfrontend.sleep xdut.pgate xdut.xfrontend.pcasc
++ xdut.xfrontend.xcore.c xdut.xfrontend.xcore.b xdut.xfrontend.vp xdut.xfrontend.vbg
++ leak_pgate leak_pcasc leak_c leak_b leak_vp leak_vbg hueptat_switch_monitor
+
 .option reltol=1e-6 vntol=1e-9
 
 .control
 set num_threads=1
 save vptat vref xdut.xfrontend.xcore.d1 mon_core
 save mon_kick_gate mon_kick_cascode
+save leak_pgate leak_pcasc leak_c leak_b leak_vp leak_vbg
 save ok vdd mon_sense mon_pull xdut.pgate xdut.xfrontend.xcore.mid1 xdut.xfrontend.vp
 save @m.xmonitor.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xfrontend.xptatbranch.xmp3a.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xdut.xfrontend.xptatbranch.xmp3a.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -122,5 +128,16 @@ print kick_current_na sense_ratio_min ok_high_min mn1_vds_vt_min mc1_margin_mv
 let unit_gm_id_cold = unit_gm_id[0]
 let unit_gm_id_hot = unit_gm_id[25]
 print unit_gm_id_cold unit_gm_id_hot
+
+* OFF SWITCH LEAKAGE AT 85 C
+* Leakage is highest at the hot end, so one point there is taken last, with abstol at 1 fA,
+* since the default 1 pA is a fifth of a switch's current. reset puts the row supply back and
+* clears the 1 pS on every node that a failed gmin step of the sweep can leave behind.
+reset
+option abstol=1e-15
+dc temp 85 85 1
+let ileak = abs(v(leak_pgate)) + abs(v(leak_pcasc)) + abs(v(leak_c)) + abs(v(leak_b)) + abs(v(leak_vp)) + abs(v(leak_vbg))
+let switch_leakage_na = 1e9 * ileak
+print switch_leakage_na
 .endc
 .end
