@@ -84,8 +84,9 @@ bsource_ptat source_ptat 0 V = {ptat_27} + {ptat_slope} * (temper - 27)
 rsource_ptat source_ptat in_ptat {resistance}
 bsource_ref source_ref 0 V = {ref_level}
 rsource_ref source_ref in_ref {resistance}
-xbufptat vdd 0 pgate in_ptat vptat vptat sleep hueptat_buf_ptat
-xbufref vdd 0 pgate in_ref vref vref awake sleep hueptat_buf_ref
+xbufptat vdd 0 pgate in_ptat vptat vptat sleep charging filtering hueptat_buf_ptat
+xbufref vdd 0 pgate in_ref vref vref awake sleep charging filtering hueptat_buf_ref
+xtimer vdd 0 sleep charging filtering hueptat_filter_timer
 
 """
 

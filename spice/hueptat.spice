@@ -9,12 +9,14 @@ xcore vdd vss pgate pcasc pdiode awake sleep hueptat_core
 xstartup vdd vss pgate pcasc ok en awake sleep hueptat_startup
 xrefbranch vdd vss pgate pcasc vbg sleep hueptat_refbranch
 xptatbranch vdd vss pgate pcasc vp sleep hueptat_ptatbranch
-xbufptat vdd vss pgate vp fbp vptat sleep hueptat_buf_ptat
-xbufref vdd vss pgate vbg fbr vref awake sleep hueptat_buf_ref
+xbufptat vdd vss pgate vp fbp vptat sleep charging filtering hueptat_buf_ptat
+xbufref vdd vss pgate vbg fbr vref awake sleep charging filtering hueptat_buf_ref
+xtimer vdd vss sleep charging filtering hueptat_filter_timer
 
 * ROUTING ESTIMATES
 * pgate and pcasc run to every block, about 300 um each on metal 2, and the
-* power-down lines from the start-up's en receiver as far.
+* power-down lines from the start-up's en receiver and the filter timer's lines
+* to both buffers as far.
 cwire_pgate pgate vss 30f
 cwire_pcasc pcasc vss 25f
 cwire_vbg vbg vss 10f
@@ -23,6 +25,8 @@ cwire_vptat vptat vss 20f
 cwire_vref vref vss 20f
 cwire_awake awake vss 30f
 cwire_sleep sleep vss 30f
+cwire_charging charging vss 20f
+cwire_filtering filtering vss 20f
 cwire_en en vss 10f
 .ends hueptat_frontend
 

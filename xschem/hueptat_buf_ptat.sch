@@ -13,6 +13,8 @@ C {devices/ipin.sym} -600 -280 0 0 {name=p4 lab=in}
 C {devices/ipin.sym} -600 -250 0 0 {name=p5 lab=fb}
 C {devices/opin.sym} -600 -220 0 0 {name=p6 lab=out}
 C {devices/ipin.sym} -600 -190 0 0 {name=p7 lab=sleep}
+C {devices/ipin.sym} -600 -160 0 0 {name=p8 lab=charging}
+C {devices/ipin.sym} -600 -130 0 0 {name=p9 lab=filtering}
 T {INPUT STAGE} -140 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MT
 L=4
@@ -225,125 +227,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -300 0 0 {name=CF model=cap_mim_m3_1 W=64
 C {devices/lab_pin.sym} 1320 -330 0 0 {name=l74 lab=filter}
 C {devices/lab_pin.sym} 1320 -270 0 0 {name=l75 lab=vss}
 T {8 pF against the 0.54 MOhm of the branch, band-limits the branch and core noise to about 35 kHz.} 1360 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -160 0 0 {name=MFI L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -160 0 0 {name=MFI L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -190 0 0 {name=l76 lab=filter}
 C {devices/lab_pin.sym} 1280 -160 0 0 {name=l77 lab=filtering}
 C {devices/lab_pin.sym} 1320 -130 0 0 {name=l78 lab=in}
 C {devices/lab_pin.sym} 1320 -160 0 0 {name=l79 lab=vss}
-T {filter to the input once settled, about 1 kOhm at 0.66 V, so its zero and noise lie past the buffer's band} 1350 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -20 0 0 {name=MFO L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {filter to the input once settled, about 1.2 kOhm at 0.66 V, so its zero and noise lie past the buffer's band} 1350 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -20 0 0 {name=MFO L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -50 0 0 {name=l80 lab=filter}
 C {devices/lab_pin.sym} 1280 -20 0 0 {name=l81 lab=charging}
 C {devices/lab_pin.sym} 1320 10 0 0 {name=l82 lab=out}
 C {devices/lab_pin.sym} 1320 -20 0 0 {name=l83 lab=vss}
 T {filter to the output while off and waking, so the follower charges it instead of R3} 1350 -70 0 0 0.2 0.2 {}
-T {WAKE TIMER} 2000 -420 0 0 0.3 0.3 {}
-T {While off, and until the timing node crosses the first inverter 10 to 13 us after en rises, the filter hangs on the output.} 2000 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -300 0 0 {name=MW1 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -330 0 0 {name=l84 lab=vdd}
-C {devices/lab_pin.sym} 1980 -300 0 0 {name=l85 lab=hold}
-C {devices/lab_pin.sym} 2020 -270 0 0 {name=l86 lab=wait1}
-C {devices/lab_pin.sym} 2020 -300 0 0 {name=l87 lab=vdd}
-T {ten long devices from vdd, 26 to 81 nA over the corners, off while hold is high. A mirror unit on pgate would end the wait within 1 us, because the kick raises its current tenfold.} 2000 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2120 -300 0 0 {name=MW2 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2140 -330 0 0 {name=l88 lab=wait1}
-C {devices/lab_pin.sym} 2100 -300 0 0 {name=l89 lab=hold}
-C {devices/lab_pin.sym} 2140 -270 0 0 {name=l90 lab=wait2}
-C {devices/lab_pin.sym} 2140 -300 0 0 {name=l91 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 -300 0 0 {name=MW3 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2260 -330 0 0 {name=l92 lab=wait2}
-C {devices/lab_pin.sym} 2220 -300 0 0 {name=l93 lab=hold}
-C {devices/lab_pin.sym} 2260 -270 0 0 {name=l94 lab=wait3}
-C {devices/lab_pin.sym} 2260 -300 0 0 {name=l95 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2360 -300 0 0 {name=MW4 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2380 -330 0 0 {name=l96 lab=wait3}
-C {devices/lab_pin.sym} 2340 -300 0 0 {name=l97 lab=hold}
-C {devices/lab_pin.sym} 2380 -270 0 0 {name=l98 lab=wait4}
-C {devices/lab_pin.sym} 2380 -300 0 0 {name=l99 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2480 -300 0 0 {name=MW5 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2500 -330 0 0 {name=l100 lab=wait4}
-C {devices/lab_pin.sym} 2460 -300 0 0 {name=l101 lab=hold}
-C {devices/lab_pin.sym} 2500 -270 0 0 {name=l102 lab=wait5}
-C {devices/lab_pin.sym} 2500 -300 0 0 {name=l103 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -300 0 0 {name=MW6 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2620 -330 0 0 {name=l104 lab=wait5}
-C {devices/lab_pin.sym} 2580 -300 0 0 {name=l105 lab=hold}
-C {devices/lab_pin.sym} 2620 -270 0 0 {name=l106 lab=wait6}
-C {devices/lab_pin.sym} 2620 -300 0 0 {name=l107 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2720 -300 0 0 {name=MW7 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2740 -330 0 0 {name=l108 lab=wait6}
-C {devices/lab_pin.sym} 2700 -300 0 0 {name=l109 lab=hold}
-C {devices/lab_pin.sym} 2740 -270 0 0 {name=l110 lab=wait7}
-C {devices/lab_pin.sym} 2740 -300 0 0 {name=l111 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2840 -300 0 0 {name=MW8 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2860 -330 0 0 {name=l112 lab=wait7}
-C {devices/lab_pin.sym} 2820 -300 0 0 {name=l113 lab=hold}
-C {devices/lab_pin.sym} 2860 -270 0 0 {name=l114 lab=wait8}
-C {devices/lab_pin.sym} 2860 -300 0 0 {name=l115 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2960 -300 0 0 {name=MW9 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2980 -330 0 0 {name=l116 lab=wait8}
-C {devices/lab_pin.sym} 2940 -300 0 0 {name=l117 lab=hold}
-C {devices/lab_pin.sym} 2980 -270 0 0 {name=l118 lab=wait9}
-C {devices/lab_pin.sym} 2980 -300 0 0 {name=l119 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3080 -300 0 0 {name=MW10 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3100 -330 0 0 {name=l120 lab=wait9}
-C {devices/lab_pin.sym} 3060 -300 0 0 {name=l121 lab=hold}
-C {devices/lab_pin.sym} 3100 -270 0 0 {name=l122 lab=timer}
-C {devices/lab_pin.sym} 3100 -300 0 0 {name=l123 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -140 0 0 {name=MWR L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -170 0 0 {name=l124 lab=timer}
-C {devices/lab_pin.sym} 1980 -140 0 0 {name=l125 lab=sleep}
-C {devices/lab_pin.sym} 2020 -110 0 0 {name=l126 lab=vss}
-C {devices/lab_pin.sym} 2020 -140 0 0 {name=l127 lab=vss}
-T {empties the timing node while off} 2050 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 -140 0 0 {name=MWC L=14 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 -170 0 0 {name=l128 lab=vss}
-C {devices/lab_pin.sym} 2280 -140 0 0 {name=l129 lab=timer}
-C {devices/lab_pin.sym} 2320 -110 0 0 {name=l130 lab=vss}
-C {devices/lab_pin.sym} 2320 -140 0 0 {name=l131 lab=vss}
-T {gate capacitor, about 1 pF inverted. It stays depleted below VT, which evens the wait over the corners.} 2350 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 -160 0 0 {name=MI1P L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 -190 0 0 {name=l132 lab=vdd}
-C {devices/lab_pin.sym} 2680 -160 0 0 {name=l133 lab=timer}
-C {devices/lab_pin.sym} 2720 -130 0 0 {name=l134 lab=charging}
-C {devices/lab_pin.sym} 2720 -160 0 0 {name=l135 lab=vdd}
-T {first inverter. Its threshold, 0.66 V at slow_cold to 1.03 V at fast_hot, follows vdd as the charging current does.} 2750 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 -40 0 0 {name=MI1N L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 -70 0 0 {name=l136 lab=charging}
-C {devices/lab_pin.sym} 2680 -40 0 0 {name=l137 lab=timer}
-C {devices/lab_pin.sym} 2720 -10 0 0 {name=l138 lab=vss}
-C {devices/lab_pin.sym} 2720 -40 0 0 {name=l139 lab=vss}
-T {L = 4 limits the current while the timing node crosses} 2750 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 -160 0 0 {name=MI2P L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 -190 0 0 {name=l140 lab=vdd}
-C {devices/lab_pin.sym} 2980 -160 0 0 {name=l141 lab=charging}
-C {devices/lab_pin.sym} 3020 -130 0 0 {name=l142 lab=filtering}
-C {devices/lab_pin.sym} 3020 -160 0 0 {name=l143 lab=vdd}
-T {second inverter for the other switch phase. L = 1, because a short PMOS here leaked 37 nA at fast_hot while off.} 3050 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 -40 0 0 {name=MI2N L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 -70 0 0 {name=l144 lab=filtering}
-C {devices/lab_pin.sym} 2980 -40 0 0 {name=l145 lab=charging}
-C {devices/lab_pin.sym} 3020 -10 0 0 {name=l146 lab=vss}
-C {devices/lab_pin.sym} 3020 -40 0 0 {name=l147 lab=vss}
-T {matched to MI2P} 3050 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -160 0 0 {name=MH1P L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -190 0 0 {name=l148 lab=vdd}
-C {devices/lab_pin.sym} 1480 -160 0 0 {name=l149 lab=sleep}
-C {devices/lab_pin.sym} 1520 -130 0 0 {name=l150 lab=awoken}
-C {devices/lab_pin.sym} 1520 -160 0 0 {name=l151 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -40 0 0 {name=MH1N L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -70 0 0 {name=l152 lab=awoken}
-C {devices/lab_pin.sym} 1480 -40 0 0 {name=l153 lab=sleep}
-C {devices/lab_pin.sym} 1520 -10 0 0 {name=l154 lab=vss}
-C {devices/lab_pin.sym} 1520 -40 0 0 {name=l155 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -160 0 0 {name=MH2P L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -190 0 0 {name=l156 lab=vdd}
-C {devices/lab_pin.sym} 1680 -160 0 0 {name=l157 lab=awoken}
-C {devices/lab_pin.sym} 1720 -130 0 0 {name=l158 lab=hold}
-C {devices/lab_pin.sym} 1720 -160 0 0 {name=l159 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -40 0 0 {name=MH2N L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -70 0 0 {name=l160 lab=hold}
-C {devices/lab_pin.sym} 1680 -40 0 0 {name=l161 lab=awoken}
-C {devices/lab_pin.sym} 1720 -10 0 0 {name=l162 lab=vss}
-C {devices/lab_pin.sym} 1720 -40 0 0 {name=l163 lab=vss}
-T {local copy of sleep for the stack's gates, so that MR1P in the start-up does not also charge their 0.7 pF. L = 1 keeps the leakage small while off.} 1450 40 0 0 0.2 0.2 {}
+

@@ -14,6 +14,8 @@ C {devices/ipin.sym} -600 -250 0 0 {name=p5 lab=fb}
 C {devices/opin.sym} -600 -220 0 0 {name=p6 lab=out}
 C {devices/ipin.sym} -600 -190 0 0 {name=p7 lab=awake}
 C {devices/ipin.sym} -600 -160 0 0 {name=p8 lab=sleep}
+C {devices/ipin.sym} -600 -130 0 0 {name=p9 lab=charging}
+C {devices/ipin.sym} -600 -100 0 0 {name=p10 lab=filtering}
 T {NMOS BIAS} -360 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -300 0 0 {name=MB
 L=4
@@ -247,125 +249,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -300 0 0 {name=CF model=cap_mim_m3_1 W=64
 C {devices/lab_pin.sym} 1520 -330 0 0 {name=l62 lab=filter}
 C {devices/lab_pin.sym} 1520 -270 0 0 {name=l63 lab=vss}
 T {8 pF against the 0.54 MOhm of the branch, band-limits the branch and core noise to about 35 kHz.} 1560 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -160 0 0 {name=MFI L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -160 0 0 {name=MFI L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -190 0 0 {name=l64 lab=in}
 C {devices/lab_pin.sym} 1480 -160 0 0 {name=l65 lab=charging}
 C {devices/lab_pin.sym} 1520 -130 0 0 {name=l66 lab=filter}
 C {devices/lab_pin.sym} 1520 -160 0 0 {name=l67 lab=vdd}
-T {filter to the input once settled, PMOS for vbg at 1.2 V, about 2 kOhm} 1550 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -20 0 0 {name=MFO L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {filter to the input once settled, PMOS for vbg at 1.2 V, about 2.3 kOhm} 1550 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -20 0 0 {name=MFO L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -50 0 0 {name=l68 lab=out}
 C {devices/lab_pin.sym} 1480 -20 0 0 {name=l69 lab=filtering}
 C {devices/lab_pin.sym} 1520 10 0 0 {name=l70 lab=filter}
 C {devices/lab_pin.sym} 1520 -20 0 0 {name=l71 lab=vdd}
 T {filter to the output while off and waking, so the follower charges it instead of R2 and Q1} 1550 -70 0 0 0.2 0.2 {}
-T {WAKE TIMER} 2200 -420 0 0 0.3 0.3 {}
-T {While off, and until the timing node crosses the first inverter 10 to 13 us after en rises, the filter hangs on the output.} 2200 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -300 0 0 {name=MW1 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 -330 0 0 {name=l72 lab=vdd}
-C {devices/lab_pin.sym} 2180 -300 0 0 {name=l73 lab=hold}
-C {devices/lab_pin.sym} 2220 -270 0 0 {name=l74 lab=wait1}
-C {devices/lab_pin.sym} 2220 -300 0 0 {name=l75 lab=vdd}
-T {ten long devices from vdd, 26 to 81 nA over the corners, off while hold is high. A mirror unit on pgate would end the wait within 1 us, because the kick raises its current tenfold.} 2200 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2320 -300 0 0 {name=MW2 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2340 -330 0 0 {name=l76 lab=wait1}
-C {devices/lab_pin.sym} 2300 -300 0 0 {name=l77 lab=hold}
-C {devices/lab_pin.sym} 2340 -270 0 0 {name=l78 lab=wait2}
-C {devices/lab_pin.sym} 2340 -300 0 0 {name=l79 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2440 -300 0 0 {name=MW3 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2460 -330 0 0 {name=l80 lab=wait2}
-C {devices/lab_pin.sym} 2420 -300 0 0 {name=l81 lab=hold}
-C {devices/lab_pin.sym} 2460 -270 0 0 {name=l82 lab=wait3}
-C {devices/lab_pin.sym} 2460 -300 0 0 {name=l83 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2560 -300 0 0 {name=MW4 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2580 -330 0 0 {name=l84 lab=wait3}
-C {devices/lab_pin.sym} 2540 -300 0 0 {name=l85 lab=hold}
-C {devices/lab_pin.sym} 2580 -270 0 0 {name=l86 lab=wait4}
-C {devices/lab_pin.sym} 2580 -300 0 0 {name=l87 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2680 -300 0 0 {name=MW5 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2700 -330 0 0 {name=l88 lab=wait4}
-C {devices/lab_pin.sym} 2660 -300 0 0 {name=l89 lab=hold}
-C {devices/lab_pin.sym} 2700 -270 0 0 {name=l90 lab=wait5}
-C {devices/lab_pin.sym} 2700 -300 0 0 {name=l91 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -300 0 0 {name=MW6 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 -330 0 0 {name=l92 lab=wait5}
-C {devices/lab_pin.sym} 2780 -300 0 0 {name=l93 lab=hold}
-C {devices/lab_pin.sym} 2820 -270 0 0 {name=l94 lab=wait6}
-C {devices/lab_pin.sym} 2820 -300 0 0 {name=l95 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2920 -300 0 0 {name=MW7 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2940 -330 0 0 {name=l96 lab=wait6}
-C {devices/lab_pin.sym} 2900 -300 0 0 {name=l97 lab=hold}
-C {devices/lab_pin.sym} 2940 -270 0 0 {name=l98 lab=wait7}
-C {devices/lab_pin.sym} 2940 -300 0 0 {name=l99 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3040 -300 0 0 {name=MW8 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3060 -330 0 0 {name=l100 lab=wait7}
-C {devices/lab_pin.sym} 3020 -300 0 0 {name=l101 lab=hold}
-C {devices/lab_pin.sym} 3060 -270 0 0 {name=l102 lab=wait8}
-C {devices/lab_pin.sym} 3060 -300 0 0 {name=l103 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3160 -300 0 0 {name=MW9 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3180 -330 0 0 {name=l104 lab=wait8}
-C {devices/lab_pin.sym} 3140 -300 0 0 {name=l105 lab=hold}
-C {devices/lab_pin.sym} 3180 -270 0 0 {name=l106 lab=wait9}
-C {devices/lab_pin.sym} 3180 -300 0 0 {name=l107 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3280 -300 0 0 {name=MW10 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3300 -330 0 0 {name=l108 lab=wait9}
-C {devices/lab_pin.sym} 3260 -300 0 0 {name=l109 lab=hold}
-C {devices/lab_pin.sym} 3300 -270 0 0 {name=l110 lab=timer}
-C {devices/lab_pin.sym} 3300 -300 0 0 {name=l111 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 -140 0 0 {name=MWR L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 -170 0 0 {name=l112 lab=timer}
-C {devices/lab_pin.sym} 2180 -140 0 0 {name=l113 lab=sleep}
-C {devices/lab_pin.sym} 2220 -110 0 0 {name=l114 lab=vss}
-C {devices/lab_pin.sym} 2220 -140 0 0 {name=l115 lab=vss}
-T {empties the timing node while off} 2250 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 -140 0 0 {name=MWC L=14 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2520 -170 0 0 {name=l116 lab=vss}
-C {devices/lab_pin.sym} 2480 -140 0 0 {name=l117 lab=timer}
-C {devices/lab_pin.sym} 2520 -110 0 0 {name=l118 lab=vss}
-C {devices/lab_pin.sym} 2520 -140 0 0 {name=l119 lab=vss}
-T {gate capacitor, about 1 pF inverted. It stays depleted below VT, which evens the wait over the corners.} 2550 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 -160 0 0 {name=MI1P L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2920 -190 0 0 {name=l120 lab=vdd}
-C {devices/lab_pin.sym} 2880 -160 0 0 {name=l121 lab=timer}
-C {devices/lab_pin.sym} 2920 -130 0 0 {name=l122 lab=charging}
-C {devices/lab_pin.sym} 2920 -160 0 0 {name=l123 lab=vdd}
-T {first inverter. Its threshold, 0.66 V at slow_cold to 1.03 V at fast_hot, follows vdd as the charging current does.} 2950 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 -40 0 0 {name=MI1N L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2920 -70 0 0 {name=l124 lab=charging}
-C {devices/lab_pin.sym} 2880 -40 0 0 {name=l125 lab=timer}
-C {devices/lab_pin.sym} 2920 -10 0 0 {name=l126 lab=vss}
-C {devices/lab_pin.sym} 2920 -40 0 0 {name=l127 lab=vss}
-T {L = 4 limits the current while the timing node crosses} 2950 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 -160 0 0 {name=MI2P L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3220 -190 0 0 {name=l128 lab=vdd}
-C {devices/lab_pin.sym} 3180 -160 0 0 {name=l129 lab=charging}
-C {devices/lab_pin.sym} 3220 -130 0 0 {name=l130 lab=filtering}
-C {devices/lab_pin.sym} 3220 -160 0 0 {name=l131 lab=vdd}
-T {second inverter for the other switch phase. L = 1, because a short PMOS here leaked 37 nA at fast_hot while off.} 3250 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 -40 0 0 {name=MI2N L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3220 -70 0 0 {name=l132 lab=filtering}
-C {devices/lab_pin.sym} 3180 -40 0 0 {name=l133 lab=charging}
-C {devices/lab_pin.sym} 3220 -10 0 0 {name=l134 lab=vss}
-C {devices/lab_pin.sym} 3220 -40 0 0 {name=l135 lab=vss}
-T {matched to MI2P} 3250 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -160 0 0 {name=MH1P L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -190 0 0 {name=l136 lab=vdd}
-C {devices/lab_pin.sym} 1780 -160 0 0 {name=l137 lab=sleep}
-C {devices/lab_pin.sym} 1820 -130 0 0 {name=l138 lab=awoken}
-C {devices/lab_pin.sym} 1820 -160 0 0 {name=l139 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -40 0 0 {name=MH1N L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -70 0 0 {name=l140 lab=awoken}
-C {devices/lab_pin.sym} 1780 -40 0 0 {name=l141 lab=sleep}
-C {devices/lab_pin.sym} 1820 -10 0 0 {name=l142 lab=vss}
-C {devices/lab_pin.sym} 1820 -40 0 0 {name=l143 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -160 0 0 {name=MH2P L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -190 0 0 {name=l144 lab=vdd}
-C {devices/lab_pin.sym} 1980 -160 0 0 {name=l145 lab=awoken}
-C {devices/lab_pin.sym} 2020 -130 0 0 {name=l146 lab=hold}
-C {devices/lab_pin.sym} 2020 -160 0 0 {name=l147 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -40 0 0 {name=MH2N L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -70 0 0 {name=l148 lab=hold}
-C {devices/lab_pin.sym} 1980 -40 0 0 {name=l149 lab=awoken}
-C {devices/lab_pin.sym} 2020 -10 0 0 {name=l150 lab=vss}
-C {devices/lab_pin.sym} 2020 -40 0 0 {name=l151 lab=vss}
-T {local copy of sleep for the stack's gates, so that MR1P in the start-up does not also charge their 0.7 pF. L = 1 keeps the leakage small while off.} 1750 40 0 0 0.2 0.2 {}
+

@@ -30,18 +30,22 @@ vvbg vbg vss 1.2
 .subckt hueptat_ptatbranch vdd vss pgate pcasc vp sleep
 vvp vp vss 0.54
 .ends
-.subckt hueptat_buf_ptat vdd vss pgate in fb out sleep
+.subckt hueptat_buf_ptat vdd vss pgate in fb out sleep charging filtering
 ginput vss inner in fb 1e-4
 rinner inner vss 1e8
 cinner inner vss 1p
 eoutput drive vss inner vss 1
 routput drive out 1k
 .ends
-.subckt hueptat_buf_ref vdd vss pgate in fb out awake sleep
+.subckt hueptat_buf_ref vdd vss pgate in fb out awake sleep charging filtering
 ginput vss inner in fb 1e-3
 rinner inner vss 1k
 cinner inner vss 1p
 eshift shifted vss inner vss 1
 goutput vss out shifted vss 1e-5
 routput out vss 1e8
+.ends
+.subckt hueptat_filter_timer vdd vss sleep charging filtering
+rcharging charging vss 1meg
+rfiltering filtering vss 1meg
 .ends

@@ -14,17 +14,21 @@ bvbg vbg vss v=1.2
 .subckt hueptat_ptatbranch vdd vss pgate pcasc vp sleep
 bvp vp vss v=0.54
 .ends
-.subckt hueptat_buf_ptat vdd vss pgate in fb out sleep
+.subckt hueptat_buf_ptat vdd vss pgate in fb out sleep charging filtering
 rown own vss 1meg
 cown own vss 10p
 bout drive vss v=v(in)+27*v(pgate)+9*v(own)
 routput drive out 10
 rfb fb vss 1g
 .ends
-.subckt hueptat_buf_ref vdd vss pgate in fb out awake sleep
+.subckt hueptat_buf_ref vdd vss pgate in fb out awake sleep charging filtering
 rown own vss 1meg
 cown own vss 10p
 bout drive vss v=v(in)+30*v(pgate)+9*v(own)
 routput drive out 10
 rfb fb vss 1g
+.ends
+.subckt hueptat_filter_timer vdd vss sleep charging filtering
+rcharging charging vss 1meg
+rfiltering filtering vss 1meg
 .ends

@@ -22,13 +22,17 @@ vvbg vbg vss 1.2
 .subckt hueptat_ptatbranch vdd vss pgate pcasc vp sleep
 vvp vp vss 0.54
 .ends
-.subckt hueptat_buf_ptat vdd vss pgate in fb out sleep
+.subckt hueptat_buf_ptat vdd vss pgate in fb out sleep charging filtering
 eoutput drive vss in vss 1
 routput drive out 143k
 rfb fb vss 1g
 .ends
-.subckt hueptat_buf_ref vdd vss pgate in fb out awake sleep
+.subckt hueptat_buf_ref vdd vss pgate in fb out awake sleep charging filtering
 eoutput drive vss in vss 1
 routput drive out 100k
 rfb fb vss 1g
+.ends
+.subckt hueptat_filter_timer vdd vss sleep charging filtering
+rcharging charging vss 1meg
+rfiltering filtering vss 1meg
 .ends

@@ -22,13 +22,17 @@ vvbg vbg vss 1.2
 .subckt hueptat_ptatbranch vdd vss pgate pcasc vp sleep
 vvp vp vss 0.54
 .ends
-.subckt hueptat_buf_ptat vdd vss pgate in fb out sleep
+.subckt hueptat_buf_ptat vdd vss pgate in fb out sleep charging filtering
 bout drive vss v = time > 3u ? v(in) * (1 - exp(-(time - 3u) / 0.15u) * cos(2*pi*3meg*(time - 3u))) : 0
 routput drive out 10
 rfb fb vss 1g
 .ends
-.subckt hueptat_buf_ref vdd vss pgate in fb out awake sleep
+.subckt hueptat_buf_ref vdd vss pgate in fb out awake sleep charging filtering
 bout drive vss v = time > 3u ? v(in) * (1 - exp(-(time - 3u) / 0.4u) * cos(2*pi*2meg*(time - 3u))) : 0
 routput drive out 10
 rfb fb vss 1g
+.ends
+.subckt hueptat_filter_timer vdd vss sleep charging filtering
+rcharging charging vss 1meg
+rfiltering filtering vss 1meg
 .ends

@@ -23,13 +23,17 @@ vvbg vbg vss pwl(0 0 10u 0 10.01u 1.2)
 .subckt hueptat_ptatbranch vdd vss pgate pcasc vp sleep
 vvp vp vss pwl(0 0 10u 0 10.01u 0.54)
 .ends
-.subckt hueptat_buf_ptat vdd vss pgate in fb out sleep
+.subckt hueptat_buf_ptat vdd vss pgate in fb out sleep charging filtering
 eout inner vss in vss 1
 rout inner out 1meg
 rfb fb vss 1g
 .ends
-.subckt hueptat_buf_ref vdd vss pgate in fb out awake sleep
+.subckt hueptat_buf_ref vdd vss pgate in fb out awake sleep charging filtering
 eout inner vss in vss 1
 rout inner out 1meg
 rfb fb vss 1g
+.ends
+.subckt hueptat_filter_timer vdd vss sleep charging filtering
+rcharging charging vss 1meg
+rfiltering filtering vss 1meg
 .ends

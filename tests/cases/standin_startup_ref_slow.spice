@@ -22,11 +22,15 @@ bvbg vbg vss v=1.2*(1-exp(-max(time-10e-6,0)/4e-6))
 .subckt hueptat_ptatbranch vdd vss pgate pcasc vp sleep
 bvp vp vss v=0.54*(1-exp(-max(time-10e-6,0)/2e-6))
 .ends
-.subckt hueptat_buf_ptat vdd vss pgate in fb out sleep
+.subckt hueptat_buf_ptat vdd vss pgate in fb out sleep charging filtering
 eout out vss in vss 1
 rfb fb vss 1g
 .ends
-.subckt hueptat_buf_ref vdd vss pgate in fb out awake sleep
+.subckt hueptat_buf_ref vdd vss pgate in fb out awake sleep charging filtering
 eout out vss in vss 1
 rfb fb vss 1g
+.ends
+.subckt hueptat_filter_timer vdd vss sleep charging filtering
+rcharging charging vss 1meg
+rfiltering filtering vss 1meg
 .ends

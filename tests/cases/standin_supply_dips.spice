@@ -27,11 +27,15 @@ bon on vss v=0.54*0.5*(1+tanh((v(vdd)-1.75)/0.001))
 rlag on vp 2meg
 clag vp vss 1p
 .ends
-.subckt hueptat_buf_ptat vdd vss pgate in fb out sleep
+.subckt hueptat_buf_ptat vdd vss pgate in fb out sleep charging filtering
 eout out vss in vss 1
 rfb fb vss 1g
 .ends
-.subckt hueptat_buf_ref vdd vss pgate in fb out awake sleep
+.subckt hueptat_buf_ref vdd vss pgate in fb out awake sleep charging filtering
 eout out vss in vss 1
 rfb fb vss 1g
+.ends
+.subckt hueptat_filter_timer vdd vss sleep charging filtering
+rcharging charging vss 1meg
+rfiltering filtering vss 1meg
 .ends

@@ -29,11 +29,15 @@ bvp vp vss v=0.0018*(temper+273.15)+0.002*(v(vdd)-1.8)
 xmp3a mid_a mid_a vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2
 imp3a mid_a vss 0.5u
 .ends
-.subckt hueptat_buf_ptat vdd vss pgate in fb out sleep
+.subckt hueptat_buf_ptat vdd vss pgate in fb out sleep charging filtering
 eout out vss in vss 1
 rfb fb vss 1g
 .ends
-.subckt hueptat_buf_ref vdd vss pgate in fb out awake sleep
+.subckt hueptat_buf_ref vdd vss pgate in fb out awake sleep charging filtering
 eout out vss in vss 1
 rfb fb vss 1g
+.ends
+.subckt hueptat_filter_timer vdd vss sleep charging filtering
+rcharging charging vss 1meg
+rfiltering filtering vss 1meg
 .ends

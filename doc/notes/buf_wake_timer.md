@@ -1,6 +1,6 @@
-# Wake timer in the buffers
+# Wake timer of the buffer filters
 
-Each buffer's wake timer charges a 1 pF gate capacitor through ten long PMOS devices and moves the input filter from the output to the input when that node crosses an inverter (`wake_filter_precharge.md`). Two versions of it failed before the present one.
+The wake timer charges a 1 pF gate capacitor through ten long PMOS devices and moves the input filter from the output to the input when that node crosses an inverter (`wake_filter_precharge.md`). Two versions of it failed before the present one.
 
 ## Second inverter leaked at fast_hot
 
@@ -21,3 +21,15 @@ The stack's gates now hang on a local copy of sleep (`hold`), made by two W = 0.
 | Worst wake-up over the ramp and the three pulses | 19.66 us | 19.69 us | 18.46 us |
 
 The lvt mirror and driver devices of the buffers carry most of the off current at fast_hot, M6 of the VREF buffer alone 35 nA.
+
+## One timer for both buffers
+
+The first working version held a copy of the timer in each buffer, twenty devices twice over. The timer is now its own cell, `hueptat_filter_timer`, and both buffers take its two phases as the ports charging and filtering. The filter switches MFI and MFO were L = 0.15 in that version, under the 0.35 um that the IP's devices keep to. They are now L = 0.35 with twice the width (W = 2 nfet in the VPTAT buffer, W = 4 pfet in the VREF buffer), about 1.2 and 2.3 kOhm on.
+
+| Figure (core and start-up extracted) | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Off current, en driven low | 0.67 nA | 0.42 nA | 50.79 nA |
+| Wake-up to 0.5 mV, switches open | 19.62 us | 18.85 us | 18.71 us |
+| Worst wake-up over the ramp and the three pulses | 19.70 us | 18.97 us | 18.73 us |
+
+These come from `signoff sim signoff/hueptat.toml BENCH --corner C` for off, wake and wake_cycle.

@@ -2,7 +2,7 @@
 
 The 8 pF MIM filters that band-limit the branch and core noise now sit at the buffer inputs, inside `hueptat_buf_ptat` and `hueptat_buf_ref`. While en is low, and until a wake timer runs out 10 to 13 us after en rises, MFO ties the filter to the buffer output and MFI keeps it off the input. The follower then charges the 8 pF from a low impedance while vp and vbg settle on their own few hundred fF. When the timer runs out the filter moves to the input with the output's voltage on it, which differs from the input by the buffer's offset (-1.4 mV for VPTAT and +0.25 mV for VREF at typical). That step then decays through R3 or R2 and Q1 with the filter's time constant of about 4.3 us.
 
-The timer is ten pfet_01v8 of W = 0.42, L = 20 in series from vdd with their gates on a local copy of sleep, charging an nfet gate capacitor (W = 8, L = 14, about 1 pF inverted) that MWR empties while off. Two inverters give the two switch phases. The stack carries 26 to 81 nA over the corners whatever the core does.
+The timer (`hueptat_filter_timer`, one cell for both buffers) is ten pfet_01v8 of W = 0.42, L = 20 in series from vdd with their gates on a local copy of sleep, charging an nfet gate capacitor (W = 8, L = 14, about 1 pF inverted) that MWR empties while off. Two inverters give the two switch phases, charging and filtering, which reach both buffers. The stack carries 26 to 81 nA over the corners whatever the core does.
 
 ## Why the filters set the wake-up
 
