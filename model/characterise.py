@@ -68,7 +68,7 @@ xadcptat vptat capptat track reset logic 0 adc_load
 xadcref vref capref track reset logic 0 adc_load
 """
 
-BLOCKS = """* CORE WITH ITS START-UP
+CORE_AND_BRANCHES = """* CORE WITH ITS START-UP
 * pdiode joins pgate as at the top level.
 xcore vdd 0 pgate pcasc pgate awake sleep hueptat_core
 xstartup vdd 0 pgate pcasc ok en awake sleep hueptat_startup
@@ -76,7 +76,10 @@ xstartup vdd 0 pgate pcasc ok en awake sleep hueptat_startup
 * BRANCHES
 xrefbranch vdd 0 pgate pcasc vbg sleep hueptat_refbranch
 xptatbranch vdd 0 pgate pcasc vp sleep hueptat_ptatbranch
+xtimer vdd 0 sleep charging filtering hueptat_filter_timer
+"""
 
+BLOCKS = CORE_AND_BRANCHES + """
 * BUFFERS
 * Each input follows its branch's typical level over temperature through the branch's
 * own resistance, so the buffer sees the product's input level and no branch node.
@@ -86,7 +89,15 @@ bsource_ref source_ref 0 V = {ref_level}
 rsource_ref source_ref in_ref {resistance}
 xbufptat vdd 0 pgate in_ptat vptat vptat sleep charging filtering hueptat_buf_ptat
 xbufref vdd 0 pgate in_ref vref vref awake sleep charging filtering hueptat_buf_ref
-xtimer vdd 0 sleep charging filtering hueptat_filter_timer
+
+"""
+
+# The wake-up follows the kick's overshoot of vp and vbg into the buffers' filters, so
+# here the buffers take the branches' own nodes.
+CHAIN = CORE_AND_BRANCHES + """
+* BUFFERS ON THE BRANCHES
+xbufptat vdd 0 pgate vp vptat vptat sleep charging filtering hueptat_buf_ptat
+xbufref vdd 0 pgate vbg vref vref awake sleep charging filtering hueptat_buf_ref
 
 """
 
@@ -115,7 +126,7 @@ wrdata {output} core ptat_gain ref_gain veb ptat_offset ref_offset
 """
 
 WAKE_DECK = """* Hueptat model characterisation of the wake-up from power-down
-""" + COMMON + BLOCKS + """
+""" + COMMON + CHAIN + """
 * A 0.5 mV band needs tight tolerances.
 .option reltol=1e-5 vntol=1e-7
 
@@ -180,8 +191,7 @@ def whole_deck(header, netlist, supply, output="whole.dat"):
 def wake_deck(header, netlist):
     return WAKE_DECK.format(header=header, netlist=netlist, root=ROOT, vdd="{vdd}",
                             enable=f"pwl(0 0 {WAKE_START_US}u 0 {WAKE_START_US + 0.001}u {{vdd}})",
-                            wake_end=WAKE_END_US, ptat_27=PTAT_INPUT_27, ptat_slope=PTAT_INPUT_SLOPE,
-                            ref_level=REF_INPUT, resistance=SOURCE_RESISTANCE)
+                            wake_end=WAKE_END_US)
 
 
 # SIMULATION
@@ -402,7 +412,6 @@ def main():
     print(f"model_vref_supply_mv_v = {1e3 * ref_supply:.4f}")
 
     # WAKE-UP
-    # The branches set it, through their filters; each buffer here follows a bench source.
     for name in WAKE_NODES:
         print(f"wake_{name}_us = {wake[name]:.3f}")
     print(f"model_wake_up_us = {params['WAKE_US']:.3f}")
