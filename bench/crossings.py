@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "bench/crossings.toml"
-BENCHES = ["tempco", "line", "startup", "sample", "stab", "noise"]
+BENCHES = ["tempco", "line", "startup", "sample", "stab", "noise", "off", "wake"]
 OUT = Path("build/crossings")
 DOC = Path("doc/crossings.md")
 
@@ -19,13 +19,16 @@ The locked corners pair slow transistors with high resistors and cold, and fast 
 resistors and hot. The specification's ranges also allow the crossings below, where the passives
 go the other way or the supply sits at its other end. The reference branch has least headroom hot at
 1.62 V with low resistors (design review R1), and the start-up sense ratio is lowest cold at 1.98 V
-with high resistors (design review R2), so both cases are among them.
+with high resistors (design review R2), so both cases are among them. Start-up was slowest with fast
+transistors and high passives, hot at 1.62 V, where the filters on vp and vbg charged slowest (design
+review E1).
 
-We run tempco, line, startup, sample, stab and noise once at each crossing, with {drawn}
+We run tempco, line, startup, sample, stab, noise, off and wake once at each crossing, with {drawn}
 extracted from their layouts and the other blocks as schematics. signoff labels every figure of
-such a run {netlist}. There are no mismatch samples. The function, idle and startup_slow benches are not run here.
-The command applies every row of a bench at the crossing, including rows that the specification
-states at the typical corner only (ptat_slope), and a row with its own supplies or temperatures
+such a run {netlist}. There are no mismatch samples. The function, idle, startup_slow and wake_cycle benches are not run here.
+The command applies every row of a bench at the crossing, including rows that hold at the typical
+corner only (ptat_slope, off_current and off_current_open, whose every-corner rows allow 100 nA), and
+a row with its own supplies or temperatures
 (tempco, line) runs at those. Rows with mismatch samples are left out by `--samples 0`, and their
 nominal figures are listed under each table without a verdict. The statuses are signoff's own, and
 a miss that has a row in `signoff/pending` says so. This file is not part of CI.
@@ -140,6 +143,12 @@ def section(corner, command, stdout, table, values, known):
     return lines, misses, netlists
 
 
+def gating(misses, known):
+    """The misses of rows that gate, since a missed stretch row leaves signoff sim's exit at 0."""
+    stretch = {row["name"] for row in known.values() if row.get("stretch")}
+    return [miss for miss in misses if miss[0] not in stretch]
+
+
 def limit(row):
     bounds = []
     if "min" in row:
@@ -163,7 +172,7 @@ def main():
     for corner in corners:
         command, done, table, values = simulate(corner["name"])
         lines, misses, used = section(corner["name"], command, done.stdout, table, values, known)
-        if bool(done.returncode) != bool(misses):
+        if bool(done.returncode) != bool(gating(misses, known)):
             sys.exit(f"signoff sim exit {done.returncode} at {corner['name']} does not match its table")
         netlists.update(used)
         body += [""] + lines

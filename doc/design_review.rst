@@ -4,11 +4,15 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification, the plan, the locked limits and the tool notes. A second
 reading of the plan added S1 and S2, and a review of the first transistor
-level added T1 to T8. Each case below has its failing case, its fix, and the
-run that covers it. Results of R and S cases come from the schematic unless
-stated otherwise. Results of T cases come from `signoff run
-signoff/hueptat.toml` with the core and start-up extracted from their layouts
-and the other blocks as schematics, except where a case names another run.
+level added T1 to T8. A review of the extracted front end found E1 to E5, and
+a review of the plan beyond the specification found X1 to X5. The power-down
+mode closes E1 and X1 to X3, which the table holds; E2 to E5, X4 and X5 wait
+for the one-point trim and stand in signoff/pending. Each case below has its
+failing case, its fix, and the run that covers it. Results of R and S cases
+come from the schematic unless stated otherwise. Results of T, E and X cases
+come from `signoff run signoff/hueptat.toml` with the core and start-up
+extracted from their layouts and the other blocks as schematics, except where
+a case names another run.
 
 .. list-table::
    :header-rows: 1
@@ -139,3 +143,24 @@ and the other blocks as schematics, except where a case names another run.
      - Minor
      - The README's port table says so, and that the MCU must hold readings until its own brown-out level clears. On a 1 ms ramp at fast_hot ok rose near 1.0 V before the core had a tenth of its current, for 88.5 us. ok now has its own sense node with a pull-down four times that of the kick's, so it waits for the core (doc/notes/startup_ok_slow_ramp.md), and tempco's row startup_ok_high shows it high in normal operation.
      - startup_slow on the extracted start-up: ok_dead_high_us 0.34 at typical, 2.55 at slow_cold, 1.77 at fast_hot. tempco: ok_high_min 1.0 at slow_cold, 1.98 V.
+   * - E1
+     - Start-up was set by the 8 pF filters on vp and vbg, about 4.5 us each against a 54-segment string: 35.3 us to 1% at ff, res and cap high, 85 C, 1.62 V, outside the crossings record.
+     - Minor
+     - The filters moved into the buffers as input filters. While off and until one timer cell (hueptat_filter_timer, ten long PMOS into a gate capacitor, blind to the kick) runs out 10.5 to 13 us after en or the supply rises, each filter hangs on its buffer's output, which charges it from a low impedance. Then it moves to the input. Three attempts are in doc/notes/wake_filter_precharge.md; smaller filters failed reading_noise below 6 pF. The crossing ff_high_hot is in bench/crossings.toml.
+     - startup: 11.45 us (typical), 14.91 us (slow_cold), 10.11 us (fast_hot), from 27.7, 32.6 and 22.9 us. doc/crossings.md: 11.83 us at ff_high_hot, and every crossing within 15 us. noise: 0.082, 0.069 and 0.098 K rms. Costs: the recovery from a dip to 0 V is 32.9 us at slow_cold (30.4 us before), because the timer does not restart on a dip, and ok reads high ahead of the core for 5.4 us over the slow ramp and both dips at slow_cold (2.55 us before, limit 10 us).
+   * - X1
+     - The VREF buffer's driver stayed on in power-down and fought the output clamp, 259 uA from vdd with the planned switches.
+     - Serious
+     - The VREF buffer's x is held at vdd (MSX) and nb at vss (MSN), the VPTAT buffer's x at vss, both outputs at vss, and vp and vbg at vss (MSV, MSR), each by a regular-VT switch of L = 0.5 driven from sleep or awake. The planted fault buf_ref_x_pullup leaves out MSX.
+     - off, averaged over 40 to 50 us after en falls: 0.67 nA (typical), 0.42 nA (slow_cold), 50.8 nA (fast_hot), against 10 nA at typical and 100 nA at every corner. Outputs at most 0.43 mV while off. The fault reads about 78.5 uA at typical (schematic) and is caught by off_current.
+   * - X2
+     - Waking missed 50 us, because the start-up's sense node stayed charged and the kick waited for the pull-down.
+     - Serious
+     - sense and the ok sense node are held at vss while off (MSS, MSO), the kick devices are cut by their own series switch (MSK), and the reference chain's gates hang on awake, so the chain stops while off.
+     - wake: 0.5 mV within 19.62 us (typical), 18.85 us (slow_cold), 18.71 us (fast_hot), switches open or closed. ok rises 0.09 to 0.25 us after en and reads high ahead of the core for at most 0.28 us. wake_cycle: after en low through the supply ramp and pulses of 1, 10 and 100 us, the worst wake-up is 19.70 us and ok never reads high while off. doc/crossings.md: at most 39.7 us at ff_high_cold, which misses the 20 us goal but not the 50 us limit.
+   * - X3
+     - An en from another domain could sit 0.36 V below vdd or float, leaving switches half on.
+     - Serious
+     - en enters through an inverter pair on vdd in the start-up, with four chain segments in series as a weak pull-down (1.0 uA from a driver holding en high), and every switch gate comes from that pair. The trim logic's en flop resets to off.
+     - tempco drives en from a 1.62 V domain: switch_leakage, summed over the six switches into the core and branches by kit replicas at 85 C, is 0.0145 nA (typical), 0.0114 nA (slow_cold) and 0.0207 nA (fast_hot) against 0.5 nA. The replicas take their own mismatch draw, so under tempco's mismatch samples the printed switch, kick and core currents are the replicas', not the sample's, and these rows run without samples. off with en left open: 0.30 nA (typical) and 50.7 nA (fast_hot). reset: en is 0 after reset.
+

@@ -31,7 +31,11 @@ WRITES = {
                "setplot dc3", "wrdata plot_trim.txt v(vptat) v(vref)"],
     "sample": ["setplot tran1", "wrdata plot_sample.txt v(capptat) v(capref)"],
     "startup": ["setplot tran1", "wrdata plot_startup.txt v(vdd) v(vptat) v(vref) v(ok)"],
+    "wake": ["setplot tran1", "wrdata plot_wake.txt v(vptat) v(vref) v(ok) v(logic)"],
 }
+WAKE_EN_US = 60.0      # en rises here in the wake deck
+READY_CYCLES = 3202    # ready after ok, at most, in clock periods of the trim logic (doc/notes/logic_power_down.md)
+CLOCK_US = 0.02
 
 
 # CONFIGURATION
@@ -261,8 +265,43 @@ def plot_startup(pyplot, command, run):
     pyplot.close(figure)
 
 
+def plot_wake(pyplot, command, run):
+    data = plot_data.table(run["folder"] / "plot_wake.txt", ["time", "v(vptat)", "v(vref)", "v(ok)", "v(logic)"])
+    figures = run["figures"]
+    after = [1e6 * time - WAKE_EN_US for time in data["time"]]
+    ok_rise_us = figures["ok_rise_us"]
+    ready_us = ok_rise_us + READY_CYCLES * CLOCK_US
+    supply = data["v(logic)"][-1]
+    figure, (top, bottom) = pyplot.subplots(2, 1, sharex=True, figsize=(6.4, 5.6))
+    figure.subplots_adjust(left=0.13, right=0.97, top=0.92, bottom=0.17, hspace=0.12)
+    top.plot(after, data["v(ok)"], color="C1", linewidth=1, label="ok")
+    top.plot(after, data["v(vref)"], color="C2", linewidth=1, label="VREF")
+    top.plot(after, data["v(vptat)"], color="C3", linewidth=1, label="VPTAT")
+    top.step([after[0], 0.0, ready_us, after[-1]], [0.0, 0.0, supply, supply], where="post", color="k",
+             linestyle="--", linewidth=1, label=f"ready, {READY_CYCLES} clock periods after ok")
+    for name, column, colour in (("vptat", "v(vptat)", "C3"), ("vref", "v(vref)", "C2")):
+        final = figures[f"{name}_final"]
+        bottom.plot(after, [1e3 * (value - final) for value in data[column]], color=colour,
+                    label=f"{name.upper()}, final {final:.4f} V")
+    bottom.axhspan(-0.5, 0.5, color="grey", alpha=0.2)
+    bottom.axvline(figures["wake_up_us"], color="grey", linestyle=":", linewidth=1)
+    bottom.annotate(f"both within 0.5 mV from {figures['wake_up_us']:.1f} us", (figures["wake_up_us"], 2.0),
+                    textcoords="offset points", xytext=(6, 0), fontsize=8)
+    top.set_ylabel("Voltage (V)")
+    bottom.set_ylabel("Less final value (mV)")
+    bottom.set_xlabel("Time after en rises (us)")
+    bottom.set_xlim(-5, ready_us + 10)
+    bottom.set_ylim(-4, 4)
+    for axes in (top, bottom):
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=8, loc="lower right")
+    top.set_title("Wake-up from power-down, switches open, wake bench, typical", fontsize=9)
+    save(figure, "wake_up.png", command + ". ready is drawn from ok and the trim logic's count, not simulated here.")
+    pyplot.close(figure)
+
+
 # FIGURES
-def report(corners, spread, nominal, sample, startup):
+def report(corners, spread, nominal, sample, startup, wake):
     print("\nVPTAT and VREF, no mismatch (V)")
     print("corner      vdd    VPTAT -40  VPTAT 27  VPTAT 85   VREF -40  VREF 27   VREF 85   temp_error_c")
     for corner, run in corners.items():
@@ -287,6 +326,9 @@ def report(corners, spread, nominal, sample, startup):
     figures = startup["figures"]
     print(f"Start-up at typical: both within 1% from {figures['settle_us']:.2f} us (VPTAT {figures['vptat_settle_us']:.2f} us, "
           f"VREF {figures['vref_settle_us']:.2f} us), ok rises at {figures['ok_rise_us']:.2f} us")
+    figures = wake["figures"]
+    print(f"Wake-up at typical: both within 0.5 mV {figures['wake_up_us']:.2f} us after en, ok high after "
+          f"{figures['ok_rise_us']:.2f} us, ready after {figures['ok_rise_us'] + READY_CYCLES * CLOCK_US:.2f} us")
 
 
 def main():
@@ -332,8 +374,11 @@ def main():
     command, runs = simulate("startup_typical", "startup", "typical", reuse=reuse)
     startup = runs[0]
     plot_startup(pyplot, command, startup)
+    command, runs = simulate("wake_typical", "wake", "typical", reuse=reuse)
+    wake = runs[0]
+    plot_wake(pyplot, command, wake)
 
-    report(corners, spread, nominal, sample, startup)
+    report(corners, spread, nominal, sample, startup, wake)
 
     # The drawn core comes from make plots (layout/plot.py) and is not redrawn here.
     core = ROOT / "doc" / "hueptat_core.png"

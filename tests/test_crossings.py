@@ -34,6 +34,14 @@ def test_section_marks_misses_and_keeps_met_rows():
     assert netlists == ["schematic"]
 
 
+def test_missed_stretch_row_does_not_gate():
+    misses = [("wake_up_goal", "22.5", "us", "at most 20", "missed on the schematic"),
+              ("wake_up", "52.0", "us", "at most 50", "missed on the schematic")]
+    assert crossings.gating(misses, crossings.rows()) == misses[1:]
+    assert crossings.gating(misses[::-1], crossings.rows()) == misses[1:]
+    assert crossings.gating(misses[:1], crossings.rows()) == []
+
+
 def test_unmeasured_row_is_a_miss():
     text = table((about("reading_noise"), "at most 0.1", "", "not measured: 1 of 1 runs gave no value"))
     _, misses, _ = crossings.section("x", "signoff sim", "", text, [], crossings.rows())
