@@ -14,20 +14,20 @@ The reading noise is the `noise` bench's figure at the same corner, an estimate 
 
 | Corner | Reading noise | Limit | Verdict |
 |---|---|---|---|
-| typical | 0.0817 K rms | 0.1 K rms | met |
-| slow_cold | 0.0688 K rms | 0.1 K rms | met |
-| fast_hot | 0.0972 K rms | 0.1 K rms | met |
+| typical | 0.0820 K rms | 0.1 K rms | met |
+| slow_cold | 0.0691 K rms | 0.1 K rms | met |
+| fast_hot | 0.0977 K rms | 0.1 K rms | met |
 
 The model's own agreement with the transistors, the largest difference over -40 to 85 C. The corner's own supply is the model bench's figure. The other two supplies are whole-circuit sweeps run here with the same decks, which check the fitted supply terms.
 
 | Corner | Supply | VPTAT difference | VREF difference | Verdict (VPTAT, 2 mV) |
 |---|---|---|---|---|
 | typical | 1.62 V | 0.128 mV | 0.131 mV | met |
-| typical | 1.80 V | 0.128 mV | 0.127 mV | met |
-| typical | 1.98 V | 0.127 mV | 0.128 mV | met |
-| slow_cold | 1.62 V | 0.120 mV | 0.124 mV | met |
-| slow_cold | 1.80 V | 0.120 mV | 0.122 mV | met |
-| slow_cold | 1.98 V | 0.119 mV | 0.123 mV | met |
-| fast_hot | 1.62 V | 0.139 mV | 0.141 mV | met |
-| fast_hot | 1.80 V | 0.137 mV | 0.134 mV | met |
-| fast_hot | 1.98 V | 0.136 mV | 0.134 mV | met |
+| typical | 1.80 V | 0.127 mV | 0.129 mV | met |
+| typical | 1.98 V | 0.127 mV | 0.129 mV | met |
+| slow_cold | 1.62 V | 0.120 mV | 0.125 mV | met |
+| slow_cold | 1.80 V | 0.119 mV | 0.123 mV | met |
+| slow_cold | 1.98 V | 0.119 mV | 0.124 mV | met |
+| fast_hot | 1.62 V | 0.139 mV | 0.142 mV | met |
+| fast_hot | 1.80 V | 0.137 mV | 0.135 mV | met |
+| fast_hot | 1.98 V | 0.136 mV | 0.136 mV | met |
