@@ -152,7 +152,7 @@ a case names another run.
      - The VREF buffer's driver stayed on in power-down and fought the output clamp, 259 uA from vdd with the planned switches.
      - Serious
      - The VREF buffer's x is held at vdd (MSX) and nb at vss (MSN), the VPTAT buffer's x at vss, both outputs at vss, and vp and vbg at vss (MSV, MSR), each by a regular-VT switch of L = 0.5 driven from sleep or awake. The planted fault buf_ref_x_pullup leaves out MSX.
-     - off, averaged over 40 to 50 us after en falls: 0.67 nA (typical), 0.42 nA (slow_cold), 50.8 nA (fast_hot), against 10 nA at typical and 100 nA at every corner. Outputs at most 0.43 mV while off. The fault reads about 78.5 uA at typical (schematic) and is caught by off_current.
+     - off, averaged over 40 to 50 us after en falls: 0.67 nA (typical), 0.42 nA (slow_cold), 50.8 nA (fast_hot), against 10 nA at typical and 100 nA at every corner. Outputs at most 0.43 mV while off. The fault reads 77.7 uA at typical and is caught by off_current (faults).
    * - X2
      - Waking missed 50 us, because the start-up's sense node stayed charged and the kick waited for the pull-down.
      - Serious
@@ -162,5 +162,5 @@ a case names another run.
      - An en from another domain could sit 0.36 V below vdd or float, leaving switches half on.
      - Serious
      - en enters through an inverter pair on vdd in the start-up, with four chain segments in series as a weak pull-down (1.0 uA from a driver holding en high), and every switch gate comes from that pair. The trim logic's en flop resets to off.
-     - tempco drives en from a 1.62 V domain: switch_leakage, summed over the six switches into the core and branches by kit replicas at 85 C, is 0.0145 nA (typical), 0.0114 nA (slow_cold) and 0.0207 nA (fast_hot) against 0.5 nA. The replicas take their own mismatch draw, so under tempco's mismatch samples the printed switch, kick and core currents are the replicas', not the sample's, and these rows run without samples. off with en left open: 0.30 nA (typical) and 50.7 nA (fast_hot). reset: en is 0 after reset.
+     - tempco drives en from a 1.62 V domain, so every tempco row at 1.98 V has en 0.36 V below vdd: temp_error at most 0.93 C over 30 samples at each corner (fast_hot, 1.98 V, sample 6). switch_leakage, summed over the six switches into the core and branches by kit replicas at 85 C, is 0.0145 nA (typical), 0.0114 nA (slow_cold) and 0.0207 nA (fast_hot) against 0.5 nA. The replicas take their own mismatch draw, so under tempco's mismatch samples the printed switch, kick and core currents are the replicas', not the sample's, and these rows run without samples. off with en left open: 0.30 nA (typical) and 50.7 nA (fast_hot). reset: en is 0 after reset.
 

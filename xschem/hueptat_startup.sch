@@ -183,6 +183,7 @@ C {devices/lab_pin.sym} 1220 -310 0 0 {name=l115 lab=sleep}
 C {devices/lab_pin.sym} 1180 -280 0 0 {name=l116 lab=en}
 C {devices/lab_pin.sym} 1220 -250 0 0 {name=l117 lab=vss}
 C {devices/lab_pin.sym} 1220 -280 0 0 {name=l118 lab=vss}
+T {minimum logic device, stronger than MR1P} 1240 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=MR2P L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -430 0 0 {name=l119 lab=vdd}
 C {devices/lab_pin.sym} 1380 -400 0 0 {name=l120 lab=sleep}
@@ -194,6 +195,7 @@ C {devices/lab_pin.sym} 1420 -310 0 0 {name=l123 lab=awake}
 C {devices/lab_pin.sym} 1380 -280 0 0 {name=l124 lab=sleep}
 C {devices/lab_pin.sym} 1420 -250 0 0 {name=l125 lab=vss}
 C {devices/lab_pin.sym} 1420 -280 0 0 {name=l126 lab=vss}
+T {minimum logic device} 1440 -290 0 0 0.2 0.2 {}
 T {four chain segments in series: an open en falls to vss, and a driven en sinks 1.0 uA (2.0 uA at ff, -40 C, 1.98 V)} 1600 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -400 0 0 {name=MEN1 L=20 W=0.6 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483333 nrs=0.483333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -430 0 0 {name=l127 lab=en}

@@ -1,15 +1,15 @@
 # Hueptat datasheet
 
-Hueptat is an on-die temperature-sensor front end for a SKY130 microcontroller. A sub-threshold peak-current self-biased core sets one PTAT current, which a PTAT branch turns into about 1.85 mV/K and a bandgap branch into a 1.23 V reference. Two Miller-compensated buffers drive the MCU ADC's input (VPTAT) and reference (VREF), each through the ADC's own sampling switch onto 2 pF. The ADC code is then 4096·VPTAT/VREF, and the trim logic turns it into temperature in 1/16 C with a gain and an offset that the MCU computes from two readings at -20 and 70 C.
+Hueptat is an on-die temperature-sensor front end for a SKY130 microcontroller. A sub-threshold peak-current self-biased core sets one PTAT current, which a PTAT branch turns into about 1.85 mV/K and a bandgap branch into a 1.23 V reference. Two Miller-compensated buffers drive the MCU ADC's input (VPTAT) and reference (VREF), each through the ADC's own sampling switch onto 2 pF. The ADC code is then 4096·VPTAT/VREF, and the trim logic turns it into temperature in 1/16 C with a gain and an offset that the MCU computes from two readings at -20 and 70 C. Between readings the MCU can switch the IP off through its `en` pin, where it draws under 1 nA at typical and wakes within 20 us.
 
 Every figure below names its run and its source:
 
-- **extracted**: the whole IP with both ADC loads, the core and start-up extracted from their layouts (capacitance only), the two branches and both buffers as schematics with junction areas and estimated wire loads. signoff labels these rows "met on the schematic" because some blocks are schematics.
+- **extracted**: the whole IP with both ADC loads, the core and start-up extracted from their layouts (capacitance only), the two branches, both buffers and the filter timer as schematics with junction areas and estimated wire loads. signoff labels a row "met on the schematic" whenever any cell of the run lacks a layout, so these rows read that way although the core and start-up in them are the extracted layouts. Its note line names the cells that are still schematics.
 - **drawn cells**: the core and start-up alone, extracted.
 - **model**: the real-number SystemVerilog model, with parameters from block runs at the same corner.
 - **RTL** and **routed**: the trim logic in Icarus, and after the OpenROAD flow.
 
-Unless a row says otherwise, the run is `signoff run signoff/hueptat.toml` (SIGNOFF PASS, 18.9 minutes on 8 cores) and `signoff run signoff/hueptat_core.toml` (SIGNOFF PASS), and the tables come from their `spec/table.md` and `spec/values.csv`.
+Unless a row says otherwise, the run is `signoff run signoff/hueptat.toml` (SIGNOFF PASS, part of a 14.7 minute `.ci/run` on 8 cores) and `signoff run signoff/hueptat_core.toml` (SIGNOFF PASS), and the tables come from their `spec/table.md` and `spec/values.csv`.
 
 ## Pins
 
@@ -17,9 +17,10 @@ Unless a row says otherwise, the run is `signoff run signoff/hueptat.toml` (SIGN
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground |
+| en | in | power-down, high for on; 1.8 V CMOS from a rail up to 0.36 V off vdd, received by an inverter pair on vdd; a weak pull-down (1.0 uA from a driver holding it high) makes an open en off |
 | vptat | out | PTAT voltage, 0.42 to 0.66 V over -40 to 85 C, to the ADC input |
 | vref | out | reference, 1.225 V at 27 C, to the ADC reference |
-| ok | out | high (at vdd) while the core's current outweighs the ok pull-down, which is 5% to 28% of its running current |
+| ok | out | high (at vdd) while the core's current outweighs the ok pull-down, which is 5% to 28% of its running current; low while en is low |
 
 The trim logic (`rtl/hueptat_trim.sv`) runs in the MCU's digital domain:
 
@@ -30,9 +31,11 @@ The trim logic (`rtl/hueptat_trim.sv`) runs in the MCU's digital domain:
 | code | in | 12 | ADC code, 4096·VPTAT/VREF |
 | gain | in | 16 | trim gain, unsigned |
 | offset | in | 16 | trim offset in 1/16 C, two's complement |
+| enable | in | 1 | MCU register, high for on |
 | ok | in | 1 | from the front end, asynchronous |
 | temperature | out | 16 | 1/16 C, two's complement, two clock edges after its code |
-| ready | out | 1 | high once the synchronised ok has been high for 64 us |
+| ready | out | 1 | high once enable and the synchronised ok have both been high for 64 us |
+| en | out | 1 | to the front end's en, following enable one edge later, 0 in reset |
 
 ## Operating conditions
 
@@ -41,9 +44,10 @@ The trim logic (`rtl/hueptat_trim.sv`) runs in the MCU's digital domain:
 | Supply | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
 | Load on each output | the ADC's transmission-gate switch (nfet W = 2 um, pfet W = 4 um, L = 0.15 um) onto a 2 pF MIM capacitor that is reset to 0 V before each sample |
+| en | 0 V for off; high at a logic rail of 1.62 V up to vdd |
 | Logic clock | 50 MHz |
 
-The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Rows with their own supplies or temperatures run those at each corner. Mismatch runs 30 fixed-seed samples at each corner. `doc/crossings.md` records the four crossings of process, passives, supply and temperature that the corners leave out.
+The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Rows with their own supplies or temperatures run those at each corner. Mismatch runs 30 fixed-seed samples at each corner. `doc/crossings.md` records the five crossings of process, passives, supply and temperature that the corners leave out.
 
 ## Characteristics
 
@@ -53,12 +57,12 @@ Typical is the value at the typical corner, given as a range where a row runs se
 
 | Parameter | Limit | Typical | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|---|
-| Temperature error after the two-point trim, -40 to 85 C, 30 mismatch samples | ±2.0 C | 0.66 to 0.87 C | 0.90 C | fast_hot, 1.62 V, sample 18 | extracted | tempco |
+| Temperature error after the two-point trim, -40 to 85 C, 30 mismatch samples | ±2.0 C | 0.63 to 0.91 C | 0.93 C | fast_hot, 1.98 V, sample 6 | extracted | tempco |
 | VPTAT span, -40 to 85 C | at least 180 mV | 230.7 mV | 230.6 mV | fast_hot, 1.62 V | extracted | tempco |
 | Lowest VPTAT | at least 0.3 V | 0.423 V | 0.422 V | slow_cold, 1.62 V | extracted | tempco |
 | Highest VPTAT | at most 0.8 V | 0.654 V | 0.656 V | fast_hot, 1.98 V | extracted | tempco |
 | VREF change over 1.62 to 1.98 V | at most 3 mV | 0.62 to 1.15 mV | 1.54 mV | fast_hot, 85 C | extracted | line |
-| Start-up to 1% of final from a 10 us supply ramp | at most 50 us | 27.7 us | 32.6 us | slow_cold | extracted | startup |
+| Start-up to 1% of final from a 10 us supply ramp | at most 50 us | 11.45 us | 14.91 us | slow_cold | extracted | startup |
 | VPTAT on 2 pF from 0 V to 0.5 mV of final | at most 4 us | 1.39 us | 1.78 us | slow_cold | extracted | sample |
 | VREF on 2 pF from 0 V to 0.5 mV of final | at most 4 us | 0.72 us | 0.72 us | typical | extracted | sample |
 | Supply current, switches open (typical only) | at most 20 uA | 16.97 uA | | | extracted | idle |
@@ -66,11 +70,11 @@ Typical is the value at the typical corner, given as a range where a row runs se
 | Temperature read through both switches, five transients | ±2.0 C | 0.77 C | 0.80 C | fast_hot | extracted | function |
 | VPTAT buffer phase margin, switch open and closed | at least 60 deg | 86.6 deg | 85.9 deg | fast_hot | extracted | stab |
 | VREF buffer phase margin, switch open and closed | at least 60 deg | 88.8 deg | 81.7 deg | fast_hot | extracted | stab |
-| Model against transistors, VPTAT, -40 to 85 C | at most 2 mV | 0.128 mV | 0.136 mV | fast_hot | model and extracted | model |
+| Model against transistors, VPTAT, -40 to 85 C | at most 2 mV | 0.127 mV | 0.136 mV | fast_hot | model and extracted | model |
 | Failed checks of the logic testbench | 0 | 0 | | | RTL and model | logic |
 | Unknown outputs after reset | 0 | 0 | | | RTL | reset |
-| Setup slack, slow and fast corners, 5% derate | at least 0 ns | | 1.297 ns | | routed | flow |
-| Hold slack, slow and fast corners, 5% derate | at least 0 ns | | 0.211 ns | | routed | flow |
+| Setup slack, slow and fast corners, 5% derate | at least 0 ns | | 1.020 ns | | routed | flow |
+| Hold slack, slow and fast corners, 5% derate | at least 0 ns | | 0.191 ns | | routed | flow |
 | Router violations | 0 | | 0 | | routed | flow |
 | Untrimmed VREF box drift (stretch) | at most 80 ppm/K | 16.1 to 18.6 ppm/K | 20.0 ppm/K | slow_cold, 1.98 V | extracted | tempco |
 | Error after a one-point trim at 27 C (stretch) | ±3.0 C | 1.91 to 2.04 C | 2.14 C | slow_cold, 1.62 V | extracted | tempco |
@@ -82,17 +86,17 @@ These rows hold the design's own margins. The ones on the start-up, the cascodes
 | Parameter | Limit | Typical | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|---|
 | VPTAT change over 1.62 to 1.98 V | at most 0.5 mV | 0.21 to 0.24 mV | 0.29 mV | fast_hot, 85 C | extracted | line |
-| Reading noise, an estimate from .noise | at most 0.1 K rms | 0.082 K rms | 0.097 K rms | fast_hot | extracted | noise |
+| Reading noise, an estimate from .noise | at most 0.1 K rms | 0.082 K rms | 0.098 K rms | fast_hot | extracted | noise |
 | Recovery of VPTAT to 5 mV after the switch closes | at most 1.5 us | 1.04 us | 1.35 us | slow_cold | extracted | sample |
 | Recovery of VREF to 5 mV after the switch closes | at most 1.5 us | 0.44 us | 0.44 us | typical | extracted | sample |
-| Settling-time change at ten times tighter tolerances | at most 0.05 us | 0.0007 us | 0.0036 us | fast_hot | extracted | sample |
-| Core loop phase margin at pdiode | at least 60 deg | 65.3 deg | 64.8 deg | fast_hot | extracted | stab |
-| Start-up with both switches closed | at most 50 us | 27.7 us | 32.6 us | slow_cold | extracted | startup |
+| Settling-time change at ten times tighter tolerances | at most 0.05 us | 0.0005 us | 0.0042 us | fast_hot | extracted | sample |
+| Core loop phase margin at pdiode | at least 60 deg | 65.2 deg | 64.8 deg | fast_hot | extracted | stab |
+| Start-up with both switches closed | at most 50 us | 11.45 us | 14.93 us | slow_cold | extracted | startup |
 | Settling after the end of a 1 ms ramp | at most 50 us | 0 us | 0 us | every corner | extracted | startup_slow |
 | VREF after a 1 ms ramp | at least 1.1 V | 1.226 V | 1.222 V | slow_cold | extracted | startup_slow |
 | Recovery from a 50 us dip to 1.3 V | at most 50 us | 7.25 us | 7.25 us | typical | extracted | startup_slow |
-| Recovery from a 50 us dip to 0 V | at most 50 us | 27.2 us | 30.4 us | slow_cold | extracted | startup_slow |
-| Time ok reads high with the core under a tenth of its current | at most 10 us | 0.44 us | 2.55 us | slow_cold | extracted | startup_slow |
+| Recovery from a 50 us dip to 0 V | at most 50 us | 10.9 us | 32.9 us | slow_cold | extracted | startup_slow |
+| Time ok reads high with the core under a tenth of its current | at most 10 us | 0.41 us | 5.40 us | slow_cold | extracted | startup_slow |
 | ok in normal operation, share of vdd | at least 0.95 | 1.0 | 1.0 | every corner | extracted | tempco |
 | Start-up sense ratio | at least 5 | 16.5 to 56.5 | 14.3 | fast_hot, 1.98 V | extracted | tempco |
 | Released kick current | at most 0.5 nA | 0.008 nA | 0.010 nA | fast_hot, 1.98 V | extracted | tempco |
@@ -101,21 +105,68 @@ These rows hold the design's own margins. The ones on the start-up, the cascodes
 | Reference cascode above Vdsat at 1.62 V | at least 0 mV | 74.9 to 184 mV | 56.4 mV | fast_hot, 85 C | extracted | line |
 | MC1 above Vdsat over temperature | at least 0 mV | 213 to 220 mV | 134.9 mV | fast_hot, 1.98 V | extracted | tempco |
 | MC1 above Vdsat over supply | at least 0 mV | 213 to 480 mV | 134.9 mV | fast_hot, 85 C | extracted | line |
-| One-point trim under 30 mismatch samples (stretch, not met) | ±3.0 C | 1.27 to 3.74 C | 3.74 C | typical, 1.62 V, sample 12 | extracted | tempco |
+| One-point trim under 30 mismatch samples (stretch, not met) | ±3.0 C | 1.35 to 4.84 C | 4.84 C | typical, 1.62 V, sample 1 | extracted | tempco |
 | Drawn core and start-up, supply current settled after a 10 us ramp | at most 25 us | 10.3 us | 13.1 us | slow_cold | drawn cells | core_ramp |
 | Drawn core and start-up, MN0 current | 0.5 to 2.0 uA | 1.02 uA | 0.73 to 1.36 uA | slow_cold, fast_hot | drawn cells | core_ramp |
 
-The one-point trim under mismatch is a stretch record and gates nothing. Mismatch in the PTAT branch's mirror units shifts VPTAT by about 12.6 mV rms with almost no change of slope, which a one-point trim cannot take out (design review T7). It is the only row not met.
+### Rows of the power-down
+
+| Parameter | Limit | Typical | Worst | Where | Source | Bench |
+|---|---|---|---|---|---|---|
+| Supply current with en low, 40 to 50 us after it falls (typical only) | at most 10 nA | 0.67 nA | | | extracted | off |
+| The same at every corner | at most 100 nA | 0.67 nA | 50.8 nA | fast_hot | extracted | off |
+| Supply current with en left open (typical only) | at most 10 nA | 0.30 nA | | | extracted | off |
+| The same at every corner | at most 100 nA | 0.30 nA | 50.7 nA | fast_hot | extracted | off |
+| Highest output while en is low | at most 10 mV | 0.23 mV | 0.43 mV | fast_hot | extracted | off |
+| Time ok reads high while en is low | 0 us | 0 us | 0 us | every corner | extracted | off |
+| Wake-up, en rising to both outputs within 0.5 mV, switches open | at most 50 us | 19.62 us | 19.62 us | typical | extracted | wake |
+| Wake-up against its goal (stretch) | at most 20 us | 19.62 us | 19.62 us | typical | extracted | wake |
+| Wake-up onto both 2 pF capacitors, switches closed through power-down | at most 50 us | 19.65 us | 19.65 us | typical | extracted | wake |
+| Time ok reads high with the core under a tenth of its current after en rises | at most 10 us | 0.24 us | 0.28 us | slow_cold | extracted | wake |
+| Worst wake-up after en low through the supply ramp and after pulses of 1, 10 and 100 us | at most 50 us | 19.70 us | 19.70 us | typical | extracted | wake_cycle |
+| Highest output with en low after the supply ramp | at most 10 mV | 1.98 mV | 2.15 mV | fast_hot | extracted | wake_cycle |
+| Time ok reads high while en is low, ramp and pulses | 0 us | 0 us | 0 us | every corner | extracted | wake_cycle |
+| Time ok reads high ahead of the core, ramp and pulses | at most 10 us | 0.45 us | 0.54 us | slow_cold | extracted | wake_cycle |
+| Summed leakage of the six off switches into the core and branches, on, 85 C, en 0.36 V below vdd at 1.98 V | at most 0.5 nA | 0.015 nA | 0.021 nA | fast_hot, 1.98 V | extracted, kit replicas | tempco |
+
+The one-point trim under mismatch is a stretch record and gates nothing. Mismatch in the PTAT branch's mirror units shifts VPTAT by about 12.6 mV rms with almost no change of slope, which a one-point trim cannot take out (design review T7). It is the only row not met. Its worst sample moved from 3.74 C to 4.84 C with the power-down change, while the figure without mismatch stayed at 1.91 to 2.13 C. The samples are drawn over a netlist with more devices, and no cause beyond that was analysed.
 
 ## Noise
 
-ngspice has no periodic noise analysis, and its devices are silent in transient, so the reading noise is an estimate from `.noise` with both switches closed. The bench integrates VPTAT less the operating-point ratio times VREF on the capacitors from 1 Hz to 1 GHz and divides it by the slope. It reads 0.082 K rms at typical, 0.069 K rms at slow_cold and 0.097 K rms at fast_hot. An 8 pF capacitor on vp and on vbg band-limits the branch and core noise. The temperature-error budget gives noise 0.3 C of its 0.4 C margin at three sigma.
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the reading noise is an estimate from `.noise` with both switches closed. The bench integrates VPTAT less the operating-point ratio times VREF on the capacitors from 1 Hz to 1 GHz and divides it by the slope. It reads 0.082 K rms at typical, 0.069 K rms at slow_cold and 0.098 K rms at fast_hot. An 8 pF input filter in each buffer band-limits the branch and core noise against the 0.54 MOhm of its branch. The temperature-error budget gives noise 0.3 C of its 0.4 C margin at three sigma.
 
 ## Start-up, ok and ready
 
-The start-up copies the core current onto a sense node against a pull-down fed from a gate-at-vdd reference chain. While the copy is weaker, the kick pulls pgate and pcasc low. A second copy works against a pull-down four times stronger and drives ok through two inverters, so ok rises only once the core carries about four times the current that releases the kick. From a 10 us ramp at typical, ok rises at 5.3 us, near 0.95 V of supply, and both outputs are within 1% of final from 27.7 us (startup, and `doc/plots/startup.png`). On a 1 ms ramp, ok reads high for at most 2.55 us while the core carries under a tenth of its current (startup_slow, slow_cold).
+The start-up copies the core current onto a sense node against a pull-down fed from a reference chain whose gates sit at vdd while the IP is on. While the copy is weaker, the kick pulls pgate and pcasc low. A second copy works against a pull-down four times stronger and drives ok through two inverters, so ok rises only once the core carries about four times the current that releases the kick. From a 10 us ramp at typical, ok rises at 5.9 us, and both outputs are within 1% of final from 11.45 us (startup, and `doc/plots/startup.png`). The filters hang on the buffer outputs until the filter timer runs out, so they charge with the buffers rather than through the branches. On a 1 ms ramp and its two dips, ok reads high for at most 5.4 us while the core carries under a tenth of its current (startup_slow, slow_cold).
 
-ok only says that the core conducts. VREF leaves its 1% window below a supply of 1.37 to 1.48 V while the core keeps its current to about 0.9 V, so the MCU must hold readings until its own brown-out level clears. The logic's `ready` waits for ok through a two-flop synchroniser, rises 64 us after the synchronised ok (3201 to 3202 clock cycles after ok), and falls within three cycles whenever ok falls, restarting its count when ok returns.
+ok only says that the core conducts. VREF leaves its 1% window below a supply of 1.37 to 1.48 V while the core keeps its current to about 0.9 V, so the MCU must hold readings until its own brown-out level clears. The logic's `ready` waits for ok through a two-flop synchroniser and for `enable`, rises 64 us after both are high (3201 to 3202 clock cycles after ok), and falls within three cycles whenever ok falls and at the first edge after `enable` falls, restarting its count when they return.
+
+## Power-down
+
+`en` low switches every current path off. The start-up receives `en` through an inverter pair on vdd and drives `sleep` and `awake` to every block, so a switch never sees the level of another domain.
+
+| Block | Off state |
+|---|---|
+| Core | pgate and pcasc at vdd (MSG, MSP), node c and the MN1 gates b at vss (MSC, MSB) |
+| Start-up | reference chain off (its gates on awake), sense and the ok sense node at vss (MSS, MSO), both kick devices cut by MSK, ok low |
+| Branches | no current with pgate at vdd, vp and vbg at vss (MSV, MSR) |
+| VPTAT buffer | first-stage node x at vss, output at vss, input filter on the output |
+| VREF buffer | x at vdd so that the driver M6 is off, nb at vss, output at vss, input filter on the output |
+| Filter timer | timing node at vss, both filters held on their buffer outputs |
+
+Every switch is a regular-VT device of L = 0.5 um or more, so each leaks a few pA when on. The six on the core and branch nodes sum to 0.021 nA at fast_hot (tempco, kit replicas at their terminal voltages). While off the IP draws 0.67 nA at typical and 50.8 nA at fast_hot, most of it through the large lvt mirror and driver devices of the buffers (off). An open `en` reads 0.30 nA at typical.
+
+Raising `en` is a start-up from that state with the supply present. Sense was held at vss, so the kick fires at once, and ok rises 0.09 to 0.25 us later. The outputs overshoot while the kick runs (VREF to about 1.7 V and VPTAT to about 1.4 V at typical) and are back within 0.5 mV 19.62 us after `en` at typical, 18.85 us at slow_cold and 18.71 us at fast_hot (wake, and `doc/plots/wake_up.png`). The crossings reach 39.7 us at ff, high passives, -40 C, 1.98 V (`doc/crossings.md`). The trim logic's `ready` rises 64 us after ok, so it covers the worst wake-up at the corners by 44 us and at the crossings by 24 us.
+
+| Event | Time |
+|---|---|
+| enable to en | one clock edge, 20 ns |
+| enable low to ready low | one clock edge, 20 ns |
+| en high to ok high | 0.09 to 0.25 us |
+| en high to both outputs within 0.5 mV | at most 19.62 us at the corners |
+| ok high to ready high | 3201 to 3202 clock cycles, 64.02 to 64.04 us |
+
+While `en` or `ready` is low, vref is 0 V or still settling, so the MCU converts nothing then. On a supply ramp with `en` low, the switches have too little gate drive below about 1 V of supply and the outputs rise to 0.7 to 0.8 V there; from the end of the ramp they stay within 2.2 mV of vss (wake_cycle).
 
 ## Trim
 
@@ -128,21 +179,21 @@ and the logic gives temperature = clamp(floor(gain · code / 4096) + offset, -32
 
 ## Model
 
-`model/hueptat_model.sv` writes VPTAT and VREF as the core's I0·R1 (a + b·T plus a small square term), the two branch gains, VEB with its curvature, and the buffer offsets, each with its supply terms. `model/characterise.py` takes every parameter from block runs at the corner (the extracted core and start-up, each branch biased by the core, each buffer from a bench source) and then compares the model with the whole circuit's `.dc temp` sweep.
+`model/hueptat_model.sv` writes VPTAT and VREF as the core's I0·R1 (a + b·T plus a small square term), the two branch gains, VEB with its curvature, and the buffer offsets, each with its supply terms. It takes `en`: both outputs are 0 V while it is low, and take their values WAKE_US after it rises, restarting the wait at every rise. `characterise.py` measures WAKE_US at the corner from a transient of the core, start-up, branches, filter timer and buffers: 19.55 us at typical, 18.63 us at slow_cold and 18.64 us at fast_hot. The logic bench wires the model's `en` to the trim logic's and checks that `ready` is never high while the model's vref is 0 V. `model/characterise.py` takes every parameter from block runs at the corner (the extracted core and start-up, each branch biased by the core, each buffer from a bench source) and then compares the model with the whole circuit's `.dc temp` sweep.
 
 | Corner | VPTAT error | VREF error | Model slope | Transistor slope | Model VREF at 27 C |
 |---|---|---|---|---|---|
-| typical | 0.128 mV | 0.127 mV | 1847.1 uV/K | 1845.6 uV/K | 1.22569 V |
-| slow_cold | 0.120 mV | 0.124 mV | 1847.4 uV/K | 1846.0 uV/K | 1.22482 V |
-| fast_hot | 0.136 mV | 0.135 mV | 1847.1 uV/K | 1845.6 uV/K | 1.22688 V |
+| typical | 0.127 mV | 0.129 mV | 1847.1 uV/K | 1845.5 uV/K | 1.22569 V |
+| slow_cold | 0.120 mV | 0.125 mV | 1847.4 uV/K | 1845.9 uV/K | 1.22482 V |
+| fast_hot | 0.136 mV | 0.136 mV | 1847.1 uV/K | 1845.5 uV/K | 1.22688 V |
 
 Records too long for CI use the model. `make model-records` sweeps it over -40 to 85 C in 1 C steps and 1.62 to 1.98 V in 10 mV steps at each corner, trims at 1.8 V and writes `doc/model_records.md`. There the worst temperature error is 0.71 C at typical, 0.68 C at slow_cold and 0.80 C at fast_hot, all within 2.0 C, with no miss. The model has no mismatch and no noise.
 
 ## Logic and layout
 
-The trim logic routes on sky130hd at 50 MHz through the kit's stock OpenROAD flow (`flow/run.sh`) in 1127 cells and 9714 um2 (tap cells counted, fill not), with 1.297 ns of setup and 0.211 ns of hold slack over ss at -40 C and 1.60 V and ff at -40 C and 1.95 V, with a 5% derate, and no router violation (flow, 251 s on two threads). The kit has no standard-cell views at 1.62 or 1.98 V, so 1.60 and 1.95 V stand in.
+The trim logic routes on sky130hd at 50 MHz through the kit's stock OpenROAD flow (`flow/run.sh`) in 1149 cells and 9657 um2 (tap cells counted, fill not), with 1.020 ns of setup and 0.191 ns of hold slack over ss at -40 C and 1.60 V and ff at -40 C and 1.95 V, with a 5% derate, and no router violation (flow, 137 s on two threads). `en` leaves a flop through one output buffer, with 13.08 ns of setup slack at the slow corner. The kit has no standard-cell views at 1.62 or 1.98 V, so 1.60 and 1.95 V stand in.
 
-The drawn core occupies 11516 um2 and the drawn start-up 2006 um2. Both pass DRC and LVS (`signoff run signoff/hueptat_core.toml`). The other blocks are not drawn.
+The drawn core occupies 11516 um2 and the drawn start-up 2427 um2, with every off switch and the en receiver drawn. Both pass DRC and LVS (`signoff run signoff/hueptat_core.toml`). The other blocks are not drawn.
 
 ## Plots
 
@@ -154,12 +205,15 @@ Made by `make datasheet-plots` (`doc/plots.py`), which reruns the benches' decks
 | `doc/plots/temp_error_mismatch.png` | error after the two-point trim, tempco at typical, 30 samples at 1.62 and 1.98 V |
 | `doc/plots/sample_settling.png` | VPTAT and VREF on 2 pF after the switch closes, sample at typical |
 | `doc/plots/startup.png` | vdd, VPTAT, VREF and ok from the 10 us ramp, startup at typical |
+| `doc/plots/wake_up.png` | VPTAT, VREF and ok from en rising, wake at typical, with ready drawn from ok and the trim logic's count |
 | `doc/hueptat_core.png` | the drawn core (`make plots`) |
 
 ## Not run
 
 - The branches and buffers are not drawn, so no row holds them extracted.
-- There is no mismatch in the model, the function bench or the start-up benches, and the start-up benches run at the three corners only.
+- There is no mismatch in the model, the function bench, the start-up benches or the power-down benches, and these run at the three corners only. Under mismatch the buffer offsets grow, and the step that each filter takes when the timer releases it grows with them, so a sample's wake-up can exceed 20 us (estimated, not simulated).
+- The switch, kick and core currents are read by replicas, which take their own mismatch draw, so under tempco's mismatch samples they are the replicas' figures, not the sample's. Their rows run without samples.
+- The timer restarts only when `en` falls, so after a supply dip to 0 V the filters are not charged from the buffers and the recovery takes 32.9 us at slow_cold.
 - The noise figure is an estimate from `.noise`. No transient noise was run.
 - The flow times the logic at ss -40 C and ff -40 C with one OpenRCX extraction. The hot slow view (ss 100 C, 1.60 V) was compared once outside CI and had more setup slack.
 - The sigma-delta readout is later work.
