@@ -10,4 +10,4 @@ Three things about `signoff sim` caught the first runs.
 
 With both settings one crossing takes about 75 s on two cores, and all four about 6 minutes (schematic).
 
-The power-down adds the crossing ff, high passives, 85 C, 1.62 V and the off and wake benches. Its first run stopped at the first crossing: wake_up_goal, a stretch row, missed there while `signoff sim` exited 0, because a missed stretch row gates nothing, and the generator took that for a disagreement between exit code and table. It now compares the exit code with the misses of gating rows only and lists stretch misses with signoff's own status, which says stretch. All five crossings take about 9 minutes on two cores.
+The power-down adds the crossing ff, high passives, 85 C, 1.62 V and the off and wake benches. Its first run stopped at the first crossing: wake_up_goal, a stretch row, missed there while `signoff sim` exited 0, because a missed stretch row gates nothing, and the generator took that for a disagreement between exit code and table. It now compares the exit code with the misses of gating rows only and lists stretch misses with signoff's own status, which says stretch. All five crossings take about ten minutes on two cores.
