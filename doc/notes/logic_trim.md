@@ -13,6 +13,8 @@
 | temperature | out | 16 | two's complement, 1/16 C |
 | ready | out | 1 | high once ok has been high for 64 us |
 
+The power-down mode later added `enable` and `en`, and `ready` now also waits for `enable` (`logic_power_down.md`).
+
 The ports are declared as plain vectors. Yosys writes `input signed` into its netlist for a signed port, and OpenSTA's Verilog reader stops on it (STA-0171), so the signed view is taken inside the module with `$signed`.
 
 ## Arithmetic
