@@ -45,7 +45,7 @@ meas tran core_final find v(mon_core) at=540u
 * OFF THROUGH THE RAMP
 * The off level is judged from the end of the ramp until en rises. On the ramp itself, below
 * about 1 V, the off switches have too little gate drive to hold the outputs, which rise with
-* the supply to about 0.4 V, so that peak is only printed.
+* the supply to 0.7 to 0.8 V, so that peak is only printed.
 let highest = (v(vptat) gt v(vref)) * v(vptat) + (v(vptat) le v(vref)) * v(vref)
 meas tran ramp_peak max highest from=0 to=10u
 meas tran ramp_highest max highest from=10u to=110u
