@@ -1,4 +1,4 @@
-CELLS := hueptat_core hueptat_startup hueptat_refbranch hueptat_ptatbranch hueptat_buf_ptat hueptat_buf_ref hueptat_filter_timer
+CELLS := hueptat_core hueptat_mirror hueptat_startup hueptat_refbranch hueptat_ptatbranch hueptat_buf_ptat hueptat_buf_ref hueptat_filter_timer
 BENCHES := tempco line startup startup_slow sample function stab idle noise off wake wake_cycle
 DRAWN := hueptat_core hueptat_startup
 CONFIG := signoff/hueptat.toml

@@ -12,9 +12,11 @@ vsupply vdd 0 pwl(0 0 10u {vdd})
 venable enable 0 pwl(0 0 10u {vdd})
 ren enable en 10k
 
-* CORE AND START-UP
-* pdiode joins pgate, as at the top level.
-xcore vdd 0 pgate pcasc pgate awake sleep hueptat_core
+* CORE, MIRROR AND START-UP
+* pdiode joins pgate, as at the top level. The branch units of the mirror array drain
+* into vdd and carry no current, so that the supply current is the core's alone.
+xcore vdd 0 pgate pcasc pgate c awake sleep hueptat_core
+xmirror vdd pgate pcasc c pgate vdd vdd hueptat_mirror
 xstartup vdd 0 pgate pcasc ok en awake sleep hueptat_startup
 
 * LOADS
@@ -24,7 +26,7 @@ cpgate pgate 0 0.5p
 cpcasc pcasc 0 0.5p
 
 * CURRENT MONITOR
-xmonitor vdd xcore.a xcore.b pgate pcasc xcore.mid1 xstartup.kick xstartup.sense xstartup.pbias
+xmonitor vdd xcore.a xcore.b pgate pcasc xmirror.mid1 xstartup.kick xstartup.sense xstartup.pbias
 + mon_core mon_kick_gate mon_kick_cascode mon_sense mon_pull hueptat_monitor
 
 .control

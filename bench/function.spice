@@ -26,7 +26,7 @@ xdut vdd 0 en vptat vref ok hueptat
 
 * CURRENT MONITOR
 xmonitor vdd xdut.xfrontend.xcore.a xdut.xfrontend.xcore.b xdut.pgate xdut.xfrontend.pcasc
-+ xdut.xfrontend.xcore.mid1 xdut.xfrontend.xstartup.kick xdut.xfrontend.xstartup.sense
++ xdut.xfrontend.xmirror.mid1 xdut.xfrontend.xstartup.kick xdut.xfrontend.xstartup.sense
 + xdut.xfrontend.xstartup.pbias
 + mon_core mon_kick_gate mon_kick_cascode mon_sense mon_pull hueptat_monitor
 

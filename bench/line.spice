@@ -25,7 +25,7 @@ xdut vdd 0 en vptat vref ok hueptat
 
 * CURRENT MONITOR
 xmonitor vdd xdut.xfrontend.xcore.a xdut.xfrontend.xcore.b xdut.pgate xdut.xfrontend.pcasc
-+ xdut.xfrontend.xcore.mid1 xdut.xfrontend.xstartup.kick xdut.xfrontend.xstartup.sense
++ xdut.xfrontend.xmirror.mid1 xdut.xfrontend.xstartup.kick xdut.xfrontend.xstartup.sense
 + xdut.xfrontend.xstartup.pbias
 + mon_core mon_kick_gate mon_kick_cascode mon_sense mon_pull hueptat_monitor
 
@@ -33,10 +33,10 @@ xmonitor vdd xdut.xfrontend.xcore.a xdut.xfrontend.xcore.b xdut.pgate xdut.xfron
 
 .control
 set num_threads=1
-save vptat vref xdut.pgate xdut.xfrontend.xcore.d1 xdut.xfrontend.xrefbranch.mid_a vdd xdut.xfrontend.vbg
-save mon_core mon_kick_gate mon_kick_cascode xdut.xfrontend.xcore.mid1
+save vptat vref xdut.pgate xdut.xfrontend.xcore.d1 xdut.xfrontend.xmirror.mid2a vdd xdut.xfrontend.vbg
+save mon_core mon_kick_gate mon_kick_cascode xdut.xfrontend.xmirror.mid1
 save @m.xmonitor.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xfrontend.xrefbranch.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xfrontend.xrefbranch.xmc2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xfrontend.xmirror.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xfrontend.xmirror.xmc2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 dc vsupply 1.62 1.98 0.01
 let vref_change_mv = 1000 * (vecmax(v(vref)) - vecmin(v(vref)))
 let vptat_change_mv = 1000 * (vecmax(v(vptat)) - vecmin(v(vptat)))
@@ -46,15 +46,15 @@ let vref_v = v(vref)[18]
 let vptat_v = v(vptat)[18]
 
 * HEADROOM AT 1.62 V
-let vdsat_mp2 = @m.xdut.xfrontend.xrefbranch.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let vdsat_mc2 = @m.xdut.xfrontend.xrefbranch.xmc2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let vdsat_mp2 = @m.xdut.xfrontend.xmirror.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let vdsat_mc2 = @m.xdut.xfrontend.xmirror.xmc2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let mn1_vds_mv = 1000 * v(xdut.xfrontend.xcore.d1)[0]
 let mnc1_vds_mv = 1000 * (v(xdut.pgate)[0] - v(xdut.xfrontend.xcore.d1)[0])
-let mp2_margin_mv = 1000 * (v(vdd)[0] - v(xdut.xfrontend.xrefbranch.mid_a)[0] - abs(vdsat_mp2[0]))
-let mc2_margin_mv = 1000 * (v(xdut.xfrontend.xrefbranch.mid_a)[0] - v(xdut.xfrontend.vbg)[0] - abs(vdsat_mc2[0]))
+let mp2_margin_mv = 1000 * (v(vdd)[0] - v(xdut.xfrontend.xmirror.mid2a)[0] - abs(vdsat_mp2[0]))
+let mc2_margin_mv = 1000 * (v(xdut.xfrontend.xmirror.mid2a)[0] - v(xdut.xfrontend.vbg)[0] - abs(vdsat_mc2[0]))
 
 print vref_change_mv vptat_change_mv core_change_pct vref_v vptat_v
-let mc1_margin = v(xdut.xfrontend.xcore.mid1) - v(xdut.pgate) - abs(@m.xmonitor.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mc1_margin = v(xdut.xfrontend.xmirror.mid1) - v(xdut.pgate) - abs(@m.xmonitor.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let mc1_margin_mv = 1000 * vecmin(mc1_margin)
 print mn1_vds_mv mnc1_vds_mv mp2_margin_mv mc2_margin_mv mc1_margin_mv
 

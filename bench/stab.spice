@@ -37,7 +37,7 @@ iprobecore 0 pgate dc 0 ac 0
 xdut vdd 0 en vptat vref ok fbp fbr pgate pdiode hueptat_frontend
 
 * CURRENT MONITOR
-xmonitor vdd xdut.xcore.a xdut.xcore.b pgate xdut.pcasc xdut.xcore.mid1
+xmonitor vdd xdut.xcore.a xdut.xcore.b pgate xdut.pcasc xdut.xmirror.mid1
 + xdut.xstartup.kick xdut.xstartup.sense xdut.xstartup.pbias
 + mon_core mon_kick_gate mon_kick_cascode mon_sense mon_pull hueptat_monitor
 

@@ -27,13 +27,13 @@ xdut vdd 0 en vptat vref ok hueptat
 
 * CURRENT MONITOR
 xmonitor vdd xdut.xfrontend.xcore.a xdut.xfrontend.xcore.b xdut.pgate xdut.xfrontend.pcasc
-+ xdut.xfrontend.xcore.mid1 xdut.xfrontend.xstartup.kick xdut.xfrontend.xstartup.sense
++ xdut.xfrontend.xmirror.mid1 xdut.xfrontend.xstartup.kick xdut.xfrontend.xstartup.sense
 + xdut.xfrontend.xstartup.pbias
 + mon_core mon_kick_gate mon_kick_cascode mon_sense mon_pull hueptat_monitor
 
 * OFF SWITCH MONITOR
 xswitches vdd xdut.xfrontend.awake xdut.xfrontend.sleep xdut.pgate xdut.xfrontend.pcasc
-+ xdut.xfrontend.xcore.c xdut.xfrontend.xcore.b xdut.xfrontend.vp xdut.xfrontend.vbg
++ xdut.xfrontend.c xdut.xfrontend.xcore.b xdut.xfrontend.vp xdut.xfrontend.vbg
 + leak_pgate leak_pcasc leak_c leak_b leak_vp leak_vbg hueptat_switch_monitor
 
 .option reltol=1e-6 vntol=1e-9
@@ -43,9 +43,9 @@ set num_threads=1
 save vptat vref xdut.xfrontend.xcore.d1 mon_core
 save mon_kick_gate mon_kick_cascode
 save leak_pgate leak_pcasc leak_c leak_b leak_vp leak_vbg
-save ok vdd mon_sense mon_pull xdut.pgate xdut.xfrontend.xcore.mid1 xdut.xfrontend.vp
+save ok vdd mon_sense mon_pull xdut.pgate xdut.xfrontend.xmirror.mid1 xdut.xfrontend.vp
 save @m.xmonitor.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xfrontend.xptatbranch.xmp3a.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xdut.xfrontend.xptatbranch.xmp3a.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xfrontend.xmirror.xmp3a.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xdut.xfrontend.xmirror.xmp3a.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * SWEEP AT THE ROW SUPPLY
 * Newton from the previous point rarely converges here, so nearly every temperature point is
@@ -61,8 +61,8 @@ let isense = abs(v(mon_sense))
 let ipull = abs(v(mon_pull))
 let ok_share = v(ok) / v(vdd)
 let vds_mn1 = v(xdut.xfrontend.xcore.d1)
-let mc1_margin = v(xdut.xfrontend.xcore.mid1) - v(xdut.pgate) - abs(@m.xmonitor.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let unit_gm_id = @m.xdut.xfrontend.xptatbranch.xmp3a.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xdut.xfrontend.xptatbranch.xmp3a.msky130_fd_pr__pfet_01v8_lvt[id])
+let mc1_margin = v(xdut.xfrontend.xmirror.mid1) - v(xdut.pgate) - abs(@m.xmonitor.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let unit_gm_id = @m.xdut.xfrontend.xmirror.xmp3a.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xdut.xfrontend.xmirror.xmp3a.msky130_fd_pr__pfet_01v8_lvt[id])
 dc temp 27 27 1
 let ratio_room = v(vptat) / v(vref)
 let vref_room = v(vref)

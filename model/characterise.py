@@ -68,14 +68,15 @@ xadcptat vptat capptat track reset logic 0 adc_load
 xadcref vref capref track reset logic 0 adc_load
 """
 
-CORE_AND_BRANCHES = """* CORE WITH ITS START-UP
+CORE_AND_BRANCHES = """* CORE WITH ITS MIRROR AND START-UP
 * pdiode joins pgate as at the top level.
-xcore vdd 0 pgate pcasc pgate awake sleep hueptat_core
+xcore vdd 0 pgate pcasc pgate c awake sleep hueptat_core
+xmirror vdd pgate pcasc c pgate vbg vp hueptat_mirror
 xstartup vdd 0 pgate pcasc ok en awake sleep hueptat_startup
 
 * BRANCHES
-xrefbranch vdd 0 pgate pcasc vbg sleep hueptat_refbranch
-xptatbranch vdd 0 pgate pcasc vp sleep hueptat_ptatbranch
+xrefbranch 0 vbg sleep hueptat_refbranch
+xptatbranch 0 vp sleep hueptat_ptatbranch
 xtimer vdd 0 sleep charging filtering hueptat_filter_timer
 """
 

@@ -5,19 +5,23 @@
 * diode side, whose loop closes through pgate. hueptat closes all three loops, and the
 * stability bench breaks them here so that it measures the circuit as built.
 .subckt hueptat_frontend vdd vss en vptat vref ok fbp fbr pgate pdiode
-xcore vdd vss pgate pcasc pdiode awake sleep hueptat_core
+xcore vdd vss pgate pcasc pdiode c awake sleep hueptat_core
+xmirror vdd pgate pcasc c pdiode vbg vp hueptat_mirror
 xstartup vdd vss pgate pcasc ok en awake sleep hueptat_startup
-xrefbranch vdd vss pgate pcasc vbg sleep hueptat_refbranch
-xptatbranch vdd vss pgate pcasc vp sleep hueptat_ptatbranch
+xrefbranch vss vbg sleep hueptat_refbranch
+xptatbranch vss vp sleep hueptat_ptatbranch
 xbufptat vdd vss pgate vp fbp vptat sleep charging filtering hueptat_buf_ptat
 xbufref vdd vss pgate vbg fbr vref awake sleep charging filtering hueptat_buf_ref
 xtimer vdd vss sleep charging filtering hueptat_filter_timer
 
 * ROUTING ESTIMATES
-* pgate and pcasc run to every block, about 300 um each on metal 2, and the
+* pgate and pcasc run to every block, about 300 um each on metal 2, c and pdiode
+* join the mirror array to the core beside it, and the
 * power-down lines from the start-up's en receiver and the filter timer's lines
 * to both buffers as far.
 cwire_pgate pgate vss 30f
+cwire_c c vss 5f
+cwire_pdiode pdiode vss 5f
 cwire_pcasc pcasc vss 25f
 cwire_vbg vbg vss 10f
 cwire_vp vp vss 10f

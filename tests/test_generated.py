@@ -17,6 +17,7 @@ def generated(tmp_path_factory):
 
 
 @pytest.mark.parametrize("name", ["hueptat_refbranch.sch", "hueptat_refbranch.sym",
-                                  "hueptat_ptatbranch.sch", "hueptat_ptatbranch.sym"])
-def test_branch_cells_match_their_generator(generated, name):
+                                  "hueptat_ptatbranch.sch", "hueptat_ptatbranch.sym",
+                                  "hueptat_mirror.sch", "hueptat_mirror.sym"])
+def test_generated_cells_match_their_generator(generated, name):
     assert (generated / name).read_text() == (ROOT / "xschem" / name).read_text()

@@ -12,55 +12,7 @@ C {devices/iopin.sym} -440 -730 0 0 {name=p4 lab=pcasc}
 C {devices/iopin.sym} -440 -700 0 0 {name=p5 lab=pdiode}
 C {devices/ipin.sym} -440 -670 0 0 {name=p6 lab=awake}
 C {devices/ipin.sym} -440 -640 0 0 {name=p7 lab=sleep}
-
-T {PMOS MIRROR, P = 3} -20 -720 0 0 0.3 0.3 {}
-T {mirror units, W/L 0.5 as near strong inversion as the reference branch allows at ff, 85 C, 1.62 V} -20 -690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=MP0A L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -630 0 0 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} -20 -600 0 0 {name=l2 lab=pgate}
-C {devices/lab_pin.sym} 20 -570 0 0 {name=l3 lab=mid0a}
-C {devices/lab_pin.sym} 20 -600 0 0 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -600 0 0 {name=MP0B L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 -630 0 0 {name=l5 lab=vdd}
-C {devices/lab_pin.sym} 180 -600 0 0 {name=l6 lab=pgate}
-C {devices/lab_pin.sym} 220 -570 0 0 {name=l7 lab=mid0b}
-C {devices/lab_pin.sym} 220 -600 0 0 {name=l8 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -600 0 0 {name=MP0C L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 -630 0 0 {name=l9 lab=vdd}
-C {devices/lab_pin.sym} 380 -600 0 0 {name=l10 lab=pgate}
-C {devices/lab_pin.sym} 420 -570 0 0 {name=l11 lab=mid0c}
-C {devices/lab_pin.sym} 420 -600 0 0 {name=l12 lab=vdd}
-
-T {one cascode per unit, the same W=28 L=4 device as the branches} -20 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -480 0 0 {name=MC0A L=4 W=28 nf=1 mult=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.01036 nrs=0.01036 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -510 0 0 {name=l13 lab=mid0a}
-C {devices/lab_pin.sym} -20 -480 0 0 {name=l14 lab=pcasc}
-C {devices/lab_pin.sym} 20 -450 0 0 {name=l15 lab=c}
-C {devices/lab_pin.sym} 20 -480 0 0 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -480 0 0 {name=MC0B L=4 W=28 nf=1 mult=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.01036 nrs=0.01036 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 -510 0 0 {name=l17 lab=mid0b}
-C {devices/lab_pin.sym} 180 -480 0 0 {name=l18 lab=pcasc}
-C {devices/lab_pin.sym} 220 -450 0 0 {name=l19 lab=c}
-C {devices/lab_pin.sym} 220 -480 0 0 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -480 0 0 {name=MC0C L=4 W=28 nf=1 mult=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.01036 nrs=0.01036 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 -510 0 0 {name=l21 lab=mid0c}
-C {devices/lab_pin.sym} 380 -480 0 0 {name=l22 lab=pcasc}
-C {devices/lab_pin.sym} 420 -450 0 0 {name=l23 lab=c}
-C {devices/lab_pin.sym} 420 -480 0 0 {name=l24 lab=vdd}
-
-T {MP1, LOW-VOLTAGE CASCODE} 640 -720 0 0 0.3 0.3 {}
-T {one mirror unit} 740 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -600 0 0 {name=MP1 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 -630 0 0 {name=l25 lab=vdd}
-C {devices/lab_pin.sym} 680 -600 0 0 {name=l26 lab=pgate}
-C {devices/lab_pin.sym} 720 -570 0 0 {name=l27 lab=mid1}
-C {devices/lab_pin.sym} 720 -600 0 0 {name=l28 lab=vdd}
-T {drain on pdiode, joined to pgate above the core} 740 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -480 0 0 {name=MC1 L=4 W=28 nf=1 mult=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.01036 nrs=0.01036 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 -510 0 0 {name=l29 lab=mid1}
-C {devices/lab_pin.sym} 680 -480 0 0 {name=l30 lab=pcasc}
-C {devices/lab_pin.sym} 720 -450 0 0 {name=l31 lab=pdiode}
-C {devices/lab_pin.sym} 720 -480 0 0 {name=l32 lab=vdd}
+C {devices/iopin.sym} -440 -610 0 0 {name=p8 lab=c}
 
 T {NMOS CASCODE ON MN1} 640 -380 0 0 0.3 0.3 {}
 T {One unit wide. At MN0's current density it would carry exactly I0/3 at low current,
