@@ -325,6 +325,6 @@ def test_switch_leakage_sums_the_six_replicas(tmp_path):
     assert figures["switch_leakage_na"] == pytest.approx(kit_switch_leakage_na(tmp_path / "kit", 1.98), rel=1e-3)
 
 
-def test_switch_leakage_fails_without_node_c(tmp_path):
+def test_switch_leakage_fails_without_node_b(tmp_path):
     with pytest.raises(RuntimeError):
-        run("tempco", "standin_switches_no_c.spice", tmp_path, vdd=1.98)
+        run("tempco", "standin_switches_no_b.spice", tmp_path, vdd=1.98)

@@ -1,12 +1,16 @@
 * Stand-in cells whose outputs step 10 us into the run behind 1 MOhm buffer outputs, so that a
 * closed sampling switch slows them by its 2 pF and an open one does not
-.subckt hueptat_core vdd vss pgate pcasc pdiode awake sleep
+.subckt hueptat_core vdd vss pgate pcasc pdiode c awake sleep
 rgate pgate vss 1meg
 rcasc pcasc vss 1meg
 xmn0 a a vss vss sky130_fd_pr__nfet_01v8 L=1 W=96 nf=8
 rab a b 1
-rmid mid1 vdd 1meg
 icore vdd a 1u
+.ends
+.subckt hueptat_mirror vdd pgate pcasc c pdiode vbg vp
+rmid mid1 vdd 1meg
+vvbg2 vbg 0 pwl(0 0 10u 0 10.01u 1.2)
+vvp3 vp 0 pwl(0 0 10u 0 10.01u 0.54)
 .ends
 .subckt hueptat_startup vdd vss pgate pcasc ok en awake sleep
 rkick kick vss 1meg
@@ -17,11 +21,9 @@ rload ok vss 1meg
 xmkg pgate vss vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
 xmkc pcasc vss vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
 .ends
-.subckt hueptat_refbranch vdd vss pgate pcasc vbg sleep
-vvbg vbg vss pwl(0 0 10u 0 10.01u 1.2)
+.subckt hueptat_refbranch vss vbg sleep
 .ends
-.subckt hueptat_ptatbranch vdd vss pgate pcasc vp sleep
-vvp vp vss pwl(0 0 10u 0 10.01u 0.54)
+.subckt hueptat_ptatbranch vss vp sleep
 .ends
 .subckt hueptat_buf_ptat vdd vss pgate in fb out sleep charging filtering
 eout inner vss in vss 1

@@ -1,13 +1,21 @@
 * Stand-in cells that follow the supply: the core current switches off below 1.0 V, ok follows
 * vdd, and both outputs are on above 1.75 V and off below it, through 10 us (VREF) and
 * 2 us (VPTAT) lags
-.subckt hueptat_core vdd vss pgate pcasc pdiode awake sleep
+.subckt hueptat_core vdd vss pgate pcasc pdiode c awake sleep
 rgate pgate vss 1meg
 rcasc pcasc vss 1meg
 xmn0 a a vss vss sky130_fd_pr__nfet_01v8 L=1 W=96 nf=8
 rab a b 1
-rmid mid1 vdd 1meg
 bcore vdd a i=1u*0.5*(1+tanh((v(vdd)-1.0)/0.001))
+.ends
+.subckt hueptat_mirror vdd pgate pcasc c pdiode vbg vp
+rmid mid1 vdd 1meg
+bon2 on2 0 v=1.2*0.5*(1+tanh((v(vdd)-1.75)/0.001))
+rlag2 on2 vbg 10meg
+clag2 vbg 0 1p
+bon3 on3 0 v=0.54*0.5*(1+tanh((v(vdd)-1.75)/0.001))
+rlag3 on3 vp 2meg
+clag3 vp 0 1p
 .ends
 .subckt hueptat_startup vdd vss pgate pcasc ok en awake sleep
 rkick kick vss 1meg
@@ -17,15 +25,9 @@ bok ok vss v=v(vdd)
 xmkg pgate vss vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
 xmkc pcasc vss vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
 .ends
-.subckt hueptat_refbranch vdd vss pgate pcasc vbg sleep
-bon on vss v=1.2*0.5*(1+tanh((v(vdd)-1.75)/0.001))
-rlag on vbg 10meg
-clag vbg vss 1p
+.subckt hueptat_refbranch vss vbg sleep
 .ends
-.subckt hueptat_ptatbranch vdd vss pgate pcasc vp sleep
-bon on vss v=0.54*0.5*(1+tanh((v(vdd)-1.75)/0.001))
-rlag on vp 2meg
-clag vp vss 1p
+.subckt hueptat_ptatbranch vss vp sleep
 .ends
 .subckt hueptat_buf_ptat vdd vss pgate in fb out sleep charging filtering
 eout out vss in vss 1
