@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] primitives.tcl]
+
 # DEVICE SIZES
 # Widths are totals, as in the schematic. The generators take the width of one finger.
 set unit_w 96;   set unit_l 1;   set unit_nf 8     ;# MN0, MN1A..H, MNc1
@@ -12,51 +14,7 @@ set r1_segments 12
 set rc_segments 20
 set mim_side 44                                    ;# CPG1, CPG2
 
-# HELPERS
-proc on_grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-
-proc setbox {x0 y0 x1 y1} {
-    box values [on_grid [expr {min($x0,$x1)}]]um [on_grid [expr {min($y0,$y1)}]]um \
-        [on_grid [expr {max($x0,$x1)}]]um [on_grid [expr {max($y0,$y1)}]]um
-}
-
-proc draw {layer x0 y0 x1 y1} { setbox $x0 $y0 $x1 $y1; paint $layer }
-
-# Wires are 0.3 um wide and centred on the given line.
-proc hwire {layer y xa xb} { draw $layer $xa [expr {$y - 0.15}] $xb [expr {$y + 0.15}] }
-proc vwire {layer x ya yb} { draw $layer [expr {$x - 0.15}] $ya [expr {$x + 0.15}] $yb }
-
-proc via1 {x y} { setbox [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]; sky130::via1_draw }
-proc via2 {x y} { setbox [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]; sky130::via2_draw }
-proc via3 {x y} { setbox [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]; sky130::via3_draw }
-
-# One definition per device size, placed again for every instance with its centre at x y.
-proc make_def {device args} {
-    set p [sky130::sky130_fd_pr__${device}_defaults]
-    foreach {key value} $args { dict set p $key $value }
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$device scratch {*}$p
-    select cell scratch
-    set def [instance list celldef scratch]
-    delete
-    return $def
-}
-
-proc put {def name x y {flip 0}} {
-    box position [on_grid $x]um [on_grid $y]um
-    getcell $def child 0 0
-    identify $name
-    if {$flip} { sideways }
-    select clear
-}
-
-# MOS GEOMETRY
-# Contacted strips sit at multiples of L + 0.29 um about the centre, gates between them.
-# Gate contacts are drawn on both ends, so the device stays centred on its origin.
-proc strip_x {x l nf k} { expr {$x + ($k - $nf / 2.0) * ($l + 0.29)} }
-proc gate_x {x l nf k}  { expr {$x + ($k - ($nf - 1) / 2.0) * ($l + 0.29)} }
-proc bar_y {y w side}   { expr {$y + $side * ($w / 2.0 + 0.2975)} }
-
+# GATE BARS
 # Joins the gate contacts of one end on metal 1. With tie set, the bar also reaches
 # down to strip 0, which shorts the gate to it (dummies and diode connections).
 proc gate_bar {x y w l nf side {tie -1}} {
@@ -67,36 +25,13 @@ proc gate_bar {x y w l nf side {tie -1}} {
         set xs [strip_x $x $l $nf $tie]
         set xa [expr {min($xa, $xs - 0.115)}]
         set xb [expr {max($xb, $xs + 0.115)}]
-        draw metal1 [expr {$xs - 0.115}] [expr {$y + $side * ($w / 2.0 - 0.1)}] \
+        rect metal1 [expr {$xs - 0.115}] [expr {$y + $side * ($w / 2.0 - 0.1)}] \
             [expr {$xs + 0.115}] $yb
     }
-    draw metal1 $xa [expr {$yb - 0.1375}] $xb [expr {$yb + 0.1375}]
+    rect metal1 $xa [expr {$yb - 0.1375}] $xb [expr {$yb + 0.1375}]
 }
 
-# Substrate or well tap ring on the outline, metal 1 and an m2 rail along one side.
-proc tap_ring {x0 y0 x1 y1 contact diffusion side} {
-    setbox $x0 $y0 $x1 $y1
-    sky130::guard_ring_draw $contact $diffusion
-    if {$side eq "bottom"} { set y $y0 } else { set y $y1 }
-    setbox [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
-    sky130::mcon_draw
-    hwire metal1 $y [expr {$x0 - 0.085}] [expr {$x1 + 0.085}]
-}
-
-# A tap strip inside a ring, along a centre line of zero width or height.
-proc tap_strip {xa ya xb yb contact diffusion} {
-    setbox [expr {$xa - 0.085}] [expr {$ya - 0.085}] [expr {$xb + 0.085}] [expr {$yb + 0.085}]
-    paint locali
-    if {$xb - $xa > $yb - $ya} {
-        setbox [expr {$xa + 0.3}] [expr {$ya - 0.085}] [expr {$xb - 0.3}] [expr {$yb + 0.085}]
-    } else {
-        setbox [expr {$xa - 0.085}] [expr {$ya + 0.3}] [expr {$xb + 0.085}] [expr {$yb - 0.3}]
-    }
-    paint $contact
-    setbox [expr {$xa - 0.085}] [expr {$ya - 0.085}] [expr {$xb + 0.085}] [expr {$yb + 0.085}]
-    paint $diffusion
-}
-
+# CHANNEL RUNS
 # Vertical metal-1 runs that enter the channel, kept for the spacing check at the end.
 set runs {}
 proc channel_run {net x ya yb} {
@@ -105,23 +40,22 @@ proc channel_run {net x ya yb} {
     lappend runs [list $net $x [expr {min($ya,$yb)}] [expr {max($ya,$yb)}]]
 }
 
-load hueptat_core -silent
-box values 0 0 0 0
+start_cell hueptat_core
 
 # DEFINITIONS
 set unit_fw [expr {double($unit_w) / $unit_nf}]
-set unit_def  [make_def nfet_01v8 w $unit_fw l $unit_l nf $unit_nf guard 0]
-set ndum_def  [make_def nfet_01v8 w $unit_fw l $unit_l nf $dummy_nf guard 0]
+set unit_def  [device sky130_fd_pr__nfet_01v8 w $unit_fw l $unit_l nf $unit_nf guard 0]
+set ndum_def  [device sky130_fd_pr__nfet_01v8 w $unit_fw l $unit_l nf $dummy_nf guard 0]
 set nb_fw [expr {double($nb_w) / $nb_nf}]
-set nb_def    [make_def nfet_01v8 w $nb_fw l $nb_l nf $nb_nf guard 0]
-set mirror_def [make_def pfet_01v8_lvt w $mirror_w l $mirror_l nf 1 guard 0]
-set casc_def  [make_def pfet_01v8_lvt w $casc_w l $casc_l nf 1 guard 0]
-set pb_def    [make_def pfet_01v8_lvt w $pb_w l $pb_l nf 1 guard 0]
-set nsw_def   [make_def nfet_01v8 w $sw_w l $sw_l nf 1 guard 0]
-set psw_def   [make_def pfet_01v8 w $sw_w l $sw_l nf 1 guard 0]
+set nb_def    [device sky130_fd_pr__nfet_01v8 w $nb_fw l $nb_l nf $nb_nf guard 0]
+set mirror_def [device sky130_fd_pr__pfet_01v8_lvt w $mirror_w l $mirror_l nf 1 guard 0]
+set casc_def  [device sky130_fd_pr__pfet_01v8_lvt w $casc_w l $casc_l nf 1 guard 0]
+set pb_def    [device sky130_fd_pr__pfet_01v8_lvt w $pb_w l $pb_l nf 1 guard 0]
+set nsw_def   [device sky130_fd_pr__nfet_01v8 w $sw_w l $sw_l nf 1 guard 0]
+set psw_def   [device sky130_fd_pr__pfet_01v8 w $sw_w l $sw_l nf 1 guard 0]
 set seg_count [expr {$r1_segments + $rc_segments + 2}]
-set res_def   [make_def res_high_po_0p69 l $seg_l nx $seg_count guard 0]
-set mim_def   [make_def cap_mim_m3_1 w $mim_side l $mim_side wmax 0 lmax 0]
+set res_def   [device sky130_fd_pr__res_high_po_0p69 l $seg_l nx $seg_count guard 0]
+set mim_def   [device sky130_fd_pr__cap_mim_m3_1 w $mim_side l $mim_side wmax 0 lmax 0]
 
 # NMOS ARRAY
 # Rows 0 to 2 hold the 3 x 3 common-centroid array with MN0 in the middle, row 3 holds
@@ -240,9 +174,9 @@ foreach {name x} [list MSC $x_msc MSB $x_msb] {
     put $nsw_def $name $x $y3_ss
     via1 [strip_x $x $sw_l 1 0] $y3_ss
     set xd [strip_x $x $sw_l 1 1]
-    draw metal1 [expr {$xd - 0.115}] [expr {$y3_ss - 0.115}] [expr {$xd + 0.65}] [expr {$y3_ss + 0.115}]
+    rect metal1 [expr {$xd - 0.115}] [expr {$y3_ss - 0.115}] [expr {$xd + 0.65}] [expr {$y3_ss + 0.115}]
     set yg [bar_y $y3_ss $sw_w 1]
-    draw metal1 [expr {$x - 0.115}] [expr {$yg - 0.1}] [expr {$x + 0.115}] $y_sleep
+    rect metal1 [expr {$x - 0.115}] [expr {$yg - 0.1}] [expr {$x + 0.115}] $y_sleep
     via1 $x $y_sleep
 }
 set x_c_sw [expr {[strip_x $x_msc $sw_l 1 1] + 0.5}]
@@ -309,7 +243,7 @@ proc strap_a {p q y} {
 proc strap_c {p q y} {
     global res_yc pad_mid
     set y_pad [expr {$y > $res_yc ? $res_yc + $pad_mid : $res_yc - $pad_mid}]
-    foreach s [list $p $q] { draw metal1 [expr {[seg_x $s] - 0.295}] $y_pad [expr {[seg_x $s] + 0.295}] $y }
+    foreach s [list $p $q] { rect metal1 [expr {[seg_x $s] - 0.295}] $y_pad [expr {[seg_x $s] + 0.295}] $y }
     hwire metal1 $y [expr {[seg_x $p] - 0.295}] [expr {[seg_x $q] + 0.295}]
 }
 
@@ -327,7 +261,7 @@ strap_a [lindex $a_desc 0] [lindex $c_pos end] $y_top_a
 
 # dummies, both ends on the ring
 foreach p [list 0 [expr {$seg_count - 1}]] {
-    draw metal1 [expr {[seg_x $p] - 0.295}] $r_bottom [expr {[seg_x $p] + 0.295}] [expr {$res_yc + $pad_out}]
+    rect metal1 [expr {[seg_x $p] - 0.295}] $r_bottom [expr {[seg_x $p] + 0.295}] [expr {$res_yc + $pad_out}]
 }
 
 # exits, on metal 2 across the top straps
@@ -433,7 +367,7 @@ set xs_sw [strip_x $x_sw $sw_l 1 0]
 set xd_sw [strip_x $x_sw $sw_l 1 1]
 set x_pg_sw [expr {$xd_sw + 0.5}]
 via1 $xs_sw $ym_vdd
-draw metal1 [expr {$xd_sw - 0.115}] [expr {$ym_vdd - 0.115}] [expr {$x_pg_sw + 0.15}] [expr {$ym_vdd + 0.115}]
+rect metal1 [expr {$xd_sw - 0.115}] [expr {$ym_vdd - 0.115}] [expr {$x_pg_sw + 0.15}] [expr {$ym_vdd + 0.115}]
 vwire metal1 $x_pg_sw $y_pg $ym_vdd
 via1 $x_pg_sw $y_pg
 via1 $xs_sw $y_pb
@@ -441,7 +375,7 @@ vwire metal2 $xs_sw $y_pb $p_top
 via1 $xs_sw $p_top
 via1 $xd_sw $y_pb
 vwire metal2 $xd_sw $y_pcasc $y_pb
-draw metal1 [expr {$x_sw - 0.115}] [bar_y $ym_vdd $sw_w 1] [expr {$x_sw + 0.115}] [bar_y $y_pb $sw_w -1]
+rect metal1 [expr {$x_sw - 0.115}] [bar_y $ym_vdd $sw_w 1] [expr {$x_sw + 0.115}] [bar_y $y_pb $sw_w -1]
 
 # PMOS tracks
 set first [expr {$x_p0 + $pitch}]
@@ -456,7 +390,7 @@ via1 $xp_c $yc_c
 via1 $xp_pd $yc_pd
 
 # well and tap ring, tied to vdd along the top
-draw nwell [expr {$xp_vdd - 1.7}] [expr {$p_bottom - 0.5}] [expr {$p_ring_x1 + 0.5}] [expr {$p_top + 0.5}]
+rect nwell [expr {$xp_vdd - 1.7}] [expr {$p_bottom - 0.5}] [expr {$p_ring_x1 + 0.5}] [expr {$p_top + 0.5}]
 tap_ring [expr {$xp_vdd - 1.2}] $p_bottom $p_ring_x1 $p_top nsc nsd top
 hwire metal2 $p_top [expr {$xp_vdd - 1.2}] $p_ring_x1
 
@@ -485,27 +419,27 @@ put $mim_def CPG1 $x_ml $y_mim 1
 put $mim_def CPG2 $x_mr $y_mim
 
 set plate_in [expr {$mim_side / 2.0 + 0.5}]
-draw metal4 [expr {$x_ml + $plate_in - 1.0}] [expr {$y_mim - 5}] [expr {$x_mr - $plate_in + 1.0}] [expr {$y_mim + 5}]
-draw metal4 [expr {$x_mid - 0.5}] [expr {$y_pg - 0.3}] [expr {$x_mid + 0.5}] $y_mim
+rect metal4 [expr {$x_ml + $plate_in - 1.0}] [expr {$y_mim - 5}] [expr {$x_mr - $plate_in + 1.0}] [expr {$y_mim + 5}]
+rect metal4 [expr {$x_mid - 0.5}] [expr {$y_pg - 0.3}] [expr {$x_mid + 0.5}] $y_mim
 via3 $x_mid $y_pg
 via2 $x_mid $y_pg
 hwire metal2 $y_pg [expr {min($x_mid - 0.5, $xp_pg)}] [expr {max($x_mid + 0.5, $xp_pg)}]
-draw metal3 [expr {$x_mid - 0.5}] [expr {$y_pg - 0.3}] [expr {$x_mid + 0.5}] [expr {$y_pg + 0.3}]
+rect metal3 [expr {$x_mid - 0.5}] [expr {$y_pg - 0.3}] [expr {$x_mid + 0.5}] [expr {$y_pg + 0.3}]
 
 # Each bottom plate reaches vdd through an m3 tab beside it, to keep via2 out from under capm.
 set x_tab_l [expr {$x_ml - $mim_half - 1.0}]
 set x_tab_r [expr {$x_mr + $mim_half + 1.0}]
 set y_tab_top [expr {$y_mim - $mim_side / 2.0 + 1.0}]
-draw metal3 $x_tab_l [expr {$ym_vdd - 0.2}] [expr {$x_ml - $mim_half + 0.4}] $y_tab_top
-draw metal3 [expr {$x_mr + $mim_half - 0.4}] [expr {$ym_vdd - 0.2}] $x_tab_r $y_tab_top
+rect metal3 $x_tab_l [expr {$ym_vdd - 0.2}] [expr {$x_ml - $mim_half + 0.4}] $y_tab_top
+rect metal3 [expr {$x_mr + $mim_half - 0.4}] [expr {$ym_vdd - 0.2}] $x_tab_r $y_tab_top
 hwire metal2 $ym_vdd [expr {$x_tab_l - 0.2}] [expr {$x_tab_r + 0.2}]
 via2 [expr {$x_tab_l + 0.2}] $ym_vdd
 via2 [expr {$x_tab_r - 0.2}] $ym_vdd
 
 # A tab can land among the mirror's via1 pads on the vdd track. A metal-2 pad under the
 # whole tab keeps the via pads from leaving notches narrower than 0.14 um.
-draw metal2 $x_tab_l [expr {$ym_vdd - 0.25}] [expr {$x_ml - $mim_half + 0.4}] [expr {$ym_vdd + 0.25}]
-draw metal2 [expr {$x_mr + $mim_half - 0.4}] [expr {$ym_vdd - 0.25}] $x_tab_r [expr {$ym_vdd + 0.25}]
+rect metal2 $x_tab_l [expr {$ym_vdd - 0.25}] [expr {$x_ml - $mim_half + 0.4}] [expr {$ym_vdd + 0.25}]
+rect metal2 [expr {$x_mr + $mim_half - 0.4}] [expr {$ym_vdd - 0.25}] $x_tab_r [expr {$ym_vdd + 0.25}]
 
 # CHANNEL
 # Horizontal metal-2 tracks between the NMOS and resistor arrays below and the PMOS block
@@ -574,11 +508,6 @@ hwire metal2 $y_sleep [expr {$x_msc - 0.15}] $res_x1
 hwire metal2 $y_awake [expr {$x_sw - 0.15}] $res_x1
 
 # PORTS
-proc port_label {name layer x y index} {
-    setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    label $name FreeSans 0.2um 0 0 0 center $layer
-    port make $index
-}
 port_label vdd metal1 [expr {$xp_vdd - 0.6}] $p_top 1
 port_label vss metal1 [expr {$n_x0 + 1.0}] $n_bottom 2
 port_label pgate metal2 [lindex [dict get $extent pgate] 0] [dict get $track_y pgate] 3
@@ -587,6 +516,4 @@ port_label pdiode metal2 [lindex [dict get $extent pdiode] 0] [dict get $track_y
 port_label awake metal2 [expr {$res_x1 - 0.3}] $y_awake 6
 port_label sleep metal2 [expr {$res_x1 - 0.3}] $y_sleep 7
 
-select top cell
-gds write hueptat_core
-quit -noprompt
+finish_cell hueptat_core

@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] primitives.tcl]
+
 # DEVICE SIZES
 set mps_w 2;     set mps_l 4       ;# sense copy, one core mirror unit
 set mcs_w 28;    set mcs_l 4       ;# sense cascode
@@ -16,67 +18,14 @@ set cap_w 10;    set cap_l 10
 set gap 0.6       ;# between neighbouring guard rings
 set pitch 3.0     ;# logic rows
 
-# Start from an empty cell. A hueptat_startup.mag left in the folder would be loaded and
-# drawn over.
-file delete -force hueptat_startup.mag
-load hueptat_startup
-box 0 0 0 0
+start_cell hueptat_startup
+
+# square via pads
+via_pads 1 0.32 0.32
+via_pads 2 0.4 0.5
+via_pads 3 0.5 0.4
 
 # HELPERS
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1,$x2)}]um [expr {min($y1,$y2)}]um \
-        [expr {max($x1,$x2)}]um [expr {max($y1,$y2)}]um
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
-    rect m2 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
-    rect m3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
-    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-}
-
-proc via3 {x y} {
-    rect m3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
-    rect m4 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
-    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
-}
-
-# Horizontal or vertical wire of the given width along a centre line.
-proc wire {layer width x1 y1 x2 y2} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {min($x1,$x2)-$h}] [expr {min($y1,$y2)-$h}] \
-        [expr {max($x1,$x2)+$h}] [expr {max($y1,$y2)+$h}]
-}
-
-# Generate a device and move it so that its centre lies at (x, y). The generated
-# cells are symmetric about their origin while both gate contacts are drawn.
-proc place {name type x y args} {
-    box 0 0 0 0
-    set p [sky130::${type}_defaults]
-    foreach {key value} $args { dict set p $key $value }
-    magic::gencell sky130::$type $name {*}$p
-    select cell $name
-    set bb [box values]
-    set w [magic::i2u [expr {[lindex $bb 2] - [lindex $bb 0]}]]
-    set h [magic::i2u [expr {[lindex $bb 3] - [lindex $bb 1]}]]
-    move to [expr {$x - $w/2.0}]um [expr {$y - $h/2.0}]um
-    select clear
-}
-
-# Terminal offsets of a one-finger device with guard ring
-proc sd {l} { expr {$l/2.0 + 0.145} }                     ;# drain or source strip centre
-proc ring_x {l} { expr {$l/2.0 + 0.8} }                   ;# outer edge of the tap ring
-proc ring_n {w} { expr {$w/2.0 + 0.87} }
-proc ring_p {w} { expr {$w/2.0 + 0.915} }
-proc gate_n {w} { expr {$w/2.0 + 0.275} }                 ;# gate contact strip centre
-proc gate_p {w} { expr {$w/2.0 + 0.32} }
-
 # Bridge from a left source strip to the metal of the left ring side.
 proc tie_left {x y l} {
     rect m1 [expr {$x - [ring_x $l] - 0.03}] [expr {$y-0.115}] \
@@ -452,23 +401,13 @@ via2 [expr {-$rx+0.085}] $y_cap
 via1 [expr {-$rx+0.085}] $y_cap
 
 # PORTS
-proc pin {name layer x y n} {
-    box values [expr {$x-0.1}]um [expr {$y-0.1}]um [expr {$x+0.1}]um [expr {$y+0.1}]um
-    label $name FreeSans 0.2um 0 0 0 center $layer
-    port make $n
-}
-pin vdd metal2 5.0 $vdd_y 1
-pin vss metal1 5.0 $rail_y 2
-pin pgate metal2 [expr {$px+2}] $pgate_y 3
-pin pcasc metal2 [expr {$px+2}] $pcasc_y 4
-pin ok metal3 $ok_x [expr {($y_i2n+$y_i2p)/2.0}] 5
-pin en metal3 $en_x [expr {$rail_bottom+0.3}] 6
-pin awake metal3 $awake_x [expr {$rail_bottom+0.3}] 7
-pin sleep metal3 $sleep_x [expr {$rail_bottom+0.3}] 8
+port_label vdd metal2 5.0 $vdd_y 1
+port_label vss metal1 5.0 $rail_y 2
+port_label pgate metal2 [expr {$px+2}] $pgate_y 3
+port_label pcasc metal2 [expr {$px+2}] $pcasc_y 4
+port_label ok metal3 $ok_x [expr {($y_i2n+$y_i2p)/2.0}] 5
+port_label en metal3 $en_x [expr {$rail_bottom+0.3}] 6
+port_label awake metal3 $awake_x [expr {$rail_bottom+0.3}] 7
+port_label sleep metal3 $sleep_x [expr {$rail_bottom+0.3}] 8
 
-select top cell
-drc catchup
-puts "DRC count: [drc list count total]"
-foreach {why boxes} [drc listall why] { puts "DRC: $why ([llength $boxes]) [lrange $boxes 0 2]" }
-gds write hueptat_startup
-quit -noprompt
+finish_cell hueptat_startup

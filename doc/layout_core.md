@@ -2,6 +2,8 @@
 
 The core is drawn by `layout/hueptat_core.tcl` with Magic's sky130 device generators and wired by hand on metal 1 and metal 2. `make build/layout/hueptat_core.gds` writes the GDS, and `make plots` writes `doc/hueptat_core.png` from it.
 
+Every cell script sources `layout/primitives.tcl`, which holds the drawing primitives they share: boxes on the 5 nm grid, wires, vias, generated devices with one definition for each size, tap rings and strips, and port labels. It chooses no device, size or route. A script starts its cell with `start_cell` and writes the GDS with `finish_cell`, which also prints Magic's DRC count.
+
 ![hueptat_core](hueptat_core.png)
 
 ## Ports
@@ -42,7 +44,7 @@ Tap rows between the NMOS rows and tap columns between the PMOS columns keep eve
 
 # hueptat_startup layout
 
-The start-up is drawn by `layout/hueptat_startup.tcl` in the same way, with every device in its own guard ring. `make plots` writes `doc/hueptat_startup.png`.
+The start-up is drawn by `layout/hueptat_startup.tcl` in the same way, with every device in its own guard ring. Its vias have square pads (`via_pads`), where the core's take the kit's enclosures. `make plots` writes `doc/hueptat_startup.png`.
 
 ![hueptat_startup](hueptat_startup.png)
 
