@@ -11,7 +11,6 @@ SEGMENT = (0.69, 20)         # res_high_po unit segment, shared with R1 in the c
 CASCODE = (28, 4)            # same VSG as the W=4 L=1 cascode pcasc is set for, with far higher gain
 R2_SEGMENTS = 54
 R3_SEGMENTS = 54
-WIRE_LOAD = "5f"
 OFF_SWITCH = (0.42, 0.5)     # regular VT, 5 pA at fast_hot, 85 C against the 1.4 uA branch, empties its node in 0.15 us
 
 
@@ -79,15 +78,6 @@ def ports(names, kinds, x=-600, y=-200):
         rotation = "0 1" if kind == "ipin" else "0 0"
         lines.append(f"C {{devices/{kind}.sym}} {x} {y + 40 * i} {rotation} {{name=p{i + 1} lab={name}}}")
     return lines
-
-
-def wire_load(net, x, y):
-    return [
-        f"C {{devices/capa.sym}} {x} {y} 0 0 {{name=Cwire_{net} m=1 value={WIRE_LOAD} footprint=1206 device=\"wire estimate\"}}",
-        label(x, y - 30, net, right=True),
-        label(x, y + 30, "vss", right=True),
-        f"T {{wire estimate, dropped once drawn}} {x + 40} {y - 10} 0 0 0.2 0.2 {{}}",
-    ]
 
 
 def mirror(out, tag, count, x0, unit_reason, cascode_reason):
@@ -159,7 +149,6 @@ ref += [
     label(720, -230, "emitter", right=True),
     "T {large pnp, VEB 0.68 V at 1 uA and smaller mismatch} 790 -210 0 0 0.2 0.2 {}",
 ]
-ref += wire_load("vbg", 700, -60)
 ref += switch("MSR", 1300, -60, "vbg", "holds vbg at vss while off, where Q1 alone would leave it near 0.45 V")
 schematic("hueptat_refbranch", ["vss", "vbg", "sleep"], ["iopin", "iopin", "ipin"], ref)
 symbol("hueptat_refbranch", [("vss", "inout", -1), ("vbg", "inout", 1), ("sleep", "in", -1)])
@@ -167,7 +156,6 @@ symbol("hueptat_refbranch", [("vss", "inout", -1), ("vbg", "inout", 1), ("sleep"
 # PTAT BRANCH
 ptat = resistor_string("R3", "vp", "vss", R3_SEGMENTS, 0, 200)
 ptat.append(f"T {{R3, {R3_SEGMENTS} segments, 0.54 V at 27 C}} 0 120 0 0 0.25 0.25 {{}}")
-ptat += wire_load("vp", 700, -60)
 ptat += switch("MSV", 1300, -60, "vp", "holds vp at vss while off")
 schematic("hueptat_ptatbranch", ["vss", "vp", "sleep"], ["iopin", "iopin", "ipin"], ptat)
 symbol("hueptat_ptatbranch", [("vss", "inout", -1), ("vp", "inout", 1), ("sleep", "in", -1)])
