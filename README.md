@@ -96,8 +96,8 @@ The project needs these tools on the path: ngspice, xschem, Magic, GNU make, pyt
 | hueptat | vdd vss en vptat vref ok | top level, hand-written SPICE in `spice/hueptat.spice` |
 | hueptat_core | vdd vss pgate pcasc pdiode awake sleep | MN0, MN1 (8 units), MNc1, R1, Rc, MP0 (3 units) and MP1 with cascodes, pcasc bias, 7.8 pF on pgate, off switches on pgate, pcasc, c and b; drawn in `layout/hueptat_core.tcl` |
 | hueptat_startup | vdd vss pgate pcasc ok en awake sleep | cascoded sense copy, reference-chain pull-down, kick on pgate and pcasc with its series switch, a second copy against a pull-down four times stronger that drives `ok` through two inverters, and the en receiver with its weak pull-down; drawn in `layout/hueptat_startup.tcl` |
-| hueptat_refbranch | vdd vss pgate pcasc vbg sleep | three cascoded units, R2 (54 segments), Q1 pnp_05v5_W3p40L3p40, vbg switch |
-| hueptat_ptatbranch | vdd vss pgate pcasc vp sleep | three cascoded units, R3 (54 segments), vp switch |
+| hueptat_refbranch | vss vbg sleep | R2 (54 segments), Q1 pnp_05v5_W3p40L3p40, vbg switch; drawn in `layout/hueptat_refbranch.tcl` |
+| hueptat_ptatbranch | vss vp sleep | R3 (54 segments), vp switch; drawn in `layout/hueptat_ptatbranch.tcl` |
 | hueptat_buf_ptat | vdd vss pgate in fb out sleep charging filtering | two-stage Miller buffer, pfet_01v8_lvt input pair, 8 pF input filter, off switches |
 | hueptat_buf_ref | vdd vss pgate in fb out awake sleep charging filtering | two-stage Miller buffer, nfet_01v8 input pair, 8 pF input filter, off switches |
 | hueptat_filter_timer | vdd vss sleep charging filtering | holds both filters on their buffer outputs until 10.5 to 13 us after en rises |

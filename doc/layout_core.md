@@ -68,3 +68,36 @@ The left column holds the reference chain (MNR1..MNR10) with the pull-down diode
 The PMOS column (sense copy, sense cascode, ok copy) sits in the middle. The logic column at the right holds the inverters and the kick devices, with the nfet rings on a vss spine and the pfet rings on a vdd spine. The en receiver's nfets (MR1N, MR2N) and the two off switches MSS and MSO extend the logic column downwards. MR1P and MR2P sit in an n-well of their own beside MR1N and MR2N, so that each inverter's gate and drain wires run straight through to the trunks. MSK sits below the kick devices, with its source on its right ring side and its drain on a jumper that carries kicksrc up to both kick sources.
 
 Every net leaves the logic column on metal 2 to a metal-3 trunk. The en, sleep and awake trunks run down to the bottom edge. awake also crosses the PMOS column on metal 2 to the chain's gate spine. The cell is 2427 um2 (hueptat_startup.area_um2 of `signoff run signoff/hueptat_core.toml`, drawn layout), against 2006 um2 before the en pull-down was stacked under the chain.
+
+# Branch layouts
+
+The reference and PTAT branches are drawn by `layout/hueptat_refbranch.tcl` and `layout/hueptat_ptatbranch.tcl`. Their mirror units live in `hueptat_mirror`, so each branch holds only its resistor string, its off switch and, in the reference branch, Q1.
+
+![hueptat_refbranch](hueptat_refbranch.png)
+
+![hueptat_ptatbranch](hueptat_ptatbranch.png)
+
+## Ports
+
+| Cell | Port | Layer | Place |
+|---|---|---|---|
+| hueptat_refbranch | vss | metal 1 | bottom side of the substrate ring |
+| hueptat_refbranch | vbg | metal 2 | wire above the ring, from the switch drain to the top of segment 1 |
+| hueptat_refbranch | sleep | metal 1 | left edge, outside the ring |
+| hueptat_ptatbranch | vss | metal 1 | bottom side of the substrate ring |
+| hueptat_ptatbranch | vp | metal 2 | wire above the ring, from the switch drain to the top of segment 1 |
+| hueptat_ptatbranch | sleep | metal 1 | left edge, outside the ring |
+
+## Floorplan
+
+Each resistor is one generator array of 56 res_high_po segments (W = 0.69, L = 20), the same unit as R1 in the core. Segments 1 to 54 are strapped in series on metal 1 at alternate ends, and the two end segments are dummies with both ends on the ring. The output leaves from the top of segment 1. In the reference branch the top of segment 54 rises to metal 2 and runs to Q1's emitter, and in the PTAT branch it is strapped to the dummy beside it.
+
+Q1 (pnp_05v5_W3p40L3p40) is the kit's fixed cell, placed right of the array. A strip of local interconnect ties its base ring to its collector ring, which is a substrate tap, so both sit on vss as in the schematic. The off switch (W = 0.42, L = 0.5) sits left of the array. Its source runs down to the ring on metal 1 and its drain rises on metal 2 to the output wire.
+
+One substrate ring encloses each cell and is tied to vss on metal 1 along the bottom. The reference branch is 2457 um2 and the PTAT branch 2185 um2 (area_um2 of `signoff run signoff/hueptat_core.toml --only drc,lvs`, drawn layout).
+
+## Branch row
+
+`bench/branch_dc.spice` feeds 1 uA into each extracted branch and prints R2 against R3 and Q1's VEB. Its rows in `signoff/hueptat_core.toml` hold the ratio within 0.5% of 1, which a missed or shorted segment (1.9%) breaks, and VEB within 0.5 to 0.85 V. At typical, slow_cold and fast_hot the ratio reads 1.000 and VEB 0.680, 0.807 and 0.560 V (`signoff sim signoff/hueptat_core.toml branch_dc`, extracted branches).
+
+With both branches extracted, `tempco` and `line` at typical give the same DC figures as with the branches' schematics (temp_error_c 0.763 C, vptat_span_mv 230.8, vref_drift_ppm_k 19.4, vref_line 1.15 mV at 85 C), because the extracted segments equal the schematic's and extraction adds only capacitance. The core and mirror were simulated from their schematics in that run.
