@@ -21,12 +21,6 @@ WHOLE_NODES = ["vptat", "vref", "core", "vp", "vbg", "veb"]
 PARAM_PREFIX = {"core": "CORE", "ptat_gain": "PTAT_GAIN", "ref_gain": "REF_GAIN",
                 "veb": "VEB", "ptat_offset": "PTAT_OFFSET", "ref_offset": "REF_OFFSET"}
 
-# Levels that vp and vbg take at the typical corner, which the buffers' bench sources follow
-PTAT_INPUT_27 = 0.545
-PTAT_INPUT_SLOPE = 1.845e-3
-REF_INPUT = 1.2257
-SOURCE_RESISTANCE = "535k"   # R3 and R2, 54 segments each
-
 # Wake-up run: en rises at WAKE_START_US, and every node must hold within WAKE_BAND_V of
 # its final value over the last WAKE_HOLD_US of the run.
 WAKE_START_US = 10.0
@@ -80,16 +74,30 @@ xptatbranch 0 vp sleep hueptat_ptatbranch
 xtimer vdd 0 sleep charging filtering hueptat_filter_timer
 """
 
-BLOCKS = CORE_AND_BRANCHES + """
-* BUFFERS
-* Each input follows its branch's typical level over temperature through the branch's
-* own resistance, so the buffer sees the product's input level and no branch node.
-bsource_ptat source_ptat 0 V = {ptat_27} + {ptat_slope} * (temper - 27)
-rsource_ptat source_ptat in_ptat {resistance}
-bsource_ref source_ref 0 V = {ref_level}
-rsource_ref source_ref in_ref {resistance}
-xbufptat vdd 0 pgate in_ptat vptat vptat sleep charging filtering hueptat_buf_ptat
-xbufref vdd 0 pgate in_ref vref vref awake sleep charging filtering hueptat_buf_ref
+# Each term comes from a circuit of its own: the core alone, and each branch with its
+# buffer on a core copy of its own. A fault in one block then reaches the model through
+# that block's run alone, and the buffers see the corner's own branch levels.
+BLOCKS = """* CORE ALONE
+* The branch units of its mirror drain into vdd.
+xcore vdd 0 pgate pcasc pgate c awake sleep hueptat_core
+xmirror vdd pgate pcasc c pgate vdd vdd hueptat_mirror
+xstartup vdd 0 pgate pcasc ok en awake sleep hueptat_startup
+
+* REFERENCE BRANCH AND BUFFER ON A CORE COPY
+xcore_ref vdd 0 pgate_ref pcasc_ref pgate_ref c_ref awake_ref sleep_ref hueptat_core
+xmirror_ref vdd pgate_ref pcasc_ref c_ref pgate_ref vbg vdd hueptat_mirror
+xstartup_ref vdd 0 pgate_ref pcasc_ref ok_ref en awake_ref sleep_ref hueptat_startup
+xrefbranch 0 vbg sleep_ref hueptat_refbranch
+xtimer_ref vdd 0 sleep_ref charging_ref filtering_ref hueptat_filter_timer
+xbufref vdd 0 pgate_ref vbg vref vref awake_ref sleep_ref charging_ref filtering_ref hueptat_buf_ref
+
+* PTAT BRANCH AND BUFFER ON A CORE COPY
+xcore_ptat vdd 0 pgate_ptat pcasc_ptat pgate_ptat c_ptat awake_ptat sleep_ptat hueptat_core
+xmirror_ptat vdd pgate_ptat pcasc_ptat c_ptat pgate_ptat vdd vp hueptat_mirror
+xstartup_ptat vdd 0 pgate_ptat pcasc_ptat ok_ptat en awake_ptat sleep_ptat hueptat_startup
+xptatbranch 0 vp sleep_ptat hueptat_ptatbranch
+xtimer_ptat vdd 0 sleep_ptat charging_ptat filtering_ptat hueptat_filter_timer
+xbufptat vdd 0 pgate_ptat vp vptat vptat sleep_ptat charging_ptat filtering_ptat hueptat_buf_ptat
 
 """
 
@@ -108,7 +116,7 @@ BLOCKS_DECK = """* Hueptat model characterisation of the core, branches and buff
 
 .control
 set num_threads=1
-save xcore.a xcore.b vp vbg xrefbranch.emitter vptat vref in_ptat in_ref
+save xcore.a xcore.b xcore_ref.a xcore_ref.b xcore_ptat.a xcore_ptat.b vp vbg xrefbranch.emitter vptat vref
 {sweeps}
 .endc
 .end
@@ -118,11 +126,11 @@ SWEEP = """
 alter vsupply dc = {vdd}
 dc temp -40 85 {step}
 let core = v(xcore.a) - v(xcore.b)
-let ptat_gain = v(vp) / core
-let ref_gain = (v(vbg) - v(xrefbranch.emitter)) / core
+let ptat_gain = v(vp) / (v(xcore_ptat.a) - v(xcore_ptat.b))
+let ref_gain = (v(vbg) - v(xrefbranch.emitter)) / (v(xcore_ref.a) - v(xcore_ref.b))
 let veb = v(xrefbranch.emitter)
-let ptat_offset = v(vptat) - v(in_ptat)
-let ref_offset = v(vref) - v(in_ref)
+let ptat_offset = v(vptat) - v(vp)
+let ref_offset = v(vref) - v(vbg)
 wrdata {output} core ptat_gain ref_gain veb ptat_offset ref_offset
 """
 
@@ -179,8 +187,6 @@ def blocks_deck(header, netlist, vdd0):
     for index, vdd in enumerate(other_supplies(vdd0), 1):
         sweeps += SWEEP.format(vdd=vdd, step=25, output=f"blocks_supply_{index}.dat")
     return BLOCKS_DECK.format(header=header, netlist=netlist, root=ROOT, vdd="{vdd}", enable="{vdd}",
-                              ptat_27=PTAT_INPUT_27, ptat_slope=PTAT_INPUT_SLOPE,
-                              ref_level=REF_INPUT, resistance=SOURCE_RESISTANCE,
                               sweeps=sweeps)
 
 
@@ -381,6 +387,16 @@ def main():
     print(f"vptat_error_temp_c = {vptat_at:.0f}")
     print(f"vref_error_mv = {1e3 * vref_error:.4f}")
     print(f"vref_error_temp_c = {vref_at:.0f}")
+
+    # A figure that the model does not hold by construction: the two-point error of the
+    # ratio, which the transistors' own curvature sets.
+    model_trim, model_trim_at = fit.two_point_error(temps, model["vptat"], model["vref"])
+    transistor_trim, transistor_trim_at = fit.two_point_error(temps, whole["vptat"], whole["vref"])
+    print(f"trim_error_diff_c = {model_trim - transistor_trim:.4f}")
+    print(f"model_trim_error_c = {model_trim:.4f}")
+    print(f"model_trim_error_temp_c = {model_trim_at:.0f}")
+    print(f"transistor_trim_error_c = {transistor_trim:.4f}")
+    print(f"transistor_trim_error_temp_c = {transistor_trim_at:.0f}")
 
     # BLOCK TERMS AGAINST THE SAME NODES OF THE WHOLE CIRCUIT
     for name, scale, unit in (("core", 1e6, "uv"), ("vp", 1e3, "mv"), ("vbg", 1e3, "mv"), ("veb", 1e3, "mv")):

@@ -224,6 +224,23 @@ def trimmed_errors(temps, ratios, trim_low, trim_high, t_low=-20.0, t_high=70.0)
     return [t_low + (ratio - trim_low) * gain - temp for temp, ratio in zip(temps, ratios)]
 
 
+def two_point_error(temps, vptat, vref, t_low=-20.0, t_high=70.0):
+    """Largest |reading - T| of the VPTAT/VREF ratio trimmed at t_low and t_high, and the
+    temperature where it falls; both trim temperatures must be points of the sweep."""
+    if not temps or len(temps) != len(vptat) or len(temps) != len(vref):
+        raise FitError("temperatures, VPTAT and VREF differ in length or are empty")
+    for temp in (t_low, t_high):
+        if temp not in temps:
+            raise FitError(f"the sweep has no point at the trim temperature {temp:g} C")
+    if any(value <= 0 or not math.isfinite(value) for value in vref):
+        raise FitError("VREF is not positive and finite at every point")
+    ratios = [p / r for p, r in zip(vptat, vref)]
+    low = ratios[temps.index(t_low)]
+    high = ratios[temps.index(t_high)]
+    errors = trimmed_errors(temps, ratios, low, high, t_low, t_high)
+    return worst_error(temps, errors, [0.0] * len(errors))
+
+
 def adc_code(vptat, vref, bits=12):
     """Code of an ideal converter with VREF as its reference, truncating and clamped."""
     full = 2 ** bits

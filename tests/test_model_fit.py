@@ -419,6 +419,56 @@ def test_trim_needs_distinct_points():
         fit.trimmed_errors([27.0, 28.0], [0.45], 0.42, 0.51)
 
 
+def bowed_outputs(bow, temps):
+    """VPTAT of 1.8 mV/K with a bow of bow * (T + 20)(T - 70) volts, and a flat VREF."""
+    vptat = [1.8e-3 * (t + 273.15) + bow * (t + 20) * (t - 70) for t in temps]
+    return vptat, [1.2] * len(temps)
+
+
+def test_two_point_error_of_a_known_bow():
+    temps = [float(t) for t in range(-40, 86)]
+    vptat, vref = bowed_outputs(1e-7, temps)
+    worst, at = fit.two_point_error(temps, vptat, vref)
+    # The bow reads as bow * (T + 20)(T - 70) / 1.8 mV/K, largest at -40 C (2200 against
+    # -2025 at 25 C and 1575 at 85 C).
+    assert worst == pytest.approx(2200e-7 / 1.8e-3, rel=1e-6)
+    assert at == -40.0
+
+
+def test_two_point_error_ignores_the_sign_and_order():
+    temps = [float(t) for t in range(-40, 86)]
+    vptat, vref = bowed_outputs(-1e-7, temps)
+    worst, at = fit.two_point_error(temps, vptat, vref)
+    assert worst == pytest.approx(2200e-7 / 1.8e-3, rel=1e-6)
+    assert at == -40.0
+    backwards, at_backwards = fit.two_point_error(temps[::-1], vptat[::-1], vref[::-1])
+    assert backwards == pytest.approx(worst, rel=1e-9)
+    assert at_backwards == -40.0
+
+
+def test_two_point_error_follows_the_larger_end():
+    temps = [-40.0, -20.0, 70.0, 85.0]
+    vref = [1.0] * 4
+    # 1000 C per unit ratio: 1 C low at -40 and 3 C high at 85, then 3 C low and 1 C high
+    worst, at = fit.two_point_error(temps, [0.399, 0.42, 0.51, 0.528], vref)
+    assert (worst, at) == (pytest.approx(3.0), 85.0)
+    worst, at = fit.two_point_error(temps, [0.397, 0.42, 0.51, 0.526], vref)
+    assert (worst, at) == (pytest.approx(3.0), -40.0)
+
+
+def test_two_point_error_refuses_bad_sweeps():
+    temps = [float(t) for t in range(-40, 86)]
+    vptat, vref = bowed_outputs(1e-7, temps)
+    with pytest.raises(fit.FitError):
+        fit.two_point_error(temps[:50], vptat[:50], vref[:50])      # no 70 C point
+    with pytest.raises(fit.FitError):
+        fit.two_point_error(temps, vptat[:-1], vref)
+    with pytest.raises(fit.FitError):
+        fit.two_point_error(temps, vptat, [0.0] * len(temps))
+    with pytest.raises(fit.FitError):
+        fit.two_point_error([], [], [])
+
+
 def test_adc_code():
     assert fit.adc_code(0.545, 1.2257) == 1821
     assert fit.adc_code(1.2257 / 2, 1.2257) == 2048

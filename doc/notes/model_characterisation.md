@@ -15,27 +15,37 @@ Every term except VEB is a quadratic in t. Every term, VEB too, also carries a s
 
 ## Block runs
 
-One ngspice run holds the extracted core with its start-up, both branches on the core's pgate and pcasc, and both buffers biased from the same pgate. Each buffer takes its input from a bench source through 535 kOhm (the resistance of R3 and R2), and drives its ADC load with the switch open and its output tied to fb, as in the product. The VPTAT buffer's source follows 0.545 V + 1.845 mV/K·(T - 27 C), and the VREF buffer's source stays at 1.2257 V, the typical levels of vp and vbg. The run sweeps `.dc temp -40 85 5` at the corner's supply and `.dc temp -40 85 25` at the other two of 1.62, 1.8 and 1.98 V. A second run sweeps the whole `hueptat` with both ADC loads over `.dc temp -40 85 1` at the corner's supply. Both runs use tempco's tolerances (reltol 1e-6, vntol 1e-9) and run side by side, one thread each. Icarus then sweeps the model with the fitted parameters.
+The block run holds three circuits that share only the supply and `en`, so that no term is read from the nodes that it is later compared with:
+
+- The core alone, with its own mirror array and start-up. The branch units of that array drain into vdd. I0·R1 is read here.
+- The reference branch, its VREF buffer and a filter timer, biased by a core copy with its own mirror array and start-up. The array's PTAT units drain into vdd. g_r, VEB and offset_r are read here.
+- The PTAT branch, its VPTAT buffer and a filter timer on a third core copy, whose reference units drain into vdd. g_p and offset_p are read here.
+
+Each gain is taken over the I0·R1 of its own core copy, and each buffer takes its input from its own branch, so the offsets are read at the corner's own vp and vbg. Each buffer drives its ADC load with the switch open and its output tied to fb, as in the product. The run sweeps `.dc temp -40 85 5` at the corner's supply and `.dc temp -40 85 25` at the other two of 1.62, 1.8 and 1.98 V. A second run sweeps the whole `hueptat` with both ADC loads over `.dc temp -40 85 1` at the corner's supply. Both runs use tempco's tolerances (reltol 1e-6, vntol 1e-9) and run side by side, one thread each. Icarus then sweeps the model with the fitted parameters.
 
 ngspice rebuilds every temperature point of these sweeps by gmin stepping, as in tempco. Looser tolerances and a larger itl2 did not change that, so the whole-circuit sweep takes about 60 s and the bench about 72 s a corner.
 
 ## Results
 
-From `signoff sim signoff/hueptat.toml model --corner C`, with the core and start-up extracted and the branches and buffers as schematics. The runs were repeated by `make model-records` with the same figures.
+From `signoff sim signoff/hueptat.toml model --corner C` with the core's `[[cell]]` entry left out, so the start-up and both branches were extracted and the core, mirror array and buffers were schematics. The core's layout does not yet draw the core's new c port.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| vptat_error_mv (row model_vptat, at most 2 mV) | 0.128 | 0.120 | 0.136 |
+| vptat_error_mv (row model_vptat, at most 2 mV) | 0.127 | 0.120 | 0.134 |
 | Temperature of the largest error | -40 C | -40 C | -40 C |
 | vref_error_mv | 0.127 | 0.124 | 0.135 |
-| model_slope_uv_k (transistors) | 1847.1 (1845.6) | 1847.4 (1846.0) | 1847.1 (1845.6) |
-| model_vref_v at 27 C (transistors) | 1.22569 (1.22572) | 1.22482 (1.22485) | 1.22688 (1.22691) |
-| I0·R1 at 27 C | 121.48 mV | 121.09 mV | 121.95 mV |
-| I0·R1 slope | 413.3 uV/K | 413.2 uV/K | 413.4 uV/K |
+| Two-point error, model (transistors) | 0.696 C (0.763 C) | 0.684 C (0.746 C) | 0.725 C (0.795 C) |
+| trim_error_diff_c (row model_trim_error, within 0.2 C) | -0.067 | -0.062 | -0.070 |
+| model_slope_uv_k (transistors) | 1848.0 (1846.5) | 1848.3 (1846.8) | 1848.1 (1846.5) |
+| model_vref_v at 27 C (transistors) | 1.2260 (1.2260) | 1.2251 (1.2251) | 1.2272 (1.2272) |
+| I0·R1 at 27 C | 121.48 mV | 121.09 mV | 121.94 mV |
+| I0·R1 slope | 413.3 uV/K | 413.3 uV/K | 413.4 uV/K |
 | I0·R1 bow | 116 nV/K² | 109 nV/K² | 125 nV/K² |
-| g_p, g_r | 4.4988, 4.4902 | 4.4991, 4.4884 | 4.4985, 4.4907 |
+| g_p, g_r | 4.5012, 4.4926 | 4.5014, 4.4906 | 4.5010, 4.4932 |
 | VEB at 27 C, λ, η | 0.6800 V, 1.417 mV/K, 4.90 | 0.6811 V, 1.415 mV/K, 4.91 | 0.6790 V, 1.419 mV/K, 4.90 |
-| offset_p, offset_r at 27 C | -1.402, 0.245 mV | -1.389, 0.246 mV | -1.417, 0.247 mV |
+| offset_p, offset_r at 27 C | -1.402, 0.245 mV | -1.390, 0.246 mV | -1.414, 0.247 mV |
+
+Both sides of the two-point comparison trim the VPTAT/VREF ratio with a straight line through -20 and 70 C and take the largest error over -40 to 85 C in 1 C steps, at the corner's supply. The model reads 0.06 to 0.07 C less than the transistors, which is the quadratic's 0.12 to 0.13 mV shortfall on VPTAT at -40 C, where both errors peak.
 
 The largest error sits at -40 C at every corner, where the quadratic leaves 24 to 28 uV of I0·R1 unfitted, which g_p turns into 0.11 to 0.13 mV on VPTAT. The same node comparison (`core_node_error_uv`, `vp_node_error_mv`) shows that the core term carries nearly all of the error, and that the branch and buffer terms add less than 10 uV. A straight line for I0·R1, as the plan first had it, leaves 316 uV at typical, which is 1.4 mV on VPTAT.
 
@@ -50,4 +60,4 @@ The fitted supply terms were checked against whole-circuit sweeps at the other t
 ## Limits
 
 - The model has no mismatch and no noise. The reading noise is the `noise` bench's estimate from .noise.
-- The buffer offsets are read at the typical input levels. The VPTAT buffer's offset moves by about 1.3 mV per volt of input, which is below 10 uV for the corners' vp, and about 0.35 mV under the planted PTAT-branch fault (`doc/notes/model_fault_ptat_unit.md`).
+- The model is characterised from the same cells as the whole circuit, so a fault inside a cell (the mirror array's PTAT unit fault, `doc/notes/model_fault_ptat_unit.md`) moves the model and the transistors together. Only a fault between the blocks, in the top level, is outside the block runs.

@@ -1,19 +1,18 @@
-# Planted fault in the PTAT branch
+# Planted fault in the PTAT units of the mirror array
 
-The planted circuit fault for the model is `tests/faults/ptatbranch_unit_label.patch`. It renames the drain label of the third cascode in `xschem/hueptat_ptatbranch.sch` from vp to vbg, a net that the cell does not have. That unit then drives nothing, and R3 carries the current of two units instead of three.
+The planted circuit fault for the model is `tests/faults/mirror_ptat_unit_label.patch`. It renames the drain label of the third PTAT cascode in `xschem/hueptat_mirror.sch` from vp to vptat, a net that the cell does not have. That unit then drives nothing, and R3 carries the current of two units instead of three.
 
-We applied the patch to a copy of the worktree, ran `make netlist` there, and ran the model bench and tempco at each corner without mismatch samples (`signoff sim signoff/hueptat.toml BENCH --corner C --samples 0`). The core and start-up are extracted from their layouts, and the branches and buffers are schematics.
+We applied the patch to a copy of the worktree, ran `make netlist layout` there, and ran the model bench at typical (`signoff sim signoff/hueptat.toml model --corner typical`, with the core's `[[cell]]` entry left out, so the start-up and both branches were extracted and the core, mirror array and buffers were schematics).
 
-| Figure | Without the fault | With the fault | Corner |
-|---|---|---|---|
-| model.model_slope_uv_k | 1847.1 | 1230.4 | typical |
-| model.ptat_gain | 4.4988 | 3.0006 | typical |
-| model.model_vptat_v | 0.5451 | 0.3631 | typical |
-| model.vptat_error_mv | 0.128 | 0.476 | typical |
-| tempco.vptat_span_mv, 1.62 V | 230.7 | 153.2 | typical |
-| tempco.vptat_span_mv, 1.62 V | | 153.5 | slow_cold |
-| tempco.vptat_span_mv, 1.62 V | | 152.4 | fast_hot |
+| Figure | Without the fault | With the fault |
+|---|---|---|
+| model.model_slope_uv_k | 1848.0 | 1228.5 |
+| model.transistor_slope_uv_k | 1846.5 | 1227.4 |
+| model.ptat_gain | 4.5012 | 3.0022 |
+| model.model_vptat_v | 0.5454 | 0.3631 |
+| model.vptat_error_mv | 0.127 | 0.087 |
+| model.trim_error_diff_c | -0.067 | -0.070 |
 
-The fault's entry in `signoff/hueptat.toml` reruns the locked row vptat_span (at least 180 mV), which it misses by about 27 mV at every corner and both row supplies. The model itself still follows the faulted transistors, because it is characterised from the same faulted branch. Its figures move as the table shows, and the branch gain reads two thirds of its design value.
+The fault's entry in `signoff/hueptat.toml` reruns the locked row vptat_span (at least 180 mV), which the transistors miss with two units. The model's own figures move as the table shows, and the branch gain reads two thirds of its design value.
 
-The model's error grows from 0.13 to 0.48 mV under the fault. The buffer's bench source follows the typical vp over temperature, about 180 mV above the faulted vp, and the VPTAT buffer's offset moves by about 1.3 mV per volt of input level (tempco prints a buffer offset of -1.40 mV at typical and -1.64 mV with the fault).
+The model and the transistors move together. The PTAT branch is characterised on a core copy with its own mirror array, which carries the same faulted unit, so g_p falls to two thirds in the block run as it does in the whole circuit. The buffer now takes its input from that branch, so its offset is read at the faulted vp, and the model's error falls from 0.127 to 0.087 mV. Neither model_vptat nor model_trim_error fails under this fault. A fault that the block runs do not share, for example in the wiring of `spice/hueptat.spice` between the blocks, would move the transistors alone.
