@@ -6,7 +6,10 @@ module logic_tb;
   localparam real READY_NS = 64000.0;
   localparam real TRIM_COLD_C = -20.0;
   localparam real TRIM_HOT_C = 70.0;
+  localparam real ROOM_C = 27.0;
   localparam real LIMIT_C = 2.0;  // temperature error after the two-point trim
+  localparam real ONE_POINT_LIMIT_C = 3.0;  // after the one-point trim at 27 C
+  localparam int LATENCY = 4;  // rising edges from the words to their reading
   localparam int SEED = 20240;
   localparam real CLOCK_TO_OUTPUT_NS = 2.0;  // of the MCU register that drives enable
 
@@ -21,6 +24,7 @@ module logic_tb;
   logic [11:0] code = '0;
   logic [15:0] gain = '0;
   logic signed [15:0] offset = '0;
+  logic one_point = 1'b0;
   logic enable = 1'b0;
   logic ok = 1'b0;
   logic signed [15:0] temperature;
@@ -36,14 +40,16 @@ module logic_tb;
 
   always #(PERIOD_NS / 2) clk = ~clk;
 
+  `include "hueptat_trim_constants.svh"
+
   // BOOKKEEPING
   int failures = 0;
   int checks = 0;
   int high_saturated = 0;
-  int low_bound = 0;
-  real worst_error_c = 0.0;
-  real worst_error_at_c = 0.0;
-  real worst_error_vdd_v = 0.0;
+  int low_saturated = 0;
+  real worst_error_c[2] = '{0.0, 0.0};  // two-point, one-point
+  real worst_error_at_c[2] = '{0.0, 0.0};
+  real worst_error_vdd_v[2] = '{0.0, 0.0};
 
   task automatic fail(input string what);
     failures++;
@@ -51,10 +57,24 @@ module logic_tb;
   endtask
 
   // REFERENCE ARITHMETIC
-  // Computed in reals from the words, never from the logic's own expression.
-  function automatic real expected_reading(input real gain_word, input real code_word, input real offset_word);
+  // Computed in reals from the words and the datasheet's formula, never from the logic's own
+  // expression. Every product here is exact in a real.
+  function automatic real correction(input real code_word);
+    return real'(CURVATURE) * (code_word - real'(TRIM_CODE_COLD)) * (code_word - real'(TRIM_CODE_HOT))
+           / (2.0 ** CURVATURE_SHIFT);
+  endfunction
+
+  function automatic real unsaturated(input real gain_word, input real code_word, input real offset_word,
+                                      input logic mode);
+    real used_gain;
+    used_gain = mode ? real'(DESIGN_GAIN) : gain_word;
+    return $floor(used_gain * code_word / 4096.0) + offset_word + $floor(correction(code_word));
+  endfunction
+
+  function automatic real expected_reading(input real gain_word, input real code_word, input real offset_word,
+                                           input logic mode);
     real value;
-    value = $floor(gain_word * code_word / 4096.0) + offset_word;
+    value = unsaturated(gain_word, code_word, offset_word, mode);
     if (value > 32767.0) value = 32767.0;
     if (value < -32768.0) value = -32768.0;
     return value;
@@ -78,67 +98,83 @@ module logic_tb;
   endtask
 
   // ONE READING
-  // Inputs change on the falling edge, and the result is two rising edges later.
-  task automatic apply(input int code_word, input int gain_word, input int offset_word, output int reading);
+  // Inputs change on the falling edge, and the result is LATENCY rising edges later.
+  task automatic apply(input int code_word, input int gain_word, input int offset_word, input logic mode,
+                       output int reading);
     @(negedge clk);
     code = 12'(code_word);
     gain = 16'(gain_word);
     offset = 16'(offset_word);
-    repeat (2) @(posedge clk);
+    one_point = mode;
+    repeat (LATENCY) @(posedge clk);
     @(negedge clk);
     reading = int'(temperature);
   endtask
 
-  task automatic check_word(input int code_word, input int gain_word, input int offset_word);
+  task automatic check_word(input int code_word, input int gain_word, input int offset_word, input logic mode);
     int reading;
-    real expected;
-    apply(code_word, gain_word, offset_word, reading);
-    expected = expected_reading(real'(gain_word), real'(code_word), real'(offset_word));
+    real expected, raw;
+    apply(code_word, gain_word, offset_word, mode, reading);
+    expected = expected_reading(real'(gain_word), real'(code_word), real'(offset_word), mode);
+    raw = unsaturated(real'(gain_word), real'(code_word), real'(offset_word), mode);
     checks++;
-    if (expected == 32767.0 && real'(gain_word) * real'(code_word) / 4096.0 + real'(offset_word) >= 32768.0)
-      high_saturated++;
-    if (expected == -32768.0) low_bound++;
+    if (raw >= 32768.0) high_saturated++;
+    if (raw < -32768.0) low_saturated++;
     if (real'(reading) != expected)
-      fail($sformatf("code %0d gain %0d offset %0d reads %0d, expected %0.0f",
-                     code_word, gain_word, offset_word, reading, expected));
+      fail($sformatf("code %0d gain %0d offset %0d mode %b reads %0d, expected %0.0f",
+                     code_word, gain_word, offset_word, mode, reading, expected));
   endtask
 
   // TRIM
-  int code_cold, code_hot;
-  int trim_gain, trim_offset;
+  int code_cold, code_hot, code_room;
+  int trim_gain, trim_offset, room_offset;
 
-  // The MCU's own calculation: 16 counts a degree across the two trim points, with
-  // half a count added to the offset because the logic truncates the shifted product.
+  // The MCU's own calculation in 1/16 C. The targets at the trim points are less the fixed
+  // correction, and one count is added to the offset because the logic truncates both the
+  // shifted product and the correction.
   task automatic trim(input real supply_v);
-    real span;
+    real target_cold, target_hot;
     read_model(TRIM_COLD_C, supply_v, code_cold);
     read_model(TRIM_HOT_C, supply_v, code_hot);
-    span = 16.0 * (TRIM_HOT_C - TRIM_COLD_C) * 4096.0 / real'(code_hot - code_cold);
-    trim_gain = int'(span);
-    trim_offset = int'(16.0 * TRIM_COLD_C - real'(trim_gain) * real'(code_cold) / 4096.0 + 0.5);
+    target_cold = 16.0 * TRIM_COLD_C - correction(real'(code_cold));
+    target_hot = 16.0 * TRIM_HOT_C - correction(real'(code_hot));
+    trim_gain = int'($floor(4096.0 * (target_hot - target_cold) / real'(code_hot - code_cold) + 0.5));
+    trim_offset = int'($floor(target_cold - real'(trim_gain) * real'(code_cold) / 4096.0 + 1.5));
     $display("trim codes %0d at %0.0f C and %0d at %0.0f C, gain %0d, offset %0d",
              code_cold, TRIM_COLD_C, code_hot, TRIM_HOT_C, trim_gain, trim_offset);
   endtask
 
-  task automatic check_temperature(input real at_c, input real supply_v);
-    int code_word, reading;
-    real expected, error_c;
+  // One reading at 27 C, with the design gain and the same correction.
+  task automatic trim_one_point(input real supply_v);
+    read_model(ROOM_C, supply_v, code_room);
+    room_offset = int'($floor(16.0 * ROOM_C - real'(DESIGN_GAIN) * real'(code_room) / 4096.0
+                              - correction(real'(code_room)) + 1.5));
+    $display("one-point code %0d at %0.0f C, offset %0d", code_room, ROOM_C, room_offset);
+  endtask
+
+  task automatic check_temperature(input real at_c, input real supply_v, input logic mode);
+    int code_word, reading, gain_word, offset_word;
+    real expected, error_c, limit_c;
     read_model(at_c, supply_v, code_word);
-    apply(code_word, trim_gain, trim_offset, reading);
-    expected = expected_reading(real'(trim_gain), real'(code_word), real'(trim_offset));
+    gain_word = mode ? random_below(65536) : trim_gain;  // ignored in the one-point mode
+    offset_word = mode ? room_offset : trim_offset;
+    limit_c = mode ? ONE_POINT_LIMIT_C : LIMIT_C;
+    apply(code_word, gain_word, offset_word, mode, reading);
+    expected = expected_reading(real'(gain_word), real'(code_word), real'(offset_word), mode);
     checks++;
     if (real'(reading) != expected)
-      fail($sformatf("%0.1f C code %0d reads %0d, expected %0.0f", at_c, code_word, reading, expected));
+      fail($sformatf("%0.1f C code %0d mode %b reads %0d, expected %0.0f", at_c, code_word, mode, reading,
+                     expected));
     error_c = real'(reading) / 16.0 - at_c;
     if (error_c < 0.0) error_c = -error_c;
-    if (error_c > worst_error_c) begin
-      worst_error_c = error_c;
-      worst_error_at_c = at_c;
-      worst_error_vdd_v = supply_v;
+    if (error_c > worst_error_c[mode]) begin
+      worst_error_c[mode] = error_c;
+      worst_error_at_c[mode] = at_c;
+      worst_error_vdd_v[mode] = supply_v;
     end
     checks++;
-    if (error_c > LIMIT_C)
-      fail($sformatf("%0.1f C at %0.2f V reads %0.3f C", at_c, supply_v, real'(reading) / 16.0));
+    if (error_c > limit_c)
+      fail($sformatf("%0.1f C at %0.2f V, mode %b, reads %0.3f C", at_c, supply_v, mode, real'(reading) / 16.0));
   endtask
 
   // READY
@@ -328,7 +364,8 @@ module logic_tb;
 
   // SEQUENCE
   int reading;
-  int codes[6] = '{0, 1, 1410, 1798, 2162, 4095};
+  int codes[9] = '{0, 1, 1410, 1798, 2162, 4095, TRIM_CODE_COLD, TRIM_CODE_HOT,
+                   (TRIM_CODE_COLD + TRIM_CODE_HOT) / 2};
   int gains[3] = '{0, 1, 65535};
   int offsets[5] = '{-32768, -1, 0, 1, 32767};
   int cycles_before_due[9] = '{3200, 3199, 3000, 1600, 2, 1, 0, -1, -200};
@@ -361,59 +398,77 @@ module logic_tb;
     wait (vref != 0.0);
     $display("model_wake_up_us = %0.3f", ($realtime - en_rise_ns) / 1000.0);
 
-    // trim and the listed codes
+    // trim and the listed codes in both modes
     trim(1.8);
-    foreach (codes[i]) check_word(codes[i], trim_gain, trim_offset);
-    apply(code_cold, trim_gain, trim_offset, reading);
+    trim_one_point(1.8);
+    foreach (codes[i]) begin
+      check_word(codes[i], trim_gain, trim_offset, 1'b0);
+      check_word(codes[i], trim_gain, room_offset, 1'b1);
+    end
+    apply(code_cold, trim_gain, trim_offset, 1'b0, reading);
     checks++;
     if (reading < int'(16.0 * TRIM_COLD_C) - 1 || reading > int'(16.0 * TRIM_COLD_C) + 1)
       fail($sformatf("cold trim point reads %0d", reading));
-    apply(code_hot, trim_gain, trim_offset, reading);
+    apply(code_hot, trim_gain, trim_offset, 1'b0, reading);
     checks++;
     if (reading < int'(16.0 * TRIM_HOT_C) - 1 || reading > int'(16.0 * TRIM_HOT_C) + 1)
       fail($sformatf("hot trim point reads %0d", reading));
-
-    // extreme words, saturation both ways
-    foreach (codes[i])
-      foreach (gains[j])
-        foreach (offsets[k]) check_word(codes[i], gains[j], offsets[k]);
-    check_word(4095, 65535, 32767);
-    check_word(4095, 65535, -32768);
-    check_word(2048, 65535, 0);
-    check_word(4095, 32768, 0);
-    check_word(4095, 32776, 0);
-    check_word(0, 0, -32768);
+    apply(code_room, 0, room_offset, 1'b1, reading);
     checks++;
-    if (high_saturated == 0 || low_bound == 0) fail("saturation not reached at both ends");
+    if (reading < int'(16.0 * ROOM_C) - 1 || reading > int'(16.0 * ROOM_C) + 1)
+      fail($sformatf("one-point trim point reads %0d", reading));
+
+    // extreme words in both modes, saturation both ways
+    for (int mode = 0; mode < 2; mode++)
+      foreach (codes[i])
+        foreach (gains[j])
+          foreach (offsets[k]) check_word(codes[i], gains[j], offsets[k], 1'(mode));
+    check_word(4095, 65535, 32767, 1'b0);
+    check_word(4095, 65535, -32768, 1'b0);
+    check_word(2048, 65535, 0, 1'b0);
+    check_word(4095, 32768, 0, 1'b0);
+    check_word(4095, 32776, 0, 1'b0);
+    check_word(0, 0, -32768, 1'b0);
+    check_word((TRIM_CODE_COLD + TRIM_CODE_HOT) / 2, 0, -32768, 1'b0);
+    check_word(4095, 0, 32767, 1'b1);
+    check_word(0, 65535, -32768, 1'b1);
+    checks++;
+    if (high_saturated == 0 || low_saturated == 0) fail("saturation not reached at both ends");
 
     // random words, fixed seed
-    repeat (400) check_word(random_below(4096), random_below(65536), random_below(65536) - 32768);
+    repeat (400)
+      check_word(random_below(4096), random_below(65536), random_below(65536) - 32768, 1'(random_below(2)));
 
-    // readings against the true temperature
-    for (int supply = 0; supply < 3; supply++)
-      for (int at_c = -40; at_c <= 85; at_c++)
-        check_temperature(real'(at_c), 1.62 + 0.18 * supply);
+    // readings against the true temperature in both modes
+    for (int mode = 0; mode < 2; mode++)
+      for (int supply = 0; supply < 3; supply++)
+        for (int at_c = -40; at_c <= 85; at_c++)
+          check_temperature(real'(at_c), 1.62 + 0.18 * supply, 1'(mode));
 
     // new words every clock
     begin
-      int last_code, last_gain, last_offset, next_code, next_gain, next_offset;
+      int codes_sent[$], gains_sent[$], offsets_sent[$], modes_sent[$];
       for (int cycle = 0; cycle < 200; cycle++) begin
         @(negedge clk);
-        if (cycle >= 2) begin
+        if (cycle >= LATENCY) begin
           checks++;
-          if (real'(temperature) != expected_reading(real'(last_gain), real'(last_code), real'(last_offset)))
-            fail($sformatf("streamed code %0d gain %0d offset %0d reads %0d", last_code, last_gain, last_offset,
-                           temperature));
+          if (real'(temperature) != expected_reading(real'(gains_sent[0]), real'(codes_sent[0]),
+                                                     real'(offsets_sent[0]), 1'(modes_sent[0])))
+            fail($sformatf("streamed code %0d gain %0d offset %0d mode %0d reads %0d", codes_sent[0],
+                           gains_sent[0], offsets_sent[0], modes_sent[0], temperature));
+          void'(codes_sent.pop_front());
+          void'(gains_sent.pop_front());
+          void'(offsets_sent.pop_front());
+          void'(modes_sent.pop_front());
         end
-        last_code = next_code;
-        last_gain = next_gain;
-        last_offset = next_offset;
-        next_code = random_below(4096);
-        next_gain = random_below(65536);
-        next_offset = random_below(65536) - 32768;
-        code = 12'(next_code);
-        gain = 16'(next_gain);
-        offset = 16'(next_offset);
+        codes_sent.push_back(random_below(4096));
+        gains_sent.push_back(random_below(65536));
+        offsets_sent.push_back(random_below(65536) - 32768);
+        modes_sent.push_back(random_below(2));
+        code = 12'(codes_sent[$]);
+        gain = 16'(gains_sent[$]);
+        offset = 16'(offsets_sent[$]);
+        one_point = 1'(modes_sent[$]);
       end
     end
 
@@ -443,7 +498,7 @@ module logic_tb;
     expect_ready_after(ok_rise_ns, "after the short drop");
 
     // reset in operation clears every output at once, and enable moves in it
-    check_word(1798, trim_gain, trim_offset);
+    check_word(1798, trim_gain, trim_offset, 1'b0);
     checks++;
     if (temperature === 16'sd0 || ready !== 1'b1) fail("nothing for the reset to clear");
     #3;
@@ -500,9 +555,12 @@ module logic_tb;
     expect_ready_at(due_ns, "after the brief drops");
 
     $display("checks = %0d", checks);
-    $display("temp_error_c = %0.4f", worst_error_c);
-    $display("temp_error_at_c = %0.1f", worst_error_at_c);
-    $display("temp_error_vdd_v = %0.2f", worst_error_vdd_v);
+    $display("temp_error_c = %0.4f", worst_error_c[0]);
+    $display("temp_error_at_c = %0.1f", worst_error_at_c[0]);
+    $display("temp_error_vdd_v = %0.2f", worst_error_vdd_v[0]);
+    $display("temp_error_1pt_c = %0.4f", worst_error_c[1]);
+    $display("temp_error_1pt_at_c = %0.1f", worst_error_at_c[1]);
+    $display("temp_error_1pt_vdd_v = %0.2f", worst_error_vdd_v[1]);
     $display("monitored_edges = %0d", monitored_edges);
     $display("failures = %0d", failures);
     $finish;

@@ -3,6 +3,7 @@
 .include adc_load.spice
 .include enable_drive.spice
 .include monitor.spice
+.include trim_constants.spice
 
 .param vdd=1.8
 
@@ -74,6 +75,8 @@ let buffer_offset_room = v(vptat) - v(xdut.xfrontend.vp)
 alter vsupply dc = 1.8
 dc temp -20 70 90
 let ratio_trim = v(vptat) / v(vref)
+dc temp 27 27 1
+let ratio_trim_room = v(vptat) / v(vref)
 setplot dc1
 
 * TWO-POINT TRIM AT -20 AND 70 C
@@ -89,6 +92,24 @@ let temp_error_own_supply_c = vecmax(abs(tread_own - t))
 * ONE-POINT TRIM AT 27 C
 let tread_one = (27 + 273.15) * ratio / dc2.ratio_room - 273.15
 let temp_error_1pt_c = vecmax(abs(tread_one - t))
+
+* TRIMS OF THE PRODUCT
+* The fixed correction is taken on the code, 4096 times the ratio, and its constants come from
+* trim_constants.spice. The trim points are the 1.8 V ones in both forms.
+let code = 4096 * ratio
+let correction = trim_curvature_c * (code - trim_code_cold) * (code - trim_code_hot)
+let code_cold = 4096 * dc3.ratio_trim[0]
+let code_hot = 4096 * dc3.ratio_trim[1]
+let code_room = 4096 * dc4.ratio_trim_room
+let correction_cold = trim_curvature_c * (code_cold - trim_code_cold) * (code_cold - trim_code_hot)
+let correction_hot = trim_curvature_c * (code_hot - trim_code_cold) * (code_hot - trim_code_hot)
+let correction_room = trim_curvature_c * (code_room - trim_code_cold) * (code_room - trim_code_hot)
+let gain_corrected = (90 - correction_hot + correction_cold) / (code_hot - code_cold)
+let tread_corrected = -20 - correction_cold + (code - code_cold) * gain_corrected + correction
+let temp_error_corrected_c = vecmax(abs(tread_corrected - t))
+let tread_one_corrected = 27 - correction_room + (code - code_room) * trim_design_gain_c / 4096 + correction
+let temp_error_1pt_corrected_c = vecmax(abs(tread_one_corrected - t))
+wrdata trim_sweep.txt ratio
 
 * VPTAT
 let vptat_min_v = vecmin(vp)
@@ -108,6 +129,7 @@ let core_current_cold_ua = 1e6 * icore[0]
 let core_current_hot_ua = 1e6 * icore[25]
 
 print temp_error_c temp_error_own_supply_c temp_error_1pt_c
+print temp_error_corrected_c temp_error_1pt_corrected_c
 print vptat_min_v vptat_max_v vptat_span_mv vptat_slope_uv_k vptat_chord_mv
 let vptat_27_v = dc2.vptat_room
 let ptat_buffer_offset_mv = 1000 * dc2.buffer_offset_room

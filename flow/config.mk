@@ -6,6 +6,7 @@ export DESIGN_NICKNAME = hueptat_trim
 export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(FLOW_DIR)/../rtl/hueptat_trim.sv
+export VERILOG_INCLUDE_DIRS = $(FLOW_DIR)/../rtl
 export SDC_FILE = $(FLOW_DIR)/hueptat_trim.sdc
 
 export CORE_UTILIZATION = 40

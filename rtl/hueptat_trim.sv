@@ -5,6 +5,7 @@ module hueptat_trim (
   input  logic        [11:0] code,
   input  logic        [15:0] gain,
   input  logic        [15:0] offset,       // two's complement
+  input  logic               one_point,    // high: the design gain replaces the gain word
   input  logic               enable,       // MCU register, high for on
   input  logic               ok,           // from the analog start-up, asynchronous
   output logic        [15:0] temperature,  // two's complement, 1/16 C
@@ -14,33 +15,78 @@ module hueptat_trim (
 
   localparam int WAKE_UP_CYCLES = 3200;  // 64 us after ok, over the 50 us wake-up limit
 
-  // PRODUCT
-  // The offset is held beside the product, so that the words of one edge read out
-  // together even where the MCU writes new trim words between two codes.
-  logic        [27:0] product;
+  `include "hueptat_trim_constants.svh"
+
+  // WORDS
+  // All words of one edge are held together, so that a reading never mixes old and new trim
+  // words, and the gain is chosen here to keep the mode's multiplexer off the product's path.
+  logic        [11:0] code_held;
+  logic        [15:0] gain_held;
   logic signed [15:0] offset_held;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      product     <= '0;
+      code_held   <= '0;
+      gain_held   <= '0;
       offset_held <= '0;
     end else begin
-      product     <= 28'(gain) * 28'(code);
+      code_held   <= code;
+      gain_held   <= one_point ? 16'(DESIGN_GAIN) : gain;
       offset_held <= $signed(offset);
     end
 
-  // OFFSET AND SATURATION
-  // The shifted product is widened with zeros before it is made signed, so that the
-  // offset is sign-extended and never zero-extended.
-  logic signed [17:0] sum;
+  // PRODUCT AND CURVATURE
+  // Both factors of the curvature are 13-bit signed, so every code from 0 to 4095 fits.
+  logic        [27:0] product;
+  logic signed [25:0] curvature;
+  logic signed [15:0] offset_staged;
+  logic signed [12:0] from_cold, from_hot;
 
-  assign sum = $signed({2'b00, product[27:12]}) + 18'(offset_held);
+  assign from_cold = $signed({1'b0, code_held}) - 13'(TRIM_CODE_COLD);
+  assign from_hot  = $signed({1'b0, code_held}) - 13'(TRIM_CODE_HOT);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      product        <= '0;
+      curvature      <= '0;
+      offset_staged <= '0;
+    end else begin
+      product        <= 28'(gain_held) * 28'(code_held);
+      curvature      <= 26'(from_cold) * 26'(from_hot);
+      offset_staged <= offset_held;
+    end
+
+  // LINEAR PART AND CORRECTION
+  // The shifted product is widened with zeros before it is made signed, so that the
+  // offset is sign-extended and never zero-extended. The arithmetic shift floors the
+  // correction.
+  logic signed [17:0] sum;
+  logic signed [17:0] linear;
+  logic signed [39:0] scaled;
+  logic signed [23:0] correction;
+
+  assign sum    = $signed({2'b00, product[27:12]}) + 18'(offset_staged);
+  assign scaled = 40'(curvature) * 40'(CURVATURE);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      linear     <= '0;
+      correction <= '0;
+    end else begin
+      linear     <= sum;
+      correction <= 24'(scaled >>> CURVATURE_SHIFT);
+    end
+
+  // SATURATION
+  logic signed [24:0] total;
+
+  assign total = 25'(linear) + 25'(correction);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)              temperature <= '0;
-    else if (sum > 32767)    temperature <= 16'sh7fff;
-    else if (sum < -32768)   temperature <= 16'sh8000;
-    else                     temperature <= sum[15:0];
+    else if (total > 32767)  temperature <= 16'sh7fff;
+    else if (total < -32768) temperature <= 16'sh8000;
+    else                     temperature <= total[15:0];
 
   // OK SYNCHRONISER
   logic ok_meta, ok_sync;
