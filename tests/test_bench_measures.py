@@ -2,10 +2,14 @@ import math
 import os
 import re
 import subprocess
+import sys
 
 import pytest
 
-from benchrun import PDK, run
+from benchrun import PDK, ROOT, run
+
+sys.path.insert(0, str(ROOT / "bench"))
+import trim_constants  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 
@@ -51,6 +55,23 @@ def test_tempco_known_curves(tmp_path, vdd):
     assert figures["ptat_buffer_offset_mv"] == pytest.approx(0, abs=1e-3)
     assert figures["mn1_vds_vt_min"] == pytest.approx(0.2 / (8.617333e-5 * 358.15), rel=1e-3)
     assert 1 < figures["unit_gm_id_hot"] < figures["unit_gm_id_cold"] < 40
+
+    # the product's trims, taken on the code with the committed constants
+    constants = trim_constants.read()
+    curvature = constants["CURVATURE"] / (16 * 2 ** constants["CURVATURE_SHIFT"])
+
+    def correction(x):
+        return curvature * (x - constants["TRIM_CODE_COLD"]) * (x - constants["TRIM_CODE_HOT"])
+
+    codes = [4096 * r for r in ratio]
+    cold, hot = 4096 * trim[TEMPS.index(-20)], 4096 * trim[TEMPS.index(70)]
+    room = 4096 * 0.0018 * 300.15 / 1.2
+    slope = (90 - correction(hot) + correction(cold)) / (hot - cold)
+    corrected = max(abs(-20 - correction(cold) + slope * (x - cold) + correction(x) - t) for x, t in zip(codes, TEMPS))
+    design = constants["DESIGN_GAIN"] / 65536
+    one = max(abs(27 - correction(room) + design * (x - room) + correction(x) - t) for x, t in zip(codes, TEMPS))
+    assert figures["temp_error_corrected_c"] == pytest.approx(corrected, rel=2e-3)
+    assert figures["temp_error_1pt_corrected_c"] == pytest.approx(one, rel=2e-3)
 
 
 def test_line_known_slopes(tmp_path):
@@ -166,6 +187,26 @@ def test_noise_known_weighted_difference(tmp_path):
     assert figures["vref_noise_uv"] == pytest.approx(1e6 * math.sqrt(vref), rel=0.01)
     assert figures["reading_noise_uv"] == pytest.approx(1e6 * math.sqrt(reading), rel=0.01)
     assert figures["reading_noise_k"] == pytest.approx(math.sqrt(reading) * 1e6 / slope, rel=0.01)
+
+    # Trimmed at -40 C: 16 readings and 32 at each trim point, 10 us apart. The shared and own
+    # nodes are single poles at 15.9 kHz, so their share below a window fw is
+    # 2/pi (atan(fw/fp) - atan(1/fp)); the sampled kT/C sits far above every window.
+    pole = 1 / (2 * math.pi * 1e6 * 10e-12)
+
+    def averaged_k2(temp, count):
+        kelvin = temp + 273.15
+        ratio_at = 0.0018 * kelvin / (1.2 + 100e-6 * (temp - 27))
+        slow_share = 2 / math.pi * (math.atan(1 / (count * 10e-6) / pole) - math.atan(1 / pole))
+        rc = BOLTZMANN * kelvin / 10e-12 * ((27 - ratio_at * 30) ** 2 + 81 * (1 + ratio_at ** 2))
+        white = BOLTZMANN * kelvin / 2e-12 * (1 + ratio_at ** 2)
+        full, slow = rc + white, rc * slow_share
+        return (slow + (full - slow) / count) / (1e-6 * (1800 - ratio_at * 100)) ** 2
+
+    two_point = averaged_k2(-40, 16) + (110 / 90) ** 2 * averaged_k2(-20, 32) + (20 / 90) ** 2 * averaged_k2(70, 32)
+    one_point = averaged_k2(-40, 16) + averaged_k2(27, 32)
+    assert figures["trimmed_noise_2pt_c"] == pytest.approx(3 * math.sqrt(two_point), rel=0.02)
+    assert figures["trimmed_noise_1pt_c"] == pytest.approx(3 * math.sqrt(one_point), rel=0.02)
+    assert figures["trimmed_noise_c"] == max(figures["trimmed_noise_2pt_c"], figures["trimmed_noise_1pt_c"])
 
 
 def test_noise_flat_outputs_cannot_pass(tmp_path):

@@ -15,12 +15,26 @@ EN_FLOP = """  always_ff @(posedge clk or negedge rst_n)
 
 # Each slip replaces one exact piece of the RTL.
 SLIPS = {
-    "precedence": ("$signed({2'b00, product[27:12]}) + 18'(offset_held)", "product >> 12 + offset_held"),
-    "zero_extended_offset": ("$signed({2'b00, product[27:12]}) + 18'(offset_held)", "product[27:12] + offset_held"),
+    "precedence": ("$signed({2'b00, product[27:12]}) + 18'(offset_staged)", "product >> 12 + offset_staged"),
+    "zero_extended_offset": ("$signed({2'b00, product[27:12]}) + 18'(offset_staged)", "product[27:12] + offset_staged"),
     "product_truncated": ("logic        [27:0] product;", "logic        [15:0] product;"),
     "shift_by_eleven": ("product[27:12]", "product[26:11]"),
-    "no_saturation": ("else if (sum > 32767)    temperature <= 16'sh7fff;", ""),
-    "offset_not_held": ("+ 18'(offset_held)", "+ 18'($signed(offset))"),
+    "no_saturation": ("else if (total > 32767)  temperature <= 16'sh7fff;", ""),
+    "saturation_before_correction": ("assign total = 25'(linear) + 25'(correction);",
+                                     "assign total = 25'(linear > 32767 ? 18'sd32767 : linear) + 25'(correction);"),
+    "offset_not_held": ("offset_held <= $signed(offset);", "offset_held <= offset_held;"),
+    "offset_one_stage_late": ("offset_staged <= offset_held;", "offset_staged <= $signed(offset);"),
+    "no_correction": ("25'(linear) + 25'(correction)", "25'(linear)"),
+    "correction_sign": ("25'(linear) + 25'(correction)", "25'(linear) - 25'(correction)"),
+    "correction_truncated_toward_zero": ("24'(scaled >>> CURVATURE_SHIFT)",
+                                         "24'((scaled + (scaled < 0 ? (40'sd1 <<< CURVATURE_SHIFT) - 1 : 0)) >>> CURVATURE_SHIFT)"),
+    "correction_from_held_code_unsigned": ("$signed({1'b0, code_held}) - 13'(TRIM_CODE_COLD)",
+                                           "$signed(code_held) - 13'(TRIM_CODE_COLD)"),
+    "correction_narrow": ("logic signed [23:0] correction;", "logic signed [9:0] correction;"),
+    "curvature_narrow": ("logic signed [25:0] curvature;", "logic signed [21:0] curvature;"),
+    "mode_ignored": ("gain_held   <= one_point ? 16'(DESIGN_GAIN) : gain;", "gain_held   <= gain;"),
+    "mode_inverted": ("gain_held   <= one_point ? 16'(DESIGN_GAIN) : gain;",
+                      "gain_held   <= one_point ? gain : 16'(DESIGN_GAIN);"),
     "ready_early": ("12'(WAKE_UP_CYCLES - 1)", "12'(WAKE_UP_CYCLES - 2)"),
     "ready_late": ("12'(WAKE_UP_CYCLES - 1)", "12'(WAKE_UP_CYCLES)"),
     "no_restart": ("end else if (!enable || !ok_sync) begin", "end else if (1'b0) begin"),
@@ -46,10 +60,10 @@ def slipped(name):
 
 def copy_project(folder, rtl_text):
     for path in ["bench/logic.sh", "bench/logic_tb.sv", "bench/reset.sh", "bench/reset_tb.sv",
-                 "model/hueptat_model.sv", "model/typical/hueptat_params.svh"]:
+                 "model/hueptat_model.sv", "model/typical/hueptat_params.svh", "rtl/hueptat_trim_constants.svh"]:
         (folder / path).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / path, folder / path)
-    (folder / "rtl").mkdir()
+    (folder / "rtl").mkdir(exist_ok=True)
     (folder / "rtl" / "hueptat_trim.sv").write_text(rtl_text)
 
 
@@ -69,8 +83,9 @@ def test_logic_bench_passes_the_rtl(tmp_path):
     code, figures = run(tmp_path, "bench/logic.sh")
     assert code == 0
     assert figures["failures"] == 0
-    assert figures["checks"] > 1400
+    assert figures["checks"] > 2400
     assert 0 < figures["temp_error_c"] < 2.0
+    assert 0 < figures["temp_error_1pt_c"] < 3.0
 
 
 @pytest.mark.parametrize("name", sorted(SLIPS))
