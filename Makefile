@@ -9,7 +9,7 @@ PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist layout plots datasheet-plots test signoff crossings $(BENCHES) logic reset flow clean
+.PHONY: all netlist layout plots datasheet-plots test signoff crossings $(BENCHES) logic reset flow clean trim-constants
 
 all: netlist layout
 
@@ -61,6 +61,15 @@ crossings: netlist layout
 datasheet-plots: netlist layout
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots.py
+
+# TRIM CONSTANTS
+# Regenerates rtl/hueptat_trim_constants.svh and bench/trim_constants.spice from the nominal
+# typical tempco run at 1.8 V. Rerun tempco afterwards, since its corrected figures use them.
+TEMPCO_RUN := build/signoff/hueptat.sim.tempco/spec/tempco/typical
+
+trim-constants: netlist layout
+	signoff sim $(CONFIG) tempco --corner typical --samples 0
+	$(PYTHON) bench/trim_constants.py $(TEMPCO_RUN)
 
 # TESTS
 test:

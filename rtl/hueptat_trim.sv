@@ -49,11 +49,11 @@ module hueptat_trim (
     if (!rst_n) begin
       product        <= '0;
       curvature      <= '0;
-      offset_staged <= '0;
+      offset_staged  <= '0;
     end else begin
       product        <= 28'(gain_held) * 28'(code_held);
       curvature      <= 26'(from_cold) * 26'(from_hot);
-      offset_staged <= offset_held;
+      offset_staged  <= offset_held;
     end
 
   // LINEAR PART AND CORRECTION

@@ -23,7 +23,7 @@ SLIPS = {
     "saturation_before_correction": ("assign total = 25'(linear) + 25'(correction);",
                                      "assign total = 25'(linear > 32767 ? 18'sd32767 : linear) + 25'(correction);"),
     "offset_not_held": ("offset_held <= $signed(offset);", "offset_held <= offset_held;"),
-    "offset_one_stage_late": ("offset_staged <= offset_held;", "offset_staged <= $signed(offset);"),
+    "offset_one_stage_late": ("offset_staged  <= offset_held;", "offset_staged  <= $signed(offset);"),
     "no_correction": ("25'(linear) + 25'(correction)", "25'(linear)"),
     "correction_sign": ("25'(linear) + 25'(correction)", "25'(linear) - 25'(correction)"),
     "correction_truncated_toward_zero": ("24'(scaled >>> CURVATURE_SHIFT)",

@@ -101,7 +101,7 @@ The project needs these tools on the path: ngspice, xschem, Magic, GNU make, pyt
 | hueptat_buf_ptat | vdd vss pgate in fb out sleep charging filtering | two-stage Miller buffer, pfet_01v8_lvt input pair, 8 pF input filter, off switches |
 | hueptat_buf_ref | vdd vss pgate in fb out awake sleep charging filtering | two-stage Miller buffer, nfet_01v8 input pair, 8 pF input filter, off switches |
 | hueptat_filter_timer | vdd vss sleep charging filtering | holds both filters on their buffer outputs until 10.5 to 13 us after en rises |
-| hueptat_trim | clk rst_n code gain offset enable ok temperature ready en | trim logic in `rtl/hueptat_trim.sv`, described in `doc/datasheet.md` |
+| hueptat_trim | clk rst_n code gain offset one_point enable ok temperature ready en | trim logic in `rtl/hueptat_trim.sv`, described in `doc/datasheet.md` |
 
 `en` is high for on. It may come from a logic rail up to 0.36 V below vdd, and an open `en` is off. While `en` is low the IP draws under 1 nA at typical, vptat and vref sit at vss and `ok` is low. The trim logic drives `en` from the MCU's `enable` and holds `ready` low until 64 us after `ok`, so the MCU converts nothing while vref is 0 V or still settling.
 

@@ -31,9 +31,10 @@ The trim logic (`rtl/hueptat_trim.sv`) runs in the MCU's digital domain:
 | code | in | 12 | ADC code, 4096·VPTAT/VREF |
 | gain | in | 16 | trim gain, unsigned |
 | offset | in | 16 | trim offset in 1/16 C, two's complement |
+| one_point | in | 1 | high for the one-point trim, which uses the design gain in place of the gain word |
 | enable | in | 1 | MCU register, high for on |
 | ok | in | 1 | from the front end, asynchronous |
-| temperature | out | 16 | 1/16 C, two's complement, two clock edges after its code |
+| temperature | out | 16 | 1/16 C, two's complement, four clock edges after its code |
 | ready | out | 1 | high once enable and the synchronised ok have both been high for 64 us |
 | en | out | 1 | to the front end's en, following enable one edge later, 0 in reset |
 
@@ -170,12 +171,48 @@ While `en` or `ready` is low, vref is 0 V or still settling, so the MCU converts
 
 ## Trim
 
-The MCU reads codes c1 at -20 C and c2 at 70 C and writes
+The logic adds a fixed curvature correction to the linear trim. The correction is computed from the code, so it never needs a trimmed result, and it is zero at the design codes of -20 and 70 C. In 1/16 C,
 
-    gain = round(16 · 90 · 4096 / (c2 - c1))
-    offset = round(16 · (-20) - gain · c1 / 4096 + 1/2)
+    corr(code) = floor(CURVATURE · (code − TRIM_CODE_COLD) · (code − TRIM_CODE_HOT) / 2^CURVATURE_SHIFT)
+    temperature = clamp(floor(g · code / 4096) + offset + corr(code), −32768, 32767)
 
-and the logic gives temperature = clamp(floor(gain · code / 4096) + offset, -32768, 32767) in 1/16 C. At the model's typical parameters the trim codes are 1536 and 2090, the words are gain 10647 and offset -4312, and the largest reading error over -40 to 85 C and 1.62 to 1.98 V is 0.75 C (logic, RTL and model).
+where g is the gain word, or DESIGN_GAIN while `one_point` is high. The constants are fixed at the typical corner without mismatch, from the tempco run at 1.8 V, and are generated into `rtl/hueptat_trim_constants.svh` by `make trim-constants`.
+
+| Constant | Value |
+|---|---|
+| TRIM_CODE_COLD | 1536 |
+| TRIM_CODE_HOT | 2090 |
+| CURVATURE | -4738 |
+| CURVATURE_SHIFT | 25 |
+| DESIGN_GAIN | 10653 (665.8 K per unit of VPTAT/VREF) |
+
+The logic holds the words at the first rising edge, forms the product and the curvature at the second, the linear sum and the correction at the third, and the saturated sum at the fourth. A reading therefore appears four clock edges (80 ns) after its words, and the words of one edge always read out together.
+
+For the two-point trim the MCU reads c1 at -20 C and c2 at 70 C at 1.8 V, keeps `one_point` low, and writes, with corr taken as the real value before the floor,
+
+    y1 = 16 · (−20) − corr(c1),   y2 = 16 · 70 − corr(c2)
+    gain = round(4096 · (y2 − y1) / (c2 − c1))
+    offset = round(y1 − gain · c1 / 4096 + 1)
+
+For the one-point trim it reads c27 at 27 C at 1.8 V, sets `one_point` high, and writes
+
+    offset = round(16 · 27 − DESIGN_GAIN · c27 / 4096 − corr(c27) + 1)
+
+The added count makes up for the truncation of both the product and the correction. The gain word is ignored in this mode.
+
+Each trim point must average 32 readings and each reported reading 16, with readings at least 10 us apart. Without averaging, a trimmed reading at -40 C carries 0.36 C of noise at three sigma at typical, because a two-point trim passes its trim readings on with weights 1.22 and -0.22 there (noise, estimate from `.noise`).
+
+A one-point trim keeps the design gain, so the ADC's own gain error passes straight through it. A gain error ε moves a reading by ε·(T − 27 C), for example 0.67 C at -40 C for 1%. No row of this datasheet budgets it. The two-point trim removes it.
+
+| Figure | Limit | typical | slow_cold | fast_hot | Source | Bench |
+|---|---|---|---|---|---|---|
+| Two-point error with the correction, no mismatch, 1.62 and 1.98 V | at most 0.5 C (goal 0.3 C) | 0.143, 0.072 C | 0.134, 0.084 C | 0.221, 0.110 C | extracted | tempco |
+| One-point error with the correction, no mismatch, 1.62 and 1.98 V | at most 3.0 C | 0.096, 0.119 C | 0.088, 0.113 C | 0.161, 0.162 C | extracted | tempco |
+| Noise of a trimmed reading at -40 C, three sigma, averaged as above | at most 0.3 C (goal 0.15 C) | TRIMMED_TYPICAL | TRIMMED_SLOW | TRIMMED_FAST | extracted, estimate | noise |
+
+Both error rows trim at 1.8 V and read at the row supply. SAMPLES_SENTENCE
+
+The logic bench trims the model at its typical parameters both ways. The largest reading error over -40 to 85 C and 1.62 to 1.98 V is 0.19 C after the two-point trim (codes 1536 and 2090, gain 10647, offset -4312) and 0.19 C after the one-point trim (code 1821, offset -4314) (logic, RTL and model).
 
 ## Model
 

@@ -15,6 +15,8 @@
 
 The power-down mode later added `enable` and `en`, and `ready` now also waits for `enable` (`logic_power_down.md`).
 
+The curvature correction and the one-point mode later added `one_point`, a third and fourth pipeline stage and the correction to the sum, so the arithmetic and the bench figures below are those of the first version (`logic_trim_correction.md`).
+
 The ports are declared as plain vectors. Yosys writes `input signed` into its netlist for a signed port, and OpenSTA's Verilog reader stops on it (STA-0171), so the signed view is taken inside the module with `$signed`.
 
 ## Arithmetic
