@@ -8,8 +8,8 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # PORTS
-# The MCU's registers drive the words, enable and the reset release from the same clock.
-set words [get_ports {code[*] gain[*] offset[*] enable rst_n}]
+# The MCU's registers drive the words, the mode, enable and the reset release from the same clock.
+set words [get_ports {code[*] gain[*] offset[*] one_point enable rst_n}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_input_delay -clock clk -max 4.0 $words
 set_input_delay -clock clk -min 1.0 $words

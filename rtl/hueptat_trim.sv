@@ -36,14 +36,23 @@ module hueptat_trim (
     end
 
   // PRODUCT AND CURVATURE
-  // Both factors of the curvature are 13-bit signed, so every code from 0 to 4095 fits.
-  logic        [27:0] product;
-  logic signed [25:0] curvature;
-  logic signed [15:0] offset_staged;
-  logic signed [12:0] from_cold, from_hot;
+  // (code - cold)(code - hot) is taken as a quarter of (2 code - cold - hot)^2 - (hot - cold)^2,
+  // since a square of the 13-bit distance costs about half of a general product. The sign of
+  // the coefficient is folded in here, so that the correction multiplies by its magnitude,
+  // whose few set bits make a short adder tree where a negative constant would not.
+  localparam int CURVATURE_MAGNITUDE = CURVATURE < 0 ? -CURVATURE : CURVATURE;
+  localparam int SPAN_SQUARED = (TRIM_CODE_HOT - TRIM_CODE_COLD) * (TRIM_CODE_HOT - TRIM_CODE_COLD);
 
-  assign from_cold = $signed({1'b0, code_held}) - 13'(TRIM_CODE_COLD);
-  assign from_hot  = $signed({1'b0, code_held}) - 13'(TRIM_CODE_HOT);
+  logic        [27:0] product;
+  logic signed [26:0] curvature;  // 4 (code - cold)(code - hot), negated for a negative coefficient
+  logic signed [15:0] offset_staged;
+  logic signed [13:0] from_middle;
+  logic        [12:0] distance;
+  logic        [25:0] square;
+
+  assign from_middle = $signed({1'b0, code_held, 1'b0}) - 14'(TRIM_CODE_COLD + TRIM_CODE_HOT);
+  assign distance    = from_middle < 0 ? 13'(-from_middle) : 13'(from_middle);
+  assign square      = 26'(distance) * 26'(distance);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -52,21 +61,22 @@ module hueptat_trim (
       offset_staged  <= '0;
     end else begin
       product        <= 28'(gain_held) * 28'(code_held);
-      curvature      <= 26'(from_cold) * 26'(from_hot);
+      curvature      <= CURVATURE < 0 ? 27'(SPAN_SQUARED) - $signed({1'b0, square})
+                                      : $signed({1'b0, square}) - 27'(SPAN_SQUARED);
       offset_staged  <= offset_held;
     end
 
   // LINEAR PART AND CORRECTION
   // The shifted product is widened with zeros before it is made signed, so that the
   // offset is sign-extended and never zero-extended. The arithmetic shift floors the
-  // correction.
+  // correction, and its two extra places take out the factor of 4 in curvature.
   logic signed [17:0] sum;
   logic signed [17:0] linear;
-  logic signed [39:0] scaled;
+  logic signed [40:0] scaled;
   logic signed [23:0] correction;
 
   assign sum    = $signed({2'b00, product[27:12]}) + 18'(offset_staged);
-  assign scaled = 40'(curvature) * 40'(CURVATURE);
+  assign scaled = 41'(curvature) * 41'(CURVATURE_MAGNITUDE);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -74,7 +84,7 @@ module hueptat_trim (
       correction <= '0;
     end else begin
       linear     <= sum;
-      correction <= 24'(scaled >>> CURVATURE_SHIFT);
+      correction <= 24'(scaled >>> (CURVATURE_SHIFT + 2));
     end
 
   // SATURATION
