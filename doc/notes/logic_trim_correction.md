@@ -13,11 +13,13 @@ At ss, -40 C and 1.60 V the 16 by 12 product was already the critical path, and 
 | Edge | Registers |
 |---|---|
 | 1 | code, offset, and the gain word or DESIGN_GAIN by `one_point` |
-| 2 | gain·code (28 bits) and (code − cold)(code − hot) (26 bits signed) |
+| 2 | gain·code (28 bits) and 4(code − cold)(code − hot) (27 bits signed) |
 | 3 | shifted product plus offset (18 bits), correction after the arithmetic shift (24 bits) |
 | 4 | their sum (25 bits) saturated to signed 16 bits |
 
-Every code from 0 to 4095 fits both factors of the curvature, and the sum is wide enough that nothing wraps before the single saturation at the end. A reading therefore appears four rising edges after its words, where it was two.
+Every code from 0 to 4095 fits the curvature, and the sum is wide enough that nothing wraps before the single saturation at the end. A reading therefore appears four rising edges after its words, where it was two.
+
+The first form multiplied (code − cold) by (code − hot) and that by the signed coefficient. It routed with 0.989 ns of setup slack, but the logic grew from 8050 to 23790 um2 in synthesis (Yosys on the typical Liberty). The general 13 by 13 product took about 9500 um2, and the negative constant took 8700 um2, because its two's complement has a set bit in almost every place. We now square the distance of twice the code from cold + hot, which gives four times the curvature less a constant, and fold the coefficient's sign into that subtraction, so that the constant multiplier sees the magnitude with four set bits. Synthesis then gives 17000 um2.
 
 ## Bench
 
