@@ -74,8 +74,8 @@ Typical is the value at the typical corner, given as a range where a row runs se
 | Model against transistors, VPTAT, -40 to 85 C | at most 2 mV | 0.127 mV | 0.136 mV | fast_hot | model and extracted | model |
 | Failed checks of the logic testbench | 0 | 0 | | | RTL and model | logic |
 | Unknown outputs after reset | 0 | 0 | | | RTL | reset |
-| Setup slack, slow and fast corners, 5% derate | at least 0 ns | | 1.020 ns | | routed | flow |
-| Hold slack, slow and fast corners, 5% derate | at least 0 ns | | 0.191 ns | | routed | flow |
+| Setup slack, slow and fast corners, 5% derate | at least 0 ns | | 1.029 ns | | routed | flow |
+| Hold slack, slow and fast corners, 5% derate | at least 0 ns | | 0.172 ns | | routed | flow |
 | Router violations | 0 | | 0 | | routed | flow |
 | Untrimmed VREF box drift (stretch) | at most 80 ppm/K | 16.1 to 18.6 ppm/K | 20.0 ppm/K | slow_cold, 1.98 V | extracted | tempco |
 | Error after a one-point trim at 27 C (stretch) | ±3.0 C | 1.91 to 2.04 C | 2.14 C | slow_cold, 1.62 V | extracted | tempco |
@@ -88,6 +88,8 @@ These rows hold the design's own margins. The ones on the start-up, the cascodes
 |---|---|---|---|---|---|---|
 | VPTAT change over 1.62 to 1.98 V | at most 0.5 mV | 0.21 to 0.24 mV | 0.29 mV | fast_hot, 85 C | extracted | line |
 | Reading noise, an estimate from .noise | at most 0.1 K rms | 0.082 K rms | 0.098 K rms | fast_hot | extracted | noise |
+| Noise of a trimmed reading at -40 C, three sigma, averaged as in Trim, an estimate from .noise (goal 0.15 C) | at most 0.3 C | 0.124 C | 0.126 C | slow_cold | extracted | noise |
+| Two-point error with the fixed correction, trimmed at 1.8 V, 30 mismatch samples (goal 0.3 C) | ±0.5 C | 0.061 to 0.241 C | CORRECTED_WORST | CORRECTED_WHERE | extracted | tempco |
 | Recovery of VPTAT to 5 mV after the switch closes | at most 1.5 us | 1.04 us | 1.35 us | slow_cold | extracted | sample |
 | Recovery of VREF to 5 mV after the switch closes | at most 1.5 us | 0.44 us | 0.44 us | typical | extracted | sample |
 | Settling-time change at ten times tighter tolerances | at most 0.05 us | 0.0005 us | 0.0042 us | fast_hot | extracted | sample |
@@ -106,7 +108,7 @@ These rows hold the design's own margins. The ones on the start-up, the cascodes
 | Reference cascode above Vdsat at 1.62 V | at least 0 mV | 74.9 to 184 mV | 56.4 mV | fast_hot, 85 C | extracted | line |
 | MC1 above Vdsat over temperature | at least 0 mV | 213 to 220 mV | 134.9 mV | fast_hot, 1.98 V | extracted | tempco |
 | MC1 above Vdsat over supply | at least 0 mV | 213 to 480 mV | 134.9 mV | fast_hot, 85 C | extracted | line |
-| One-point trim under 30 mismatch samples (stretch, not met) | ±3.0 C | 1.35 to 4.84 C | 4.84 C | typical, 1.62 V, sample 1 | extracted | tempco |
+| One-point trim at 27 C with the design gain and the correction, trimmed at 1.8 V, 30 mismatch samples | ±3.0 C | 0.10 to 2.18 C | ONE_WORST | ONE_WHERE | extracted | tempco |
 | Drawn core and start-up, supply current settled after a 10 us ramp | at most 25 us | 10.3 us | 13.1 us | slow_cold | drawn cells | core_ramp |
 | Drawn core and start-up, MN0 current | 0.5 to 2.0 uA | 1.02 uA | 0.73 to 1.36 uA | slow_cold, fast_hot | drawn cells | core_ramp |
 
@@ -130,11 +132,11 @@ These rows hold the design's own margins. The ones on the start-up, the cascodes
 | Time ok reads high ahead of the core, ramp and pulses | at most 10 us | 0.45 us | 0.54 us | slow_cold | extracted | wake_cycle |
 | Summed leakage of the six off switches into the core and branches, on, 85 C, en 0.36 V below vdd at 1.98 V | at most 0.5 nA | 0.015 nA | 0.021 nA | fast_hot, 1.98 V | extracted, kit replicas | tempco |
 
-The one-point trim under mismatch is a stretch record and gates nothing. Mismatch in the PTAT branch's mirror units shifts VPTAT by about 12.6 mV rms with almost no change of slope, which a one-point trim cannot take out (design review T7). It is the only row not met. Its worst sample moved from 3.74 C to 4.84 C with the power-down change, while the figure without mismatch stayed at 1.91 to 2.13 C. The samples are drawn over a netlist with more devices, and no cause beyond that was analysed.
+ONE_POINT_PARAGRAPH
 
 ## Noise
 
-ngspice has no periodic noise analysis, and its devices are silent in transient, so the reading noise is an estimate from `.noise` with both switches closed. The bench integrates VPTAT less the operating-point ratio times VREF on the capacitors from 1 Hz to 1 GHz and divides it by the slope. It reads 0.082 K rms at typical, 0.069 K rms at slow_cold and 0.098 K rms at fast_hot. An 8 pF input filter in each buffer band-limits the branch and core noise against the 0.54 MOhm of its branch. The temperature-error budget gives noise 0.3 C of its 0.4 C margin at three sigma.
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the reading noise is an estimate from `.noise` with both switches closed. The bench integrates VPTAT less the operating-point ratio times VREF on the capacitors from 1 Hz to 1 GHz and divides it by the slope. It reads 0.082 K rms at typical, 0.069 K rms at slow_cold and 0.098 K rms at fast_hot. An 8 pF input filter in each buffer band-limits the branch and core noise against the 0.54 MOhm of its branch. The temperature-error budget gives noise 0.3 C of its 0.4 C margin at three sigma. A trimmed reading also carries the noise of its trim readings. The noise bench therefore repeats the estimate at -40 C and at the trim points, divides the noise above each averaging window by its count, and weights the trim readings as the trim passes them on (Trim). With the stated averaging the noise of a trimmed reading at -40 C is 0.124 C at typical, 0.126 C at slow_cold and 0.123 C at fast_hot, three sigma, the worse of the two trims (`doc/notes/bench_noise_window.md` on the band).
 
 ## Start-up, ok and ready
 
@@ -208,9 +210,9 @@ A one-point trim keeps the design gain, so the ADC's own gain error passes strai
 |---|---|---|---|---|---|---|
 | Two-point error with the correction, no mismatch, 1.62 and 1.98 V | at most 0.5 C (goal 0.3 C) | 0.143, 0.072 C | 0.134, 0.084 C | 0.221, 0.110 C | extracted | tempco |
 | One-point error with the correction, no mismatch, 1.62 and 1.98 V | at most 3.0 C | 0.096, 0.119 C | 0.088, 0.113 C | 0.161, 0.162 C | extracted | tempco |
-| Noise of a trimmed reading at -40 C, three sigma, averaged as above | at most 0.3 C (goal 0.15 C) | TRIMMED_TYPICAL | TRIMMED_SLOW | TRIMMED_FAST | extracted, estimate | noise |
+| Noise of a trimmed reading at -40 C, three sigma, averaged as above | at most 0.3 C (goal 0.15 C) | 0.124 C | 0.126 C | 0.123 C | extracted, estimate | noise |
 
-Both error rows trim at 1.8 V and read at the row supply. SAMPLES_SENTENCE
+Both error rows trim at 1.8 V and read at the row supply. With 30 mismatch samples at typical, the two-point error with the correction is 0.061 to 0.241 C (worst at 1.62 V, sample 30) and the one-point error 0.10 to 2.18 C (worst at 1.98 V, sample 1), against 0.63 to 0.91 C and 1.35 to 4.84 C for the plain forms (tempco, `signoff sim signoff/hueptat.toml tempco --corner typical --samples 30`, extracted). SAMPLES_CORNERS Through both sampling switches at typical, the function bench reads 0.066 C after the two-point trim with the correction and 0.084 C after the one-point trim, against 0.77 C for the plain two-point trim (function, extracted).
 
 The logic bench trims the model at its typical parameters both ways. The largest reading error over -40 to 85 C and 1.62 to 1.98 V is 0.19 C after the two-point trim (codes 1536 and 2090, gain 10647, offset -4312) and 0.19 C after the one-point trim (code 1821, offset -4314) (logic, RTL and model).
 
@@ -228,7 +230,7 @@ Records too long for CI use the model. `make model-records` sweeps it over -40 t
 
 ## Logic and layout
 
-The trim logic routes on sky130hd at 50 MHz through the kit's stock OpenROAD flow (`flow/run.sh`) in 1149 cells and 9657 um2 (tap cells counted, fill not), with 1.020 ns of setup and 0.191 ns of hold slack over ss at -40 C and 1.60 V and ff at -40 C and 1.95 V, with a 5% derate, and no router violation (flow, 137 s on two threads). `en` leaves a flop through one output buffer, with 13.08 ns of setup slack at the slow corner. The kit has no standard-cell views at 1.62 or 1.98 V, so 1.60 and 1.95 V stand in.
+The trim logic routes on sky130hd at 50 MHz through the kit's stock OpenROAD flow (`flow/run.sh`) in 2578 cells and 21472 um2 (tap cells counted, fill not), with 1.029 ns of setup and 0.172 ns of hold slack over ss at -40 C and 1.60 V and ff at -40 C and 1.95 V, with a 5% derate, and no router violation (flow, 236 s on two threads). The curvature stage tripled the cells of the logic, and its square sets the critical path. `en` leaves a flop through one output buffer. The kit has no standard-cell views at 1.62 or 1.98 V, so 1.60 and 1.95 V stand in.
 
 The drawn core occupies 11516 um2 and the drawn start-up 2427 um2, with every off switch and the en receiver drawn. Both pass DRC and LVS (`signoff run signoff/hueptat_core.toml`). The other blocks are not drawn.
 

@@ -29,6 +29,6 @@ The flow repairs and times two corners.
 | die | 143.9 x 143.9 um |
 | run time of the flow on two threads | 257 s |
 
-These figures are from the logic before the power-down mode. `logic_power_down.md` gives the present ones.
+These figures are from the logic before the power-down mode. `logic_trim_correction.md` gives the present ones.
 
 These come from `signoff sim signoff/hueptat.toml flow --corner typical` on the routed layout. Pin access takes about a minute in global routing and again in detailed routing, and the two routing steps take about three of the four minutes.

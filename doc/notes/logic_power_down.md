@@ -76,4 +76,4 @@ These come from `signoff sim signoff/hueptat.toml logic --corner typical` and th
 | cells (tap cells counted, fill excluded) | 1149 |
 | area_um2 of those cells | 9657 |
 
-These come from `signoff sim signoff/hueptat.toml flow --corner typical` on the routed layout, 107 s on two threads, and a run of `bash flow/run.sh` gave the same figures. The worst setup path is still gain into the product, which the power-down does not touch, and its slack moved from 1.297 ns with the placement.
+These come from `signoff sim signoff/hueptat.toml flow --corner typical` on the routed layout, 107 s on two threads, and a run of `bash flow/run.sh` gave the same figures. The worst setup path is still gain into the product, which the power-down does not touch, and its slack moved from 1.297 ns with the placement. The curvature stage later changed these figures (`logic_trim_correction.md`).

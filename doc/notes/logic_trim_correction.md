@@ -34,3 +34,18 @@ The first form multiplied (code − cold) by (code − hot) and that by the sign
 | largest two-point reading error, -40 to 85 C, 1.62 to 1.98 V | 0.19 C at 78 C, 1.8 V |
 | one-point code at 27 C and offset | 1821, -4314 |
 | largest one-point reading error | 0.19 C at 43 C, 1.62 V |
+
+## Flow
+
+The new input `one_point` first had no input delay, and the flow's timing script stopped on the unconstrained port. It is now timed with the other words from the MCU's registers (4 ns at most, 1 ns at least).
+
+| Figure (`bash flow/run.sh`, routed) | Value |
+|---|---|
+| setup_slack_ns | 1.029 |
+| hold_slack_ns | 0.172 |
+| route_violations | 0 |
+| cells (tap cells counted, fill excluded) | 2578 |
+| area_um2 of those cells | 21472 |
+| run time on two threads | 236 s |
+
+The worst setup path runs from the held code through the square into the curvature register. The setup slack hardly moved, since each stage now has the whole period.
