@@ -109,6 +109,9 @@ let tread_corrected = -20 - correction_cold + (code - code_cold) * gain_correcte
 let temp_error_corrected_c = vecmax(abs(tread_corrected - t))
 let tread_one_corrected = 27 - correction_room + (code - code_room) * trim_design_gain_c / 4096 + correction
 let temp_error_1pt_corrected_c = vecmax(abs(tread_one_corrected - t))
+
+* SWEEP FOR THE TRIM CONSTANTS
+* bench/trim_constants.py reads this file from the nominal typical run.
 wrdata trim_sweep.txt ratio
 
 * VPTAT
