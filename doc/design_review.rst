@@ -6,8 +6,8 @@ specification, the plan, the locked limits and the tool notes. A second
 reading of the plan added S1 and S2, and a review of the first transistor
 level added T1 to T8. A review of the extracted front end found E1 to E5, and
 a review of the plan beyond the specification found X1 to X5. The power-down
-mode closes E1 and X1 to X3, which the table holds; E2 to E5, X4 and X5 wait
-for the one-point trim and stand in signoff/pending. Each case below has its
+mode closes E1 and X1 to X3, and the trim's correction and one-point mode
+close X4 and X5, which the table holds; E2 to E5 stand in signoff/pending. Each case below has its
 failing case, its fix, and the run that covers it. Results of R and S cases
 come from the schematic unless stated otherwise. Results of T, E and X cases
 come from `signoff run signoff/hueptat.toml` with the core and start-up
@@ -163,4 +163,13 @@ a case names another run.
      - Serious
      - en enters through an inverter pair on vdd in the start-up, with four chain segments in series as a weak pull-down (1.0 uA from a driver holding en high), and every switch gate comes from that pair. The trim logic's en flop resets to off.
      - tempco drives en from a 1.62 V domain, so every tempco row at 1.98 V has en 0.36 V below vdd: temp_error at most 0.93 C over 30 samples at each corner (fast_hot, 1.98 V, sample 6). switch_leakage, summed over the six switches into the core and branches by kit replicas at 85 C, is 0.0145 nA (typical), 0.0114 nA (slow_cold) and 0.0207 nA (fast_hot) against 0.5 nA. The replicas take their own mismatch draw, so under tempco's mismatch samples the printed switch, kick and core currents are the replicas', not the sample's, and these rows run without samples. off with en left open: 0.30 nA (typical) and 50.7 nA (fast_hot). reset: en is 0 after reset.
-
+   * - X4
+     - The trim budgets left out the noise of the trim readings (0.46 C at three sigma at -40 C, estimated), the supply between trim and reading, and the ADC's gain error.
+     - Serious
+     - Both error rows trim at 1.8 V and read at 1.62 and 1.98 V as DC figures. The noise bench repeats its estimate at -40 C and at the trim points, with 32 readings averaged at each trim point and 16 per reading, at least 10 us apart, and counts the noise below each averaging window whole. The datasheet states that the ADC's gain error passes through a one-point trim.
+     - tempco, 30 samples at each corner: temp_error_corrected 0.241 C (typical), 0.250 C (slow_cold), 0.376 C (fast_hot, 1.62 V, sample 30), against 0.5 C. noise: trimmed_noise 0.124, 0.126 and 0.123 C at three sigma (estimates), against 0.3 C, and 0.36 C at typical without averaging.
+   * - X5
+     - A curvature correction on the trimmed result would need a square and a product in series behind the critical product, and wraps a 16-bit result at the saturated ends.
+     - Serious
+     - The correction is computed from the code as the square of its distance to the middle of the design codes, in its own pipeline stage, at 27 bits, and saturated once after it is added to the 18-bit linear sum. Words are held at the first edge, so a reading appears four edges after its words. The one-point offset formula includes the correction at the 27 C code.
+     - logic: 0 failures in 2496 checks, codes 0, 1 and 4095 and gain, offset and mode extremes in both modes, against real arithmetic. reset: 0 unknown outputs. flow: 1.029 ns setup and 0.172 ns hold slack, 0 router violations. tempco, one-point with the design gain and the correction, 30 samples at each corner: at most 2.18 C (typical), 2.56 C (slow_cold, 1.98 V, sample 1), 1.75 C (fast_hot), against 3.0 C, where the first form read up to 4.84 C.

@@ -89,7 +89,7 @@ These rows hold the design's own margins. The ones on the start-up, the cascodes
 | VPTAT change over 1.62 to 1.98 V | at most 0.5 mV | 0.21 to 0.24 mV | 0.29 mV | fast_hot, 85 C | extracted | line |
 | Reading noise, an estimate from .noise | at most 0.1 K rms | 0.082 K rms | 0.098 K rms | fast_hot | extracted | noise |
 | Noise of a trimmed reading at -40 C, three sigma, averaged as in Trim, an estimate from .noise (goal 0.15 C) | at most 0.3 C | 0.124 C | 0.126 C | slow_cold | extracted | noise |
-| Two-point error with the fixed correction, trimmed at 1.8 V, 30 mismatch samples (goal 0.3 C) | ±0.5 C | 0.061 to 0.241 C | CORRECTED_WORST | CORRECTED_WHERE | extracted | tempco |
+| Two-point error with the fixed correction, trimmed at 1.8 V, 30 mismatch samples (goal 0.3 C) | ±0.5 C | 0.061 to 0.241 C | 0.376 C | fast_hot, 1.62 V, sample 30 | extracted | tempco |
 | Recovery of VPTAT to 5 mV after the switch closes | at most 1.5 us | 1.04 us | 1.35 us | slow_cold | extracted | sample |
 | Recovery of VREF to 5 mV after the switch closes | at most 1.5 us | 0.44 us | 0.44 us | typical | extracted | sample |
 | Settling-time change at ten times tighter tolerances | at most 0.05 us | 0.0005 us | 0.0042 us | fast_hot | extracted | sample |
@@ -108,7 +108,7 @@ These rows hold the design's own margins. The ones on the start-up, the cascodes
 | Reference cascode above Vdsat at 1.62 V | at least 0 mV | 74.9 to 184 mV | 56.4 mV | fast_hot, 85 C | extracted | line |
 | MC1 above Vdsat over temperature | at least 0 mV | 213 to 220 mV | 134.9 mV | fast_hot, 1.98 V | extracted | tempco |
 | MC1 above Vdsat over supply | at least 0 mV | 213 to 480 mV | 134.9 mV | fast_hot, 85 C | extracted | line |
-| One-point trim at 27 C with the design gain and the correction, trimmed at 1.8 V, 30 mismatch samples | ±3.0 C | 0.10 to 2.18 C | ONE_WORST | ONE_WHERE | extracted | tempco |
+| One-point trim at 27 C with the design gain and the correction, trimmed at 1.8 V, 30 mismatch samples | ±3.0 C | 0.10 to 2.18 C | 2.56 C | slow_cold, 1.98 V, sample 1 | extracted | tempco |
 | Drawn core and start-up, supply current settled after a 10 us ramp | at most 25 us | 10.3 us | 13.1 us | slow_cold | drawn cells | core_ramp |
 | Drawn core and start-up, MN0 current | 0.5 to 2.0 uA | 1.02 uA | 0.73 to 1.36 uA | slow_cold, fast_hot | drawn cells | core_ramp |
 
@@ -132,7 +132,7 @@ These rows hold the design's own margins. The ones on the start-up, the cascodes
 | Time ok reads high ahead of the core, ramp and pulses | at most 10 us | 0.45 us | 0.54 us | slow_cold | extracted | wake_cycle |
 | Summed leakage of the six off switches into the core and branches, on, 85 C, en 0.36 V below vdd at 1.98 V | at most 0.5 nA | 0.015 nA | 0.021 nA | fast_hot, 1.98 V | extracted, kit replicas | tempco |
 
-ONE_POINT_PARAGRAPH
+The one-point trim under mismatch was a stretch record while it took the ratio as proportional to absolute temperature, and it read 1.35 to 4.84 C over 60 samples at typical. With the design gain and the fixed correction it reads at most 2.56 C over 30 samples at each corner and both supplies, so its row now gates. What is left is the mismatch of the slope (design review E4). The plain form stays printed as the specification's stretch row.
 
 ## Noise
 
@@ -212,7 +212,7 @@ A one-point trim keeps the design gain, so the ADC's own gain error passes strai
 | One-point error with the correction, no mismatch, 1.62 and 1.98 V | at most 3.0 C | 0.096, 0.119 C | 0.088, 0.113 C | 0.161, 0.162 C | extracted | tempco |
 | Noise of a trimmed reading at -40 C, three sigma, averaged as above | at most 0.3 C (goal 0.15 C) | 0.124 C | 0.126 C | 0.123 C | extracted, estimate | noise |
 
-Both error rows trim at 1.8 V and read at the row supply. With 30 mismatch samples at typical, the two-point error with the correction is 0.061 to 0.241 C (worst at 1.62 V, sample 30) and the one-point error 0.10 to 2.18 C (worst at 1.98 V, sample 1), against 0.63 to 0.91 C and 1.35 to 4.84 C for the plain forms (tempco, `signoff sim signoff/hueptat.toml tempco --corner typical --samples 30`, extracted). SAMPLES_CORNERS Through both sampling switches at typical, the function bench reads 0.066 C after the two-point trim with the correction and 0.084 C after the one-point trim, against 0.77 C for the plain two-point trim (function, extracted).
+Both error rows trim at 1.8 V and read at the row supply. With 30 mismatch samples at typical, the two-point error with the correction is 0.061 to 0.241 C (worst at 1.62 V, sample 30) and the one-point error 0.10 to 2.18 C (worst at 1.98 V, sample 1), against 0.63 to 0.91 C and 1.35 to 4.84 C for the plain forms (tempco, `signoff sim signoff/hueptat.toml tempco --corner typical --samples 30`, extracted). At slow_cold the two are 0.056 to 0.250 C and 0.095 to 2.56 C, and at fast_hot 0.067 to 0.376 C and 0.12 to 1.75 C (the same command at each corner), so the two-point error misses its 0.3 C goal at fast_hot while it meets its 0.5 C limit everywhere. Through both sampling switches at typical, the function bench reads 0.066 C after the two-point trim with the correction and 0.084 C after the one-point trim, against 0.77 C for the plain two-point trim (function, extracted).
 
 The logic bench trims the model at its typical parameters both ways. The largest reading error over -40 to 85 C and 1.62 to 1.98 V is 0.19 C after the two-point trim (codes 1536 and 2090, gain 10647, offset -4312) and 0.19 C after the one-point trim (code 1821, offset -4314) (logic, RTL and model).
 
