@@ -9,7 +9,7 @@ PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist layout plots datasheet-plots test signoff crossings $(BENCHES) logic reset flow clean
+.PHONY: all netlist layout plots datasheet-plots test signoff crossings mismatch-shares $(BENCHES) logic reset flow clean
 
 all: netlist layout
 
@@ -54,6 +54,12 @@ flow:
 # Outside CI: the corners in bench/crossings.toml, one run of each block's shortest bench.
 crossings: netlist layout
 	$(PYTHON) bench/crossings.py
+
+# MISMATCH SHARES
+# Outside CI: every device's mismatch at typical, one device at a time by one sigma of the kit's own
+# draw, beside 30 seeded kit samples, written to build/mismatch_shares/. About 80 short DC runs.
+mismatch-shares: netlist
+	$(PYTHON) bench/mismatch_shares.py 30
 
 # DATASHEET PLOTS
 # Outside CI: reruns the decks that signoff sim leaves with their waveforms written out, and
