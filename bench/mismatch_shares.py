@@ -35,20 +35,21 @@ SUFFIX = "__shift"
 # response over their number. Everything else is shifted one device at a time.
 CELLS = {
     "hueptat_core": "xcore",
+    "hueptat_mirror": "xmirror",
     "hueptat_refbranch": "xrefbranch",
     "hueptat_ptatbranch": "xptatbranch",
     "hueptat_buf_ptat": "xbufptat",
     "hueptat_buf_ref": "xbufref",
 }
 SHIFTS = [
-    *[("MP0 units", "hueptat_core", [f"XMP0{unit}"], "vth") for unit in "ABC"],
-    ("MP1 unit", "hueptat_core", ["XMP1"], "vth"),
-    *[("MP2 units", "hueptat_refbranch", [f"XMP2{unit}"], "vth") for unit in "ABC"],
-    *[("MP3 units", "hueptat_ptatbranch", [f"XMP3{unit}"], "vth") for unit in "ABC"],
-    *[("MC0 cascodes", "hueptat_core", [f"XMC0{unit}"], "vth") for unit in "ABC"],
-    ("MC1 cascode", "hueptat_core", ["XMC1"], "vth"),
-    *[("MC2 cascodes", "hueptat_refbranch", [f"XMC2{unit}"], "vth") for unit in "ABC"],
-    *[("MC3 cascodes", "hueptat_ptatbranch", [f"XMC3{unit}"], "vth") for unit in "ABC"],
+    *[("MP0 units", "hueptat_mirror", [f"XMP0{unit}"], "vth") for unit in "ABC"],
+    ("MP1 unit", "hueptat_mirror", ["XMP1"], "vth"),
+    *[("MP2 units", "hueptat_mirror", [f"XMP2{unit}"], "vth") for unit in "ABC"],
+    *[("MP3 units", "hueptat_mirror", [f"XMP3{unit}"], "vth") for unit in "ABC"],
+    *[("MC0 cascodes", "hueptat_mirror", [f"XMC0{unit}"], "vth") for unit in "ABC"],
+    ("MC1 cascode", "hueptat_mirror", ["XMC1"], "vth"),
+    *[("MC2 cascodes", "hueptat_mirror", [f"XMC2{unit}"], "vth") for unit in "ABC"],
+    *[("MC3 cascodes", "hueptat_mirror", [f"XMC3{unit}"], "vth") for unit in "ABC"],
     ("MN0", "hueptat_core", ["XMN0"], "vth"),
     ("MN1", "hueptat_core", [f"XMN1{unit}" for unit in "ABCDEFGH"], "vth"),
     ("MNC1", "hueptat_core", ["XMNC1"], "vth"),
@@ -307,7 +308,7 @@ def spread(nominal, samples):
 def main():
     samples = int(sys.argv[1]) if len(sys.argv) > 1 else 30
     netlists = {}
-    for cell in ["hueptat_core", "hueptat_startup", "hueptat_refbranch", "hueptat_ptatbranch",
+    for cell in ["hueptat_core", "hueptat_mirror", "hueptat_startup", "hueptat_refbranch", "hueptat_ptatbranch",
                  "hueptat_buf_ptat", "hueptat_buf_ref", "hueptat_filter_timer"]:
         path = ROOT / "build/xschem" / f"{cell}.spice"
         if not path.is_file():

@@ -6,7 +6,7 @@ HERE = Path(__file__).resolve().parent
 HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 
 # SIZES
-UNIT = (2, 4)                # W, L of every mirror unit; W/L 0.5 as near strong inversion as the reference branch allows at ff, 85 C, 1.62 V
+UNIT = (6, 12)               # W, L of every mirror unit; W/L 0.5 keeps Vdsat where the reference branch fits at ff, 85 C, 1.62 V, and nine times the old 2 x 4 area cuts the slope mismatch threefold
 SEGMENT = (0.69, 20)         # res_high_po unit segment, shared with R1 in the core
 CASCODE = (28, 4)            # same VSG as the W=4 L=1 cascode pcasc is set for, with far higher gain
 R2_SEGMENTS = 54

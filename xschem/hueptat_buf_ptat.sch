@@ -17,8 +17,8 @@ C {devices/ipin.sym} -600 -160 0 0 {name=p8 lab=charging}
 C {devices/ipin.sym} -600 -130 0 0 {name=p9 lab=filtering}
 T {INPUT STAGE} -140 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MT
-L=4
-W=12
+L=12
+W=36
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l2 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l3 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {tail, six mirror units (2 uA)} 60 -320 0 0 0.2 0.2 {}
+T {tail, six mirror units (2 uA), each W = 6, L = 12 as in the mirror array} 60 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -180 0 0 {name=M1
 L=2
 W=16
@@ -137,8 +137,8 @@ C {devices/lab_pin.sym} 150 180 0 0 {name=l65 sig_type=std_logic lab=vss}
 T {matched to RS3} 190 170 0 0 0.2 0.2 {}
 T {OUTPUT STAGE} 440 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -300 0 0 {name=M7
-L=4
-W=24
+L=12
+W=72
 nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -154,7 +154,7 @@ C {devices/lab_pin.sym} 520 -330 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 520 -270 0 1 {name=l22 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l23 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 520 -300 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {pull-up, twelve mirror units (4 uA). Twice the tail
+T {pull-up, twelve mirror units (4 uA) of W = 6, L = 12. Twice the tail
 so the output still climbs while Cc takes the tail.} 560 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -40 0 0 {name=M6
 L=2

@@ -18,8 +18,8 @@ C {devices/ipin.sym} -600 -130 0 0 {name=p9 lab=charging}
 C {devices/ipin.sym} -600 -100 0 0 {name=p10 lab=filtering}
 T {NMOS BIAS} -360 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -300 0 0 {name=MB
-L=4
-W=2
+L=12
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} -280 -330 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -280 -270 0 1 {name=l2 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} -320 -300 0 0 {name=l3 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} -280 -300 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {one mirror unit} -260 -320 0 0 0.2 0.2 {}
+T {one mirror unit, W = 6, L = 12 as in the mirror array} -260 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -100 0 0 {name=MN
 L=4
 W=4

@@ -48,15 +48,15 @@ The linear sum and the samples agree within what 30 samples can resolve (about 1
 
 The units go to W = 6, L = 12, nine times today's gate area at the same W/L of 0.5, so Vdsat, the inversion level and the headroom rows stay where design review T1 put them. Threshold mismatch falls as the square root of the area, and so does the mirror share of the error.
 
-The same script on netlists with only the ten units resized (schematic, typical, 1.8 V) gives the figures below.
+The same script gives the figures below before and after the change (schematic, typical, 1.8 V). The second run is `make mismatch-shares` on the mirror cell with W = 6, L = 12 units and the buffers' pgate copies at the same L.
 
 | Unit | Slope, 1 sigma (%) | One-point error at -40 C, 1 sigma (K) | at 85 C (K) | Mirror units' share at -40 C |
 |---|---|---|---|---|
 | W = 2, L = 4, linear sum | 1.073 | 0.689 | 0.655 | 94% |
 | W = 2, L = 4, 30 kit samples | 0.940 | 0.579 | 0.598 | |
-| W = 6, L = 12, linear sum | 0.443 | 0.290 | 0.266 | 70% |
-| W = 6, L = 12, 30 kit samples | 0.378 | 0.235 | 0.241 | |
+| W = 6, L = 12, linear sum | 0.446 | 0.292 | 0.268 | 69% |
+| W = 6, L = 12, 30 kit samples | 0.482 | 0.309 | 0.297 | |
 
-The worst of 30 samples lands near 2.3 sigma, about 0.55 to 0.7 K at -40 C, which leaves room under the 1.0 C goal for the trim's own residual once the fixed curvature is in. After resizing, MN0 (0.094 K) and the VREF buffer's mirror load (0.085 K) come next. Sixteen times today's area (W = 8, L = 16) would only bring the sum to about 0.24 K, and its gate capacitance would exceed the whole 7.7 pF pgate MIM that it has to replace.
+The worst of 30 samples lands near 2.3 sigma, about 0.7 K at -40 C, which leaves room under the 1.0 C goal for the trim's own residual once the fixed curvature is in. After resizing, MN0 (0.094 K) and the VREF buffer's mirror load (0.091 K) come next. Sixteen times today's area (W = 8, L = 16) would only bring the sum to about 0.24 K, and its gate capacitance would exceed the whole 7.7 pF pgate MIM that it has to replace.
 
-The larger units add gate capacitance on pgate, so the pgate MIM in the core shrinks by that amount and the core loop keeps its phase margin.
+The longer unit needs 28 mV more VSG at the same current, so every other copy on pgate has to follow it to L = 12 (see `mirror_unit_length.md`). The larger gates add capacitance on pgate, which lets the pgate MIM in the core shrink.
