@@ -110,6 +110,23 @@ proc strip_x {x l nf k} { expr {$x + ($k - $nf / 2.0) * ($l + 0.29)} }
 proc gate_x {x l nf k}  { expr {$x + ($k - ($nf - 1) / 2.0) * ($l + 0.29)} }
 proc bar_y {y w side}   { expr {$y + $side * ($w / 2.0 + 0.2975)} }
 
+# GATE BARS
+# Joins the gate contacts of one end on metal 1. With tie set, the bar also reaches
+# down to strip 0, which shorts the gate to it (dummies and diode connections).
+proc gate_bar {x y w l nf side {tie -1}} {
+    set yb [bar_y $y $w $side]
+    set xa [expr {[gate_x $x $l $nf 0] - $l / 2.0 + 0.02}]
+    set xb [expr {[gate_x $x $l $nf [expr {$nf - 1}]] + $l / 2.0 - 0.02}]
+    if {$tie >= 0} {
+        set xs [strip_x $x $l $nf $tie]
+        set xa [expr {min($xa, $xs - 0.115)}]
+        set xb [expr {max($xb, $xs + 0.115)}]
+        rect metal1 [expr {$xs - 0.115}] [expr {$y + $side * ($w / 2.0 - 0.1)}] \
+            [expr {$xs + 0.115}] $yb
+    }
+    rect metal1 $xa [expr {$yb - 0.1375}] $xb [expr {$yb + 0.1375}]
+}
+
 # Offsets from the centre of a one-finger device in its own guard ring
 proc sd {l} { expr {$l/2.0 + 0.145} }                     ;# drain or source strip centre
 proc ring_x {l} { expr {$l/2.0 + 0.8} }                   ;# outer edge of the tap ring
