@@ -5,31 +5,12 @@ source [file join [file dirname [info script]] primitives.tcl]
 set unit_w 96;   set unit_l 1;   set unit_nf 8     ;# MN0, MN1A..H, MNc1
 set dummy_nf 2                                     ;# NMOS array dummies, unit finger
 set nb_w 16;     set nb_l 1;     set nb_nf 2       ;# MNB
-set mirror_w 2;  set mirror_l 4                    ;# MP0A..C, MP1 and their dummies
-set casc_w 28;   set casc_l 4                      ;# MC0A..C, MC1
 set pb_w 0.6;    set pb_l 5                        ;# MPB
 set sw_w 0.42;   set sw_l 0.5                      ;# MSG, MSP, MSC, MSB
 set seg_l 20                                       ;# every res_high_po 0.69 segment
 set r1_segments 12
 set rc_segments 20
-set mim_side 44                                    ;# CPG1, CPG2
-
-# GATE BARS
-# Joins the gate contacts of one end on metal 1. With tie set, the bar also reaches
-# down to strip 0, which shorts the gate to it (dummies and diode connections).
-proc gate_bar {x y w l nf side {tie -1}} {
-    set yb [bar_y $y $w $side]
-    set xa [expr {[gate_x $x $l $nf 0] - $l / 2.0 + 0.02}]
-    set xb [expr {[gate_x $x $l $nf [expr {$nf - 1}]] + $l / 2.0 - 0.02}]
-    if {$tie >= 0} {
-        set xs [strip_x $x $l $nf $tie]
-        set xa [expr {min($xa, $xs - 0.115)}]
-        set xb [expr {max($xb, $xs + 0.115)}]
-        rect metal1 [expr {$xs - 0.115}] [expr {$y + $side * ($w / 2.0 - 0.1)}] \
-            [expr {$xs + 0.115}] $yb
-    }
-    rect metal1 $xa [expr {$yb - 0.1375}] $xb [expr {$yb + 0.1375}]
-}
+set mim_side 44                                    ;# CPG1
 
 # CHANNEL RUNS
 # Vertical metal-1 runs that enter the channel, kept for the spacing check at the end.
@@ -48,8 +29,6 @@ set unit_def  [device sky130_fd_pr__nfet_01v8 w $unit_fw l $unit_l nf $unit_nf g
 set ndum_def  [device sky130_fd_pr__nfet_01v8 w $unit_fw l $unit_l nf $dummy_nf guard 0]
 set nb_fw [expr {double($nb_w) / $nb_nf}]
 set nb_def    [device sky130_fd_pr__nfet_01v8 w $nb_fw l $nb_l nf $nb_nf guard 0]
-set mirror_def [device sky130_fd_pr__pfet_01v8_lvt w $mirror_w l $mirror_l nf 1 guard 0]
-set casc_def  [device sky130_fd_pr__pfet_01v8_lvt w $casc_w l $casc_l nf 1 guard 0]
 set pb_def    [device sky130_fd_pr__pfet_01v8_lvt w $pb_w l $pb_l nf 1 guard 0]
 set nsw_def   [device sky130_fd_pr__nfet_01v8 w $sw_w l $sw_l nf 1 guard 0]
 set psw_def   [device sky130_fd_pr__pfet_01v8 w $sw_w l $sw_l nf 1 guard 0]
@@ -278,76 +257,35 @@ set res_x1 [expr {[seg_x [expr {$seg_count - 1}]] + 2.0}]
 tap_ring $res_x0 $r_bottom $res_x1 $r_top psc psd bottom
 hwire metal1 $n_bottom $n_x1 $res_x0
 
-# PMOS MIRROR AND CASCODES
-# One row of mirror units with a dummy at each end, the cascodes in the row above in
-# the same columns. Each unit's drain climbs on metal 2 to its cascode's source.
-set pitch 6.0
-set mirror_cols {MPDL MP0A MP0B MP1 MP0C MPDR}
-set casc_cols   {{} MC0A MC0B MC1 MC0C}
+# PMOS BLOCK
+# MPB and the switches MSG and MSP in one n-well above the channel. MSG sits on the vdd
+# line and drops its drain onto the pgate line, MSP sits beside MPB and drains onto the
+# pcasc line. One metal-1 run joins their gates and goes on down through the channel as awake.
 set channel_y [expr {$n_top + 1.5}]
 set channel_tracks {pgate pdiode pcasc c b a}
 set track_pitch 0.9
 set channel_top [expr {$channel_y + [llength $channel_tracks] * $track_pitch + 0.6}]
+set track_y {}
+foreach net $channel_tracks {
+    dict set track_y $net [expr {$channel_y + [lsearch $channel_tracks $net] * $track_pitch}]
+}
 
 set p_bottom [expr {$channel_top + 0.6}]
-set x_p0 [expr {$col0 + 2.0}]
-set ml $mirror_l
-set mw $mirror_w
-set cl $casc_l
-set cw $casc_w
 set y_pg [expr {$p_bottom + 1.2}]
-set ym [expr {$y_pg + 0.2975 + $mw / 2.0}]
-set ym_vdd [expr {$ym - $mw / 4.0}]
-set ym_mid [expr {$ym + $mw / 4.0}]
-set y_jog [expr {$ym + $mw / 2.0 + 1.4}]
-set yc [expr {$y_jog + 1.4 + $cw / 2.0}]
-set yc_src [expr {$yc - $cw / 2.0 + 1.0}]
-set yc_c   [expr {$yc + $cw / 2.0 - 3.0}]
-set yc_pd  [expr {$yc + $cw / 2.0 - 1.5}]
-set y_pcasc [expr {[bar_y $yc $cw 1]}]
+set ym_vdd [expr {$y_pg + 0.8}]
+set y_pcasc [expr {$ym_vdd + 1.2}]
 set y_pb [expr {$y_pcasc + 1.2 + $pb_w / 2 + 0.435}]
 set p_top [expr {$y_pb + $pb_w / 2 + 2.0}]
 
-set p_left  [expr {$x_p0 - $pitch / 2}]
-set p_right [expr {$x_p0 + 5.5 * $pitch}]
-set xp_vdd [expr {$p_left - 2.4}]
-set xp_c   [expr {$p_left - 1.6}]
-set xp_pd  [expr {$p_left - 0.8}]
-set xp_pg  [expr {$p_right + 0.8}]
-set xp_pc  [expr {$p_right + 1.6}]
-set x_sw   [expr {$xp_pc + 2.6}]
+set p_right [expr {$col0 + 35.0}]
+set xp_pg [expr {$p_right + 0.8}]
+set xp_pc [expr {$p_right + 1.6}]
+set x_sw  [expr {$xp_pc + 2.6}]
+set x_pb  [expr {$p_right - 3.0}]
+set xp_vdd [expr {$x_pb - $pb_l / 2.0 - 1.6}]
 set p_ring_x1 [expr {$x_sw + 1.8}]
 
-foreach name $mirror_cols casc $casc_cols col {0 1 2 3 4 5} {
-    set x [expr {$x_p0 + $col * $pitch}]
-    put $mirror_def $name $x $ym
-    set xs [strip_x $x $ml 1 0]
-    set xd [strip_x $x $ml 1 1]
-    if {$col == 0 || $col == 5} {
-        gate_bar $x $ym $mw $ml 1 -1 0
-        via1 $xs $ym_vdd
-        via1 $xd $ym_vdd
-        continue
-    }
-    gate_bar $x $ym $mw $ml 1 -1
-    via1 [gate_x $x $ml 1 0] $y_pg
-    via1 $xs $ym_vdd
-    via1 $xd $ym_mid
-
-    put $casc_def $casc $x $yc
-    gate_bar $x $yc $cw $cl 1 1
-    via1 [gate_x $x $cl 1 0] $y_pcasc
-    set xcs [strip_x $x $cl 1 0]
-    set xcd [strip_x $x $cl 1 1]
-    vwire metal2 $xd $ym_mid $y_jog
-    hwire metal2 $y_jog [expr {$xcs - 0.15}] [expr {$xd + 0.15}]
-    vwire metal2 $xcs $y_jog $yc_src
-    via1 $xcs $yc_src
-    if {$casc eq "MC1"} { via1 $xcd $yc_pd } else { via1 $xcd $yc_c }
-}
-
-# MPB, diode connected, above the cascode gates
-set x_pb [expr {$x_p0 + 5 * $pitch}]
+# MPB, diode connected
 put $pb_def MPB $x_pb $y_pb
 gate_bar $x_pb $y_pb $pb_w $pb_l 1 -1 1
 set xg [gate_x $x_pb $pb_l 1 0]
@@ -358,9 +296,7 @@ via1 $x_pb_src $y_pb
 vwire metal2 $x_pb_src $y_pb $p_top
 via1 $x_pb_src $p_top
 
-# MSG and MSP in a column of their own right of the pgate and pcasc runs. MSG sits on the
-# vdd track and drops its drain onto the pgate track, MSP sits beside MPB and drains onto
-# pcasc. One metal-1 run joins their gates and goes on down through the channel as awake.
+# MSG and MSP
 put $psw_def MSG $x_sw $ym_vdd
 put $psw_def MSP $x_sw $y_pb
 set xs_sw [strip_x $x_sw $sw_l 1 0]
@@ -377,77 +313,44 @@ via1 $xd_sw $y_pb
 vwire metal2 $xd_sw $y_pcasc $y_pb
 rect metal1 [expr {$x_sw - 0.115}] [bar_y $ym_vdd $sw_w 1] [expr {$x_sw + 0.115}] [bar_y $y_pb $sw_w -1]
 
-# PMOS tracks
-set first [expr {$x_p0 + $pitch}]
-hwire metal2 $y_pg [expr {$first - 1}] $xp_pg
-hwire metal2 $ym_vdd [expr {$xp_vdd - 0.2}] $p_right
-hwire metal2 $y_pcasc [expr {$first - 1}] [expr {$xd_sw + 0.15}]
-hwire metal2 $yc_c $xp_c [expr {$x_p0 + 4 * $pitch + 3}]
-hwire metal2 $yc_pd $xp_pd [expr {$x_p0 + 3 * $pitch + 3}]
+# PMOS lines
+hwire metal2 $y_pg [expr {$xp_pg - 0.2}] [expr {$x_pg_sw + 0.2}]
+hwire metal2 $y_pcasc [expr {$xg - 0.15}] [expr {$xd_sw + 0.15}]
 via1 $xp_pg $y_pg
 via1 $xp_pc $y_pcasc
-via1 $xp_c $yc_c
-via1 $xp_pd $yc_pd
 
 # well and tap ring, tied to vdd along the top
 rect nwell [expr {$xp_vdd - 1.7}] [expr {$p_bottom - 0.5}] [expr {$p_ring_x1 + 0.5}] [expr {$p_top + 0.5}]
 tap_ring [expr {$xp_vdd - 1.2}] $p_bottom $p_ring_x1 $p_top nsc nsd top
-hwire metal2 $p_top [expr {$xp_vdd - 1.2}] $p_ring_x1
-
-# Tap columns between the device columns, for the same latch-up distance in the well.
-foreach col {0 1 2 3 4} {
-    set x [expr {$x_p0 + ($col + 0.5) * $pitch}]
-    tap_strip $x $p_bottom $x [expr {$y_pcasc - 0.5}] nsc nsd
-}
 via1 $xp_vdd $p_top
 via1 $xp_vdd $ym_vdd
 vwire metal1 $xp_vdd $ym_vdd $p_top
 
-# MIM CAPACITORS
-# Two plates side by side above the channel, the left one flipped so that both top plates
-# face the gap. The gap carries a metal-4 strap down to pgate. The bottom plates meet
-# vdd on the mirror row's metal-2 track.
-# The pair is centred over the NMOS and resistor arrays, not over the mirror, because it
-# is much wider than the PMOS block. The pgate track is carried over to the strap.
+# MIM CAPACITOR
+# CPG1 lies over the resistor array, flush with its ring on the right and at the bottom.
+# A metal-4 strap from the top plate meets the pgate channel track, and a metal-3 strap
+# from the bottom plate meets the vdd line of the PMOS block. Both vias stay clear of capm.
+# The bottom plate reaches 0.93 um past capm at the sides and 0.2 um at the top and bottom.
 set mim_half [expr {$mim_side / 2.0 + 0.93}]
-set mim_gap 3.0
-set x_mid [expr {($n_x0 + $res_x1) / 2.0}]
-set x_ml [expr {$x_mid - $mim_gap / 2 - $mim_half}]
-set x_mr [expr {$x_mid + $mim_gap / 2 + $mim_half}]
-set y_mim [expr {$y_pg + 0.6 + $mim_side / 2.0 + 0.7}]
-put $mim_def CPG1 $x_ml $y_mim 1
-put $mim_def CPG2 $x_mr $y_mim
+set x_mim [expr {$res_x1 - $mim_half}]
+set y_mim [expr {$r_bottom + $mim_side / 2.0 + 0.2}]
+put $mim_def CPG1 $x_mim $y_mim
 
-set plate_in [expr {$mim_side / 2.0 + 0.5}]
-rect metal4 [expr {$x_ml + $plate_in - 1.0}] [expr {$y_mim - 5}] [expr {$x_mr - $plate_in + 1.0}] [expr {$y_mim + 5}]
-rect metal4 [expr {$x_mid - 0.5}] [expr {$y_pg - 0.3}] [expr {$x_mid + 0.5}] $y_mim
-via3 $x_mid $y_pg
-via2 $x_mid $y_pg
-hwire metal2 $y_pg [expr {min($x_mid - 0.5, $xp_pg)}] [expr {max($x_mid + 0.5, $xp_pg)}]
-rect metal3 [expr {$x_mid - 0.5}] [expr {$y_pg - 0.3}] [expr {$x_mid + 0.5}] [expr {$y_pg + 0.3}]
+set x_mim_pg [expr {$x_mim + 12.0}]
+set y_track_pg [dict get $track_y pgate]
+rect metal4 [expr {$x_mim_pg - 0.5}] [expr {$y_mim + $mim_side / 2.0 - 0.5}] [expr {$x_mim_pg + 0.5}] [expr {$y_track_pg + 0.3}]
+via3 $x_mim_pg $y_track_pg
+via2 $x_mim_pg $y_track_pg
+rect metal3 [expr {$x_mim_pg - 0.5}] [expr {$y_track_pg - 0.3}] [expr {$x_mim_pg + 0.5}] [expr {$y_track_pg + 0.3}]
 
-# Each bottom plate reaches vdd through an m3 tab beside it, to keep via2 out from under capm.
-set x_tab_l [expr {$x_ml - $mim_half - 1.0}]
-set x_tab_r [expr {$x_mr + $mim_half + 1.0}]
-set y_tab_top [expr {$y_mim - $mim_side / 2.0 + 1.0}]
-rect metal3 $x_tab_l [expr {$ym_vdd - 0.2}] [expr {$x_ml - $mim_half + 0.4}] $y_tab_top
-rect metal3 [expr {$x_mr + $mim_half - 0.4}] [expr {$ym_vdd - 0.2}] $x_tab_r $y_tab_top
-hwire metal2 $ym_vdd [expr {$x_tab_l - 0.2}] [expr {$x_tab_r + 0.2}]
-via2 [expr {$x_tab_l + 0.2}] $ym_vdd
-via2 [expr {$x_tab_r - 0.2}] $ym_vdd
-
-# A tab can land among the mirror's via1 pads on the vdd track. A metal-2 pad under the
-# whole tab keeps the via pads from leaving notches narrower than 0.14 um.
-rect metal2 $x_tab_l [expr {$ym_vdd - 0.25}] [expr {$x_ml - $mim_half + 0.4}] [expr {$ym_vdd + 0.25}]
-rect metal2 [expr {$x_mr + $mim_half - 0.4}] [expr {$ym_vdd - 0.25}] $x_tab_r [expr {$ym_vdd + 0.25}]
+set x_mim_vdd [expr {$x_mim - 12.0}]
+rect metal3 [expr {$x_mim_vdd - 0.5}] [expr {$y_mim + $mim_side / 2.0 - 0.2}] [expr {$x_mim_vdd + 0.5}] [expr {$ym_vdd + 0.3}]
+via2 $x_mim_vdd $ym_vdd
+hwire metal2 $ym_vdd [expr {$xp_vdd - 0.2}] [expr {$x_mim_vdd + 0.3}]
 
 # CHANNEL
 # Horizontal metal-2 tracks between the NMOS and resistor arrays below and the PMOS block
 # above. Every connection arrives on a vertical metal-1 run and drops a via on its track.
-set track_y {}
-foreach net $channel_tracks {
-    dict set track_y $net [expr {$channel_y + [lsearch $channel_tracks $net] * $track_pitch}]
-}
 
 # from below
 channel_run b $x_b [expr {0.25 * $fw}] [dict get $track_y b]
@@ -461,8 +364,6 @@ channel_run b $x_b_sw $y3_ss [dict get $track_y b]
 foreach {net p} $res_exits { channel_run $net [seg_x $p] $y_exit [dict get $track_y $net] }
 
 # from above
-channel_run c $xp_c $yc_c [dict get $track_y c]
-channel_run pdiode $xp_pd $yc_pd [dict get $track_y pdiode]
 channel_run pgate $xp_pg $y_pg [dict get $track_y pgate]
 channel_run pcasc $xp_pc $y_pcasc [dict get $track_y pcasc]
 
@@ -486,8 +387,12 @@ foreach r $runs {
     }
 }
 
+# The port tracks reach the left edge, and pgate also reaches the capacitor strap.
+set x_port [expr {$n_x0 + 0.3}]
 dict for {net span} $extent {
     lassign $span xa xb
+    if {$net in {pgate pdiode pcasc c}} { set xa [expr {$x_port + 0.1}] }
+    if {$net eq "pgate"} { set xb [expr {max($xb, $x_mim_pg)}] }
     hwire metal2 [dict get $track_y $net] [expr {$xa - 0.2}] [expr {$xb + 0.2}]
 }
 
@@ -510,10 +415,11 @@ hwire metal2 $y_awake [expr {$x_sw - 0.15}] $res_x1
 # PORTS
 port_label vdd metal1 [expr {$xp_vdd - 0.6}] $p_top 1
 port_label vss metal1 [expr {$n_x0 + 1.0}] $n_bottom 2
-port_label pgate metal2 [lindex [dict get $extent pgate] 0] [dict get $track_y pgate] 3
-port_label pcasc metal2 [lindex [dict get $extent pcasc] 0] [dict get $track_y pcasc] 4
-port_label pdiode metal2 [lindex [dict get $extent pdiode] 0] [dict get $track_y pdiode] 5
-port_label awake metal2 [expr {$res_x1 - 0.3}] $y_awake 6
-port_label sleep metal2 [expr {$res_x1 - 0.3}] $y_sleep 7
+port_label pgate metal2 $x_port [dict get $track_y pgate] 3
+port_label pcasc metal2 $x_port [dict get $track_y pcasc] 4
+port_label pdiode metal2 $x_port [dict get $track_y pdiode] 5
+port_label c metal2 $x_port [dict get $track_y c] 6
+port_label awake metal2 [expr {$res_x1 - 0.3}] $y_awake 7
+port_label sleep metal2 [expr {$res_x1 - 0.3}] $y_sleep 8
 
 finish_cell hueptat_core

@@ -192,13 +192,10 @@ C {devices/lab_pin.sym} -160 150 0 0 {name=l147 lab=b}
 
 T {PGATE COMPENSATION} 1340 -420 0 0 0.3 0.3 {}
 T {The loop through B, A and pgate has three poles within a decade and a gain of 2.2.
-Two 44 x 44 um caps make pgate dominant, with about 65 degrees at pdiode on the extracted core.} 1340 -390 0 0 0.2 0.2 {}
+One 44 x 44 um cap and the gates of the ten mirror units make pgate dominant.} 1340 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -300 0 0 {name=CPG1 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 -330 0 0 {name=l160 lab=pgate}
 C {devices/lab_pin.sym} 1360 -270 0 0 {name=l161 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 -300 0 0 {name=CPG2 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1460 -330 0 0 {name=l162 lab=pgate}
-C {devices/lab_pin.sym} 1460 -270 0 0 {name=l163 lab=vdd}
 
 T {OFF SWITCHES} 1340 -880 0 0 0.3 0.3 {}
 T {Regular VT and L = 0.5: each leaks a few pA into its node when on at ff, 85 C, against 1 uA in the core.} 1340 -850 0 0 0.2 0.2 {}
