@@ -29,6 +29,11 @@ xmonitor vdd xdut.xfrontend.xcore.a xdut.xfrontend.xcore.b xdut.pgate xdut.xfron
 + xdut.xfrontend.xstartup.pbias
 + mon_core mon_kick_gate mon_kick_cascode mon_sense mon_pull hueptat_monitor
 
+* MIRROR MONITOR
+xmirrormon vdd xdut.pgate xdut.xfrontend.pcasc xdut.xfrontend.xmirror.mid2a
++ xdut.xfrontend.xmirror.mid2b xdut.xfrontend.xmirror.mid2c xdut.xfrontend.vbg
++ xdut.xfrontend.xmirror.mid3a hueptat_mirror_monitor
+
 .option reltol=1e-6 vntol=1e-9
 
 .control
@@ -36,7 +41,7 @@ set num_threads=1
 save vptat vref xdut.pgate xdut.xfrontend.xcore.d1 xdut.xfrontend.xmirror.mid2a vdd xdut.xfrontend.vbg
 save mon_core mon_kick_gate mon_kick_cascode xdut.xfrontend.xmirror.mid1
 save @m.xmonitor.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xfrontend.xmirror.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xfrontend.xmirror.xmc2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xmirrormon.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xmirrormon.xmc2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 dc vsupply 1.62 1.98 0.01
 let vref_change_mv = 1000 * (vecmax(v(vref)) - vecmin(v(vref)))
 let vptat_change_mv = 1000 * (vecmax(v(vptat)) - vecmin(v(vptat)))
@@ -46,8 +51,9 @@ let vref_v = v(vref)[18]
 let vptat_v = v(vptat)[18]
 
 * HEADROOM AT 1.62 V
-let vdsat_mp2 = @m.xdut.xfrontend.xmirror.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let vdsat_mc2 = @m.xdut.xfrontend.xmirror.xmc2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+* MP2A and MC2A, with vdsat from their replicas
+let vdsat_mp2 = @m.xmirrormon.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let vdsat_mc2 = @m.xmirrormon.xmc2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let mn1_vds_mv = 1000 * v(xdut.xfrontend.xcore.d1)[0]
 let mnc1_vds_mv = 1000 * (v(xdut.pgate)[0] - v(xdut.xfrontend.xcore.d1)[0])
 let mp2_margin_mv = 1000 * (v(vdd)[0] - v(xdut.xfrontend.xmirror.mid2a)[0] - abs(vdsat_mp2[0]))

@@ -83,3 +83,32 @@ vmsr cvbg dmsr 0
 xmsr dmsr csleep 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 hmsr leak_vbg 0 vmsr 1
 .ends hueptat_switch_monitor
+
+* Replicas of the reference branch's three units and three cascodes and of one PTAT-branch
+* unit, each a kit device of its size at the terminal voltages of the device that it copies.
+* The drawn mirror is renumbered when it is extracted, so its devices can't be probed by name.
+* Under mismatch each replica takes its own draw: the node voltages are the sample's own, while
+* a replica's vdsat and gm/Id are those of a device of the same size and bias.
+.subckt hueptat_mirror_monitor vdd pgate pcasc mid2a mid2b mid2c vbg mid3a
+
+* VOLTAGE COPIES
+ecopy_vdd cvdd 0 vdd 0 1
+ecopy_pgate cpgate 0 pgate 0 1
+ecopy_pcasc cpcasc 0 pcasc 0 1
+ecopy_mid2a cmid2a 0 mid2a 0 1
+ecopy_mid2b cmid2b 0 mid2b 0 1
+ecopy_mid2c cmid2c 0 mid2c 0 1
+ecopy_vbg cvbg 0 vbg 0 1
+ecopy_mid3a cmid3a 0 mid3a 0 1
+
+* MP2A..C, MC2A..C
+xmp2a cmid2a cpgate cvdd cvdd sky130_fd_pr__pfet_01v8_lvt L=12 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmp2b cmid2b cpgate cvdd cvdd sky130_fd_pr__pfet_01v8_lvt L=12 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmp2c cmid2c cpgate cvdd cvdd sky130_fd_pr__pfet_01v8_lvt L=12 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmc2a cvbg cpcasc cmid2a cvdd sky130_fd_pr__pfet_01v8_lvt L=4 W=28 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xmc2b cvbg cpcasc cmid2b cvdd sky130_fd_pr__pfet_01v8_lvt L=4 W=28 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xmc2c cvbg cpcasc cmid2c cvdd sky130_fd_pr__pfet_01v8_lvt L=4 W=28 ad=8.12 as=8.12 pd=56.58 ps=56.58
+
+* MP3A
+xmp3a cmid3a cpgate cvdd cvdd sky130_fd_pr__pfet_01v8_lvt L=12 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.ends hueptat_mirror_monitor

@@ -31,6 +31,11 @@ xmonitor vdd xdut.xfrontend.xcore.a xdut.xfrontend.xcore.b xdut.pgate xdut.xfron
 + xdut.xfrontend.xstartup.pbias
 + mon_core mon_kick_gate mon_kick_cascode mon_sense mon_pull hueptat_monitor
 
+* MIRROR MONITOR
+xmirrormon vdd xdut.pgate xdut.xfrontend.pcasc xdut.xfrontend.xmirror.mid2a
++ xdut.xfrontend.xmirror.mid2b xdut.xfrontend.xmirror.mid2c xdut.xfrontend.vbg
++ xdut.xfrontend.xmirror.mid3a hueptat_mirror_monitor
+
 * OFF SWITCH MONITOR
 xswitches vdd xdut.xfrontend.awake xdut.xfrontend.sleep xdut.pgate xdut.xfrontend.pcasc
 + xdut.xfrontend.c xdut.xfrontend.xcore.b xdut.xfrontend.vp xdut.xfrontend.vbg
@@ -45,7 +50,11 @@ save mon_kick_gate mon_kick_cascode
 save leak_pgate leak_pcasc leak_c leak_b leak_vp leak_vbg
 save ok vdd mon_sense mon_pull xdut.pgate xdut.xfrontend.xmirror.mid1 xdut.xfrontend.vp
 save @m.xmonitor.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xfrontend.xmirror.xmp3a.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xdut.xfrontend.xmirror.xmp3a.msky130_fd_pr__pfet_01v8_lvt[id]
+save xdut.xfrontend.vbg xdut.xfrontend.xmirror.mid2a xdut.xfrontend.xmirror.mid2b xdut.xfrontend.xmirror.mid2c
+save @m.xmirrormon.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xmirrormon.xmc2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xmirrormon.xmp2b.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xmirrormon.xmc2b.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xmirrormon.xmp2c.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xmirrormon.xmc2c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xmirrormon.xmp3a.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xmirrormon.xmp3a.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * SWEEP AT THE ROW SUPPLY
 * Newton from the previous point rarely converges here, so nearly every temperature point is
@@ -62,7 +71,22 @@ let ipull = abs(v(mon_pull))
 let ok_share = v(ok) / v(vdd)
 let vds_mn1 = v(xdut.xfrontend.xcore.d1)
 let mc1_margin = v(xdut.xfrontend.xmirror.mid1) - v(xdut.pgate) - abs(@m.xmonitor.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let unit_gm_id = @m.xdut.xfrontend.xmirror.xmp3a.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xdut.xfrontend.xmirror.xmp3a.msky130_fd_pr__pfet_01v8_lvt[id])
+let unit_gm_id = @m.xmirrormon.xmp3a.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xmirrormon.xmp3a.msky130_fd_pr__pfet_01v8_lvt[id])
+* reference branch at 85 C, the last point
+let vdd_hot = v(vdd)[25]
+let vbg_hot = v(xdut.xfrontend.vbg)[25]
+let mid2_hot = vector(3)
+let mid2_hot[0] = v(xdut.xfrontend.xmirror.mid2a)[25]
+let mid2_hot[1] = v(xdut.xfrontend.xmirror.mid2b)[25]
+let mid2_hot[2] = v(xdut.xfrontend.xmirror.mid2c)[25]
+let unit_vdsat_hot = vector(3)
+let unit_vdsat_hot[0] = abs(@m.xmirrormon.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vdsat][25])
+let unit_vdsat_hot[1] = abs(@m.xmirrormon.xmp2b.msky130_fd_pr__pfet_01v8_lvt[vdsat][25])
+let unit_vdsat_hot[2] = abs(@m.xmirrormon.xmp2c.msky130_fd_pr__pfet_01v8_lvt[vdsat][25])
+let cascode_vdsat_hot = vector(3)
+let cascode_vdsat_hot[0] = abs(@m.xmirrormon.xmc2a.msky130_fd_pr__pfet_01v8_lvt[vdsat][25])
+let cascode_vdsat_hot[1] = abs(@m.xmirrormon.xmc2b.msky130_fd_pr__pfet_01v8_lvt[vdsat][25])
+let cascode_vdsat_hot[2] = abs(@m.xmirrormon.xmc2c.msky130_fd_pr__pfet_01v8_lvt[vdsat][25])
 dc temp 27 27 1
 let ratio_room = v(vptat) / v(vref)
 let vref_room = v(vref)
@@ -122,6 +146,19 @@ print core_current_ua core_current_cold_ua core_current_hot_ua
 let mc1_margin_mv = 1000 * vecmin(mc1_margin)
 let ok_high_min = vecmin(ok_share)
 print kick_current_na sense_ratio_min ok_high_min mn1_vds_vt_min mc1_margin_mv
+
+* REFERENCE BRANCH HEADROOM AT 85 C
+* The lowest margin of the three units and of the three cascodes, from the nodes of the run
+* and the vdsat of replicas at the same terminal voltages.
+let unit_margin_hot = vdd_hot - mid2_hot - unit_vdsat_hot
+let cascode_margin_hot = mid2_hot - vbg_hot - cascode_vdsat_hot
+let reference_unit_margin_mv = 1000 * vecmin(unit_margin_hot)
+let reference_cascode_margin_mv = 1000 * vecmin(cascode_margin_hot)
+let margins = vector(2)
+let margins[0] = reference_unit_margin_mv
+let margins[1] = reference_cascode_margin_mv
+let reference_headroom_mv = vecmin(margins)
+print reference_unit_margin_mv reference_cascode_margin_mv reference_headroom_mv
 
 * MIRROR UNIT INVERSION
 * A unit of the PTAT branch stands for every unit on pgate.

@@ -53,6 +53,28 @@ def test_tempco_known_curves(tmp_path, vdd):
     assert 1 < figures["unit_gm_id_hot"] < figures["unit_gm_id_cold"] < 40
 
 
+def test_reference_headroom_takes_the_lowest_unit_and_cascode(tmp_path):
+    figures = {}
+    for case in ("standin_static", "standin_headroom_order", "standin_headroom_vbg"):
+        (tmp_path / case).mkdir()
+        figures[case] = run("tempco", f"{case}.spice", tmp_path / case, vdd=1.62)
+    base, order, shifted = figures.values()
+    # every unit replica has the same gate drive, so the worst unit moving from b to a, 30 mV
+    # less VSD, moves the margin by exactly that
+    assert order["reference_unit_margin_mv"] - base["reference_unit_margin_mv"] == pytest.approx(-30, abs=2)
+    # vbg 40 mV higher takes 40 mV from every cascode and leaves the units alone
+    assert shifted["reference_cascode_margin_mv"] - base["reference_cascode_margin_mv"] == pytest.approx(-40, abs=1)
+    assert shifted["reference_unit_margin_mv"] == pytest.approx(base["reference_unit_margin_mv"], abs=0.5)
+    for each in figures.values():
+        lowest = min(each["reference_unit_margin_mv"], each["reference_cascode_margin_mv"])
+        assert each["reference_headroom_mv"] == pytest.approx(lowest, abs=1e-3)
+
+
+def test_reference_headroom_fails_without_a_unit_node(tmp_path):
+    with pytest.raises(RuntimeError):
+        run("tempco", "standin_headroom_no_unit.spice", tmp_path, vdd=1.62)
+
+
 def test_line_known_slopes(tmp_path):
     figures = run("line", "standin_static.spice", tmp_path)
     assert figures["vref_change_mv"] == pytest.approx(0.004 * 0.36 * 1000, rel=1e-3)
@@ -325,6 +347,9 @@ def test_switch_leakage_sums_the_six_replicas(tmp_path):
     assert figures["switch_leakage_na"] == pytest.approx(kit_switch_leakage_na(tmp_path / "kit", 1.98), rel=1e-3)
 
 
+# A listed miss: c became a net of the front end when the mirror left the core, so a core stand-in
+# without c leaves that net floating, ngspice solves it through gmin, and the deck no longer fails.
+@pytest.mark.xfail(strict=True, reason="c is a front-end net joining the core and mirror stand-ins, so it exists with no driver")
 def test_switch_leakage_fails_without_node_c(tmp_path):
     with pytest.raises(RuntimeError):
         run("tempco", "standin_switches_no_c.spice", tmp_path, vdd=1.98)

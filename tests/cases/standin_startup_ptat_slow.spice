@@ -1,11 +1,17 @@
 * Stand-in cells whose outputs rise at known rates after the supply ramp
-.subckt hueptat_core vdd vss pgate pcasc pdiode awake sleep
+.subckt hueptat_core vdd vss pgate pcasc pdiode c awake sleep
 rgate pgate vss 1meg
 rcasc pcasc vss 1meg
 xmn0 a a vss vss sky130_fd_pr__nfet_01v8 L=1 W=96 nf=8
 rab a b 1
-rmid mid1 vdd 1meg
 icore vdd a 1u
+.ends
+.subckt hueptat_mirror vdd pgate pcasc c pdiode vbg vp
+rmid mid1 vdd 1meg
+rmid2a mid2a vdd 1meg
+rmid2b mid2b vdd 1meg
+rmid2c mid2c vdd 1meg
+rmid3a mid3a vdd 1meg
 .ends
 .subckt hueptat_startup vdd vss pgate pcasc ok en awake sleep
 rkick kick vss 1meg
@@ -16,17 +22,17 @@ rload ok vss 1meg
 xmkg pgate vss vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
 xmkc pcasc vss vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
 .ends
-.subckt hueptat_refbranch vdd vss pgate pcasc vbg sleep
-bvbg vbg vss v=1.2*(1-exp(-max(time-10e-6,0)/2e-6))
+.subckt hueptat_refbranch vss vbg sleep
 .ends
-.subckt hueptat_ptatbranch vdd vss pgate pcasc vp sleep
-bvp vp vss v=0.54*(1-exp(-max(time-10e-6,0)/4e-6))
+.subckt hueptat_ptatbranch vss vp sleep
 .ends
 .subckt hueptat_buf_ptat vdd vss pgate in fb out sleep charging filtering
+bbranch in vss v=0.54*(1-exp(-max(time-10e-6,0)/4e-6))
 eout out vss in vss 1
 rfb fb vss 1g
 .ends
 .subckt hueptat_buf_ref vdd vss pgate in fb out awake sleep charging filtering
+bbranch in vss v=1.2*(1-exp(-max(time-10e-6,0)/2e-6))
 eout out vss in vss 1
 rfb fb vss 1g
 .ends

@@ -1,13 +1,19 @@
 * Stand-in cells that follow the supply: the core current switches off below 1.0 V, ok follows
 * vdd, and both outputs are on above 1.75 V and off below it, through 10 us (VREF) and
 * 2 us (VPTAT) lags
-.subckt hueptat_core vdd vss pgate pcasc pdiode awake sleep
+.subckt hueptat_core vdd vss pgate pcasc pdiode c awake sleep
 rgate pgate vss 1meg
 rcasc pcasc vss 1meg
 xmn0 a a vss vss sky130_fd_pr__nfet_01v8 L=1 W=96 nf=8
 rab a b 1
-rmid mid1 vdd 1meg
 bcore vdd a i=1u*0.5*(1+tanh((v(vdd)-1.0)/0.001))
+.ends
+.subckt hueptat_mirror vdd pgate pcasc c pdiode vbg vp
+rmid mid1 vdd 1meg
+rmid2a mid2a vdd 1meg
+rmid2b mid2b vdd 1meg
+rmid2c mid2c vdd 1meg
+rmid3a mid3a vdd 1meg
 .ends
 .subckt hueptat_startup vdd vss pgate pcasc ok en awake sleep
 rkick kick vss 1meg
@@ -17,21 +23,21 @@ bok ok vss v=v(vdd)
 xmkg pgate vss vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
 xmkc pcasc vss vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
 .ends
-.subckt hueptat_refbranch vdd vss pgate pcasc vbg sleep
-bon on vss v=1.2*0.5*(1+tanh((v(vdd)-1.75)/0.001))
-rlag on vbg 10meg
-clag vbg vss 1p
+.subckt hueptat_refbranch vss vbg sleep
 .ends
-.subckt hueptat_ptatbranch vdd vss pgate pcasc vp sleep
-bon on vss v=0.54*0.5*(1+tanh((v(vdd)-1.75)/0.001))
-rlag on vp 2meg
-clag vp vss 1p
+.subckt hueptat_ptatbranch vss vp sleep
 .ends
 .subckt hueptat_buf_ptat vdd vss pgate in fb out sleep charging filtering
+bbranch_on branch_on vss v=0.54*0.5*(1+tanh((v(vdd)-1.75)/0.001))
+rbranch_lag branch_on in 2meg
+cbranch in vss 1p
 eout out vss in vss 1
 rfb fb vss 1g
 .ends
 .subckt hueptat_buf_ref vdd vss pgate in fb out awake sleep charging filtering
+bbranch_on branch_on vss v=1.2*0.5*(1+tanh((v(vdd)-1.75)/0.001))
+rbranch_lag branch_on in 10meg
+cbranch in vss 1p
 eout out vss in vss 1
 rfb fb vss 1g
 .ends

@@ -1,15 +1,22 @@
 * Stand-in cells as standin_static, with the off switches' nodes held at known voltages: pgate
 * 1.2 V, pcasc 1.05 V, c 0.45 V and b 0.3 V, awake at vdd and sleep at vss, vp and vbg on the
 * static curves
-.subckt hueptat_core vdd vss pgate pcasc pdiode awake sleep
+.subckt hueptat_core vdd vss pgate pcasc pdiode c awake sleep
 xmn0 a a vss vss sky130_fd_pr__nfet_01v8 L=1 W=96 nf=8
 rab a b 1
 vb b vss 0.3
 vc c vss 0.45
 vpgate pgate vss 1.2
 vpcasc pcasc vss 1.05
-rmid mid1 pgate 1
 vd1 d1 vss 0.2
+.ends
+.subckt hueptat_mirror vdd pgate pcasc c pdiode vbg vp
+rmid mid1 pgate 1
+rmid2a mid2a vdd 1meg
+rmid2b mid2b vdd 1meg
+rmid2c mid2c vdd 1meg
+xmp3a mid3a mid3a vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2
+imp3a mid3a 0 0.5u
 .ends
 .subckt hueptat_startup vdd vss pgate pcasc ok en awake sleep
 rok vdd ok 1k
@@ -21,22 +28,17 @@ rkick kick vss 1meg
 eawake awake vss vdd vss 1
 vsleep sleep vss 0
 .ends
-.subckt hueptat_refbranch vdd vss pgate pcasc vbg sleep
-bvbg vbg vss v=1.2+2e-6*(temper-27)*(temper-27)+0.004*(v(vdd)-1.8)
-xmp2a mid_a mid_a vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=4
-xmc2a drain mid_a mid_a vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=28
-rdrain drain vss 1meg
+.subckt hueptat_refbranch vss vbg sleep
 .ends
-.subckt hueptat_ptatbranch vdd vss pgate pcasc vp sleep
-bvp vp vss v=0.0018*(temper+273.15)+0.002*(v(vdd)-1.8)
-xmp3a mid_a mid_a vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2
-imp3a mid_a vss 0.5u
+.subckt hueptat_ptatbranch vss vp sleep
 .ends
 .subckt hueptat_buf_ptat vdd vss pgate in fb out sleep charging filtering
+bbranch in vss v=0.0018*(temper+273.15)+0.002*(v(vdd)-1.8)
 eout out vss in vss 1
 rfb fb vss 1g
 .ends
 .subckt hueptat_buf_ref vdd vss pgate in fb out awake sleep charging filtering
+bbranch in vss v=1.2+2e-6*(temper-27)*(temper-27)+0.004*(v(vdd)-1.8)
 eout out vss in vss 1
 rfb fb vss 1g
 .ends
