@@ -1,8 +1,10 @@
 # Planted fault in the PTAT branch
 
-The planted circuit fault for the model is `tests/faults/ptatbranch_unit_label.patch`. It renames the drain label of the third cascode in `xschem/hueptat_ptatbranch.sch` from vp to vbg, a net that the cell does not have. That unit then drives nothing, and R3 carries the current of two units instead of three.
+The planted circuit fault for the model is `tests/faults/mirror_ptat_unit_label.patch`. The third cascode of the PTAT branch's units, MC3C, loses its drain connection to vp in the mirror array, in the schematic and the layout script alike. In `xschem/hueptat_mirror.sch` its drain label reads vptat, a net that the cell does not have, and in `layout/hueptat_mirror.tcl` MC3C is left out of the cascodes whose drains drop a via onto the vp track. That unit then drives nothing, and R3 carries the current of two units instead of three. The drawn cell still matches the patched schematic in LVS, so the extracted array reaches every bench with the slip in it.
 
-We applied the patch to a copy of the worktree, ran `make netlist` there, and ran the model bench and tempco at each corner without mismatch samples (`signoff sim signoff/hueptat.toml BENCH --corner C --samples 0`). The core and start-up are extracted from their layouts, and the branches and buffers are schematics.
+With the mirror drawn, we applied the patch to a copy of the worktree, ran `make netlist layout` there, and ran tempco at typical (`signoff sim signoff/hueptat.toml tempco --corner typical --samples 0`, extracted core, mirror, start-up and branches). vptat_span_mv read 153.4 at 1.62 V and 153.7 at 1.98 V, against 231.0 without the fault, so the row vptat_span (at least 180 mV) fails.
+
+The table below comes from an earlier form of the fault, which made the same slip in the PTAT branch's schematic while the units sat there. We applied that patch to a copy of the worktree, ran `make netlist` there, and ran the model bench and tempco at each corner without mismatch samples (`signoff sim signoff/hueptat.toml BENCH --corner C --samples 0`). The core and start-up were extracted from their layouts, and the branches and buffers were schematics.
 
 | Figure | Without the fault | With the fault | Corner |
 |---|---|---|---|
