@@ -6,8 +6,9 @@ specification, the plan, the locked limits and the tool notes. A second
 reading of the plan added S1 and S2, and a review of the first transistor
 level added T1 to T8. A review of the extracted front end found E1 to E5, and
 a review of the plan beyond the specification found X1 to X5. The power-down
-mode closes E1 and X1 to X3, which the table holds; E2 to E5, X4 and X5 wait
-for the one-point trim and stand in signoff/pending. Each case below has its
+mode closes E1 and X1 to X3, and the mirror array closes E5, which the table
+holds; E2 to E4, X4 and X5 wait for the one-point trim and stand in
+signoff/pending. Each case below has its
 failing case, its fix, and the run that covers it. Results of R and S cases
 come from the schematic unless stated otherwise. Results of T, E and X cases
 come from `signoff run signoff/hueptat.toml` with the core and start-up
@@ -148,6 +149,11 @@ a case names another run.
      - Minor
      - The filters moved into the buffers as input filters. While off and until one timer cell (hueptat_filter_timer, ten long PMOS into a gate capacitor, blind to the kick) runs out 10.5 to 13 us after en or the supply rises, each filter hangs on its buffer's output, which charges it from a low impedance. Then it moves to the input. Three attempts are in doc/notes/wake_filter_precharge.md; smaller filters failed reading_noise below 6 pF. The crossing ff_high_hot is in bench/crossings.toml.
      - startup: 11.45 us (typical), 14.91 us (slow_cold), 10.11 us (fast_hot), from 27.7, 32.6 and 22.9 us. doc/crossings.md: 11.83 us at ff_high_hot, and every crossing within 15 us. noise: 0.082, 0.069 and 0.098 K rms. Costs: the recovery from a dip to 0 V is 32.9 us at slow_cold (30.4 us before), because the timer does not restart on a dip, and ok reads high ahead of the core for 5.4 us over the slow ramp and both dips at slow_cold (2.55 us before, limit 10 us).
+   * - E5
+     - The mirror pairs that set the mismatch were not drawn together. MP0's centroid sat 4 um from MP1's, MP2 and MP3 sat in schematic cells, and the headroom rows ran without mismatch, while a three-sigma high VREF would take about 35 mV of the reference cascode's 56 mV at fast_hot (estimated).
+     - Serious
+     - The ten units (now W = 6, L = 12) and their cascodes are drawn in one n-well as hueptat_mirror: one row of thirteen columns with MP1 in the centre, MP0 and MP2 as mirror images about it, MP3 a third of a column off centre, and dummies at both ends and in the spare column (doc/layout_core.md). R2 and R3 are strings of R1's segment. Row reference_headroom_mismatch takes the lowest unit and cascode margin of the reference branch at 85 C, 1.62 V, per sample, with Vdsat from kit replicas (doc/notes/bench_headroom_replicas.md).
+     - tempco with 30 samples at fast_hot (extracted core, mirror, start-up and branches): lowest margin 26.1 mV (unit, sample 30), cascodes at least 37.3 mV; 39.2 and 55.5 mV without mismatch. mirror_dc: copy ratios within 0.25% at every corner. one_point_trim_mismatch: 2.98 C at most at typical, from 4.84 C.
    * - X1
      - The VREF buffer's driver stayed on in power-down and fought the output clamp, 259 uA from vdd with the planned switches.
      - Serious

@@ -53,15 +53,15 @@ The power-down rows are the design's own (`doc/datasheet.md` has all of them):
 | Time ok reads high while en is low | 0 us | 0 us | 0 us | every corner | extracted | off, wake_cycle |
 | Leakage of the six off switches into the core and branches, en 0.36 V below vdd | at most 0.5 nA | 0.015 nA | 0.021 nA | fast_hot, 1.98 V | extracted, kit replicas | tempco |
 
-The drawn cells pass DRC and LVS and occupy 11516 um2 (core) and 2427 um2 (start-up). Typical is the typical corner, and worst is the worst over every corner and mismatch sample. The one row not met is a stretch record of the one-point trim under mismatch (4.84 C against 3 C), which gates nothing and stays in `signoff/pending` with its figure, beside the open review cases that the one-point trim will close. `doc/crossings.md` holds the five crossings of process, passives, supply and temperature that the corners leave out (`make crossings`, outside CI).
+The drawn cells pass DRC and LVS and occupy 7534 um2 (core), 7684 um2 (mirror array), 2427 um2 (start-up), 2457 um2 (reference branch) and 2185 um2 (PTAT branch). Typical is the typical corner, and worst is the worst over every corner and mismatch sample. The stretch record of the one-point trim under mismatch, 4.84 C before the mirror units grew, now reads at most 2.98 C against 3 C (tempco at typical, 30 samples at both row supplies, extracted core, mirror, start-up and branches), and the open review cases that the one-point trim will close stay in `signoff/pending`. `doc/crossings.md` holds the five crossings of process, passives, supply and temperature that the corners leave out (`make crossings`, outside CI).
 
 ## Design
 
 The NMOS pair is nine equal units of W = 96 um, L = 1 um (eight fingers), with MN0 in the centre of a 3 x 3 common-centroid array. MN0 runs at an inversion coefficient of 0.075 to 0.10 over the corners, taken from gm/Id as g(IC) = 2/(1 + sqrt(1 + 4 IC)) of the weak-inversion slope. At that density VPTAT lies at most 1.45 mV from its -20/70 C chord. R1 (12 segments) and Rc (20 segments) are one interdigitated res_high_po array.
 
-Every PMOS mirror unit on pgate is a pfet_01v8_lvt of W = 2 um, L = 4 um under its own W = 28 um, L = 4 um cascode. We moved the units as far toward strong inversion as the reference branch allows at ff, res low, 85 C, 1.62 V. They read gm/Id of 11.5 /V at -40 C and 7.8 /V at 85 C at typical (12.6 to 8.5 at slow_cold, 10.4 to 7.2 at fast_hot), and at that worst crossing the reference unit and its cascode keep 35 mV and 56 mV above Vdsat (line, fast_hot, 85 C). A smaller W/L put the unit into triode there. The pcasc diode (MPB, W = 0.6 um, L = 5 um) is fed by MNB at MN0's current density, and MP1's low-voltage cascode keeps at least 135 mV above Vdsat.
+Every PMOS mirror unit on pgate is a pfet_01v8_lvt of W = 6 um, L = 12 um under its own W = 28 um, L = 4 um cascode, and the ten units with their cascodes sit in one common-centroid array (`hueptat_mirror`). The units keep the W/L of 0.5 that moved them as far toward strong inversion as the reference branch allows at ff, res low, 85 C, 1.62 V, and nine times the earlier 2 x 4 um gate area cuts their share of the slope's mismatch threefold (doc/notes/mismatch_slope_shares.md). They read gm/Id of 12.3 /V at -40 C and 8.1 /V at 85 C at typical, and 11.0 to 7.4 /V at fast_hot (tempco, replica of a PTAT unit). At fast_hot, 85 C, 1.62 V the reference units and their cascodes keep 39 mV and 56 mV above Vdsat, and at least 26 mV and 37 mV in each of 30 mismatch samples (tempco, extracted). The pcasc diode (MPB, W = 0.6 um, L = 5 um) is fed by MNB at MN0's current density.
 
-The core's self-bias loop closes at the port pdiode, which the top level joins to pgate, so the stability bench measures it with Tian's probe. Two 44 x 44 um MIM capacitors on pgate give it 64.6 degrees or more. An 8 pF MIM at each buffer's input band-limits the branch and core noise against the 0.54 MOhm of its branch, and the VPTAT buffer has a degenerated mirror load and a 2.8 pF Miller capacitor (doc/notes/reading_noise.md).
+The core's self-bias loop closes at the port pdiode, which the top level joins to pgate, so the stability bench measures it with Tian's probe. One 44 x 44 um MIM capacitor on pgate, beside the gates of the ten units, gives it 70.4, 67.3 and 72.1 degrees at typical, slow_cold and fast_hot (stab, extracted). An 8 pF MIM at each buffer's input band-limits the branch and core noise against the 0.54 MOhm of its branch, and the VPTAT buffer has a degenerated mirror load and a 2.8 pF Miller capacitor (doc/notes/reading_noise.md).
 
 The temperature-error budget of the plan (VPTAT chord 0.9 C, VREF drift 0.7 C, margin 0.4 C) gains a noise line. At most 0.1 K rms per reading, three sigma takes 0.3 C of the margin.
 
@@ -107,7 +107,7 @@ The project needs these tools on the path: ngspice, xschem, Magic, GNU make, pyt
 
 `ok` is high once the core conducts, and only says that. VREF leaves its 1% window below a supply of 1.37 to 1.48 V, while the core keeps its current to about 0.9 V, so the MCU must hold readings until its own brown-out level clears. pdiode is the drain of the core's diode side and is joined to pgate at the top level. The buffers bring their inverting input out as `fb`, which the top level ties to `out`, so that the stability bench can break each follower loop at a pin.
 
-Every resistor is a string of one res_high_po unit segment (W = 0.69 um, L = 20 um), so R2/R1 and R3/R1 hold over corners. Every mirror device is a pfet_01v8_lvt unit of W = 2 um, L = 4 um with its own W = 28 um, L = 4 um cascode.
+Every resistor is a string of one res_high_po unit segment (W = 0.69 um, L = 20 um), so R2/R1 and R3/R1 hold over corners. Every mirror device is a pfet_01v8_lvt unit of W = 6 um, L = 12 um with its own W = 28 um, L = 4 um cascode, and the ten units sit in one common-centroid array with their cascodes (`hueptat_mirror`).
 
 ## Layout of the repository
 

@@ -105,7 +105,7 @@ These rows hold the design's own margins. The ones on the start-up, the cascodes
 | Reference cascode above Vdsat at 1.62 V | at least 0 mV | 74.9 to 184 mV | 56.4 mV | fast_hot, 85 C | extracted | line |
 | MC1 above Vdsat over temperature | at least 0 mV | 213 to 220 mV | 134.9 mV | fast_hot, 1.98 V | extracted | tempco |
 | MC1 above Vdsat over supply | at least 0 mV | 213 to 480 mV | 134.9 mV | fast_hot, 85 C | extracted | line |
-| One-point trim under 30 mismatch samples (stretch, not met) | ±3.0 C | 1.35 to 4.84 C | 4.84 C | typical, 1.62 V, sample 1 | extracted | tempco |
+| One-point trim under 30 mismatch samples (stretch) | ±3.0 C | 1.26 to 2.98 C | 2.98 C | typical, 1.62 V, sample 12 | extracted | tempco |
 | Drawn core and start-up, supply current settled after a 10 us ramp | at most 25 us | 10.3 us | 13.1 us | slow_cold | drawn cells | core_ramp |
 | Drawn core and start-up, MN0 current | 0.5 to 2.0 uA | 1.02 uA | 0.73 to 1.36 uA | slow_cold, fast_hot | drawn cells | core_ramp |
 
@@ -129,7 +129,7 @@ These rows hold the design's own margins. The ones on the start-up, the cascodes
 | Time ok reads high ahead of the core, ramp and pulses | at most 10 us | 0.45 us | 0.54 us | slow_cold | extracted | wake_cycle |
 | Summed leakage of the six off switches into the core and branches, on, 85 C, en 0.36 V below vdd at 1.98 V | at most 0.5 nA | 0.015 nA | 0.021 nA | fast_hot, 1.98 V | extracted, kit replicas | tempco |
 
-The one-point trim under mismatch is a stretch record and gates nothing. Mismatch in the PTAT branch's mirror units shifts VPTAT by about 12.6 mV rms with almost no change of slope, which a one-point trim cannot take out (design review T7). It is the only row not met. Its worst sample moved from 3.74 C to 4.84 C with the power-down change, while the figure without mismatch stayed at 1.91 to 2.13 C. The samples are drawn over a netlist with more devices, and no cause beyond that was analysed.
+The one-point trim under mismatch is a stretch record and gates nothing. Its worst sample read 4.84 C with W = 2, L = 4 mirror units. The units are now W = 6, L = 12 in one common-centroid array (doc/notes/mismatch_slope_shares.md), and the worst of 30 samples at both row supplies reads 2.98 C at typical, with the mirror, core, start-up and branches extracted (`signoff sim signoff/hueptat.toml tempco --corner typical --samples 30`). The same run at fast_hot reads at most 2.77 C. The figure without mismatch is 1.95 to 2.04 C, so most of what is left is the fixed curvature that the one-point trim does not yet correct.
 
 ## Noise
 
@@ -193,7 +193,7 @@ Records too long for CI use the model. `make model-records` sweeps it over -40 t
 
 The trim logic routes on sky130hd at 50 MHz through the kit's stock OpenROAD flow (`flow/run.sh`) in 1149 cells and 9657 um2 (tap cells counted, fill not), with 1.020 ns of setup and 0.191 ns of hold slack over ss at -40 C and 1.60 V and ff at -40 C and 1.95 V, with a 5% derate, and no router violation (flow, 137 s on two threads). `en` leaves a flop through one output buffer, with 13.08 ns of setup slack at the slow corner. The kit has no standard-cell views at 1.62 or 1.98 V, so 1.60 and 1.95 V stand in.
 
-The drawn core occupies 11516 um2 and the drawn start-up 2427 um2, with every off switch and the en receiver drawn. Both pass DRC and LVS (`signoff run signoff/hueptat_core.toml`). The other blocks are not drawn.
+The drawn core occupies 7534 um2, the mirror array 7684 um2, the start-up 2427 um2, and the reference and PTAT branches 2457 and 2185 um2, with every off switch and the en receiver drawn. All five pass DRC and LVS (`signoff run signoff/hueptat_core.toml --only drc,lvs`). The buffers and the filter timer are not drawn.
 
 ## Plots
 

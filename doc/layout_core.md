@@ -12,9 +12,10 @@ Every cell script sources `layout/primitives.tcl`, which holds the drawing primi
 |---|---|---|
 | vdd | metal 1 | top side of the PMOS tap ring |
 | vss | metal 1 | bottom rail under both substrate rings |
-| pgate | metal 2 | channel track between the arrays and the PMOS block |
-| pcasc | metal 2 | channel track between the arrays and the PMOS block |
-| pdiode | metal 2 | channel track between the arrays and the PMOS block |
+| pgate | metal 2 | left edge, channel track between the arrays and the PMOS block |
+| pcasc | metal 2 | left edge, channel track |
+| pdiode | metal 2 | left edge, channel track |
+| c | metal 2 | left edge, channel track beside pdiode |
 | awake | metal 2 | right edge, wire between the resistor array and the channel |
 | sleep | metal 2 | right edge, wire between the resistor array and the channel, below awake |
 
@@ -24,23 +25,61 @@ The NMOS array sits at the lower left inside one substrate ring. Rows 0 to 2 are
 
 The resistor array sits at the lower right in its own substrate ring. It is one generator array of 34 res_high_po segments (W = 0.69, L = 20). The 12 R1 segments and 20 Rc segments are interleaved symmetrically about the centre, and the two end segments are dummies shorted to vss. Rc is strapped on metal 1 outside the contacts and R1 on metal 2 over them, so the two chains cross without touching.
 
-The PMOS block sits on top in one n-well. The mirror row holds MP0A, MP0B, MP1 and MP0C between two dummies, and each cascode sits directly above its mirror unit. MPB is above the cascode gates at the right. The two 44 x 44 um MIM capacitors lie side by side above the channel, centred over the NMOS and resistor arrays, and cover the PMOS block. Their top plates meet in the gap between them and drop to pgate, which is carried there on metal 2 from the mirror gates. Their bottom plates reach the mirror row's vdd track through metal-3 tabs beside the plates.
+The PMOS block above the channel holds only MPB and the two switches MSG and MSP in one small n-well, since every mirror unit and cascode is drawn in `hueptat_mirror`. The 44 x 44 um MIM capacitor CPG1 lies over the resistor array, flush with its ring at the right and at the bottom. A metal-4 strap from its top plate meets the pgate channel track, and a metal-3 strap from its bottom plate crosses the channel to the vdd line of the PMOS block. Both vias sit clear of the capacitor.
 
-A channel of metal-2 tracks (pgate, pdiode, pcasc, a, b and c) runs between the arrays and the PMOS block. The drains of MC1 and MNc1 meet on pdiode, which the top level joins to pgate.
+A channel of metal-2 tracks (pgate, pdiode, pcasc, c, b and a) runs between the arrays and the PMOS block. pgate, pcasc, pdiode and c run on to the left edge, where they are labelled as ports for the mirror array. The top level joins pdiode to pgate.
 
 ## Power-down switches
 
 The four switches are W = 0.42, L = 0.5 um, drawn without guard rings inside the existing rings.
 
 - MSC and MSB sit at the free right end of row 3, with their sources on the row's vss track. Their drains reach the c and b tracks of the channel on metal-1 runs, and their gates rise on metal 1 to the sleep wire.
-- MSG and MSP have a column of their own to the right of the pgate and pcasc runs, for which the PMOS ring and well are widened. MSG sits on the mirror row's vdd track and drops its drain onto the mirror's pgate track below it. MSP sits beside MPB, takes vdd from the top of the ring and drains onto the pcasc track over the cascode gates.
+- MSG and MSP sit in one column to the right of the pgate and pcasc runs. MSG sits on the block's vdd line and drops its drain onto the pgate line below it. MSP sits beside MPB, takes vdd from the top of the ring and drains onto the pcasc line.
 - One metal-1 run joins the gates of MSP and MSG and continues down through the channel, which has no awake track, to the awake wire.
 
-The awake and sleep wires run on metal 2 between the resistor ring and the channel, where no capacitor covers them, and end at the right edge. The switches take space that was free before, and the core stays 11516 um2 (hueptat_core.area_um2 of `signoff run signoff/hueptat_core.toml`, drawn layout).
+The awake and sleep wires run on metal 2 between the resistor ring and the channel, above the capacitor, and end at the right edge. Without the mirror row and with one capacitor over the resistor array, the core is 7534 um2, down from 11516 um2 (hueptat_core.area_um2 of `signoff run signoff/hueptat_core.toml --only drc,lvs`, drawn layout).
 
 ## Taps
 
-Tap rows between the NMOS rows and tap columns between the PMOS columns keep every diffusion within the 15 um latch-up distance of a tap (rules LU.2 and LU.3 in Magic's deck). MSG and MSP are within 2 um of the ring's right side. Every ring is tied on metal 1 along one side only, so that the channel runs can cross the others in metal 1.
+Tap rows between the NMOS rows keep every diffusion within the 15 um latch-up distance of a tap (rules LU.2 and LU.3 in Magic's deck). The PMOS block is small enough that its ring alone does the same. Every ring is tied on metal 1 along one side only, so that the channel runs can cross the others in metal 1.
+
+# hueptat_mirror layout
+
+The ten pgate units and their cascodes are drawn by `layout/hueptat_mirror.tcl` in one n-well. `make plots` writes `doc/hueptat_mirror.png`.
+
+![hueptat_mirror](hueptat_mirror.png)
+
+## Ports
+
+| Port | Layer | Place |
+|---|---|---|
+| vdd | metal 1 | top side of the tap ring |
+| pgate | metal 2 | right end of the track under the units |
+| pcasc | metal 2 | right end of the track over the cascodes |
+| c | metal 2 | right end of its track across the cascodes |
+| pdiode | metal 2 | right end of its track across the cascodes |
+| vbg | metal 2 | right end of its track across the cascodes |
+| vp | metal 2 | right end of its track across the cascodes |
+
+The unit drains mid0a..mid3c are labelled on their metal-2 jogs, so benches can probe them in the extracted cell by their schematic names.
+
+## Array
+
+Thirteen columns at a 14 um pitch each hold one unit (W = 6, L = 12) with its cascode (W = 28, L = 4) straight above it. From left to right:
+
+| Column | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Unit | dummy | MP2A | MP3A | MP0A | MP0B | dummy | MP1 | MP3B | MP2B | MP2C | MP3C | MP0C | dummy |
+
+- MP1 sits in the centre column. MP0 (columns -3, -2, +5 about the centre) and MP2 (-5, +2, +3) are mirror images of each other, so MP0, MP1 and MP2 share one centroid, and MP0 and MP2 also share their second moment. A linear or quadratic gradient across the row then leaves the ratios that set I0 and the PTAT part of VREF alone.
+- Three units of a group cannot be centred in a row without using the centre column, which MP1 holds, and ten units in eleven inner columns leave one spare. MP3 (-4, +1, +4) is the group left off centre, by a third of a column, because its ratio error scales VPTAT and so the one-point trim's offset removes it.
+- The spare column and both end columns hold dummy units and cascodes with every terminal on vdd, which LVS drops, so the schematic has none.
+
+The pgate track runs under the units' bottom gate contacts. A metal-2 vdd line crosses the lower quarter of every unit, and each unit drain jogs on metal 2 in the gap between the rows to the right-hand strip of its cascode. Five metal-2 tracks cross the cascode row (vdd for the dummies, c, pdiode, vbg and vp), and each cascode drops a via from its left-hand strip onto its own output track. pcasc runs over the cascodes' top gate contacts. Tap columns between all columns keep every diffusion within the latch-up distance, and the ring is tied to vdd along the top. The cell is 7684 um2 (hueptat_mirror.area_um2 of `signoff run signoff/hueptat_core.toml --only drc,lvs`, drawn layout).
+
+## Mirror row
+
+`bench/mirror_dc.spice` holds the extracted array alone with pgate joined to pdiode, as at the top level, 0.34 uA drawn from that node, pcasc from a kit device of MPB's size on 0.17 uA, and c, vbg and vp held at 0.65, 1.2 and 0.55 V. The row `mirror_copy` in `signoff/hueptat_core.toml` holds each output's copy ratio within 1% of three units. It reads 0.13%, 0.10% and 0.25% at typical, slow_cold and fast_hot (`signoff sim signoff/hueptat_core.toml mirror_dc`, extracted mirror), while a unit left out or doubled moves a ratio by a third.
 
 # hueptat_startup layout
 

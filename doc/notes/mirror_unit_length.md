@@ -20,3 +20,5 @@ The start-up's sense and ok copies (MPS, MPO) are drawn and stay at W = 2, L = 4
 ## pgate capacitance
 
 The 29 units' worth of gate on pgate now add about 7.6 pF against the old units, as much as both pgate MIMs in the core (2 x 44 x 44 um, 7.7 pF). The core loop's phase margin from `stab` (schematic, MIMs unchanged) is 76.2, 74.8 and 76.8 deg at typical, slow_cold and fast_hot. With one MIM taken out of the netlist it reads 72.5, 69.7 and 73.9 deg, and with both out 65.4, 58.1 and 69.0 deg, which misses the 60 deg row at slow_cold. One of the two MIMs can therefore go once the core's layout is redrawn without the mirror row.
+
+The core is now drawn without its mirror row and with CPG1 alone. On the extracted core, mirror, start-up and branches, `stab` reads 70.4, 67.3 and 72.1 deg at typical, slow_cold and fast_hot (`signoff sim signoff/hueptat.toml stab --corner C --samples 0`), within 2.5 deg of the schematic estimate with one MIM.
