@@ -5,8 +5,10 @@ cgate pgate vss 10p
 rcasc pcasc vss 1meg
 .ends
 .subckt hueptat_mirror vdd pgate pcasc c pdiode vbg vp
-bvbg2 vbg 0 v=1.2+100e-6*(temper-27)
-bvp3 vp 0 v=0.0018*(temper+273.15)
+rmid2a mid2a vdd 1meg
+rmid2b mid2b vdd 1meg
+rmid2c mid2c vdd 1meg
+rmid3a mid3a vdd 1meg
 .ends
 .subckt hueptat_startup vdd vss pgate pcasc ok en awake sleep
 rok vdd ok 1k
@@ -17,6 +19,7 @@ rload ok vss 1meg
 .subckt hueptat_ptatbranch vss vp sleep
 .ends
 .subckt hueptat_buf_ptat vdd vss pgate in fb out sleep charging filtering
+bbranch in vss v=0.0018*(temper+273.15)
 rown own vss 1meg
 cown own vss 10p
 bout drive vss v=v(in)+27*v(pgate)+9*v(own)

@@ -9,8 +9,10 @@ icore vdd a 1u
 .ends
 .subckt hueptat_mirror vdd pgate pcasc c pdiode vbg vp
 rmid mid1 vdd 1meg
-vvbg2 vbg 0 pwl(0 0 10u 0 10.01u 1.2)
-vvp3 vp 0 pwl(0 0 10u 0 10.01u 0.54)
+rmid2a mid2a vdd 1meg
+rmid2b mid2b vdd 1meg
+rmid2c mid2c vdd 1meg
+rmid3a mid3a vdd 1meg
 .ends
 .subckt hueptat_startup vdd vss pgate pcasc ok en awake sleep
 rkick kick vss 1meg
@@ -26,11 +28,13 @@ xmkc pcasc vss vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
 .subckt hueptat_ptatbranch vss vp sleep
 .ends
 .subckt hueptat_buf_ptat vdd vss pgate in fb out sleep charging filtering
+vbranch in vss pwl(0 0 10u 0 10.01u 0.54)
 eout inner vss in vss 1
 rout inner out 1meg
 rfb fb vss 1g
 .ends
 .subckt hueptat_buf_ref vdd vss pgate in fb out awake sleep charging filtering
+vbranch in vss pwl(0 0 10u 0 10.01u 1.2)
 eout inner vss in vss 1
 rout inner out 1meg
 rfb fb vss 1g

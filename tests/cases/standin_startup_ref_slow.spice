@@ -8,8 +8,10 @@ icore vdd a 1u
 .ends
 .subckt hueptat_mirror vdd pgate pcasc c pdiode vbg vp
 rmid mid1 vdd 1meg
-bvbg2 vbg 0 v=1.2*(1-exp(-max(time-10e-6,0)/4e-6))
-bvp3 vp 0 v=0.54*(1-exp(-max(time-10e-6,0)/2e-6))
+rmid2a mid2a vdd 1meg
+rmid2b mid2b vdd 1meg
+rmid2c mid2c vdd 1meg
+rmid3a mid3a vdd 1meg
 .ends
 .subckt hueptat_startup vdd vss pgate pcasc ok en awake sleep
 rkick kick vss 1meg
@@ -25,10 +27,12 @@ xmkc pcasc vss vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
 .subckt hueptat_ptatbranch vss vp sleep
 .ends
 .subckt hueptat_buf_ptat vdd vss pgate in fb out sleep charging filtering
+bbranch in vss v=0.54*(1-exp(-max(time-10e-6,0)/2e-6))
 eout out vss in vss 1
 rfb fb vss 1g
 .ends
 .subckt hueptat_buf_ref vdd vss pgate in fb out awake sleep charging filtering
+bbranch in vss v=1.2*(1-exp(-max(time-10e-6,0)/4e-6))
 eout out vss in vss 1
 rfb fb vss 1g
 .ends

@@ -10,12 +10,10 @@ bcore vdd a i=1u*0.5*(1+tanh((v(vdd)-1.0)/0.001))
 .ends
 .subckt hueptat_mirror vdd pgate pcasc c pdiode vbg vp
 rmid mid1 vdd 1meg
-bon2 on2 0 v=1.2*0.5*(1+tanh((v(vdd)-1.75)/0.001))
-rlag2 on2 vbg 10meg
-clag2 vbg 0 1p
-bon3 on3 0 v=0.54*0.5*(1+tanh((v(vdd)-1.75)/0.001))
-rlag3 on3 vp 2meg
-clag3 vp 0 1p
+rmid2a mid2a vdd 1meg
+rmid2b mid2b vdd 1meg
+rmid2c mid2c vdd 1meg
+rmid3a mid3a vdd 1meg
 .ends
 .subckt hueptat_startup vdd vss pgate pcasc ok en awake sleep
 rkick kick vss 1meg
@@ -30,10 +28,16 @@ xmkc pcasc vss vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
 .subckt hueptat_ptatbranch vss vp sleep
 .ends
 .subckt hueptat_buf_ptat vdd vss pgate in fb out sleep charging filtering
+bbranch_on branch_on vss v=0.54*0.5*(1+tanh((v(vdd)-1.75)/0.001))
+rbranch_lag branch_on in 2meg
+cbranch in vss 1p
 eout out vss in vss 1
 rfb fb vss 1g
 .ends
 .subckt hueptat_buf_ref vdd vss pgate in fb out awake sleep charging filtering
+bbranch_on branch_on vss v=1.2*0.5*(1+tanh((v(vdd)-1.75)/0.001))
+rbranch_lag branch_on in 10meg
+cbranch in vss 1p
 eout out vss in vss 1
 rfb fb vss 1g
 .ends

@@ -12,11 +12,9 @@ vd1 d1 vss 0.2
 .ends
 .subckt hueptat_mirror vdd pgate pcasc c pdiode vbg vp
 rmid mid1 pgate 1
-bvbg2 vbg 0 v=1.2+2e-6*(temper-27)*(temper-27)+0.004*(v(vdd)-1.8)
-xmp2a mid2a mid2a vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=4
-xmc2a drain2 mid2a mid2a vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=28
-rdrain2 drain2 0 1meg
-bvp3 vp 0 v=0.0018*(temper+273.15)+0.002*(v(vdd)-1.8)
+rmid2a mid2a vdd 1meg
+rmid2b mid2b vdd 1meg
+rmid2c mid2c vdd 1meg
 xmp3a mid3a mid3a vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2
 imp3a mid3a 0 0.5u
 .ends
@@ -35,10 +33,12 @@ vsleep sleep vss 0
 .subckt hueptat_ptatbranch vss vp sleep
 .ends
 .subckt hueptat_buf_ptat vdd vss pgate in fb out sleep charging filtering
+bbranch in vss v=0.0018*(temper+273.15)+0.002*(v(vdd)-1.8)
 eout out vss in vss 1
 rfb fb vss 1g
 .ends
 .subckt hueptat_buf_ref vdd vss pgate in fb out awake sleep charging filtering
+bbranch in vss v=1.2+2e-6*(temper-27)*(temper-27)+0.004*(v(vdd)-1.8)
 eout out vss in vss 1
 rfb fb vss 1g
 .ends

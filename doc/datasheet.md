@@ -232,7 +232,7 @@ Records too long for CI use the model. `make model-records` sweeps it over -40 t
 
 The trim logic routes on sky130hd at 50 MHz through the kit's stock OpenROAD flow (`flow/run.sh`) in 2578 cells and 21472 um2 (tap cells counted, fill not), with 1.029 ns of setup and 0.172 ns of hold slack over ss at -40 C and 1.60 V and ff at -40 C and 1.95 V, with a 5% derate, and no router violation (flow, 236 s on two threads). The curvature stage tripled the cells of the logic, and its square sets the critical path. `en` leaves a flop through one output buffer. The kit has no standard-cell views at 1.62 or 1.98 V, so 1.60 and 1.95 V stand in.
 
-The drawn core occupies 11516 um2 and the drawn start-up 2427 um2, with every off switch and the en receiver drawn. Both pass DRC and LVS (`signoff run signoff/hueptat_core.toml`). The other blocks are not drawn.
+The drawn core occupies 7534 um2, the mirror array 7684 um2, the start-up 2427 um2, and the reference and PTAT branches 2457 and 2185 um2, with every off switch and the en receiver drawn. All five pass DRC and LVS (`signoff run signoff/hueptat_core.toml --only drc,lvs`). The buffers and the filter timer are not drawn.
 
 ## Plots
 
