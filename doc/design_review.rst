@@ -7,12 +7,16 @@ reading of the plan added S1 and S2, and a review of the first transistor
 level added T1 to T8. A review of the extracted front end found E1 to E5, and
 a review of the plan beyond the specification found X1 to X5. The power-down
 mode closes E1 and X1 to X3, the trim's correction and one-point mode close
-X4 and X5, and the mirror array closes E5, which the table holds. Each case below has its
+X4 and X5, the mirror array closes E4 and E5, the separate block runs of the
+model close E3, and the trimmed-noise row closes E2 but for the function
+bench's averaging, which stands in signoff/pending. Each case below has its
 failing case, its fix, and the run that covers it. Results of R and S cases
 come from the schematic unless stated otherwise. Results of T, E and X cases
 come from `signoff run signoff/hueptat.toml` with the core and start-up
 extracted from their layouts and the other blocks as schematics, except where
-a case names another run.
+a case names another run. Results of E2 to E5, X4 and X5 have the mirror array
+and both branches extracted as well, and only the buffers and the filter timer
+as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -148,11 +152,26 @@ a case names another run.
      - Minor
      - The filters moved into the buffers as input filters. While off and until one timer cell (hueptat_filter_timer, ten long PMOS into a gate capacitor, blind to the kick) runs out 10.5 to 13 us after en or the supply rises, each filter hangs on its buffer's output, which charges it from a low impedance. Then it moves to the input. Three attempts are in doc/notes/wake_filter_precharge.md; smaller filters failed reading_noise below 6 pF. The crossing ff_high_hot is in bench/crossings.toml.
      - startup: 11.45 us (typical), 14.91 us (slow_cold), 10.11 us (fast_hot), from 27.7, 32.6 and 22.9 us. doc/crossings.md: 11.83 us at ff_high_hot, and every crossing within 15 us. noise: 0.082, 0.069 and 0.098 K rms. Costs: the recovery from a dip to 0 V is 32.9 us at slow_cold (30.4 us before), because the timer does not restart on a dip, and ok reads high ahead of the core for 5.4 us over the slow ramp and both dips at slow_cold (2.55 us before, limit 10 us).
+   * - E2
+     - The noise budget left out the two trim readings, which carry 1.6 times one reading's noise into a reading at -40 C (0.46 C at three sigma, estimated), while the buffers carry most of the noise.
+     - Serious
+     - The noise bench estimates a trimmed reading at -40 C, three sigma, with 32 readings averaged at each trim point and 16 per reading, at least 10 us apart, as the datasheet states, and the worse of the two-point and one-point trims is the row trimmed_noise. The function bench's trim still takes one reading at each temperature, since its transients carry no noise, so that part stands in signoff/pending.
+     - noise (estimates from .noise): trimmed_noise 0.113 to 0.114 C over the corners against 0.3 C, and 0.36 C at typical without averaging. reading_noise 0.068 to 0.096 K rms.
+   * - E3
+     - The model agreed with the transistors almost by construction, since its core and branch terms came from the same connected deck, and the buffers' input levels were the typical ones at every corner.
+     - Serious
+     - model/characterise.py takes I0·R1 from the core with its own mirror array and start-up alone, and each branch gain and buffer offset from that branch and its buffer on a core copy of their own, at the corner's own levels. The model's two-point error less the transistors' is printed as trim_error_diff_c with the row model_trim_error. The PTAT unit fault sits inside the mirror cell that the block runs use, so it moves both alike. A second fault, top_ptat_switch_awake, wires the PTAT branch's switch to awake at the top level, which the block runs do not share (doc/notes/model_fault_ptat_unit.md).
+     - model at the three corners: vptat_error_mv 0.117 to 0.134, trim_error_diff_c -0.059 to -0.068 C against 0.2 C. top_ptat_switch_awake: vptat_error_mv 638.5 and trim_error_diff_c -5.26 C at typical (schematic), caught by model_vptat in the fault run.
+   * - E4
+     - The one-point trim error was half systematic, from VPTAT's intercept and VREF's bow, and the rest was the slope's mismatch: 4.84 C worst under mismatch.
+     - Serious
+     - The trim logic adds a fixed curvature correction on the code and a one-point mode that keeps the design gain, both fixed from the typical corner by make trim-constants. Device-by-device mismatch runs found the ten mirror units to give 94% of the one-point error's variance, with MP2 alone 58% and MP3 under 1%, since a PTAT unit's mismatch is an offset on VPTAT that the trim removes (doc/notes/mismatch_slope_shares.md). The units grew from W = 2, L = 4 to W = 6, L = 12 at the same W/L, which cut the one-point error's sigma at -40 C from 0.58 to 0.31 K (30 kit samples, schematic).
+     - tempco with 30 samples at each corner and both supplies: one_point_trim_mismatch at most 0.90 C (typical), 1.06 C (slow_cold, 1.98 V, sample 12) and 0.94 C (fast_hot), against 3.0 C. The 1.0 C goal is missed at slow_cold and stands in signoff/pending. temp_error_corrected at most 0.13 C (typical), 0.14 C (slow_cold) and 0.20 C (fast_hot, 1.62 V), against 0.5 C. The plain one-point form (temp_error_1pt_c) reads 1.26 to 3.17 C under the same samples.
    * - E5
      - The mirror pairs that set the mismatch were not drawn together. MP0's centroid sat 4 um from MP1's, MP2 and MP3 sat in schematic cells, and the headroom rows ran without mismatch, while a three-sigma high VREF would take about 35 mV of the reference cascode's 56 mV at fast_hot (estimated).
      - Serious
      - The ten units (now W = 6, L = 12) and their cascodes are drawn in one n-well as hueptat_mirror: one row of thirteen columns with MP1 in the centre, MP0 and MP2 as mirror images about it, MP3 a third of a column off centre, and dummies at both ends and in the spare column (doc/layout_core.md). R2 and R3 are strings of R1's segment. Row reference_headroom_mismatch takes the lowest unit and cascode margin of the reference branch at 85 C, 1.62 V, per sample, with Vdsat from kit replicas (doc/notes/bench_headroom_replicas.md).
-     - tempco with 30 samples at fast_hot (extracted core, mirror, start-up and branches): lowest margin 26.1 mV (unit, sample 30), cascodes at least 37.3 mV; 39.2 and 55.5 mV without mismatch. mirror_dc: copy ratios within 0.25% at every corner. one_point_trim_mismatch: 2.98 C at most at typical, from 4.84 C.
+     - tempco with 30 samples at fast_hot (extracted core, mirror, start-up and branches): lowest margin 26.1 mV (unit, sample 30), cascodes at least 37.3 mV; 39.2 and 55.5 mV without mismatch. mirror_dc: copy ratios within 0.25% at every corner. The plain one-point form read at most 2.98 C at typical, from 4.84 C, and the corrected one-point row reads at most 1.06 C (E4).
    * - X1
      - The VREF buffer's driver stayed on in power-down and fought the output clamp, 259 uA from vdd with the planned switches.
      - Serious
@@ -172,9 +191,9 @@ a case names another run.
      - The trim budgets left out the noise of the trim readings (0.46 C at three sigma at -40 C, estimated), the supply between trim and reading, and the ADC's gain error.
      - Serious
      - Both error rows trim at 1.8 V and read at 1.62 and 1.98 V as DC figures. The noise bench repeats its estimate at -40 C and at the trim points, with 32 readings averaged at each trim point and 16 per reading, at least 10 us apart, and counts the noise below each averaging window whole. The datasheet states that the ADC's gain error passes through a one-point trim.
-     - tempco, 30 samples at each corner: temp_error_corrected 0.241 C (typical), 0.250 C (slow_cold), 0.376 C (fast_hot, 1.62 V, sample 30), against 0.5 C. noise: trimmed_noise 0.124, 0.126 and 0.123 C at three sigma (estimates), against 0.3 C, and 0.36 C at typical without averaging.
+     - tempco, 30 samples at each corner: temp_error_corrected 0.241 C (typical), 0.250 C (slow_cold), 0.376 C (fast_hot, 1.62 V, sample 30) with the W = 2, L = 4 units, and at most 0.20 C with the W = 6, L = 12 units (E4), against 0.5 C. noise: trimmed_noise 0.124, 0.126 and 0.123 C at three sigma (estimates), against 0.3 C, and 0.36 C at typical without averaging.
    * - X5
      - A curvature correction on the trimmed result would need a square and a product in series behind the critical product, and wraps a 16-bit result at the saturated ends.
      - Serious
      - The correction is computed from the code as the square of its distance to the middle of the design codes, in its own pipeline stage, at 27 bits, and saturated once after it is added to the 18-bit linear sum. Words are held at the first edge, so a reading appears four edges after its words. The one-point offset formula includes the correction at the 27 C code.
-     - logic: 0 failures in 2496 checks, codes 0, 1 and 4095 and gain, offset and mode extremes in both modes, against real arithmetic. reset: 0 unknown outputs. flow: 1.029 ns setup and 0.172 ns hold slack, 0 router violations. tempco, one-point with the design gain and the correction, 30 samples at each corner: at most 2.18 C (typical), 2.56 C (slow_cold, 1.98 V, sample 1), 1.75 C (fast_hot), against 3.0 C, where the first form read up to 4.84 C.
+     - logic: 0 failures in 2496 checks, codes 0, 1 and 4095 and gain, offset and mode extremes in both modes, against real arithmetic. reset: 0 unknown outputs. flow: 1.029 ns setup and 0.172 ns hold slack, 0 router violations. tempco, one-point with the design gain and the correction, 30 samples at each corner: at most 2.18 C (typical), 2.56 C (slow_cold, 1.98 V, sample 1), 1.75 C (fast_hot) with the W = 2, L = 4 units, and at most 1.06 C with the W = 6, L = 12 units (E4), against 3.0 C, where the first form read up to 4.84 C.

@@ -1,6 +1,6 @@
 # Hueptat
 
-Hueptat is a temperature-sensor front end for a SKY130 microcontroller, built at transistor level. One sub-threshold peak-current self-biased core sets a single PTAT current. A mirrored copy of that current drives a bandgap reference branch and a PTAT branch, and two Miller-compensated buffers drive the MCU ADC's input (VPTAT) and reference (VREF). The ADC code is then 4096·VPTAT/VREF, and a two-point trim at -20 and 70 C turns it into temperature within ±2.0 C from -40 to 85 C on a 1.62 to 1.98 V supply. A power-down pin `en` cuts every current path between readings, and the IP is back within 0.5 mV in under 20 us after `en` rises.
+Hueptat is a temperature-sensor front end for a SKY130 microcontroller, built at transistor level. One sub-threshold peak-current self-biased core sets a single PTAT current. A mirrored copy of that current drives a bandgap reference branch and a PTAT branch, and two Miller-compensated buffers drive the MCU ADC's input (VPTAT) and reference (VREF). The ADC code is then 4096·VPTAT/VREF, and a two-point trim at -20 and 70 C turns it into temperature within ±2.0 C from -40 to 85 C on a 1.62 to 1.98 V supply. A fixed curvature correction in the trim logic brings the two-point error to 0.2 C, and a one-point trim at 27 C, for a single test insertion, reads within 1.06 C under mismatch. A power-down pin `en` cuts every current path between readings, and the IP is back within 0.5 mV 18.7 to 20.6 us after `en` rises (corners without mismatch).
 
 ```
  vdd ─┬───────────┬──────────────┬──────────────┬───────────────┬───────────────┐
@@ -85,7 +85,9 @@ The five crossings of process, passives, supply and temperature that the locked 
 
 Two more records run outside CI: `make model-records` sweeps the model over the whole supply range at every corner into `doc/model_records.md`, and `make datasheet-plots` draws the plots in `doc/plots/` from reruns of the benches.
 
-`bash .ci/run` does what CI does, and took 14.7 minutes on 8 cores on a clean clone with an empty HOME, the model at three corners and the trim logic's flow included. It installs pytest, netlists the schematics, draws the core and start-up with Magic (`make layout`), runs `make test` and then `signoff run` on every configuration in `signoff/`: `hueptat.toml` judges every row on the whole IP with the drawn cells extracted, the model, the logic and its flow, and `hueptat_core.toml` judges the two drawn cells' DRC, LVS and extraction with rows on the core and start-up alone. `make plots` redraws `doc/hueptat_core.png` and `doc/hueptat_startup.png` from the built layout.
+`bash .ci/run` does what CI does: it installs pytest, netlists the schematics, draws the five drawn cells with Magic (`make layout`), runs `make test` and then `signoff run` on every configuration in `signoff/`. `hueptat.toml` judges every row on the whole IP with the drawn cells extracted, the model, the logic and its flow, and `hueptat_core.toml` judges the drawn cells' DRC, LVS and extraction with rows on the core and start-up, the mirror array and the branches alone. The whole `signoff run signoff/hueptat.toml` took 16.5 minutes on 8 cores, the model at three corners, the trim logic's flow and six planted faults included. `make plots` redraws the pictures of the drawn cells in `doc/` from the built layout.
+
+Two records that set the design's constants run outside CI. `make trim-constants` fits the trim's design gain and curvature to the typical tempco sweep and writes `rtl/hueptat_trim_constants.svh` and `bench/trim_constants.spice`, and `make mismatch-shares` runs the device-by-device mismatch of `doc/notes/mismatch_slope_shares.md`.
 
 The project needs these tools on the path: ngspice, xschem, Magic, GNU make, python3 with pip, Icarus Verilog 13 (iverilog and vvp), Yosys, OpenROAD with OpenSTA (sta) and KLayout, the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the benches against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -94,7 +96,8 @@ The project needs these tools on the path: ngspice, xschem, Magic, GNU make, pyt
 | Cell | Ports | Contents |
 |---|---|---|
 | hueptat | vdd vss en vptat vref ok | top level, hand-written SPICE in `spice/hueptat.spice` |
-| hueptat_core | vdd vss pgate pcasc pdiode awake sleep | MN0, MN1 (8 units), MNc1, R1, Rc, MP0 (3 units) and MP1 with cascodes, pcasc bias, 7.8 pF on pgate, off switches on pgate, pcasc, c and b; drawn in `layout/hueptat_core.tcl` |
+| hueptat_core | vdd vss pgate pcasc pdiode c awake sleep | MN0, MN1 (8 units), MNc1, R1, Rc, pcasc bias, 3.9 pF on pgate, off switches on pgate, pcasc, c and b; drawn in `layout/hueptat_core.tcl` |
+| hueptat_mirror | vdd pgate pcasc c pdiode vbg vp | the ten mirror units with their cascodes in one common-centroid array: MP0 (3 units) into c, MP1 into pdiode, MP2 (3) into vbg, MP3 (3) into vp; drawn in `layout/hueptat_mirror.tcl` |
 | hueptat_startup | vdd vss pgate pcasc ok en awake sleep | cascoded sense copy, reference-chain pull-down, kick on pgate and pcasc with its series switch, a second copy against a pull-down four times stronger that drives `ok` through two inverters, and the en receiver with its weak pull-down; drawn in `layout/hueptat_startup.tcl` |
 | hueptat_refbranch | vss vbg sleep | R2 (54 segments), Q1 pnp_05v5_W3p40L3p40, vbg switch; drawn in `layout/hueptat_refbranch.tcl` |
 | hueptat_ptatbranch | vss vp sleep | R3 (54 segments), vp switch; drawn in `layout/hueptat_ptatbranch.tcl` |
@@ -113,12 +116,12 @@ Every resistor is a string of one res_high_po unit segment (W = 0.69 um, L = 20 
 
 | Path | What it holds |
 |---|---|
-| `xschem/` | leaf schematics and symbols, the filter timer among them; `hueptat_branches.py` generates the two branch cells |
+| `xschem/` | leaf schematics and symbols, the filter timer among them; `hueptat_branches.py` generates the mirror array and the two branch cells |
 | `spice/hueptat.spice` | top level |
-| `layout/` | Magic scripts that draw the core and start-up, and `plot.py`, which draws their pictures in `doc/` |
-| `bench/` | one ngspice deck per bench, the ADC load fixture, `trim_reading.py` (the function bench's trim), and the logic and reset testbenches |
+| `layout/` | Magic scripts that draw the core, mirror array, start-up and both branches on the drawing primitives of `primitives.tcl`, and `plot.py`, which draws their pictures in `doc/` |
+| `bench/` | one ngspice deck per bench, the ADC load fixture, `trim_reading.py` (the function bench's trim), `trim_constants.py` (the design's trim constants), `mismatch_shares.py` (the device-by-device mismatch runs), and the logic and reset testbenches |
 | `model/` | the real-number model, its characterisation bench and fit, the model records, and the committed typical parameters |
-| `rtl/` | the trim logic |
+| `rtl/` | the trim logic and its generated trim constants |
 | `flow/` | the OpenROAD flow script, its configuration and constraints, and the reader of its reports |
 | `signoff/` | the sign-off configuration, the locked limits (a copy, never edited) and the pending list |
 | `tests/` | pytest tests; `tests/cases/` holds their inputs and stand-in cells, `tests/faults/` the planted faults |

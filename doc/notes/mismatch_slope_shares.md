@@ -60,3 +60,15 @@ The same script gives the figures below before and after the change (schematic, 
 The worst of 30 samples lands near 2.3 sigma, about 0.7 K at -40 C, which leaves room under the 1.0 C goal for the trim's own residual once the fixed curvature is in. After resizing, MN0 (0.094 K) and the VREF buffer's mirror load (0.091 K) come next. Sixteen times today's area (W = 8, L = 16) would only bring the sum to about 0.24 K, and its gate capacitance would exceed the whole 7.7 pF pgate MIM that it has to replace.
 
 The longer unit needs 28 mV more VSG at the same current, so every other copy on pgate has to follow it to L = 12 (see `mirror_unit_length.md`). The larger gates add capacitance on pgate, which lets the pgate MIM in the core shrink.
+
+## The one-point goal
+
+The one-point row (3.0 C) is met, and its 1.0 C goal is a stretch row. These are the attempts on it, each the worst of 30 samples at each corner and both supplies (tempco, extracted core and start-up, trimmed at 1.8 V):
+
+| Attempt | Trim form | Mirror units | Worst | Where |
+|---|---|---|---|---|
+| 1 | ratio taken as proportional to absolute temperature | W = 2, L = 4 | 4.84 C (typical only) | typical, 1.62 V |
+| 2 | offset only, design gain and fixed curvature | W = 2, L = 4 | 2.56 C | slow_cold, 1.98 V |
+| 3 | the same | W = 6, L = 12 in one array, mirror and branches extracted too | 1.057 C | slow_cold, 1.98 V, sample 12 |
+
+In the third run the same sample reads 0.90 C at typical and the one sigma spread is 0.21 to 0.23 C over the corners (`signoff sim signoff/hueptat.toml tempco`, all corners, 30 samples). The linear sum above puts the mirror units at 69% of the variance, MN0 and the VREF buffer's mirror load at about 10% each. W = 8, L = 16 units would bring the sum from 0.29 to about 0.24 K at -40 C, enough for the goal, but the gate capacitance on pgate would grow by another 5 pF and the wake-up, which already misses its 20 us goal with today's units (doc/notes/wake_mirror_capacitance.md), would slow further. The goal stays in `signoff/pending` until the wake-up has its own repair.
