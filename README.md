@@ -17,55 +17,67 @@ en─┘  │  │   │ MP0 MP1  │        │ vbg          │ vp      └─
 
 ## Results
 
-`signoff run signoff/hueptat.toml` and `signoff run signoff/hueptat_core.toml` both read SIGNOFF PASS. Every bench holds the whole IP and both ADC loads, with the core and start-up extracted from their layouts (capacitance only) and the branches, buffers and filter timer as schematics with junction areas and estimated wire loads. signoff labels every such row "met on the schematic", because five cells are still schematics, while the core and start-up in the same runs are the extracted layouts, which this table calls extracted. The model rows compare the real-number model with those transistors, and the logic rows come from Icarus and the routed trim logic. The table is the one in `doc/datasheet.md`, where each row's source, the design's own rows and the plots are given.
+`signoff run signoff/hueptat.toml` and `signoff run signoff/hueptat_core.toml` both read SIGNOFF PASS. Every bench holds the whole IP and both ADC loads, with the core, mirror array, start-up and both branches extracted from their layouts (capacitance only) and the buffers and filter timer as schematics with junction areas and estimated wire loads. signoff labels every such row "met on the schematic", because three cells are still schematics, while the drawn cells in the same runs are the extracted layouts, which this table calls extracted. The model rows compare the real-number model with those transistors, and the logic rows come from Icarus and the routed trim logic. The figures come from one `signoff run signoff/hueptat.toml`, and the table is the one in `doc/datasheet.md`, where each row's source, the design's own rows and the plots are given.
 
 | Parameter | Limit | Typical | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|---|
-| Temperature error after the two-point trim, -40 to 85 C, 30 mismatch samples | ±2.0 C | 0.63 to 0.91 C | 0.93 C | fast_hot, 1.98 V, sample 6 | extracted | tempco |
-| VPTAT span, -40 to 85 C | at least 180 mV | 230.7 mV | 230.6 mV | fast_hot, 1.62 V | extracted | tempco |
+| Temperature error after the two-point trim, -40 to 85 C, 30 mismatch samples | ±2.0 C | 0.72 to 0.81 C | 0.84 C | fast_hot, 1.98 V, sample 18 | extracted | tempco |
+| VPTAT span, -40 to 85 C | at least 180 mV | 231.0 mV | 230.9 mV | fast_hot, 1.62 V | extracted | tempco |
 | Lowest VPTAT | at least 0.3 V | 0.423 V | 0.422 V | slow_cold, 1.62 V | extracted | tempco |
-| Highest VPTAT | at most 0.8 V | 0.654 V | 0.656 V | fast_hot, 1.98 V | extracted | tempco |
-| VREF change over 1.62 to 1.98 V | at most 3 mV | 0.62 to 1.15 mV | 1.54 mV | fast_hot, 85 C | extracted | line |
-| Start-up to 1% of final from a 10 us supply ramp | at most 50 us | 11.45 us | 14.91 us | slow_cold | extracted | startup |
-| VPTAT on 2 pF from 0 V to 0.5 mV of final | at most 4 us | 1.39 us | 1.78 us | slow_cold | extracted | sample |
+| Highest VPTAT | at most 0.8 V | 0.655 V | 0.657 V | fast_hot, 1.98 V | extracted | tempco |
+| VREF change over 1.62 to 1.98 V | at most 3 mV | 0.43 to 0.76 mV | 1.07 mV | fast_hot, 85 C | extracted | line |
+| Start-up to 1% of final from a 10 us supply ramp | at most 50 us | 10.65 us | 15.07 us | slow_cold | extracted | startup |
+| VPTAT on 2 pF from 0 V to 0.5 mV of final | at most 4 us | 1.44 us | 1.89 us | slow_cold | extracted | sample |
 | VREF on 2 pF from 0 V to 0.5 mV of final | at most 4 us | 0.72 us | 0.72 us | typical | extracted | sample |
-| Supply current, switches open (typical only) | at most 20 uA | 16.97 uA | | | extracted | idle |
-| VPTAT slope (typical only) | 1710 to 1890 uV/K | 1845.6 uV/K | | | extracted | tempco |
-| Temperature read through both switches, five transients | ±2.0 C | 0.77 C | 0.80 C | fast_hot | extracted | function |
-| VPTAT buffer phase margin, switch open and closed | at least 60 deg | 86.6 deg | 85.9 deg | fast_hot | extracted | stab |
-| VREF buffer phase margin, switch open and closed | at least 60 deg | 88.8 deg | 81.7 deg | fast_hot | extracted | stab |
-| Model against transistors, VPTAT, -40 to 85 C | at most 2 mV | 0.127 mV | 0.136 mV | fast_hot | model and extracted | model |
+| Supply current, switches open (typical only) | at most 20 uA | 16.45 uA |  |  | extracted | idle |
+| VPTAT slope (typical only) | 1710 to 1890 uV/K | 1847.8 uV/K |  |  | extracted | tempco |
+| Temperature read through both switches, five transients | ±2.0 C | 0.76 C | 0.80 C | fast_hot | extracted | function |
+| VPTAT buffer phase margin, switch open and closed | at least 60 deg | 85.8 deg | 85.4 deg | fast_hot | extracted | stab |
+| VREF buffer phase margin, switch open and closed | at least 60 deg | 88.4 deg | 81.9 deg | fast_hot | extracted | stab |
+| Model against transistors, VPTAT, -40 to 85 C | at most 2 mV | 0.124 mV | 0.134 mV | fast_hot | model and extracted | model |
 | Failed checks of the logic testbench | 0 | 0 | | | RTL and model | logic |
 | Unknown outputs after reset | 0 | 0 | | | RTL | reset |
-| Setup slack, slow and fast corners, 5% derate | at least 0 ns | | 1.020 ns | | routed | flow |
-| Hold slack, slow and fast corners, 5% derate | at least 0 ns | | 0.191 ns | | routed | flow |
+| Setup slack, slow and fast corners, 5% derate | at least 0 ns |  | 1.065 ns |  | routed | flow |
+| Hold slack, slow and fast corners, 5% derate | at least 0 ns |  | 0.202 ns |  | routed | flow |
 | Router violations | 0 | | 0 | | routed | flow |
-| Untrimmed VREF box drift (stretch) | at most 80 ppm/K | 16.1 to 18.6 ppm/K | 20.0 ppm/K | slow_cold, 1.98 V | extracted | tempco |
-| Error after a one-point trim at 27 C (stretch) | ±3.0 C | 1.91 to 2.04 C | 2.13 C | slow_cold, 1.62 V | extracted | tempco |
+| Untrimmed VREF box drift (stretch) | at most 80 ppm/K | 17.0 to 18.8 ppm/K | 20.2 ppm/K | slow_cold, 1.98 V | extracted | tempco |
+| Error after a one-point trim at 27 C (stretch) | ±3.0 C | 1.95 to 2.04 C | 2.14 C | slow_cold, 1.62 V | extracted | tempco |
+
+The trim rows are the design's own. Both trim at 1.8 V and read at 1.62 and 1.98 V, with 30 mismatch samples at every corner:
+
+| Parameter | Limit | Typical | Worst | Where | Source | Bench |
+|---|---|---|---|---|---|---|
+| Two-point error with the fixed curvature correction (goal 0.3 C) | ±0.5 C | 0.066 to 0.129 C | 0.202 C | fast_hot, 1.62 V, sample 21 | extracted | tempco |
+| One-point error at 27 C with the design gain and the correction (goal 1.0 C) | ±3.0 C | 0.04 to 0.90 C | 1.06 C | slow_cold, 1.98 V, sample 12 | extracted | tempco |
+| Noise of a trimmed reading at -40 C, three sigma, averaged (goal 0.15 C) | at most 0.3 C | 0.113 C | 0.114 C | fast_hot | extracted, estimate | noise |
+| Reference unit and cascode above Vdsat at 85 C, 1.62 V, 30 mismatch samples | at least 0 mV | | 26.1 mV | fast_hot, sample 30 | extracted | tempco |
+| Model's two-point error less the transistors' | ±0.2 C | -0.063 C | -0.068 C | fast_hot | model and extracted | model |
 
 The power-down rows are the design's own (`doc/datasheet.md` has all of them):
 
 | Parameter | Limit | Typical | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|---|
-| Supply current with en low, 40 to 50 us after it falls | at most 10 nA (typical), 100 nA | 0.67 nA | 50.8 nA | fast_hot | extracted | off |
-| Wake-up, en rising to both outputs within 0.5 mV | at most 50 us | 19.62 us | 19.62 us | typical | extracted | wake |
-| Worst wake-up after en low through the supply ramp and pulses of 1, 10 and 100 us | at most 50 us | 19.70 us | 19.70 us | typical | extracted | wake_cycle |
+| Supply current with en low, 40 to 50 us after it falls | at most 10 nA (typical), 100 nA | 0.72 nA | 43.5 nA | fast_hot | extracted | off |
+| Wake-up, en rising to both outputs within 0.5 mV | at most 50 us | 20.59 us | 20.59 us | typical | extracted | wake |
+| Worst wake-up after en low through the supply ramp and pulses of 1, 10 and 100 us | at most 50 us | 20.77 us | 20.77 us | typical | extracted | wake_cycle |
 | Time ok reads high while en is low | 0 us | 0 us | 0 us | every corner | extracted | off, wake_cycle |
 | Leakage of the six off switches into the core and branches, en 0.36 V below vdd | at most 0.5 nA | 0.015 nA | 0.021 nA | fast_hot, 1.98 V | extracted, kit replicas | tempco |
 
-The drawn cells pass DRC and LVS and occupy 7534 um2 (core), 7684 um2 (mirror array), 2427 um2 (start-up), 2457 um2 (reference branch) and 2185 um2 (PTAT branch). Typical is the typical corner, and worst is the worst over every corner and mismatch sample. The stretch record of the one-point trim under mismatch, 4.84 C before the mirror units grew, now reads at most 2.98 C against 3 C (tempco at typical, 30 samples at both row supplies, extracted core, mirror, start-up and branches), and the open review cases that the one-point trim will close stay in `signoff/pending`. `doc/crossings.md` holds the five crossings of process, passives, supply and temperature that the corners leave out (`make crossings`, outside CI).
+The drawn cells pass DRC and LVS and occupy 7534 um2 (core), 7684 um2 (mirror array), 2427 um2 (start-up), 2457 um2 (reference branch) and 2185 um2 (PTAT branch). Typical is the typical corner, and worst is the worst over every corner and mismatch sample. Two goals are missed and stand in `signoff/pending` as stretch rows: the one-point error reads 1.06 C against its 1.0 C goal at slow_cold, and the wake-up 20.59 us against 20 us at typical, since the larger mirror units load pgate (`doc/notes/wake_mirror_capacitance.md`). `doc/crossings.md` holds the five crossings of process, passives, supply and temperature that the corners leave out (`make crossings`, outside CI), run before the mirror units grew.
 
 ## Design
 
 The NMOS pair is nine equal units of W = 96 um, L = 1 um (eight fingers), with MN0 in the centre of a 3 x 3 common-centroid array. MN0 runs at an inversion coefficient of 0.075 to 0.10 over the corners, taken from gm/Id as g(IC) = 2/(1 + sqrt(1 + 4 IC)) of the weak-inversion slope. At that density VPTAT lies at most 1.45 mV from its -20/70 C chord. R1 (12 segments) and Rc (20 segments) are one interdigitated res_high_po array.
 
-Every PMOS mirror unit on pgate is a pfet_01v8_lvt of W = 6 um, L = 12 um under its own W = 28 um, L = 4 um cascode, and the ten units with their cascodes sit in one common-centroid array (`hueptat_mirror`). The units keep the W/L of 0.5 that moved them as far toward strong inversion as the reference branch allows at ff, res low, 85 C, 1.62 V, and nine times the earlier 2 x 4 um gate area cuts their share of the slope's mismatch threefold (doc/notes/mismatch_slope_shares.md). They read gm/Id of 12.3 /V at -40 C and 8.1 /V at 85 C at typical, and 11.0 to 7.4 /V at fast_hot (tempco, replica of a PTAT unit). At fast_hot, 85 C, 1.62 V the reference units and their cascodes keep 39 mV and 56 mV above Vdsat, and at least 26 mV and 37 mV in each of 30 mismatch samples (tempco, extracted). The pcasc diode (MPB, W = 0.6 um, L = 5 um) is fed by MNB at MN0's current density.
+Every PMOS mirror unit on pgate is a pfet_01v8_lvt of W = 6 um, L = 12 um under its own W = 28 um, L = 4 um cascode, and the ten units with their cascodes sit in one common-centroid array (`hueptat_mirror`). The units keep the W/L of 0.5 that moved them as far toward strong inversion as the reference branch allows at ff, res low, 85 C, 1.62 V, and nine times the earlier 2 x 4 um gate area cuts their share of the slope's mismatch threefold. We chose the size from device-by-device mismatch runs (doc/notes/mismatch_slope_shares.md). With the old units the ten mirror units gave 94% of the one-point error's variance, MP2 alone 58%, while the PTAT branch's MP3 gave under 1%, because a PTAT unit's mismatch is a near-constant offset on VPTAT that the one-point trim removes. At nine times the area the one-point error's sigma at -40 C falls from 0.58 K to 0.31 K (30 samples, schematic), and a larger unit would cost more pgate capacitance, and wake-up time, than the goal gains. In the array MP1 sits in the centre column with MP0 and MP2 as mirror images about it, so the three groups that set the slope share one centroid. They read gm/Id of 12.3 /V at -40 C and 8.1 /V at 85 C at typical, and 11.0 to 7.4 /V at fast_hot (tempco, replica of a PTAT unit). At fast_hot, 85 C, 1.62 V the reference units and their cascodes keep 39 mV and 56 mV above Vdsat, and at least 26 mV and 37 mV in each of 30 mismatch samples (tempco, extracted). The pcasc diode (MPB, W = 0.6 um, L = 5 um) is fed by MNB at MN0's current density.
 
 The core's self-bias loop closes at the port pdiode, which the top level joins to pgate, so the stability bench measures it with Tian's probe. One 44 x 44 um MIM capacitor on pgate, beside the gates of the ten units, gives it 70.4, 67.3 and 72.1 degrees at typical, slow_cold and fast_hot (stab, extracted). An 8 pF MIM at each buffer's input band-limits the branch and core noise against the 0.54 MOhm of its branch, and the VPTAT buffer has a degenerated mirror load and a 2.8 pF Miller capacitor (doc/notes/reading_noise.md).
 
 The temperature-error budget of the plan (VPTAT chord 0.9 C, VREF drift 0.7 C, margin 0.4 C) gains a noise line. At most 0.1 K rms per reading, three sigma takes 0.3 C of the margin.
 
-With `en` low every block is held in a defined state by regular-VT switches of L = 0.5 um, which leak a few pA each when on: pgate and pcasc at vdd, the core's gate nodes, vp, vbg, the buffers' first stages and both outputs at their rails, and the start-up's sense nodes at vss, with its kick cut by a series switch. The filters set the wake-up, so they hang on the buffer outputs while off and move to the inputs when one timer cell runs out, 10.5 to 13 us after `en` rises. The buffers then charge them from a low impedance, and the wake-up to 0.5 mV drops from 27 to 40 us to under 20 us (doc/notes/wake_filter_precharge.md).
+The trim logic adds a fixed curvature correction, computed from the ADC code as k·(code − c₋₂₀)(code − c₇₀) with the design codes at -20 and 70 C, in its own pipeline stage, and saturates after adding it. The MCU's two-point trim solves its gain and offset words against the readings less the correction, which takes the two-point error from 0.84 C to 0.20 C under mismatch. A `one_point` input replaces the gain word by the design gain, so one reading at 27 C sets the offset alone. The constants come from the typical corner without mismatch (`make trim-constants`), and the datasheet's Trim section gives the formulas, the latency of four clock edges and the averaging at the trim points.
+
+With `en` low every block is held in a defined state by regular-VT switches of L = 0.5 um, which leak a few pA each when on: pgate and pcasc at vdd, the core's gate nodes, vp, vbg, the buffers' first stages and both outputs at their rails, and the start-up's sense nodes at vss, with its kick cut by a series switch. The filters set the wake-up, so they hang on the buffer outputs while off and move to the inputs when one timer cell runs out, 10.5 to 13 us after `en` rises. The buffers then charge them from a low impedance, and the wake-up to 0.5 mV drops from 27 to 40 us to 18.7 to 20.6 us at the corners (doc/notes/wake_filter_precharge.md).
 
 ## Running it
 

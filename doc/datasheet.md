@@ -1,15 +1,15 @@
 # Hueptat datasheet
 
-Hueptat is an on-die temperature-sensor front end for a SKY130 microcontroller. A sub-threshold peak-current self-biased core sets one PTAT current, which a PTAT branch turns into about 1.85 mV/K and a bandgap branch into a 1.23 V reference. Two Miller-compensated buffers drive the MCU ADC's input (VPTAT) and reference (VREF), each through the ADC's own sampling switch onto 2 pF. The ADC code is then 4096·VPTAT/VREF, and the trim logic turns it into temperature in 1/16 C with a gain and an offset that the MCU computes from two readings at -20 and 70 C. Between readings the MCU can switch the IP off through its `en` pin, where it draws under 1 nA at typical and wakes within 20 us.
+Hueptat is an on-die temperature-sensor front end for a SKY130 microcontroller. A sub-threshold peak-current self-biased core sets one PTAT current, which a PTAT branch turns into about 1.85 mV/K and a bandgap branch into a 1.23 V reference. Two Miller-compensated buffers drive the MCU ADC's input (VPTAT) and reference (VREF), each through the ADC's own sampling switch onto 2 pF. The ADC code is then 4096·VPTAT/VREF, and the trim logic turns it into temperature in 1/16 C with a gain and an offset that the MCU computes from two readings at -20 and 70 C. Between readings the MCU can switch the IP off through its `en` pin, where it draws under 1 nA at typical and wakes in 18.7 to 20.6 us without mismatch. A fixed curvature correction brings the two-point error to at most 0.2 C under mismatch, and a one-point trim at 27 C with the design gain, for a single test insertion, to at most 1.06 C.
 
 Every figure below names its run and its source:
 
-- **extracted**: the whole IP with both ADC loads, the core and start-up extracted from their layouts (capacitance only), the two branches, both buffers and the filter timer as schematics with junction areas and estimated wire loads. signoff labels a row "met on the schematic" whenever any cell of the run lacks a layout, so these rows read that way although the core and start-up in them are the extracted layouts. Its note line names the cells that are still schematics.
-- **drawn cells**: the core and start-up alone, extracted.
+- **extracted**: the whole IP with both ADC loads, the core, mirror array, start-up and both branches extracted from their layouts (capacitance only), both buffers and the filter timer as schematics with junction areas and estimated wire loads. signoff labels a row "met on the schematic" whenever any cell of the run lacks a layout, so these rows read that way although the drawn cells in them are the extracted layouts. Its note line names the cells that are still schematics.
+- **drawn cells**: the core with the start-up, the mirror array, and the branches, each alone and extracted.
 - **model**: the real-number SystemVerilog model, with parameters from block runs at the same corner.
 - **RTL** and **routed**: the trim logic in Icarus, and after the OpenROAD flow.
 
-Unless a row says otherwise, the run is `signoff run signoff/hueptat.toml` (SIGNOFF PASS, part of a 14.7 minute `.ci/run` on 8 cores) and `signoff run signoff/hueptat_core.toml` (SIGNOFF PASS), and the tables come from their `spec/table.md` and `spec/values.csv`.
+Unless a row says otherwise, the run is `signoff run signoff/hueptat.toml` (17.2 minutes on 8 cores) and `signoff run signoff/hueptat_core.toml`, and the tables come from their `spec/table.md` and `spec/values.csv`.
 
 ## Pins
 
@@ -58,27 +58,27 @@ Typical is the value at the typical corner, given as a range where a row runs se
 
 | Parameter | Limit | Typical | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|---|
-| Temperature error after the two-point trim, -40 to 85 C, 30 mismatch samples | ±2.0 C | 0.63 to 0.91 C | 0.93 C | fast_hot, 1.98 V, sample 6 | extracted | tempco |
-| VPTAT span, -40 to 85 C | at least 180 mV | 230.7 mV | 230.6 mV | fast_hot, 1.62 V | extracted | tempco |
+| Temperature error after the two-point trim, -40 to 85 C, 30 mismatch samples | ±2.0 C | 0.72 to 0.81 C | 0.84 C | fast_hot, 1.98 V, sample 18 | extracted | tempco |
+| VPTAT span, -40 to 85 C | at least 180 mV | 231.0 mV | 230.9 mV | fast_hot, 1.62 V | extracted | tempco |
 | Lowest VPTAT | at least 0.3 V | 0.423 V | 0.422 V | slow_cold, 1.62 V | extracted | tempco |
-| Highest VPTAT | at most 0.8 V | 0.654 V | 0.656 V | fast_hot, 1.98 V | extracted | tempco |
-| VREF change over 1.62 to 1.98 V | at most 3 mV | 0.62 to 1.15 mV | 1.54 mV | fast_hot, 85 C | extracted | line |
-| Start-up to 1% of final from a 10 us supply ramp | at most 50 us | 11.45 us | 14.91 us | slow_cold | extracted | startup |
-| VPTAT on 2 pF from 0 V to 0.5 mV of final | at most 4 us | 1.39 us | 1.78 us | slow_cold | extracted | sample |
+| Highest VPTAT | at most 0.8 V | 0.655 V | 0.657 V | fast_hot, 1.98 V | extracted | tempco |
+| VREF change over 1.62 to 1.98 V | at most 3 mV | 0.43 to 0.76 mV | 1.07 mV | fast_hot, 85 C | extracted | line |
+| Start-up to 1% of final from a 10 us supply ramp | at most 50 us | 10.65 us | 15.07 us | slow_cold | extracted | startup |
+| VPTAT on 2 pF from 0 V to 0.5 mV of final | at most 4 us | 1.44 us | 1.89 us | slow_cold | extracted | sample |
 | VREF on 2 pF from 0 V to 0.5 mV of final | at most 4 us | 0.72 us | 0.72 us | typical | extracted | sample |
-| Supply current, switches open (typical only) | at most 20 uA | 16.97 uA | | | extracted | idle |
-| VPTAT slope (typical only) | 1710 to 1890 uV/K | 1845.6 uV/K | | | extracted | tempco |
-| Temperature read through both switches, five transients | ±2.0 C | 0.77 C | 0.80 C | fast_hot | extracted | function |
-| VPTAT buffer phase margin, switch open and closed | at least 60 deg | 86.6 deg | 85.9 deg | fast_hot | extracted | stab |
-| VREF buffer phase margin, switch open and closed | at least 60 deg | 88.8 deg | 81.7 deg | fast_hot | extracted | stab |
-| Model against transistors, VPTAT, -40 to 85 C | at most 2 mV | 0.127 mV | 0.136 mV | fast_hot | model and extracted | model |
+| Supply current, switches open (typical only) | at most 20 uA | 16.45 uA |  |  | extracted | idle |
+| VPTAT slope (typical only) | 1710 to 1890 uV/K | 1847.8 uV/K |  |  | extracted | tempco |
+| Temperature read through both switches, five transients | ±2.0 C | 0.76 C | 0.80 C | fast_hot | extracted | function |
+| VPTAT buffer phase margin, switch open and closed | at least 60 deg | 85.8 deg | 85.4 deg | fast_hot | extracted | stab |
+| VREF buffer phase margin, switch open and closed | at least 60 deg | 88.4 deg | 81.9 deg | fast_hot | extracted | stab |
+| Model against transistors, VPTAT, -40 to 85 C | at most 2 mV | 0.124 mV | 0.134 mV | fast_hot | model and extracted | model |
 | Failed checks of the logic testbench | 0 | 0 | | | RTL and model | logic |
 | Unknown outputs after reset | 0 | 0 | | | RTL | reset |
-| Setup slack, slow and fast corners, 5% derate | at least 0 ns | | 1.029 ns | | routed | flow |
-| Hold slack, slow and fast corners, 5% derate | at least 0 ns | | 0.172 ns | | routed | flow |
+| Setup slack, slow and fast corners, 5% derate | at least 0 ns |  | 1.065 ns |  | routed | flow |
+| Hold slack, slow and fast corners, 5% derate | at least 0 ns |  | 0.202 ns |  | routed | flow |
 | Router violations | 0 | | 0 | | routed | flow |
-| Untrimmed VREF box drift (stretch) | at most 80 ppm/K | 16.1 to 18.6 ppm/K | 20.0 ppm/K | slow_cold, 1.98 V | extracted | tempco |
-| Error after a one-point trim at 27 C (stretch) | ±3.0 C | 1.91 to 2.04 C | 2.14 C | slow_cold, 1.62 V | extracted | tempco |
+| Untrimmed VREF box drift (stretch) | at most 80 ppm/K | 17.0 to 18.8 ppm/K | 20.2 ppm/K | slow_cold, 1.98 V | extracted | tempco |
+| Error after a one-point trim at 27 C (stretch) | ±3.0 C | 1.95 to 2.04 C | 2.14 C | slow_cold, 1.62 V | extracted | tempco |
 
 ### Rows of the design
 
@@ -86,53 +86,58 @@ These rows hold the design's own margins. The ones on the start-up, the cascodes
 
 | Parameter | Limit | Typical | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|---|
-| VPTAT change over 1.62 to 1.98 V | at most 0.5 mV | 0.21 to 0.24 mV | 0.29 mV | fast_hot, 85 C | extracted | line |
-| Reading noise, an estimate from .noise | at most 0.1 K rms | 0.082 K rms | 0.098 K rms | fast_hot | extracted | noise |
-| Noise of a trimmed reading at -40 C, three sigma, averaged as in Trim, an estimate from .noise (goal 0.15 C) | at most 0.3 C | 0.124 C | 0.126 C | slow_cold | extracted | noise |
-| Two-point error with the fixed correction, trimmed at 1.8 V, 30 mismatch samples (goal 0.3 C) | ±0.5 C | 0.061 to 0.241 C | 0.376 C | fast_hot, 1.62 V, sample 30 | extracted | tempco |
-| Recovery of VPTAT to 5 mV after the switch closes | at most 1.5 us | 1.04 us | 1.35 us | slow_cold | extracted | sample |
-| Recovery of VREF to 5 mV after the switch closes | at most 1.5 us | 0.44 us | 0.44 us | typical | extracted | sample |
-| Settling-time change at ten times tighter tolerances | at most 0.05 us | 0.0005 us | 0.0042 us | fast_hot | extracted | sample |
-| Core loop phase margin at pdiode | at least 60 deg | 65.2 deg | 64.8 deg | fast_hot | extracted | stab |
-| Start-up with both switches closed | at most 50 us | 11.45 us | 14.93 us | slow_cold | extracted | startup |
+| VPTAT change over 1.62 to 1.98 V | at most 0.5 mV | 0.16 to 0.19 mV | 0.24 mV | fast_hot, 85 C | extracted | line |
+| Reading noise, an estimate from .noise | at most 0.1 K rms | 0.080 K rms | 0.096 K rms | fast_hot | extracted | noise |
+| Noise of a trimmed reading at -40 C, three sigma, averaged as in Trim, an estimate from .noise (goal 0.15 C) | at most 0.3 C | 0.113 C | 0.114 C | fast_hot | extracted | noise |
+| Model's two-point error less the transistors' | ±0.2 C | -0.063 C | -0.068 C | fast_hot | model and extracted | model |
+| Two-point error with the fixed correction, trimmed at 1.8 V, 30 mismatch samples (goal 0.3 C) | ±0.5 C | 0.066 to 0.129 C | 0.202 C | fast_hot, 1.62 V, sample 21 | extracted | tempco |
+| Recovery of VPTAT to 5 mV after the switch closes | at most 1.5 us | 1.09 us | 1.45 us | slow_cold | extracted | sample |
+| Recovery of VREF to 5 mV after the switch closes | at most 1.5 us | 0.45 us | 0.45 us | typical | extracted | sample |
+| Settling-time change at ten times tighter tolerances | at most 0.05 us | 0.0036 us | 0.0058 us | slow_cold | extracted | sample |
+| Core loop phase margin at pdiode | at least 60 deg | 70.4 deg | 67.3 deg | slow_cold | extracted | stab |
+| Start-up with both switches closed | at most 50 us | 10.63 us | 15.11 us | slow_cold | extracted | startup |
 | Settling after the end of a 1 ms ramp | at most 50 us | 0 us | 0 us | every corner | extracted | startup_slow |
-| VREF after a 1 ms ramp | at least 1.1 V | 1.226 V | 1.222 V | slow_cold | extracted | startup_slow |
-| Recovery from a 50 us dip to 1.3 V | at most 50 us | 7.25 us | 7.25 us | typical | extracted | startup_slow |
-| Recovery from a 50 us dip to 0 V | at most 50 us | 10.9 us | 32.9 us | slow_cold | extracted | startup_slow |
-| Time ok reads high with the core under a tenth of its current | at most 10 us | 0.41 us | 5.40 us | slow_cold | extracted | startup_slow |
+| VREF after a 1 ms ramp | at least 1.1 V | 1.226 V | 1.223 V | slow_cold | extracted | startup_slow |
+| Recovery from a 50 us dip to 1.3 V | at most 50 us | 6.25 us | 6.25 us | typical | extracted | startup_slow |
+| Recovery from a 50 us dip to 0 V | at most 50 us | 10.3 us | 35.3 us | slow_cold | extracted | startup_slow |
+| Time ok reads high with the core under a tenth of its current | at most 10 us | 0.45 us | 7.01 us | slow_cold | extracted | startup_slow |
 | ok in normal operation, share of vdd | at least 0.95 | 1.0 | 1.0 | every corner | extracted | tempco |
-| Start-up sense ratio | at least 5 | 16.5 to 56.5 | 14.3 | fast_hot, 1.98 V | extracted | tempco |
+| Start-up sense ratio | at least 5 | 21.5 to 73.4 | 18.7 | fast_hot, 1.98 V | extracted | tempco |
 | Released kick current | at most 0.5 nA | 0.008 nA | 0.010 nA | fast_hot, 1.98 V | extracted | tempco |
-| MN1 drain voltage | at least 5 VT | 7.7 VT | 7.67 VT | slow_cold, 1.62 V | extracted | tempco |
-| Reference unit above Vdsat at 1.62 V | at least 0 mV | 38.5 to 46.0 mV | 28.3 mV | fast_hot, -40 C | extracted | line |
-| Reference cascode above Vdsat at 1.62 V | at least 0 mV | 74.9 to 184 mV | 56.4 mV | fast_hot, 85 C | extracted | line |
-| MC1 above Vdsat over temperature | at least 0 mV | 213 to 220 mV | 134.9 mV | fast_hot, 1.98 V | extracted | tempco |
-| MC1 above Vdsat over supply | at least 0 mV | 213 to 480 mV | 134.9 mV | fast_hot, 85 C | extracted | line |
-| One-point trim at 27 C with the design gain and the correction, trimmed at 1.8 V, 30 mismatch samples | ±3.0 C | 0.10 to 2.18 C | 2.56 C | slow_cold, 1.98 V, sample 1 | extracted | tempco |
-| Drawn core and start-up, supply current settled after a 10 us ramp | at most 25 us | 10.3 us | 13.1 us | slow_cold | drawn cells | core_ramp |
+| MN1 drain voltage | at least 5 VT | 7.7 VT | 7.66 VT | slow_cold, 1.62 V | extracted | tempco |
+| Reference unit above Vdsat at 1.62 V | at least 0 mV | 46.6 to 51.9 mV | 36.5 mV | fast_hot, -40 C | extracted | line |
+| Reference cascode above Vdsat at 1.62 V | at least 0 mV | 74.1 to 183 mV | 55.5 mV | fast_hot, 85 C | extracted | line |
+| Reference unit and cascode above Vdsat at 85 C, 1.62 V, 30 mismatch samples (fast_hot only) | at least 0 mV | | 26.1 mV | fast_hot, sample 30 | extracted, Vdsat from kit replicas | tempco |
+| MC1 above Vdsat over temperature | at least 0 mV | 239 to 246 mV | 165 mV | fast_hot, 1.98 V | extracted | tempco |
+| MC1 above Vdsat over supply | at least 0 mV | 239 to 504 mV | 165 mV | fast_hot, 85 C | extracted | line |
+| One-point trim at 27 C with the design gain and the correction, trimmed at 1.8 V, 30 mismatch samples (goal 1.0 C) | ±3.0 C | 0.04 to 0.90 C | 1.06 C | slow_cold, 1.98 V, sample 12 | extracted | tempco |
+| Drawn core and start-up, supply current settled after a 10 us ramp | at most 25 us | 10.8 us | 14.1 us | slow_cold | drawn cells | core_ramp |
 | Drawn core and start-up, MN0 current | 0.5 to 2.0 uA | 1.02 uA | 0.73 to 1.36 uA | slow_cold, fast_hot | drawn cells | core_ramp |
+| Drawn mirror array, largest copy-ratio error of c, vbg and vp against pdiode | at most 1% | 0.13% | 0.25% | fast_hot | drawn cells | mirror_dc |
+| Drawn branches, R2 against R3 at 1 uA each | 0.995 to 1.005 | 1.000 | 1.000 | every corner | drawn cells | branch_dc |
+| Drawn reference branch, Q1's VEB at 1 uA | 0.5 to 0.85 V | 0.680 V | 0.560 to 0.807 V | fast_hot, slow_cold | drawn cells | branch_dc |
 
 ### Rows of the power-down
 
 | Parameter | Limit | Typical | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|---|
-| Supply current with en low, 40 to 50 us after it falls (typical only) | at most 10 nA | 0.67 nA | | | extracted | off |
-| The same at every corner | at most 100 nA | 0.67 nA | 50.8 nA | fast_hot | extracted | off |
-| Supply current with en left open (typical only) | at most 10 nA | 0.30 nA | | | extracted | off |
-| The same at every corner | at most 100 nA | 0.30 nA | 50.7 nA | fast_hot | extracted | off |
+| Supply current with en low, 40 to 50 us after it falls (typical only) | at most 10 nA | 0.72 nA |  |  | extracted | off |
+| The same at every corner | at most 100 nA | 0.72 nA | 43.5 nA | fast_hot | extracted | off |
+| Supply current with en left open (typical only) | at most 10 nA | 0.27 nA |  |  | extracted | off |
+| The same at every corner | at most 100 nA | 0.27 nA | 43.5 nA | fast_hot | extracted | off |
 | Highest output while en is low | at most 10 mV | 0.23 mV | 0.43 mV | fast_hot | extracted | off |
 | Time ok reads high while en is low | 0 us | 0 us | 0 us | every corner | extracted | off |
-| Wake-up, en rising to both outputs within 0.5 mV, switches open | at most 50 us | 19.62 us | 19.62 us | typical | extracted | wake |
-| Wake-up against its goal (stretch) | at most 20 us | 19.62 us | 19.62 us | typical | extracted | wake |
-| Wake-up onto both 2 pF capacitors, switches closed through power-down | at most 50 us | 19.65 us | 19.65 us | typical | extracted | wake |
-| Time ok reads high with the core under a tenth of its current after en rises | at most 10 us | 0.24 us | 0.28 us | slow_cold | extracted | wake |
-| Worst wake-up after en low through the supply ramp and after pulses of 1, 10 and 100 us | at most 50 us | 19.70 us | 19.70 us | typical | extracted | wake_cycle |
+| Wake-up, en rising to both outputs within 0.5 mV, switches open | at most 50 us | 20.59 us | 20.59 us | typical | extracted | wake |
+| Wake-up against its goal (stretch) | at most 20 us | 20.59 us | 20.59 us | typical | extracted | wake |
+| Wake-up onto both 2 pF capacitors, switches closed through power-down | at most 50 us | 20.62 us | 20.62 us | typical | extracted | wake |
+| Time ok reads high with the core under a tenth of its current after en rises | at most 10 us | 0.33 us | 0.36 us | slow_cold | extracted | wake |
+| Worst wake-up after en low through the supply ramp and after pulses of 1, 10 and 100 us | at most 50 us | 20.77 us | 20.77 us | typical | extracted | wake_cycle |
 | Highest output with en low after the supply ramp | at most 10 mV | 1.98 mV | 2.15 mV | fast_hot | extracted | wake_cycle |
 | Time ok reads high while en is low, ramp and pulses | 0 us | 0 us | 0 us | every corner | extracted | wake_cycle |
-| Time ok reads high ahead of the core, ramp and pulses | at most 10 us | 0.45 us | 0.54 us | slow_cold | extracted | wake_cycle |
+| Time ok reads high ahead of the core, ramp and pulses | at most 10 us | 0.65 us | 0.70 us | slow_cold | extracted | wake_cycle |
 | Summed leakage of the six off switches into the core and branches, on, 85 C, en 0.36 V below vdd at 1.98 V | at most 0.5 nA | 0.015 nA | 0.021 nA | fast_hot, 1.98 V | extracted, kit replicas | tempco |
 
-The one-point trim under mismatch was a stretch record while it took the ratio as proportional to absolute temperature, and it read 1.35 to 4.84 C over 60 samples at typical. With the design gain and the fixed correction it reads at most 2.56 C over 30 samples at each corner and both supplies, so its row now gates. What is left is the mismatch of the slope (design review E4). The plain form stays printed as the specification's stretch row.
+The one-point trim under mismatch was a stretch record while it took the ratio as proportional to absolute temperature, and it read 1.35 to 4.84 C over 60 samples at typical. With the design gain and the fixed correction, and the mirror units in one array at nine times their old area, it reads at most 1.06 C over 30 samples at each corner and both supplies, so its row now gates (Trim). The plain form stays printed as the specification's stretch row.
 
 ## Noise
 
@@ -157,16 +162,16 @@ ok only says that the core conducts. VREF leaves its 1% window below a supply of
 | VREF buffer | x at vdd so that the driver M6 is off, nb at vss, output at vss, input filter on the output |
 | Filter timer | timing node at vss, both filters held on their buffer outputs |
 
-Every switch is a regular-VT device of L = 0.5 um or more, so each leaks a few pA when on. The six on the core and branch nodes sum to 0.021 nA at fast_hot (tempco, kit replicas at their terminal voltages). While off the IP draws 0.67 nA at typical and 50.8 nA at fast_hot, most of it through the large lvt mirror and driver devices of the buffers (off). An open `en` reads 0.30 nA at typical.
+Every switch is a regular-VT device of L = 0.5 um or more, so each leaks a few pA when on. The six on the core and branch nodes sum to 0.021 nA at fast_hot (tempco, kit replicas at their terminal voltages). While off the IP draws 0.72 nA at typical and 43.5 nA at fast_hot, most of it through the large lvt mirror and driver devices of the buffers (off). An open `en` reads 0.27 nA at typical.
 
-Raising `en` is a start-up from that state with the supply present. Sense was held at vss, so the kick fires at once, and ok rises 0.09 to 0.25 us later. The outputs overshoot while the kick runs (VREF to about 1.7 V and VPTAT to about 1.4 V at typical) and are back within 0.5 mV 19.62 us after `en` at typical, 18.85 us at slow_cold and 18.71 us at fast_hot (wake, and `doc/plots/wake_up.png`). The crossings reach 39.7 us at ff, high passives, -40 C, 1.98 V (`doc/crossings.md`). The trim logic's `ready` rises 64 us after ok, so it covers the worst wake-up at the corners by 44 us and at the crossings by 24 us.
+Raising `en` is a start-up from that state with the supply present. Sense was held at vss, so the kick fires at once, and ok rises 0.09 to 0.25 us later. The outputs overshoot while the kick runs (VREF to about 1.7 V and VPTAT to about 1.4 V at typical) and are back within 0.5 mV 20.59 us after `en` at typical, 18.70 us at slow_cold and 19.99 us at fast_hot (wake, extracted core, mirror array, start-up and branches). Before the mirror units grew, these were 19.62, 18.85 and 18.71 us, and `doc/plots/wake_up.png` and the crossings (39.7 us at ff, high passives, -40 C, 1.98 V, `doc/crossings.md`) are from that circuit and were not rerun. The larger units add gate capacitance on pgate, which slows the core's start (`doc/notes/wake_mirror_capacitance.md`). The trim logic's `ready` rises 64 us after ok, so it covers the worst wake-up at the corners by 43 us. None of these figures has mismatch.
 
 | Event | Time |
 |---|---|
 | enable to en | one clock edge, 20 ns |
 | enable low to ready low | one clock edge, 20 ns |
 | en high to ok high | 0.09 to 0.25 us |
-| en high to both outputs within 0.5 mV | at most 19.62 us at the corners |
+| en high to both outputs within 0.5 mV | at most 20.59 us at the corners, without mismatch |
 | ok high to ready high | 3201 to 3202 clock cycles, 64.02 to 64.04 us |
 
 While `en` or `ready` is low, vref is 0 V or still settling, so the MCU converts nothing then. On a supply ramp with `en` low, the switches have too little gate drive below about 1 V of supply and the outputs rise to 0.7 to 0.8 V there; from the end of the ramp they stay within 2.2 mV of vss (wake_cycle).
@@ -184,9 +189,9 @@ where g is the gain word, or DESIGN_GAIN while `one_point` is high. The constant
 |---|---|
 | TRIM_CODE_COLD | 1536 |
 | TRIM_CODE_HOT | 2090 |
-| CURVATURE | -4738 |
+| CURVATURE | -4676 |
 | CURVATURE_SHIFT | 25 |
-| DESIGN_GAIN | 10653 (665.8 K per unit of VPTAT/VREF) |
+| DESIGN_GAIN | 10645 (665.3 K per unit of VPTAT/VREF) |
 
 The logic holds the words at the first rising edge, forms the product and the curvature at the second, the linear sum and the correction at the third, and the saturated sum at the fourth. A reading therefore appears four clock edges (80 ns) after its words, and the words of one edge always read out together.
 
@@ -208,29 +213,33 @@ A one-point trim keeps the design gain, so the ADC's own gain error passes strai
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| Two-point error with the correction, no mismatch, 1.62 and 1.98 V | at most 0.5 C (goal 0.3 C) | 0.143, 0.072 C | 0.134, 0.084 C | 0.221, 0.110 C | extracted | tempco |
-| One-point error with the correction, no mismatch, 1.62 and 1.98 V | at most 3.0 C | 0.096, 0.119 C | 0.088, 0.113 C | 0.161, 0.162 C | extracted | tempco |
-| Noise of a trimmed reading at -40 C, three sigma, averaged as above | at most 0.3 C (goal 0.15 C) | 0.124 C | 0.126 C | 0.123 C | extracted, estimate | noise |
+| Two-point error with the correction, no mismatch, 1.62 and 1.98 V | at most 0.5 C (goal 0.3 C) | 0.098, 0.069 C | 0.100, 0.076 C | 0.123, 0.107 C | extracted | tempco |
+| One-point error with the correction, no mismatch, 1.62 and 1.98 V | at most 3.0 C (goal 1.0 C) | 0.052, 0.110 C | 0.096, 0.105 C | 0.154, 0.161 C | extracted | tempco |
+| Noise of a trimmed reading at -40 C, three sigma, averaged as above | at most 0.3 C (goal 0.15 C) | 0.113 C | 0.113 C | 0.114 C | extracted, estimate | noise |
 
-Both error rows trim at 1.8 V and read at the row supply. With 30 mismatch samples at typical, the two-point error with the correction is 0.061 to 0.241 C (worst at 1.62 V, sample 30) and the one-point error 0.10 to 2.18 C (worst at 1.98 V, sample 1), against 0.63 to 0.91 C and 1.35 to 4.84 C for the plain forms (tempco, `signoff sim signoff/hueptat.toml tempco --corner typical --samples 30`, extracted). At slow_cold the two are 0.056 to 0.250 C and 0.095 to 2.56 C, and at fast_hot 0.067 to 0.376 C and 0.12 to 1.75 C (the same command at each corner), so the two-point error misses its 0.3 C goal at fast_hot while it meets its 0.5 C limit everywhere. Through both sampling switches at typical, the function bench reads 0.066 C after the two-point trim with the correction and 0.084 C after the one-point trim, against 0.77 C for the plain two-point trim (function, extracted).
+Both error rows trim at 1.8 V and read at the row supply. With 30 mismatch samples at each corner and both supplies, the two-point error with the correction is at most 0.129 C at typical, 0.138 C at slow_cold and 0.202 C at fast_hot (1.62 V, sample 21), and the one-point error at most 0.90 C, 1.06 C (1.98 V, sample 12) and 0.94 C. The plain forms read 0.68 to 0.84 C and 1.26 to 3.17 C over the same samples (`signoff run signoff/hueptat.toml`, tempco, core, mirror array, start-up and branches extracted). The one-point error misses its 1.0 C goal at slow_cold by 0.06 C while it meets its 3.0 C limit everywhere, and the mismatch of the slope is what is left of it (`doc/notes/mismatch_slope_shares.md`). Through both sampling switches, the function bench reads 0.065 C (typical), 0.058 C (slow_cold) and 0.104 C (fast_hot) after the two-point trim with the correction, and 0.083 C after the one-point trim at typical, against 0.73 to 0.80 C for the plain two-point trim (function, extracted).
 
-The logic bench trims the model at its typical parameters both ways. The largest reading error over -40 to 85 C and 1.62 to 1.98 V is 0.19 C after the two-point trim (codes 1536 and 2090, gain 10647, offset -4312) and 0.19 C after the one-point trim (code 1821, offset -4314) (logic, RTL and model).
+The logic bench trims the model at its typical parameters both ways. The largest reading error over -40 to 85 C and 1.62 to 1.98 V is 0.19 C after the two-point trim (codes 1535 and 2089, gain 10646, offset -4309) and 0.19 C after the one-point trim (code 1821, offset -4310) (logic, RTL and model).
 
 ## Model
 
-`model/hueptat_model.sv` writes VPTAT and VREF as the core's I0·R1 (a + b·T plus a small square term), the two branch gains, VEB with its curvature, and the buffer offsets, each with its supply terms. It takes `en`: both outputs are 0 V while it is low, and take their values WAKE_US after it rises, restarting the wait at every rise. `characterise.py` measures WAKE_US at the corner from a transient of the core, start-up, branches, filter timer and buffers: 19.55 us at typical, 18.63 us at slow_cold and 18.64 us at fast_hot. The logic bench wires the model's `en` to the trim logic's and checks that `ready` is never high while the model's vref is 0 V. `model/characterise.py` takes every parameter from block runs at the corner (the extracted core and start-up, each branch biased by the core, each buffer from a bench source) and then compares the model with the whole circuit's `.dc temp` sweep.
+`model/hueptat_model.sv` writes VPTAT and VREF as the core's I0·R1 (a + b·T plus a small square term), the two branch gains, VEB with its curvature, and the buffer offsets, each with its supply terms. It takes `en`: both outputs are 0 V while it is low, and take their values WAKE_US after it rises, restarting the wait at every rise. WAKE_US is the nominal wake-up at the corner, without mismatch, from a transient of the core, start-up, branches, filter timer and buffers: 20.55 us at typical, 18.52 us at slow_cold and 19.93 us at fast_hot.
 
-| Corner | VPTAT error | VREF error | Model slope | Transistor slope | Model VREF at 27 C |
-|---|---|---|---|---|---|
-| typical | 0.127 mV | 0.129 mV | 1847.1 uV/K | 1845.5 uV/K | 1.22569 V |
-| slow_cold | 0.120 mV | 0.125 mV | 1847.4 uV/K | 1845.9 uV/K | 1.22482 V |
-| fast_hot | 0.136 mV | 0.136 mV | 1847.1 uV/K | 1845.5 uV/K | 1.22688 V |
+`model/characterise.py` takes every parameter from block runs at the corner, never from the whole circuit. I0·R1 comes from the core with its own mirror array and start-up alone, and each branch gain and buffer offset from that branch and its buffer on a core copy of their own, at the corner's own input levels. The model is then compared with the whole circuit's `.dc temp` sweep on VPTAT and on a figure that it does not hold by construction, the two-point error of its ratio against that of the transistors. The logic bench wires the model's `en` to the trim logic's and checks that `ready` is never high while the model's vref is 0 V.
+
+| Corner | VPTAT error | VREF error | Two-point error, model and transistors | Model slope | Transistor slope | Model VREF at 27 C |
+|---|---|---|---|---|---|---|
+| typical | 0.124 mV | 0.131 mV | 0.692 C, 0.756 C | 1849.3 uV/K | 1847.9 uV/K | 1.22626 V |
+| slow_cold | 0.117 mV | 0.126 mV | 0.675 C, 0.734 C | 1849.6 uV/K | 1848.2 uV/K | 1.22556 V |
+| fast_hot | 0.134 mV | 0.140 mV | 0.720 C, 0.788 C | 1849.2 uV/K | 1847.6 uV/K | 1.22737 V |
+
+The planted fault top_ptat_switch_awake wires the PTAT branch's off switch to awake at the top level, which the block runs do not share, and moves the transistors' VPTAT by 638 mV against the model (`doc/notes/model_fault_ptat_unit.md`).
 
 Records too long for CI use the model. `make model-records` sweeps it over -40 to 85 C in 1 C steps and 1.62 to 1.98 V in 10 mV steps at each corner, trims at 1.8 V and writes `doc/model_records.md`. There the worst temperature error is 0.71 C at typical, 0.68 C at slow_cold and 0.80 C at fast_hot, all within 2.0 C, with no miss. The model has no mismatch and no noise.
 
 ## Logic and layout
 
-The trim logic routes on sky130hd at 50 MHz through the kit's stock OpenROAD flow (`flow/run.sh`) in 2578 cells and 21472 um2 (tap cells counted, fill not), with 1.029 ns of setup and 0.172 ns of hold slack over ss at -40 C and 1.60 V and ff at -40 C and 1.95 V, with a 5% derate, and no router violation (flow, 236 s on two threads). The curvature stage tripled the cells of the logic, and its square sets the critical path. `en` leaves a flop through one output buffer. The kit has no standard-cell views at 1.62 or 1.98 V, so 1.60 and 1.95 V stand in.
+The trim logic routes on sky130hd at 50 MHz through the kit's stock OpenROAD flow (`flow/run.sh`) in 2629 cells and 21569 um2 (tap cells counted, fill not), with 1.065 ns of setup and 0.202 ns of hold slack over ss at -40 C and 1.60 V and ff at -40 C and 1.95 V, with a 5% derate, and no router violation (flow, 240 s on two threads). The curvature stage tripled the cells of the logic, and its square sets the critical path. `en` leaves a flop through one output buffer. The kit has no standard-cell views at 1.62 or 1.98 V, so 1.60 and 1.95 V stand in.
 
 The drawn core occupies 7534 um2, the mirror array 7684 um2, the start-up 2427 um2, and the reference and PTAT branches 2457 and 2185 um2, with every off switch and the en receiver drawn. All five pass DRC and LVS (`signoff run signoff/hueptat_core.toml --only drc,lvs`). The buffers and the filter timer are not drawn.
 
@@ -249,10 +258,12 @@ Made by `make datasheet-plots` (`doc/plots.py`), which reruns the benches' decks
 
 ## Not run
 
-- The branches and buffers are not drawn, so no row holds them extracted.
-- There is no mismatch in the model, the function bench, the start-up benches or the power-down benches, and these run at the three corners only. Under mismatch the buffer offsets grow, and the step that each filter takes when the timer releases it grows with them, so a sample's wake-up can exceed 20 us (estimated, not simulated).
-- The switch, kick and core currents are read by replicas, which take their own mismatch draw, so under tempco's mismatch samples they are the replicas' figures, not the sample's. Their rows run without samples.
-- The timer restarts only when `en` falls, so after a supply dip to 0 V the filters are not charged from the buffers and the recovery takes 32.9 us at slow_cold.
+- The buffers and the filter timer are not drawn, so no row holds them extracted, and the wiring between the drawn cells is an estimate in the top level.
+- There is no mismatch in the model, the function bench, the start-up benches or the power-down benches, and these run at the three corners only. Under mismatch the buffer offsets grow, and the step that each filter takes when the timer releases it grows with them, so a sample's wake-up exceeds the nominal figure (estimated, not simulated).
+- The function bench takes one reading at each trim point, since its transients carry no noise. The averaging that the Trim section asks for is counted in the trimmed-noise estimate only.
+- The switch, kick and core currents are read by replicas, which take their own mismatch draw, so under tempco's mismatch samples they are the replicas' figures, not the sample's. Their rows run without samples. The reference headroom row under mismatch takes the sample's own node voltages and the replica's Vdsat (`doc/notes/bench_headroom_replicas.md`).
+- The plots in `doc/plots/` and `doc/crossings.md` were drawn before the mirror units grew and were not rerun.
+- The timer restarts only when `en` falls, so after a supply dip to 0 V the filters are not charged from the buffers and the recovery takes 35.3 us at slow_cold.
 - The noise figure is an estimate from `.noise`. No transient noise was run.
 - The flow times the logic at ss -40 C and ff -40 C with one OpenRCX extraction. The hot slow view (ss 100 C, 1.60 V) was compared once outside CI and had more setup slack.
 - The sigma-delta readout is later work.
