@@ -75,7 +75,7 @@ The core's self-bias loop closes at the port pdiode, which the top level joins t
 
 The temperature-error budget of the plan (VPTAT chord 0.9 C, VREF drift 0.7 C, margin 0.4 C) gains a noise line. At most 0.1 K rms per reading, three sigma takes 0.3 C of the margin.
 
-The trim logic adds a fixed curvature correction, computed from the ADC code as k·(code − c₋₂₀)(code − c₇₀) with the design codes at -20 and 70 C, in its own pipeline stage, and saturates after adding it. The MCU's two-point trim solves its gain and offset words against the readings less the correction, which takes the two-point error from 0.84 C to 0.20 C under mismatch. A `one_point` input replaces the gain word by the design gain, so one reading at 27 C sets the offset alone. The constants come from the typical corner without mismatch (`make trim-constants`), and the datasheet's Trim section gives the formulas, the latency of four clock edges and the averaging at the trim points.
+The trim logic adds a fixed curvature correction, computed from the ADC code as k·(code − TRIM_CODE_COLD)(code − TRIM_CODE_HOT), the design codes at -20 and 70 C,, in its own pipeline stage, and saturates after adding it. The MCU's two-point trim solves its gain and offset words against the readings less the correction, which takes the two-point error from 0.84 C to 0.20 C under mismatch. A `one_point` input replaces the gain word by the design gain, so one reading at 27 C sets the offset alone. The constants come from the typical corner without mismatch (`make trim-constants`), and the datasheet's Trim section gives the formulas, the latency of four clock edges and the averaging at the trim points.
 
 With `en` low every block is held in a defined state by regular-VT switches of L = 0.5 um, which leak a few pA each when on: pgate and pcasc at vdd, the core's gate nodes, vp, vbg, the buffers' first stages and both outputs at their rails, and the start-up's sense nodes at vss, with its kick cut by a series switch. The filters set the wake-up, so they hang on the buffer outputs while off and move to the inputs when one timer cell runs out, 10.5 to 13 us after `en` rises. The buffers then charge them from a low impedance, and the wake-up to 0.5 mV drops from 27 to 40 us to 18.7 to 20.6 us at the corners (doc/notes/wake_filter_precharge.md).
 
