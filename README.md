@@ -3,15 +3,18 @@
 Hueptat is a temperature-sensor front end for a SKY130 microcontroller, built at transistor level. One sub-threshold peak-current self-biased core sets a single PTAT current. A mirrored copy of that current drives a bandgap reference branch and a PTAT branch, and two Miller-compensated buffers drive the MCU ADC's input (VPTAT) and reference (VREF). The ADC code is then 4096·VPTAT/VREF, and a two-point trim at -20 and 70 C turns it into temperature within ±2.0 C from -40 to 85 C on a 1.62 to 1.98 V supply. A fixed curvature correction in the trim logic brings the two-point error to 0.2 C, and a one-point trim at 27 C, for a single test insertion, reads within 1.06 C under mismatch. A power-down pin `en` cuts every current path between readings, and the IP is back within 0.5 mV 18.7 to 20.6 us after `en` rises (corners without mismatch).
 
 ```
- vdd ─┬───────────┬──────────────┬──────────────┬───────────────┬───────────────┐
-      │           │              │              │               │               │
- ┌────┴────┐ ┌────┴─────┐  ┌─────┴──────┐ ┌─────┴───────┐ ┌─────┴──────┐  ┌─────┴──────┐
- │ startup │─│   core   │══│ refbranch  │ │ ptatbranch  │ │  buf_ref   │  │  buf_ptat  │
- │ en rcvr │ │ MN0 MN1  │  │ MP2 R2 Q1  │ │  MP3 R3     │ │ NMOS pair  │  │ PMOS pair  │
- └─┬──┬──┬─┘ │ R1 Rc    │  └─────┬──────┘ └─────┬───────┘ │ 8 pF filter│  │ 8 pF filter│
-en─┘  │  │   │ MP0 MP1  │        │ vbg          │ vp      └──┬───┬─────┘  └──┬───┬─────┘
-      │  │   └──────────┘        │              │            │   │ vref      │   │ vptat
-      │  │     pgate, pcasc ═════╧══════════════╧════════════╧   └──► ADC ref└──► ADC in
+ vdd ─┬───────────┬─────────────┬─────────────────────────────┬───────────────┐
+      │           │             │                             │               │
+ ┌────┴────┐ ┌────┴─────┐ ┌─────┴──────────────────┐    ┌─────┴──────┐  ┌─────┴──────┐
+ │ startup │─│   core   │c│  mirror array          │    │  buf_ref   │  │  buf_ptat  │
+ │ en rcvr │ │ MN0 MN1  │─│  MP0 MP1 MP2 MP3 in    │    │ NMOS pair  │  │ PMOS pair  │
+ └─┬──┬──┬─┘ │ R1 Rc    │ │  one common-centroid   │    │ 8 pF filter│  │ 8 pF filter│
+en─┘  │  │   └──────────┘ └───┬───────────┬────────┘    └──┬───┬─────┘  └──┬───┬─────┘
+      │  │  pgate, pcasc ═════╪═══════════╪════════════════╡   │           │   │
+      │  │              ┌─────┴─────┐ ┌───┴──────┐  vbg ────┘   │ vref  vp ─┘   │ vptat
+      │  │              │ refbranch │ │ptatbranch│              └──► ADC ref    └──► ADC in
+      │  │              │  R2 Q1    │ │  R3      │
+      │  │              └───────────┘ └──────────┘
    ok ▼  └── awake, sleep ──► every block, and the filter timer ──► both buffers
 ```
 
