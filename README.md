@@ -133,7 +133,7 @@ Every resistor is a string of one res_high_po unit segment (W = 0.69 um, L = 20 
 |---|---|
 | `xschem/` | leaf schematics and symbols, the filter timer among them; `hueptat_branches.py` generates the mirror array and the two branch cells |
 | `spice/hueptat.spice` | top level |
-| `layout/` | Magic scripts that draw the core, mirror array, start-up and both branches on the drawing primitives of `primitives.tcl`, and `plot.py`, which draws their pictures in `doc/` |
+| `layout/` | Magic scripts that draw the core, mirror array, start-up and both branches on the drawing primitives of `primitives.tcl` (`branch.tcl` holds the resistor string and off switch that both branches draw alike), and `plot.py`, which draws their pictures in `doc/` |
 | `bench/` | one ngspice deck per bench, the ADC load fixture, `trim_reading.py` (the function bench's trim), `trim_constants.py` (the design's trim constants), `mismatch_shares.py` (the device-by-device mismatch runs), and the logic and reset testbenches |
 | `model/` | the real-number model, its characterisation bench and fit, the model records, and the committed typical parameters |
 | `rtl/` | the trim logic and its generated trim constants |
