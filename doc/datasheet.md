@@ -235,7 +235,7 @@ The logic bench trims the model at its typical parameters both ways. The largest
 
 The planted fault top_ptat_switch_awake wires the PTAT branch's off switch to awake at the top level, which the block runs do not share, and moves the transistors' VPTAT by 638 mV against the model (`doc/notes/model_fault_ptat_unit.md`).
 
-Records too long for CI use the model. `make model-records` sweeps it over -40 to 85 C in 1 C steps and 1.62 to 1.98 V in 10 mV steps at each corner, trims at 1.8 V and writes `doc/model_records.md`. There the worst temperature error is 0.71 C at typical, 0.68 C at slow_cold and 0.80 C at fast_hot, all within 2.0 C, with no miss. The model has no mismatch and no noise.
+Records too long for CI use the model. `make model-records` sweeps it over -40 to 85 C in 1 C steps and 1.62 to 1.98 V in 10 mV steps at each corner, trims at 1.8 V and writes `doc/model_records.md`. There the worst temperature error is 0.71 C at typical, 0.68 C at slow_cold and 0.80 C at fast_hot, all within 2.0 C, with no miss. Those records were written before the mirror units grew and the model's block runs were separated, and were not rerun. The model has no mismatch and no noise.
 
 ## Logic and layout
 
