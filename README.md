@@ -100,7 +100,7 @@ The five crossings of process, passives, supply and temperature that the locked 
 
 Two more records run outside CI: `make model-records` sweeps the model over the whole supply range at every corner into `doc/model_records.md`, and `make datasheet-plots` draws the plots in `doc/plots/` from reruns of the benches.
 
-`bash .ci/run` does what CI does: it installs pytest, netlists the schematics, draws the five drawn cells with Magic (`make layout`), runs `make test` and then `signoff run` on every configuration in `signoff/`. `hueptat.toml` judges every row on the whole IP with the drawn cells extracted, the model, the logic and its flow, and `hueptat_core.toml` judges the drawn cells' DRC, LVS and extraction with rows on the core and start-up, the mirror array and the branches alone. The whole `signoff run signoff/hueptat.toml` took 16.5 minutes on 8 cores, the model at three corners, the trim logic's flow and six planted faults included. `make plots` redraws the pictures of the drawn cells in `doc/` from the built layout.
+`bash .ci/run` does what CI does: it installs pytest, netlists the schematics, draws the five drawn cells with Magic (`make layout`), runs `make test` and then `signoff run` on every configuration in `signoff/`. `hueptat.toml` judges every row on the whole IP with the drawn cells extracted, the model, the logic and its flow, and `hueptat_core.toml` judges the drawn cells' DRC, LVS and extraction with rows on the core and start-up, the mirror array and the branches alone. `.ci/run` took 20.9 minutes on 8 cores on a clean clone with an empty HOME, the model at three corners, the trim logic's flow and six planted faults included. `make plots` redraws the pictures of the drawn cells in `doc/` from the built layout.
 
 Two records that set the design's constants run outside CI. `make trim-constants` fits the trim's design gain and curvature to the typical tempco sweep and writes `rtl/hueptat_trim_constants.svh` and `bench/trim_constants.spice`, and `make mismatch-shares` runs the device-by-device mismatch of `doc/notes/mismatch_slope_shares.md`.
 
