@@ -45,14 +45,19 @@ def sweep(folder):
 
 
 # FIT
+def correction(code, code_cold, code_hot, curvature):
+    """The fixed curvature correction in C at a code, with the curvature in C per code squared."""
+    return curvature * (code - code_cold) * (code - code_hot)
+
+
 def trimmed(code, code_cold, code_hot, curvature, points):
     """Readings in C after the two-point trim at the cold and hot codes with a fixed curvature (C per code squared)."""
-    def correction(x):
-        return curvature * (x - code_cold) * (x - code_hot)
+    def correction_at(x):
+        return correction(x, code_cold, code_hot, curvature)
 
     cold, hot = (CODES * dict(points)[t] for t in TRIM)
-    gain = (TRIM[1] - TRIM[0] - correction(hot) + correction(cold)) / (hot - cold)
-    return TRIM[0] - correction(cold) + gain * (code - cold) + correction(code), gain
+    gain = (TRIM[1] - TRIM[0] - correction_at(hot) + correction_at(cold)) / (hot - cold)
+    return TRIM[0] - correction_at(cold) + gain * (code - cold) + correction_at(code), gain
 
 
 def worst(code_cold, code_hot, curvature, points):

@@ -8,7 +8,7 @@ import sys
 
 import trim_constants
 
-TRIM = (-20.0, 70.0)
+TRIM = trim_constants.TRIM
 ROOM = 27.0
 READ = (-40.0, 27.0, 85.0)
 TAGS = {-40.0: "m40", -20.0: "m20", 27.0: "27", 70.0: "70", 85.0: "85"}
@@ -59,17 +59,17 @@ def errors(found):
 def corrected_errors(found, constants):
     """Reading errors of the product's trims, in real numbers on the code: the two-point trim
     with the fixed correction, and the one-point trim at 27 C with the design gain."""
-    code = {temp: 4096 * value for temp, value in ratios(found).items()}
+    ratio = ratios(found)
+    code = {temp: trim_constants.CODES * value for temp, value in ratio.items()}
+    cold, hot = constants["TRIM_CODE_COLD"], constants["TRIM_CODE_HOT"]
     curvature = constants["CURVATURE"] / (16 * 2 ** constants["CURVATURE_SHIFT"])
 
     def correction(x):
-        return curvature * (x - constants["TRIM_CODE_COLD"]) * (x - constants["TRIM_CODE_HOT"])
+        return trim_constants.correction(x, cold, hot, curvature)
 
-    low, high = TRIM
-    gain = (high - low - correction(code[high]) + correction(code[low])) / (code[high] - code[low])
-    two_point = {temp: low - correction(code[low]) + gain * (code[temp] - code[low]) + correction(code[temp]) - temp
+    two_point = {temp: trim_constants.trimmed(code[temp], cold, hot, curvature, ratio.items())[0] - temp
                  for temp in READ}
-    design_gain = constants["DESIGN_GAIN"] / (16 * 4096)
+    design_gain = constants["DESIGN_GAIN"] / (16 * trim_constants.CODES)
     one_point = {temp: ROOM - correction(code[ROOM]) + design_gain * (code[temp] - code[ROOM]) + correction(code[temp])
                  - temp for temp in READ}
     return two_point, one_point
