@@ -12,6 +12,7 @@ module logic_tb;
   localparam int LATENCY = 4;  // rising edges from the words to their reading
   localparam int SEED = 20240;
   localparam real CLOCK_TO_OUTPUT_NS = 2.0;  // of the MCU register that drives enable
+  localparam real EN_LOW_NS = 1000.0;  // shortest time en stays low once it falls
 
   // Stand-ins for the front end's ok, which is not simulated here.
   localparam real OK_FALL_NS = 200.0;
@@ -240,14 +241,29 @@ module logic_tb;
   // ENABLE
   real enable_rise_edge_ns = 0.0;
   real enable_fall_edge_ns = 0.0;
-  real en_rise_ns, en_fall_ns;
+  real en_rise_ns = 0.0;
+  real en_fall_ns = 0.0;
+  real en_low_min_ns = 1.0e9;
+  int en_rises = 0;
 
-  always @(posedge en) en_rise_ns = $realtime;
+  // Every rise of en, in the sequence or not, must come at least EN_LOW_NS after its fall.
+  always @(posedge en) begin
+    real low_ns;
+    en_rise_ns = $realtime;
+    low_ns = en_rise_ns - en_fall_ns;
+    en_rises++;
+    if (low_ns < en_low_min_ns) en_low_min_ns = low_ns;
+    checks++;
+    if (low_ns < EN_LOW_NS) fail($sformatf("en rose after only %0.1f ns low", low_ns));
+  end
+
   always @(negedge en) en_fall_ns = $realtime;
 
+  // An edge already past means that an output moved at the wrong time, so the sequence goes on
+  // with a failure rather than stopping.
   task automatic wait_for_edge(input real edge_ns);
     while ($realtime < edge_ns) @(posedge clk);
-    if ($realtime != edge_ns) $fatal(1, "the sequence missed the edge at %0.1f ns", edge_ns);
+    if ($realtime != edge_ns) fail($sformatf("the sequence missed the edge at %0.1f ns", edge_ns));
   endtask
 
   // enable is an MCU register, so it changes just after the edge that launches it.
@@ -264,13 +280,29 @@ module logic_tb;
     launch_enable(level, $realtime);
   endtask
 
-  // ready is due 3200 periods after the later of the edge that launches enable high and
-  // the edge that raises the synchronised ok, the second edge after ok rises.
+  // ready is due 3200 periods after the later of the edge that raises en and the edge that
+  // raises the synchronised ok, the second edge after ok rises. Called once en has risen.
   function automatic real ready_due_ns();
     real ok_synchronised_ns;
     ok_synchronised_ns = ok_rise_edge_ns + 2.0 * PERIOD_NS;
-    return (enable_rise_edge_ns > ok_synchronised_ns ? enable_rise_edge_ns : ok_synchronised_ns) + READY_NS;
+    return (en_rise_ns > ok_synchronised_ns ? en_rise_ns : ok_synchronised_ns) + READY_NS;
   endfunction
+
+  // en rises at the first edge that sees enable high and comes at least EN_LOW_NS after
+  // low_from_ns, the edge on which en fell or the last edge in reset.
+  task automatic expect_en_rise(input real low_from_ns, input string what);
+    real due_ns;
+    due_ns = low_from_ns + EN_LOW_NS;
+    if (enable_rise_edge_ns + PERIOD_NS > due_ns) due_ns = enable_rise_edge_ns + PERIOD_NS;
+    wait_for_edge(due_ns);
+    @(negedge clk);
+    checks++;
+    if (en !== 1'b1 || en_rise_ns != due_ns) begin
+      fail($sformatf("%s: en is %b and rose at %0.1f ns, expected at %0.1f ns", what, en, en_rise_ns, due_ns));
+      // Wait a while for a late en, so that the checks that follow count from its own rise.
+      for (int edge_count = 0; edge_count < 1000 && en !== 1'b1; edge_count++) @(negedge clk);
+    end
+  endtask
 
   task automatic restart_ready_record;
     ready_rises = 0;
@@ -285,8 +317,8 @@ module logic_tb;
       fail($sformatf("%s: ready rose %0d times, last at %0.1f ns, expected once at %0.1f ns", what,
                      ready_rises, ready_rise_ns, due_ns));
     else
-      $display("%s: ready rose %0.1f ns after enable and %0.1f ns after ok", what,
-               ready_rise_ns - enable_rise_edge_ns, ready_rise_ns - ok_rise_ns);
+      $display("%s: ready rose %0.1f ns after en and %0.1f ns after ok", what,
+               ready_rise_ns - en_rise_ns, ready_rise_ns - ok_rise_ns);
   endtask
 
   // After enable falls, en and ready fall at the next edge, and ready has risen in the run
@@ -330,23 +362,58 @@ module logic_tb;
     due_ns = ready_due_ns();
   endtask
 
+  // DROPS OF ENABLE
+  // One drop from ready high. With ok following en, the stand-in ok falls after en and rises
+  // again after en returns, as the front end's would. With ok held high, ready still has to
+  // wait the whole count after en rises.
+  task automatic drop_enable(input int low_cycles, input logic ok_follows);
+    string what, ok_state;
+    if (ok_follows) ok_state = "following en";
+    else ok_state = "held high";
+    what = $sformatf("enable low for %0d cycles, ok %s", low_cycles, ok_state);
+    set_enable(1'b0);
+    fork
+      launch_enable(1'b1, enable_fall_edge_ns + real'(low_cycles) * PERIOD_NS);
+      expect_power_down(ready_rise_ns, what);
+      if (ok_follows) begin
+        #(PERIOD_NS + OK_FALL_NS);
+        set_ok(1'b0);
+      end
+    join
+    expect_en_rise(en_fall_ns, what);
+    if (ok_follows) begin
+      #(OK_WAKE_NS);
+      set_ok(1'b1);
+    end
+    expect_ready_at(ready_due_ns(), what);
+  endtask
+
   // POWER-DOWN MONITOR
-  // Read three quarters into every period, after every input of the bench has moved.
-  // en must be the enable of the last edge, and low in reset, and ready must never be
-  // high while en or the enable of the last edge is low.
+  // Read three quarters into every period, after every input of the bench has moved. en
+  // must be low in reset and after an edge that saw enable low, and otherwise high if it
+  // was high or has been low for EN_LOW_NS, counted from the edge on which it fell or the
+  // last edge in reset. ready must never be high while en or the enable of the last edge
+  // is low.
   logic enable_at_edge = 1'b0;
   logic running_at_edge = 1'b0;
+  logic en_expected = 1'b0;
+  real low_from_ns = 0.0;
   int monitored_edges = 0;
 
   always @(posedge clk) begin
     enable_at_edge = enable;
     running_at_edge = rst_n;
+    if (rst_n !== 1'b1 || enable !== 1'b1) en_expected = 1'b0;
+    else if (en === 1'b1) en_expected = 1'b1;
+    else en_expected = $realtime - low_from_ns >= EN_LOW_NS;
+    if (rst_n !== 1'b1 || en === 1'b1) low_from_ns = $realtime;
     #(PERIOD_NS * 0.75);
     monitored_edges++;
     if (!rst_n || !running_at_edge) begin
       if (en !== 1'b0) fail($sformatf("en is %b in reset", en));
-    end else if (en !== enable_at_edge) begin
-      fail($sformatf("en is %b one edge after enable %b", en, enable_at_edge));
+    end else if (en !== en_expected) begin
+      fail($sformatf("en is %b after an edge with enable %b, %0.1f ns after en fell", en, enable_at_edge,
+                     $realtime - en_fall_ns));
     end
     if (ready !== 1'b0 && (en !== 1'b1 || enable_at_edge !== 1'b1))
       fail($sformatf("ready is %b with en %b and enable %b at the last edge", ready, en, enable_at_edge));
@@ -371,6 +438,7 @@ module logic_tb;
   int cycles_before_due[9] = '{3200, 3199, 3000, 1600, 2, 1, 0, -1, -200};
   int brief_drop_before_due[5] = '{3100, 1600, 1, 0, -1};
   int brief_drop_cycles[5] = '{1, 2, 1, 3, 1};
+  int drop_cycles[8] = '{1, 2, 3, 25, 49, 50, 51, 100};
   real due_ns;
 
   initial begin
@@ -389,13 +457,11 @@ module logic_tb;
     checks++;
     if (en !== 1'b0) fail("en follows enable in reset");
     rst_n = 1'b1;
-    @(negedge clk);
-    checks++;
-    if (en !== 1'b1) fail("en not high one edge after the release");
+    expect_en_rise($realtime - PERIOD_NS / 2.0, "release");
 
     // The model's outputs are 0 V until its wake-up time has passed, so the MCU's trim
     // readings wait for vref.
-    wait (vref != 0.0);
+    while (vref == 0.0 && $realtime < en_rise_ns + 10.0 * READY_NS) @(negedge clk);
     $display("model_wake_up_us = %0.3f", ($realtime - en_rise_ns) / 1000.0);
 
     // trim and the listed codes in both modes
@@ -513,8 +579,8 @@ module logic_tb;
     @(negedge clk);
     restart_ready_record();
     rst_n = 1'b1;
-    ok_rise_ns = $realtime;
-    expect_ready_after(ok_rise_ns, "after reset with ok high");
+    expect_en_rise($realtime - PERIOD_NS / 2.0, "release in operation");
+    expect_ready_at(ready_due_ns(), "after reset with ok high");
 
     // enable falls with ready high and ok held high, and ready waits for the whole count
     set_enable(1'b0);
@@ -522,6 +588,7 @@ module logic_tb;
     expect_ready_held(1'b0, READY_NS + 10.0 * PERIOD_NS, "enable low with ok high");
     restart_ready_record();
     set_enable(1'b1);
+    expect_en_rise(en_fall_ns, "enable back with ok high");
     expect_ready_at(ready_due_ns(), "enable back with ok high");
 
     // enable falls at each phase of the count, and ok follows en
@@ -537,7 +604,7 @@ module logic_tb;
     end
     expect_ready_at(due_ns, "after the last power cycle");
 
-    // brief drops of enable, too short for ok to fall
+    // brief drops of enable with ok held high
     set_enable(1'b0);
     expect_power_down(ready_rise_ns, "off before the brief drops");
     power_cycle("off before the brief drops", due_ns);
@@ -550,9 +617,43 @@ module logic_tb;
         launch_enable(1'b1, enable_fall_edge_ns + real'(brief_drop_cycles[i]) * PERIOD_NS);
         expect_power_down(due_ns, what);
       join
+      expect_en_rise(en_fall_ns, what);
       due_ns = ready_due_ns();
     end
     expect_ready_at(due_ns, "after the brief drops");
+
+    // enable low for less and more than the hold, with ok held high and with ok following en
+    for (int follows = 0; follows < 2; follows++)
+      foreach (drop_cycles[i]) drop_enable(drop_cycles[i], 1'(follows));
+
+    // a second drop inside the hold, and en high for a single edge between two holds
+    begin
+      real start_ns, first_fall_ns, rise_edge_ns;
+      set_enable(1'b0);
+      start_ns = enable_fall_edge_ns;
+      fork
+        begin
+          launch_enable(1'b1, start_ns + PERIOD_NS);
+          launch_enable(1'b0, start_ns + 3.0 * PERIOD_NS);
+          launch_enable(1'b1, start_ns + 10.0 * PERIOD_NS);
+        end
+        expect_power_down(ready_rise_ns, "two drops inside the hold");
+      join
+      first_fall_ns = en_fall_ns;
+      rise_edge_ns = first_fall_ns + EN_LOW_NS;
+      fork
+        launch_enable(1'b0, rise_edge_ns);
+        expect_en_rise(first_fall_ns, "two drops inside the hold");
+      join
+      @(negedge clk);
+      checks++;
+      if (en_fall_ns != rise_edge_ns + PERIOD_NS || ready_rises != 0)
+        fail($sformatf("en high for one edge: en fell at %0.1f ns, expected %0.1f ns, and ready rose %0d times",
+                       en_fall_ns, rise_edge_ns + PERIOD_NS, ready_rises));
+      set_enable(1'b1);
+      expect_en_rise(en_fall_ns, "en high for one edge");
+      expect_ready_at(ready_due_ns(), "en high for one edge");
+    end
 
     $display("checks = %0d", checks);
     $display("temp_error_c = %0.4f", worst_error_c[0]);
@@ -562,13 +663,16 @@ module logic_tb;
     $display("temp_error_1pt_at_c = %0.1f", worst_error_at_c[1]);
     $display("temp_error_1pt_vdd_v = %0.2f", worst_error_vdd_v[1]);
     $display("monitored_edges = %0d", monitored_edges);
+    $display("en_rises = %0d", en_rises);
+    if (en_rises == 0) fail("en never rose, so no low time was measured");
+    else $display("en_low_min_ns = %0.3f", en_low_min_ns);
     $display("failures = %0d", failures);
     $finish;
   end
 
   // A hung sequence must not end quietly.
   initial begin
-    #5ms;
+    #10ms;
     $fatal(1, "the sequence did not finish");
   end
 

@@ -1,4 +1,4 @@
-// Trim of the sensor's ADC code into temperature, with the power-down flop and the ready timer.
+// Trim of the sensor's ADC code into temperature, with the power-down flop, its hold and the ready timer.
 module hueptat_trim (
   input  logic               clk,          // 50 MHz
   input  logic               rst_n,        // asserted asynchronously, released in step with clk
@@ -14,6 +14,7 @@ module hueptat_trim (
 );
 
   localparam int WAKE_UP_CYCLES = 3200;  // 64 us after ok, over the 50 us wake-up limit
+  localparam int EN_LOW_CYCLES = 50;     // 1 us, the shortest time en may stay low
 
   `include "hueptat_trim_constants.svh"
 
@@ -106,20 +107,36 @@ module hueptat_trim (
     else        {ok_sync, ok_meta} <= {ok_meta, ok};
 
   // POWER-DOWN
-  // en goes straight from a flop to the front end, so that it never glitches.
+  // en goes straight from a flop to the front end, so that it never glitches. Once en falls it
+  // stays low for EN_LOW_CYCLES edges however briefly enable drops, because a pulse of a few tens
+  // of nanoseconds fires the front end's kick without emptying its filter timer. Reset empties
+  // the count, so the hold also runs after every release.
+  logic [5:0] low_count;  // edges since en fell, held at EN_LOW_CYCLES - 1
+  logic       held_long_enough;
+
+  assign held_long_enough = low_count == 6'(EN_LOW_CYCLES - 1);
+
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) en <= 1'b0;
-    else        en <= enable;
+    if (!rst_n) begin
+      en        <= 1'b0;
+      low_count <= '0;
+    end else begin
+      en <= enable && (en || held_long_enough);
+      if (en)                     low_count <= '0;
+      else if (!held_long_enough) low_count <= low_count + 6'd1;
+    end
 
   // WAKE-UP TIMER
-  // ready clears on the MCU's enable itself rather than on en, one edge sooner.
+  // ready clears on the MCU's enable itself rather than on en, one edge sooner. The count also
+  // waits for en, so that ready comes the whole count after en rises even if ok stayed high
+  // through the hold.
   logic [11:0] wake_up_count;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       wake_up_count <= '0;
       ready         <= 1'b0;
-    end else if (!enable || !ok_sync) begin
+    end else if (!enable || !en || !ok_sync) begin
       wake_up_count <= '0;
       ready         <= 1'b0;
     end else if (wake_up_count == 12'(WAKE_UP_CYCLES - 1)) begin

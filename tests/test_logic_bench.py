@@ -9,9 +9,16 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = (ROOT / "rtl" / "hueptat_trim.sv").read_text()
 
 EN_FLOP = """  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) en <= 1'b0;
-    else        en <= enable;
+    if (!rst_n) begin
+      en        <= 1'b0;
+      low_count <= '0;
+    end else begin
+      en <= enable && (en || held_long_enough);
+      if (en)                     low_count <= '0;
+      else if (!held_long_enough) low_count <= low_count + 6'd1;
+    end
 """
+READY_CLEAR = "end else if (!enable || !en || !ok_sync) begin"
 
 # Each slip replaces one exact piece of the RTL.
 SLIPS = {
@@ -41,18 +48,32 @@ SLIPS = {
                       "gain_held   <= one_point ? gain : 16'(DESIGN_GAIN);"),
     "ready_early": ("12'(WAKE_UP_CYCLES - 1)", "12'(WAKE_UP_CYCLES - 2)"),
     "ready_late": ("12'(WAKE_UP_CYCLES - 1)", "12'(WAKE_UP_CYCLES)"),
-    "no_restart": ("end else if (!enable || !ok_sync) begin", "end else if (1'b0) begin"),
+    "no_restart": (READY_CLEAR, "end else if (1'b0) begin"),
     "one_flop_synchroniser": ("{ok_sync, ok_meta} <= {ok_meta, ok};", "{ok_sync, ok_meta} <= {ok, ok};"),
     "en_not_registered": (EN_FLOP, "  assign en = enable;\n"),
-    "en_resets_on": ("if (!rst_n) en <= 1'b0;", "if (!rst_n) en <= 1'b1;"),
-    "en_reset_synchronous": ("always_ff @(posedge clk or negedge rst_n)\n    if (!rst_n) en",
-                             "always_ff @(posedge clk)\n    if (!rst_n) en"),
-    "ready_ignores_enable": ("end else if (!enable || !ok_sync) begin", "end else if (!ok_sync) begin"),
-    "ready_falls_on_en": ("end else if (!enable || !ok_sync) begin", "end else if (!en || !ok_sync) begin"),
-    "no_restart_on_ok": ("end else if (!enable || !ok_sync) begin", "end else if (!enable) begin"),
+    "en_resets_on": ("en        <= 1'b0;", "en        <= 1'b1;"),
+    "en_reset_synchronous": ("always_ff @(posedge clk or negedge rst_n)\n    if (!rst_n) begin\n      en ",
+                             "always_ff @(posedge clk)\n    if (!rst_n) begin\n      en "),
+    "ready_ignores_enable": (READY_CLEAR, "end else if (!ok_sync) begin"),
+    "ready_falls_on_en": (READY_CLEAR, "end else if (!en || !ok_sync) begin"),
+    "ready_count_ignores_en": (READY_CLEAR, "end else if (!enable || !ok_sync) begin"),
+    "no_restart_on_ok": (READY_CLEAR, "end else if (!enable || !en) begin"),
     "no_restart_on_enable": (
-        "end else if (!enable || !ok_sync) begin\n",
-        "end else if (!enable) begin\n      ready         <= 1'b0;\n    end else if (!ok_sync) begin\n"),
+        READY_CLEAR + "\n",
+        "end else if (!enable || !en) begin\n      ready         <= 1'b0;\n    end else if (!ok_sync) begin\n"),
+    "no_hold": ("en <= enable && (en || held_long_enough);", "en <= enable;"),
+    "hold_one_edge_short": ("6'(EN_LOW_CYCLES - 1)", "6'(EN_LOW_CYCLES - 2)"),
+    "hold_one_edge_long": ("6'(EN_LOW_CYCLES - 1)", "6'(EN_LOW_CYCLES)"),
+    "hold_rises_without_enable": ("en <= enable && (en || held_long_enough);",
+                                  "en <= (enable && en) || held_long_enough;"),
+    "hold_restarts_on_enable": ("if (en)                     low_count <= '0;",
+                                "if (en || !enable)          low_count <= '0;"),
+    "hold_count_not_cleared_by_en": ("      if (en)                     low_count <= '0;\n      else if",
+                                     "      if"),
+    "hold_count_not_reset": ("      en        <= 1'b0;\n      low_count <= '0;\n", "      en        <= 1'b0;\n"),
+    "hold_done_after_reset": ("      low_count <= '0;\n    end else begin",
+                              "      low_count <= 6'(EN_LOW_CYCLES - 1);\n    end else begin"),
+    "hold_count_narrow": ("logic [5:0] low_count;", "logic [4:0] low_count;"),
 }
 
 
@@ -87,7 +108,9 @@ def test_logic_bench_passes_the_rtl(tmp_path):
     code, figures = run(tmp_path, "bench/logic.sh")
     assert code == 0
     assert figures["failures"] == 0
-    assert figures["checks"] > 2400
+    assert figures["checks"] > 2600
+    assert figures["en_rises"] >= 37
+    assert figures["en_low_min_ns"] == 1000.0
     assert 0 < figures["temp_error_c"] < 2.0
     assert 0 < figures["temp_error_1pt_c"] < 3.0
 
@@ -119,7 +142,9 @@ def test_logic_bench_fails_on_broken_rtl(tmp_path):
     (None, None, 0),
     ("if (!rst_n)              temperature <= '0;", "if (1'b0)                temperature <= '0;", 16),
     ("      ready         <= 1'b0;\n    end else if (!enable", "    end else if (!enable", 2),
-    (EN_FLOP, "  always_ff @(posedge clk)\n    en <= enable;\n", 2),
+    (EN_FLOP, EN_FLOP.replace("always_ff @(posedge clk or negedge rst_n)\n    if (!rst_n) begin\n"
+                              "      en        <= 1'b0;\n      low_count <= '0;\n    end else begin",
+                              "always_ff @(posedge clk) begin"), 2),
 ])
 def test_reset_bench_counts_unknown_bits(tmp_path, old, new, unknown):
     if old is not None:
