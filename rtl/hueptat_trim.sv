@@ -108,9 +108,9 @@ module hueptat_trim (
 
   // POWER-DOWN
   // en goes straight from a flop to the front end, so that it never glitches. Once en falls it
-  // stays low for EN_LOW_CYCLES edges however briefly enable drops, because a pulse of a few tens
-  // of nanoseconds fires the front end's kick without emptying its filter timer. Reset empties
-  // the count, so the hold also runs after every release.
+  // stays low for EN_LOW_CYCLES edges however briefly enable drops, so that the front end is
+  // fully off before every wake-up. Reset empties the count, so the hold also runs after every
+  // release.
   logic [5:0] low_count;  // edges since en fell, held at EN_LOW_CYCLES - 1
   logic       held_long_enough;
 
