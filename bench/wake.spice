@@ -38,6 +38,7 @@ xmonitor vdd xdut.xfrontend.xcore.a xdut.xfrontend.xcore.b xdut.pgate xdut.xfron
 set num_threads=1
 option reltol=1e-5 vntol=1e-7
 save vptat vref capptat capref ok mon_core logic
+save xdut.xfrontend.filtering
 tran 10n 210u 0 20n
 
 * LAST TIME OUTSIDE 0.5 MV AFTER EN RISES
@@ -61,6 +62,13 @@ let dead_high = (v(mon_core) lt 0.1 * core_final) * ok_high * (time ge 60u)
 let dead_high_s = integ(dead_high)
 let dead_open_us = 1e6 * dead_high_s[length(dead_high_s) - 1]
 print wake_up_us wake_1pct_us ok_rise_us dead_open_us vptat_final vref_final
+
+* FILTER RELEASE
+* The filters move to the buffer inputs when filtering crosses half the supply.
+let filtering_high = v(xdut.xfrontend.filtering) gt 0.5 * v(logic)
+let release_first = vecmin(time + 1 * (1 - filtering_high * (time ge 60u)))
+let release_us = 1e6 * (release_first - 60u)
+print release_us
 
 * SWITCHES CLOSED
 * The sampled outputs are judged on the capacitors.

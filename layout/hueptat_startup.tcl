@@ -7,11 +7,13 @@ set mnpd_w 1;    set mnpd_l 20     ;# sense pull-down
 set mnpo_w 4;    set mnpo_l 20     ;# ok pull-down, four times the sense pull-down
 set mco_w 2;     set mco_l 4       ;# ok copy and its cascode
 set mnrd_w 8;    set mnrd_l 20     ;# pull-down diode
-set mnr_w 0.6;   set mnr_l 20      ;# reference chain segment, also MEN1..MEN4
+set mnr_w 0.6;   set mnr_l 20      ;# reference chain segment
 set inv_pw 1;    set inv_nw 0.42;  set inv_l 0.35   ;# also MR2P, MR1N and MR2N
 set kick_w 0.42; set kick_l 1
 set mr1p_w 0.42; set mr1p_l 1      ;# en receiver input pfet
 set sw_w 0.42;   set sw_l 0.5      ;# MSS, MSO
+set mek_w 0.42;  set mek_l 2       ;# en keeper
+set mel_w 1;     set mel_l 0.5     ;# en leakage device
 set msk_w 1;     set msk_l 0.35    ;# MSK
 set cap_w 10;    set cap_l 10
 
@@ -54,15 +56,21 @@ for {set k 1} {$k < 10} {incr k} {
     }
 }
 
-# en pull-down: four more segments below the chain, en at the top, vss at the bottom
-for {set k 1} {$k <= 4} {incr k} {
-    set ye($k) [expr {-$k * $chain_pitch}]
-    place MEN$k $nfet 0 $ye($k) w $mnr_w l $mnr_l viagl 100
+# en keeper and leakage device below the chain, drains on the right, sources and rings on
+# the vss spine
+set y_ek [expr {-$chain_pitch}]
+set y_el [expr {-2 * $chain_pitch}]
+place MEK $nfet 0 $y_ek w $mek_w l $mek_l viagl 100
+place MEL $nfet 0 $y_el w $mel_w l $mel_l viagl 100
+tie_left 0 $y_ek $mek_l
+tie_left 0 $y_el $mel_l
+foreach {y l} [list $y_ek $mek_l $y_el $mel_l] {
+    rect m1 [expr {-[ring_x $mnr_l]-0.03}] [expr {$y-0.115}] [expr {-[ring_x $l]+0.2}] [expr {$y+0.115}]
 }
-rect m1 $jx1 $ye(1) $jx2 $ye(2)
-rect m1 -$jx1 $ye(2) -$jx2 $ye(3)
-rect m1 $jx1 $ye(3) $jx2 $ye(4)
-tie_left 0 $ye(4) $mnr_l
+
+# MEL's gate to its source, on its bottom contact
+set g [expr {$y_el - [gate_n $mel_w]}]
+rect m1 [expr {-[ring_x $mel_l]-0.03}] [expr {$g-0.115}] [expr {$mel_l/2.0-0.02}] [expr {$g+0.115}]
 
 set y_rd [expr {$yc(10) + [ring_n $mnr_w] + $gap + [ring_n $mnrd_w]}]
 set y_pd [expr {$y_rd + [ring_n $mnrd_w] + $gap + [ring_n $mnpd_w]}]
@@ -71,13 +79,9 @@ place MNPD $nfet 0 $y_pd w $mnpd_w l $mnpd_l viagl 100
 set y_po [expr {$y_pd + [ring_n $mnpd_w] + $gap + [ring_n $mnpo_w]}]
 place MNPO $nfet 0 $y_po w $mnpo_w l $mnpo_l viagl 100
 
-# Gates of the chain on awake, gates of the pull-down at vdd. The first segment's drain
-# reaches the pull-down gates on a jumper that passes clear of its own gate contact.
+# gates of the chain on awake
 set gy [gate_n $mnr_w]
 rect m1 -0.2 [expr {$yc(1)-$gy-0.115}] 0.2 [expr {$yc(10)+$gy+0.115}]
-rect m1 -0.2 [expr {$ye(4)-$gy-0.115}] 0.2 [expr {$ye(1)+$gy+0.115}]
-rect m1 -$jx2 [expr {$ye(1)+$gy-0.115}] -$jx1 $yc(1)
-rect m1 -$jx2 [expr {$ye(1)+$gy-0.115}] [expr {-$mnr_l/2.0+0.1}] [expr {$ye(1)+$gy+0.115}]
 
 # pbias: chain end to diode drain, diode gate to drain, diode gate to pull-down gate
 rect m1 -$jx1 $yc(10) -$jx2 [expr {$y_rd - $mnrd_w/2.0 + 0.5}]
@@ -101,7 +105,7 @@ wire m2 0.3 $pbias_x $pbias_y1 $pbias_x $pbias_y2
 
 # vss spine on the left ring sides
 set rx [ring_x $mnr_l]
-set rail_y [expr {$ye(4) - [ring_n $mnr_w] - 0.65}]
+set rail_y [expr {-8.0 - [ring_n $sw_w] - 0.65}]   ;# below MSO, the lowest row at y = -8
 set rail_bottom [expr {$rail_y - 0.25}]
 rect m1 [expr {-$rx-0.03}] $rail_bottom [expr {-$rx+0.2}] [expr {$y_po + [ring_n $mnpo_w] - 0.11}]
 
@@ -313,10 +317,19 @@ wire m3 0.3 $sense_trunk $y_mss $sense_trunk $sense_y
 # pfets share the wires of MR1N and MR2N.
 wire m2 0.3 $xr1p [expr {$y_r1+1.5}] $en_x [expr {$y_r1+1.5}]
 via2 $en_x [expr {$y_r1+1.5}]
-via1 -$sx $ye(1)
-wire m2 0.3 -$sx $ye(1) $en_x $ye(1)
-via2 $en_x $ye(1)
+foreach {y l} [list $y_ek $mek_l $y_el $mel_l] {
+    via1 [sd $l] $y
+    wire m2 0.3 [sd $l] $y $en_x $y
+    via2 $en_x $y
+}
 wire m3 0.3 $en_x $rail_bottom $en_x [expr {$y_r1+1.5}]
+
+# keeper gate on sleep
+set ek_gate [expr {$y_ek + 1.5}]
+rect m1 -0.15 [expr {$y_ek+[gate_n $mek_w]}] 0.15 $ek_gate
+via1 0 $ek_gate
+wire m2 0.3 0 $ek_gate $sleep_x $ek_gate
+via2 $sleep_x $ek_gate
 
 foreach {x y} [list $r1p_d $y_r1 $xr2p [expr {$y_r2+1.5}] $swx [expr {$y_mss+1.5}] $swx [expr {$y_mso+1.5}]] {
     wire m2 0.3 $x $y $sleep_x $y

@@ -71,7 +71,7 @@ xstartup vdd 0 pgate pcasc ok en awake sleep hueptat_startup
 * BRANCHES
 xrefbranch 0 vbg sleep hueptat_refbranch
 xptatbranch 0 vp sleep hueptat_ptatbranch
-xtimer vdd 0 sleep charging filtering hueptat_filter_timer
+xtimer vdd 0 ok charging filtering hueptat_filter_timer
 """
 
 # Each term comes from a circuit of its own: the core alone, and each branch with its
@@ -88,7 +88,7 @@ xcore_ref vdd 0 pgate_ref pcasc_ref pgate_ref c_ref awake_ref sleep_ref hueptat_
 xmirror_ref vdd pgate_ref pcasc_ref c_ref pgate_ref vbg vdd hueptat_mirror
 xstartup_ref vdd 0 pgate_ref pcasc_ref ok_ref en awake_ref sleep_ref hueptat_startup
 xrefbranch 0 vbg sleep_ref hueptat_refbranch
-xtimer_ref vdd 0 sleep_ref charging_ref filtering_ref hueptat_filter_timer
+xtimer_ref vdd 0 ok_ref charging_ref filtering_ref hueptat_filter_timer
 xbufref vdd 0 pgate_ref vbg vref vref awake_ref sleep_ref charging_ref filtering_ref hueptat_buf_ref
 
 * PTAT BRANCH AND BUFFER ON A CORE COPY
@@ -96,7 +96,7 @@ xcore_ptat vdd 0 pgate_ptat pcasc_ptat pgate_ptat c_ptat awake_ptat sleep_ptat h
 xmirror_ptat vdd pgate_ptat pcasc_ptat c_ptat pgate_ptat vdd vp hueptat_mirror
 xstartup_ptat vdd 0 pgate_ptat pcasc_ptat ok_ptat en awake_ptat sleep_ptat hueptat_startup
 xptatbranch 0 vp sleep_ptat hueptat_ptatbranch
-xtimer_ptat vdd 0 sleep_ptat charging_ptat filtering_ptat hueptat_filter_timer
+xtimer_ptat vdd 0 ok_ptat charging_ptat filtering_ptat hueptat_filter_timer
 xbufptat vdd 0 pgate_ptat vp vptat vptat sleep_ptat charging_ptat filtering_ptat hueptat_buf_ptat
 
 """

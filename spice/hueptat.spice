@@ -12,7 +12,7 @@ xrefbranch vss vbg sleep hueptat_refbranch
 xptatbranch vss vp sleep hueptat_ptatbranch
 xbufptat vdd vss pgate vp fbp vptat sleep charging filtering hueptat_buf_ptat
 xbufref vdd vss pgate vbg fbr vref awake sleep charging filtering hueptat_buf_ref
-xtimer vdd vss sleep charging filtering hueptat_filter_timer
+xtimer vdd vss ok charging filtering hueptat_filter_timer
 
 * ROUTING ESTIMATES
 * pgate and pcasc run to every block, about 300 um each on metal 2, c and pdiode

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Generates hueptat_mirror, hueptat_refbranch and hueptat_ptatbranch (.sch and .sym) from the sizes below.
+# Generates hueptat_mirror, hueptat_refbranch, hueptat_ptatbranch and hueptat_filter_timer (.sch and .sym) from the sizes below.
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -12,6 +12,8 @@ CASCODE = (28, 4)            # same VSG as the W=4 L=1 cascode pcasc is set for,
 R2_SEGMENTS = 54
 R3_SEGMENTS = 54
 OFF_SWITCH = (0.42, 0.5)     # regular VT, 5 pA at fast_hot, 85 C against the 1.4 uA branch, empties its node in 0.15 us
+TIMER_SEGMENTS = 200         # with TIMER_CAP about 14 us, the wake-up's optimum release at typical
+TIMER_CAP = 60               # MIM side in um, 7.2 pF, the filters' own kind
 
 
 def pfet(name, x, y, width, length, drain, gate, source, bulk, reason):
@@ -29,6 +31,23 @@ def pfet(name, x, y, width, length, drain, gate, source, bulk, reason):
         f"T {{{reason}}} {x + 90} {y - 10} 0 0 0.2 0.2 {{}}",
     ]
     return lines
+
+
+def fet(model, name, x, y, width, length, drain, gate, source, bulk, reason):
+    area = 0.29 * width
+    perimeter = 2 * (width + 0.29)
+    nr = 0.29 / width
+    top, bottom = (drain, source) if model.startswith("nfet") else (source, drain)
+    return [
+        f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} L={length} W={width} nf=1 mult=1 "
+        f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g} nrd={nr:.4g} nrs={nr:.4g} "
+        f"sa=0 sb=0 sd=0 model={model} spiceprefix=X}}",
+        label(x + 20, y - 30, top, right=True),
+        label(x - 20, y, gate),
+        label(x + 20, y + 30, bottom, right=True),
+        label(x + 20, y, bulk, right=True),
+        f"T {{{reason}}} {x + 90} {y - 10} 0 0 0.2 0.2 {{}}",
+    ]
 
 
 def switch(name, x, y, drain, reason):
@@ -159,3 +178,34 @@ ptat.append(f"T {{R3, {R3_SEGMENTS} segments, 0.54 V at 27 C}} 0 120 0 0 0.25 0.
 ptat += switch("MSV", 1300, -60, "vp", "holds vp at vss while off")
 schematic("hueptat_ptatbranch", ["vss", "vp", "sleep"], ["iopin", "iopin", "ipin"], ptat)
 symbol("hueptat_ptatbranch", [("vss", "inout", -1), ("vp", "inout", 1), ("sleep", "in", -1)])
+
+# FILTER TIMER
+# Holds both buffer filters on their outputs until an RC of the branch resistors' and the
+# filters' own kinds has charged past an inverter's threshold, counted from ok rising.
+timer = fet("nfet_01v8", "MH1N", 0, -200, 0.42, 1, "hold", "ok", "vss", "vss",
+            "hold is high while ok is low, so the wait restarts whenever the kick fires or the core stops. L = 1 keeps the leakage small while off")
+timer += fet("pfet_01v8", "MH1P", 0, -400, 0.42, 1, "hold", "ok", "vdd", "vdd", "matched to MH1N")
+timer += fet("pfet_01v8", "MWP", 400, -400, 1, 0.5, "rt_0", "hold", "vdd", "vdd",
+             "cuts the string from vdd while hold is high, so the emptied timer draws nothing")
+timer += resistor_string("RT", "rt_0", "timer", TIMER_SEGMENTS, 0, 200, columns=20)
+timer.append(f"T {{RT, {TIMER_SEGMENTS} segments, about 2 MOhm}} 0 120 0 0 0.25 0.25 {{}}")
+timer += [
+    f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} 800 -200 0 0 {{name=CT model=cap_mim_m3_1 W={TIMER_CAP} L={TIMER_CAP} MF=1 spiceprefix=X}}",
+    label(800, -230, "timer", right=True),
+    label(800, -170, "vss", right=True),
+    "T {timing capacitor. With RT its time constant follows the filters' over process, passives and temperature.} 890 -210 0 0 0.2 0.2 {}",
+]
+timer += fet("nfet_01v8", "MWR", 1200, -200, 2, 0.5, "timer", "hold", "vss", "vss",
+             "empties CT in under 0.1 us, inside the shortest kick that an en pulse fires. Every node of the string drains through it")
+timer += fet("pfet_01v8_lvt", "MI1P", 1600, -400, 1, 1, "charging", "timer", "vdd", "vdd",
+             "lvt against a long NMOS puts the threshold about one lvt VT below vdd, 0.6 to 0.7 of the supply, so the wait grows with vdd as the core's start does")
+timer += fet("nfet_01v8", "MI1N", 1600, -200, 0.42, 4, "charging", "timer", "vss", "vss", "L = 4, weak against MI1P")
+timer += fet("pfet_01v8", "MWF", 1200, -400, 0.42, 4, "timer", "charging", "vdd", "vdd",
+             "pulls the timing node to vdd once charging falls, so the first inverter crosses once and then draws nothing. Weak beside MWR")
+timer += fet("pfet_01v8", "MI2P", 2000, -400, 0.42, 1, "filtering", "charging", "vdd", "vdd",
+             "second inverter for the other switch phase. L = 1, because a short PMOS here leaked 37 nA at fast_hot while off")
+timer += fet("nfet_01v8", "MI2N", 2000, -200, 0.42, 1, "filtering", "charging", "vss", "vss", "matched to MI2P")
+schematic("hueptat_filter_timer", ["vdd", "vss", "ok", "charging", "filtering"],
+          ["iopin", "iopin", "ipin", "opin", "opin"], timer)
+symbol("hueptat_filter_timer", [("vdd", "inout", -1), ("vss", "inout", -1), ("ok", "in", -1),
+                                ("charging", "out", 1), ("filtering", "out", 1)])

@@ -196,27 +196,19 @@ C {devices/lab_pin.sym} 1380 -280 0 0 {name=l124 lab=sleep}
 C {devices/lab_pin.sym} 1420 -250 0 0 {name=l125 lab=vss}
 C {devices/lab_pin.sym} 1420 -280 0 0 {name=l126 lab=vss}
 T {minimum logic device} 1440 -290 0 0 0.2 0.2 {}
-T {four chain segments in series: an open en falls to vss, and a driven en sinks 1.0 uA (2.0 uA at ff, -40 C, 1.98 V)} 1600 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -400 0 0 {name=MEN1 L=20 W=0.6 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483333 nrs=0.483333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {EN KEEPER} 1600 -540 0 0 0.3 0.3 {}
+T {weak, about 10 uA on: holds an open en at vss while sleep is high, and a driver overcomes it within its own edge. Off, and drawing nothing, while en is driven high.} 1640 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -400 0 0 {name=MEK L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -430 0 0 {name=l127 lab=en}
-C {devices/lab_pin.sym} 1580 -400 0 0 {name=l128 lab=vdd}
-C {devices/lab_pin.sym} 1620 -370 0 0 {name=l129 lab=en1}
+C {devices/lab_pin.sym} 1580 -400 0 0 {name=l128 lab=sleep}
+C {devices/lab_pin.sym} 1620 -370 0 0 {name=l129 lab=vss}
 C {devices/lab_pin.sym} 1620 -400 0 0 {name=l130 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -280 0 0 {name=MEN2 L=20 W=0.6 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483333 nrs=0.483333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -310 0 0 {name=l131 lab=en1}
-C {devices/lab_pin.sym} 1580 -280 0 0 {name=l132 lab=vdd}
-C {devices/lab_pin.sym} 1620 -250 0 0 {name=l133 lab=en2}
+T {gate at vss, leakage only: pulls an open en toward vss while the supply ramps and the keeper has no gate drive yet, and draws pA from a driver holding en high} 1640 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -280 0 0 {name=MEL L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -310 0 0 {name=l131 lab=en}
+C {devices/lab_pin.sym} 1580 -280 0 0 {name=l132 lab=vss}
+C {devices/lab_pin.sym} 1620 -250 0 0 {name=l133 lab=vss}
 C {devices/lab_pin.sym} 1620 -280 0 0 {name=l134 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -160 0 0 {name=MEN3 L=20 W=0.6 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483333 nrs=0.483333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -190 0 0 {name=l135 lab=en2}
-C {devices/lab_pin.sym} 1580 -160 0 0 {name=l136 lab=vdd}
-C {devices/lab_pin.sym} 1620 -130 0 0 {name=l137 lab=en3}
-C {devices/lab_pin.sym} 1620 -160 0 0 {name=l138 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -40 0 0 {name=MEN4 L=20 W=0.6 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483333 nrs=0.483333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -70 0 0 {name=l139 lab=en3}
-C {devices/lab_pin.sym} 1580 -40 0 0 {name=l140 lab=vdd}
-C {devices/lab_pin.sym} 1620 -10 0 0 {name=l141 lab=vss}
-C {devices/lab_pin.sym} 1620 -40 0 0 {name=l142 lab=vss}
 
 T {OFF SWITCHES} 1200 -170 0 0 0.3 0.3 {}
 T {Sense and the ok sense node are held low while off, so the kick fires at once on waking and ok reads low.} 1200 -140 0 0 0.2 0.2 {}
