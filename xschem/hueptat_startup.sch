@@ -197,7 +197,7 @@ C {devices/lab_pin.sym} 1420 -250 0 0 {name=l125 lab=vss}
 C {devices/lab_pin.sym} 1420 -280 0 0 {name=l126 lab=vss}
 T {minimum logic device} 1440 -290 0 0 0.2 0.2 {}
 T {EN KEEPER} 1600 -540 0 0 0.3 0.3 {}
-T {weak, about 10 uA on: holds an open en at vss while sleep is high, and a driver overcomes it within its own edge. Off, and drawing nothing, while en is driven high.} 1640 -510 0 0 0.2 0.2 {}
+T {weak, 28 uA on at typical, a small share of a logic driver: holds an open en at vss while sleep is high, and is off, drawing only leakage, while en is driven high.} 1640 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -400 0 0 {name=MEK L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -430 0 0 {name=l127 lab=en}
 C {devices/lab_pin.sym} 1580 -400 0 0 {name=l128 lab=sleep}
