@@ -57,15 +57,16 @@ let pulses_wake_us = worst
 print pulse_35ns_wake_us pulse_50ns_wake_us pulse_70ns_wake_us pulses_wake_us
 
 * FILTER RELEASE AFTER EACH PULSE
-* The first time after each rise that filtering is above half the supply. A pulse that did
-* not restart the timer leaves filtering high, and reads 0.
-let filtering_high = v(xdut.xfrontend.filtering) gt 0.5 * v(logic)
-let release_35 = vecmin(time + 1 * (1 - filtering_high * (time ge 10.036u) * (time lt 80u)))
-let release_50 = vecmin(time + 1 * (1 - filtering_high * (time ge 80.051u) * (time lt 150u)))
-let release_70 = vecmin(time + 1 * (1 - filtering_high * (time ge 150.071u)))
-let release_35ns_us = 1e6 * (release_35 - 10.036u)
-let release_50ns_us = 1e6 * (release_50 - 80.051u)
-let release_70ns_us = 1e6 * (release_70 - 150.071u)
+* The last time before the next pulse that filtering is below half the supply, counted from
+* the rise. A pulse that did not restart the timer leaves filtering high and reads 0.
+let filtering_low = v(xdut.xfrontend.filtering) lt 0.5 * v(logic)
+let held = time * filtering_low
+let held_35 = vecmax(held * (time ge 10.036u) * (time lt 80u))
+let held_50 = vecmax(held * (time ge 80.051u) * (time lt 150u))
+let held_70 = vecmax(held * (time ge 150.071u))
+let release_35ns_us = (held_35 gt 10.036u) * 1e6 * (held_35 - 10.036u)
+let release_50ns_us = (held_50 gt 80.051u) * 1e6 * (held_50 - 80.051u)
+let release_70ns_us = (held_70 gt 150.071u) * 1e6 * (held_70 - 150.071u)
 print release_35ns_us release_50ns_us release_70ns_us vptat_final vref_final
 .endc
 .end

@@ -80,7 +80,7 @@ The temperature-error budget of the plan (VPTAT chord 0.9 C, VREF drift 0.7 C, m
 
 The trim logic adds a fixed curvature correction, computed from the ADC code as k·(code − TRIM_CODE_COLD)(code − TRIM_CODE_HOT), the design codes at -20 and 70 C,, in its own pipeline stage, and saturates after adding it. The MCU's two-point trim solves its gain and offset words against the readings less the correction, which takes the two-point error from 0.84 C to 0.20 C under mismatch. A `one_point` input replaces the gain word by the design gain, so one reading at 27 C sets the offset alone. The constants come from the typical corner without mismatch (`make trim-constants`), and the datasheet's Trim section gives the formulas, the latency of four clock edges and the averaging at the trim points.
 
-With `en` low every block is held in a defined state by regular-VT switches of L = 0.5 um, which leak a few pA each when on: pgate and pcasc at vdd, the core's gate nodes, vp, vbg, the buffers' first stages and both outputs at their rails, and the start-up's sense nodes at vss, with its kick cut by a series switch. The filters set the wake-up, so they hang on the buffer outputs while off and move to the inputs when one timer cell runs out, 10.5 to 13 us after `en` rises. The buffers then charge them from a low impedance, and the wake-up to 0.5 mV drops from 27 to 40 us to 18.7 to 20.6 us at the corners (doc/notes/wake_filter_precharge.md).
+With `en` low every block is held in a defined state by regular-VT switches of L = 0.5 um, which leak a few pA each when on: pgate and pcasc at vdd, the core's gate nodes, vp, vbg, the buffers' first stages and both outputs at their rails, and the start-up's sense nodes at vss, with its kick cut by a series switch. The filters set the wake-up, so they hang on the buffer outputs while off and move to the inputs when the filter timer runs out. The buffers then charge them from a low impedance, and the wake-up to 0.5 mV drops from 27 to 40 us to under 20 us at the corners (doc/notes/wake_filter_precharge.md). The timer's wait starts when ok rises and is an RC of 200 res_high_po segments and a 7.2 pF MIM against an inverter's threshold, so it follows the filters and the core's settling over process, passives, temperature and supply, and releases the filters 12.1 us (fast_hot) to 16.3 us (ff, high passives, -40 C, 1.98 V) after `en` rises. Every node of it is emptied while ok is low, so an `en` pulse that fires the kick restarts the whole wait (doc/notes/wake_filter_timer_rc.md). An open `en` is held low by a keeper on sleep, which draws only leakage from a driver (doc/notes/startup_en_keeper.md).
 
 ## Running it
 
@@ -113,12 +113,12 @@ The project needs these tools on the path: ngspice, xschem, Magic, GNU make, pyt
 | hueptat | vdd vss en vptat vref ok | top level, hand-written SPICE in `spice/hueptat.spice` |
 | hueptat_core | vdd vss pgate pcasc pdiode c awake sleep | MN0, MN1 (8 units), MNc1, R1, Rc, pcasc bias, 3.9 pF on pgate, off switches on pgate, pcasc, c and b; drawn in `layout/hueptat_core.tcl` |
 | hueptat_mirror | vdd pgate pcasc c pdiode vbg vp | the ten mirror units with their cascodes in one common-centroid array: MP0 (3 units) into c, MP1 into pdiode, MP2 (3) into vbg, MP3 (3) into vp; drawn in `layout/hueptat_mirror.tcl` |
-| hueptat_startup | vdd vss pgate pcasc ok en awake sleep | cascoded sense copy, reference-chain pull-down, kick on pgate and pcasc with its series switch, a second copy against a pull-down four times stronger that drives `ok` through two inverters, and the en receiver with its weak pull-down; drawn in `layout/hueptat_startup.tcl` |
+| hueptat_startup | vdd vss pgate pcasc ok en awake sleep | cascoded sense copy, reference-chain pull-down, kick on pgate and pcasc with its series switch, a second copy against a pull-down four times stronger that drives `ok` through two inverters, and the en receiver with its keeper on sleep; drawn in `layout/hueptat_startup.tcl` |
 | hueptat_refbranch | vss vbg sleep | R2 (54 segments), Q1 pnp_05v5_W3p40L3p40, vbg switch; drawn in `layout/hueptat_refbranch.tcl` |
 | hueptat_ptatbranch | vss vp sleep | R3 (54 segments), vp switch; drawn in `layout/hueptat_ptatbranch.tcl` |
 | hueptat_buf_ptat | vdd vss pgate in fb out sleep charging filtering | two-stage Miller buffer, pfet_01v8_lvt input pair, 8 pF input filter, off switches |
 | hueptat_buf_ref | vdd vss pgate in fb out awake sleep charging filtering | two-stage Miller buffer, nfet_01v8 input pair, 8 pF input filter, off switches |
-| hueptat_filter_timer | vdd vss sleep charging filtering | holds both filters on their buffer outputs until 10.5 to 13 us after en rises |
+| hueptat_filter_timer | vdd vss ok charging filtering | holds both filters on their buffer outputs until an RC of res_high_po and MIM, counted from ok rising, crosses an inverter's threshold, 12 to 16 us after en rises |
 | hueptat_trim | clk rst_n code gain offset one_point enable ok temperature ready en | trim logic in `rtl/hueptat_trim.sv`, described in `doc/datasheet.md` |
 
 `en` is high for on. It may come from a logic rail up to 0.36 V below vdd, and an open `en` is off. While `en` is low the IP draws under 1 nA at typical, vptat and vref sit at vss and `ok` is low. The trim logic drives `en` from the MCU's `enable` and holds `ready` low until 64 us after `ok`, so the MCU converts nothing while vref is 0 V or still settling.
@@ -131,7 +131,7 @@ Every resistor is a string of one res_high_po unit segment (W = 0.69 um, L = 20 
 
 | Path | What it holds |
 |---|---|
-| `xschem/` | leaf schematics and symbols, the filter timer among them; `hueptat_branches.py` generates the mirror array and the two branch cells |
+| `xschem/` | leaf schematics and symbols, the filter timer among them; `hueptat_branches.py` generates the mirror array, the two branch cells and the filter timer |
 | `spice/hueptat.spice` | top level |
 | `layout/` | Magic scripts that draw the core, mirror array, start-up and both branches on the drawing primitives of `primitives.tcl` (`branch.tcl` holds the resistor string and off switch that both branches draw alike), and `plot.py`, which draws their pictures in `doc/` |
 | `bench/` | one ngspice deck per bench, the ADC load fixture, `trim_reading.py` (the function bench's trim), `trim_constants.py` (the design's trim constants), `mismatch_shares.py` (the device-by-device mismatch runs), and the logic and reset testbenches |

@@ -17,7 +17,7 @@ Unless a row says otherwise, the run is `signoff run signoff/hueptat.toml` (17.2
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground |
-| en | in | power-down, high for on; 1.8 V CMOS from a rail up to 0.36 V off vdd, received by an inverter pair on vdd; a weak pull-down (1.0 uA from a driver holding it high) makes an open en off |
+| en | in | power-down, high for on; 1.8 V CMOS from a rail up to 0.36 V off vdd, received by an inverter pair on vdd; a keeper on sleep makes an open en off and draws only leakage from a driver holding en high (en_pin) |
 | vptat | out | PTAT voltage, 0.42 to 0.66 V over -40 to 85 C, to the ADC input |
 | vref | out | reference, 1.225 V at 27 C, to the ADC reference |
 | ok | out | high (at vdd) while the core's current outweighs the ok pull-down, which is 5% to 28% of its running current; low while en is low |
@@ -263,7 +263,7 @@ Made by `make datasheet-plots` (`doc/plots.py`), which reruns the benches' decks
 - The function bench takes one reading at each trim point, since its transients carry no noise. The averaging that the Trim section asks for is counted in the trimmed-noise estimate only.
 - The switch, kick and core currents are read by replicas, which take their own mismatch draw, so under tempco's mismatch samples they are the replicas' figures, not the sample's. Their rows run without samples. The reference headroom row under mismatch takes the sample's own node voltages and the replica's Vdsat (`doc/notes/bench_headroom_replicas.md`).
 - The plots in `doc/plots/` and `doc/crossings.md` were drawn before the mirror units grew and were not rerun.
-- The timer restarts only when `en` falls, so after a supply dip to 0 V the filters are not charged from the buffers and the recovery takes 35.3 us at slow_cold.
+- The filter timer restarts whenever ok falls. After a 50 us supply dip to 0 V at slow_cold ok keeps 0.28 V at the bottom, and the recovery takes 33.9 us, against 10.2 us at typical and fast_hot (`signoff sim signoff/hueptat.toml startup_slow --corner C`, not checked for a restart of the wait).
 - The noise figure is an estimate from `.noise`. No transient noise was run.
 - The flow times the logic at ss -40 C and ff -40 C with one OpenRCX extraction. The hot slow view (ss 100 C, 1.60 V) was compared once outside CI and had more setup slack.
 - The sigma-delta readout is later work.

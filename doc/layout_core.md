@@ -102,11 +102,11 @@ The start-up is drawn by `layout/hueptat_startup.tcl` in the same way, with ever
 
 ## Floorplan
 
-The left column holds the reference chain (MNR1..MNR10) with the pull-down diode, the sense pull-down and the ok pull-down above it. The en pull-down (MEN1..MEN4) is four more chain segments stacked below MNR1, with en at the top and vss at the bottom. Its gates are at vdd, and a separate metal-1 spine carries awake to the chain gates above it. The drain of MNR1 reaches vdd on metal 2 down the left strips of the chain, and a jumper beside the strips joins it to the en pull-down's gates.
+The left column holds the reference chain (MNR1..MNR10) with the pull-down diode, the sense pull-down and the ok pull-down above it. The en keeper MEK and the leakage device MEL sit below MNR1, each in its own ring tied to the vss spine, with their drains on metal 2 to the en trunk. MEK's gate reaches the sleep trunk on metal 2, and MEL's gate is tied to its source on metal 1. The drain of MNR1 reaches vdd on metal 2 down the left strips of the chain.
 
 The PMOS column (sense copy, sense cascode, ok copy) sits in the middle. The logic column at the right holds the inverters and the kick devices, with the nfet rings on a vss spine and the pfet rings on a vdd spine. The en receiver's nfets (MR1N, MR2N) and the two off switches MSS and MSO extend the logic column downwards. MR1P and MR2P sit in an n-well of their own beside MR1N and MR2N, so that each inverter's gate and drain wires run straight through to the trunks. MSK sits below the kick devices, with its source on its right ring side and its drain on a jumper that carries kicksrc up to both kick sources.
 
-Every net leaves the logic column on metal 2 to a metal-3 trunk. The en, sleep and awake trunks run down to the bottom edge. awake also crosses the PMOS column on metal 2 to the chain's gate spine. The cell is 2427 um2 (hueptat_startup.area_um2 of `signoff run signoff/hueptat_core.toml`, drawn layout), against 2006 um2 before the en pull-down was stacked under the chain.
+Every net leaves the logic column on metal 2 to a metal-3 trunk. The en, sleep and awake trunks run down to the bottom edge. awake also crosses the PMOS column on metal 2 to the chain's gate spine. The cell is 2276 um2 (hueptat_startup.area_um2 of `signoff run signoff/hueptat_core.toml`, drawn layout), against 2427 um2 with the four-segment en pull-down that the keeper replaced.
 
 # Branch layouts
 

@@ -33,3 +33,7 @@ The first working version held a copy of the timer in each buffer, twenty device
 | Worst wake-up over the ramp and the three pulses | 19.70 us | 18.97 us | 18.73 us |
 
 These come from `signoff sim signoff/hueptat.toml BENCH --corner C` for off, wake and wake_cycle.
+
+## Replaced
+
+The stack timer kept charge on its inner nodes through a short en pulse and released too early on the fast process with high passives. It was replaced by an RC of res_high_po and MIM counted from ok (`wake_filter_timer_rc.md`).
