@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "bench/crossings.toml"
-BENCHES = ["tempco", "line", "startup", "sample", "stab", "noise", "off", "wake"]
+BENCHES = ["tempco", "line", "startup", "sample", "stab", "noise", "off", "wake", "wake_pulses"]
 OUT = Path("build/crossings")
 DOC = Path("doc/crossings.md")
 
@@ -21,9 +21,11 @@ go the other way or the supply sits at its other end. The reference branch has l
 1.62 V with low resistors (design review R1), and the start-up sense ratio is lowest cold at 1.98 V
 with high resistors (design review R2), so both cases are among them. Start-up was slowest with fast
 transistors and high passives, hot at 1.62 V, where the filters on vp and vbg charged slowest (design
-review E1).
+review E1). The filter timer released the filters before the core had settled with fast transistors and
+high passives, cold at 1.98 V, and a short `en` pulse left it half charged (design review P1, P2), so
+the wake and short-pulse decks run there too.
 
-We run tempco, line, startup, sample, stab, noise, off and wake once at each crossing, with {drawn}
+We run tempco, line, startup, sample, stab, noise, off, wake and wake_pulses once at each crossing, with {drawn}
 extracted from their layouts and the other blocks as schematics. signoff labels every figure of
 such a run {netlist}. There are no mismatch samples. The function, idle, startup_slow and wake_cycle benches are not run here.
 The command applies every row of a bench at the crossing, including rows that hold at the typical
