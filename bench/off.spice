@@ -35,7 +35,7 @@ xopen vdd_open 0 en_open vptat_open vref_open ok_open hueptat
 
 .control
 set num_threads=1
-save i(vsupply) i(vsupply_open) vptat vref ok logic
+save i(vsupply) i(vsupply_open) vptat vref ok logic xdut.xfrontend.xbufptat.filter xdut.xfrontend.xbufref.filter
 tran 10n 60u 0 50n
 
 * OFF CURRENT, 40 TO 50 US AFTER EN FALLS
@@ -53,6 +53,13 @@ meas tran off_highest max highest from=20u to=60u
 let off_outputs_mv = 1000 * off_highest
 let off_fall_us = 1e6 * vecmax(time * (highest gt 10m) * (time gt 10u)) - 10
 
+* INPUT FILTERS
+let filter_ptat = v(xdut.xfrontend.xbufptat.filter)
+let filter_ref = v(xdut.xfrontend.xbufref.filter)
+let filter_highest = (filter_ptat gt filter_ref) * filter_ptat + (filter_ptat le filter_ref) * filter_ref
+meas tran off_filter_highest max filter_highest from=20u to=60u
+let off_filter_mv = 1000 * off_filter_highest
+
 * OK
 * ok reads high above half the logic supply. The count starts 0.1 us after en falls, five
 * periods of the trim logic's clock.
@@ -60,6 +67,6 @@ let ok_high = v(ok) gt 0.5 * v(logic)
 let ok_off = ok_high * (time gt 10.1u)
 let ok_off_s = integ(ok_off)
 let off_ok_high_us = 1e6 * ok_off_s[length(ok_off_s) - 1]
-print off_current_na open_current_na off_outputs_mv off_fall_us off_ok_high_us
+print off_current_na open_current_na off_outputs_mv off_filter_mv off_fall_us off_ok_high_us
 .endc
 .end

@@ -80,5 +80,9 @@ let dead_closed_s = integ(dead_closed)
 let dead_closed_us = 1e6 * dead_closed_s[length(dead_closed_s) - 1]
 let ok_dead_high_us = tran1.dead_open_us + dead_closed_us
 print closed_wake_us dead_closed_us ok_dead_high_us vptat_closed vref_closed
+
+* WORST OF BOTH RUNS
+let wake_worst_us = (tran1.wake_up_us gt closed_wake_us) * tran1.wake_up_us + (tran1.wake_up_us le closed_wake_us) * closed_wake_us
+print wake_worst_us
 .endc
 .end

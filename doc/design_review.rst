@@ -197,3 +197,13 @@ as schematics.
      - Serious
      - The correction is computed from the code as the square of its distance to the middle of the design codes, in its own pipeline stage, at 27 bits, and saturated once after it is added to the 18-bit linear sum. Words are held at the first edge, so a reading appears four edges after its words. The one-point offset formula includes the correction at the 27 C code.
      - logic: 0 failures in 2496 checks, codes 0, 1 and 4095 and gain, offset and mode extremes in both modes, against real arithmetic. reset: 0 unknown outputs. flow: 1.029 ns setup and 0.172 ns hold slack, 0 router violations. tempco, one-point with the design gain and the correction, 30 samples at each corner: at most 2.18 C (typical), 2.56 C (slow_cold, 1.98 V, sample 1), 1.75 C (fast_hot) with the W = 2, L = 4 units, and at most 1.06 C with the W = 6, L = 12 units (E4), against 3.0 C, where the first form read up to 4.84 C.
+   * - P3
+     - Each precharged filter held its buffer's offset at the release, which decays through the branch and the filter, so under mismatch the wake-up read 14.9 to 27.8 us, 14 of 20 samples over the 20 us goal.
+     - Minor
+     - The VPTAT buffer's input pair is W = 48, L = 6 and the VREF buffer's mirror load W = 32, L = 4, and the filters are 6 pF (VPTAT) and 4 pF (VREF), as small as the reading noise allows. A precharge from the input side was ruled out, since the branch alone settles the filter with its own time constant (doc/notes/wake_precharge_offset.md).
+     - wake with 10 samples at every corner (rows wake_up_mismatch and wake_up_mismatch_goal): worst of switches open and closed 19.27 us (typical), 19.96 us (slow_cold, sample 10) and 18.55 us (fast_hot), from 11.90 to 22.81 us at typical before. Without mismatch 18.30, 13.95 and 18.26 us. reading_noise 0.098 K at fast_hot, ref_buffer_pm 73.2 deg and ptat_buffer_pm 79.2 deg at fast_hot.
+   * - P4
+     - The VREF buffer's filter switches were pfet_01v8 alone and passed no low level, so the filter kept its charge while off.
+     - Minor
+     - MFI and MFO each have an nfet_01v8 beside them (MFIN, MFON) on the opposite phase, so the filter follows the output held at vss while off. The VPTAT buffer's nfet_01v8 switches pass both of its levels.
+     - off prints the higher filter node from 10 us after en falls (row off_filter_nodes, 10 mV): 0.0010 mV (typical), 0.0002 mV (slow_cold), 0.21 mV (fast_hot), from 919.7 mV at typical before.

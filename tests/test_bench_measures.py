@@ -213,9 +213,11 @@ CORE_TENTH = -math.log(1 - (0.9 - 0.001 * math.atanh(0.8)) / 1.8)
 
 POWER_CASES = {
     "standin_power_ref_slow.spice": dict(vptat_off=3e-3, vref_off=7e-3, vptat_tau=2.0, vref_tau=3.0,
-                                         ok_tau=0.1, core_tau=1.0, open_on=False),
+                                         ok_tau=0.1, core_tau=1.0, open_on=False,
+                                         vptat_filter_step=60e-3, vref_filter_step=0.0),
     "standin_power_ptat_slow.spice": dict(vptat_off=7e-3, vref_off=3e-3, vptat_tau=4.0, vref_tau=1.0,
-                                          ok_tau=1.0, core_tau=2.0, open_on=True),
+                                          ok_tau=1.0, core_tau=2.0, open_on=True,
+                                          vptat_filter_step=0.0, vref_filter_step=80e-3),
 }
 
 
@@ -239,6 +241,10 @@ def test_off_known_current_levels_and_ok(tmp_path, standin):
     highest = max(case["vptat_off"] + 0.54 * math.exp(-10 / vptat_tau),
                   case["vref_off"] + 1.2 * math.exp(-10 / vref_tau))
     assert figures["off_outputs_mv"] == pytest.approx(1000 * highest, rel=0.01)
+    # each filter node sits its step above its output, and the other filter is the highest
+    filter_highest = max(case["vptat_off"] + 0.54 * math.exp(-10 / vptat_tau) + case["vptat_filter_step"],
+                         case["vref_off"] + 1.2 * math.exp(-10 / vref_tau) + case["vref_filter_step"])
+    assert figures["off_filter_mv"] == pytest.approx(1000 * filter_highest, rel=0.01)
     fall = max(vptat_tau * math.log(0.54 / (10e-3 - case["vptat_off"])),
                vref_tau * math.log(1.2 / (10e-3 - case["vref_off"])))
     assert figures["off_fall_us"] == pytest.approx(fall, abs=0.06)
@@ -262,6 +268,24 @@ def test_wake_takes_the_later_output(tmp_path, standin):
     for name in ("dead_open_us", "dead_closed_us"):
         assert figures[name] == pytest.approx(dead_high_us(case) + 0.05, abs=0.05)
     assert figures["ok_dead_high_us"] == pytest.approx(figures["dead_open_us"] + figures["dead_closed_us"], rel=1e-4)
+
+
+@pytest.mark.parametrize("standin, stretch", [("standin_power_closed_slow.spice", 1.5),
+                                             ("standin_power_open_slow.spice", 0.5)])
+def test_wake_worst_takes_the_later_run(tmp_path, standin, stretch):
+    figures = run("wake", standin, tmp_path)
+    # VREF's 3 us lag is stretched in the run with the switches closed only; VPTAT lags 2 us.
+    open_us = max(settle_us(0.54, 2.0, 0.5e-3), settle_us(1.2, 3.0, 0.5e-3))
+    closed_us = max(settle_us(0.54, 2.0, 0.5e-3), settle_us(1.2, 3.0 * stretch, 0.5e-3))
+    assert figures["wake_up_us"] == pytest.approx(open_us, abs=0.05)
+    assert figures["closed_wake_us"] == pytest.approx(closed_us, abs=0.05)
+    assert figures["wake_worst_us"] == pytest.approx(max(open_us, closed_us), abs=0.05)
+    assert figures["wake_worst_us"] == max(figures["wake_up_us"], figures["closed_wake_us"])
+
+
+def test_off_fails_without_filter_nodes(tmp_path):
+    with pytest.raises(RuntimeError):
+        run("off", "standin_power_no_filter.spice", tmp_path)
 
 
 def pulse_wake_us(off_us, vptat_tau, vref_tau):

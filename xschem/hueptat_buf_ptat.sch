@@ -36,8 +36,8 @@ C {devices/lab_pin.sym} -20 -300 0 0 {name=l3 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {tail, six mirror units (2 uA), each W = 6, L = 12 as in the mirror array} 60 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -180 0 0 {name=M1
-L=2
-W=16
+L=6
+W=48
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -54,10 +54,11 @@ C {devices/lab_pin.sym} -80 -150 0 1 {name=l6 sig_type=std_logic lab=dl}
 C {devices/lab_pin.sym} -120 -180 0 0 {name=l7 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} -80 -180 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {weak inversion for gm, lvt keeps the tail
-in saturation at 0.8 V input. L=2 for matching.} -340 -140 0 0 0.2 0.2 {}
+in saturation at 0.8 V input. W = 48, L = 6 holds the
+offset near 1 mV rms, which the filter keeps at its release.} -340 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 -180 0 0 {name=M2
-L=2
-W=16
+L=6
+W=48
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -223,10 +224,10 @@ C {devices/lab_pin.sym} 920 -300 0 0 {name=l73 lab=vss}
 T {output to vss} 940 -350 0 0 0.2 0.2 {}
 
 T {INPUT FILTER} 1300 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -300 0 0 {name=CF model=cap_mim_m3_1 W=64 L=64 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -300 0 0 {name=CF model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -330 0 0 {name=l74 lab=filter}
 C {devices/lab_pin.sym} 1320 -270 0 0 {name=l75 lab=vss}
-T {8 pF against the 0.54 MOhm of the branch, band-limits the branch and core noise to about 35 kHz.} 1360 -310 0 0 0.2 0.2 {}
+T {6 pF against the 0.54 MOhm of the branch, band-limits the branch and core noise to about 50 kHz. 8 pF was quieter but slowed the wake-up.} 1360 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -160 0 0 {name=MFI L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -190 0 0 {name=l76 lab=filter}
 C {devices/lab_pin.sym} 1280 -160 0 0 {name=l77 lab=filtering}

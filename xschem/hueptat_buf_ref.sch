@@ -115,8 +115,8 @@ C {devices/lab_pin.sym} 130 -60 0 0 {name=l19 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 170 -60 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {matched to M2} 190 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -220 0 0 {name=M3
-L=2
-W=16
+L=4
+W=32
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -132,10 +132,11 @@ C {devices/lab_pin.sym} -80 -250 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -80 -190 0 1 {name=l22 sig_type=std_logic lab=dl}
 C {devices/lab_pin.sym} -120 -220 0 0 {name=l23 sig_type=std_logic lab=dl}
 C {devices/lab_pin.sym} -80 -220 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {lvt load keeps dl above VIN - VTN at 1.62 V} -420 -180 0 0 0.2 0.2 {}
+T {lvt load keeps dl above VIN - VTN at 1.62 V.
+W = 32, L = 4, since the load sets most of the offset.} -420 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 -220 0 0 {name=M4
-L=2
-W=16
+L=4
+W=32
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -171,7 +172,7 @@ C {devices/lab_pin.sym} 520 -250 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 520 -190 0 1 {name=l30 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 480 -220 0 0 {name=l31 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 520 -220 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {driver, four M4 fingers. Vdsat 0.11 V at ff, 85 C, 1.62 V with out at 1.25 V.
+T {driver, four times the load's W/L. Vdsat 0.11 V at ff, 85 C, 1.62 V with out at 1.25 V.
 L=2 halves its output conductance, which sets the line shift.} 560 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 60 0 0 {name=M7
 L=4
@@ -245,10 +246,10 @@ C {devices/lab_pin.sym} 1120 -300 0 0 {name=l61 lab=vss}
 T {output to vss} 1140 -350 0 0 0.2 0.2 {}
 
 T {INPUT FILTER} 1500 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -300 0 0 {name=CF model=cap_mim_m3_1 W=64 L=64 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -300 0 0 {name=CF model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -330 0 0 {name=l62 lab=filter}
 C {devices/lab_pin.sym} 1520 -270 0 0 {name=l63 lab=vss}
-T {8 pF against the 0.54 MOhm of the branch, band-limits the branch and core noise to about 35 kHz.} 1560 -310 0 0 0.2 0.2 {}
+T {4 pF, band-limits the branch and core noise to about 55 kHz. The reading weighs VREF noise by VPTAT/VREF, about 0.45, so this filter is smaller than the VPTAT one and settles the wake-up sooner.} 1560 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -160 0 0 {name=MFI L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -190 0 0 {name=l64 lab=in}
 C {devices/lab_pin.sym} 1480 -160 0 0 {name=l65 lab=charging}
@@ -261,4 +262,15 @@ C {devices/lab_pin.sym} 1480 -20 0 0 {name=l69 lab=filtering}
 C {devices/lab_pin.sym} 1520 10 0 0 {name=l70 lab=filter}
 C {devices/lab_pin.sym} 1520 -20 0 0 {name=l71 lab=vdd}
 T {filter to the output while off and waking, so the follower charges it instead of R2 and Q1} 1550 -70 0 0 0.2 0.2 {}
-
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -160 0 0 {name=MFIN L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -190 0 0 {name=l72 lab=in}
+C {devices/lab_pin.sym} 1680 -160 0 0 {name=l73 lab=filtering}
+C {devices/lab_pin.sym} 1720 -130 0 0 {name=l74 lab=filter}
+C {devices/lab_pin.sym} 1720 -160 0 0 {name=l75 lab=vss}
+T {NMOS half of the input switch, so that a low vbg reaches the filter too} 1750 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -20 0 0 {name=MFON L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -50 0 0 {name=l76 lab=out}
+C {devices/lab_pin.sym} 1680 -20 0 0 {name=l77 lab=charging}
+C {devices/lab_pin.sym} 1720 10 0 0 {name=l78 lab=filter}
+C {devices/lab_pin.sym} 1720 -20 0 0 {name=l79 lab=vss}
+T {NMOS half of the output switch. A PMOS alone cannot pass the 0 V of the output held off.} 1750 -70 0 0 0.2 0.2 {}

@@ -8,7 +8,7 @@ Hueptat is a temperature-sensor front end for a SKY130 microcontroller, built at
  ┌────┴────┐ ┌────┴─────┐ ┌─────┴──────────────────┐    ┌─────┴──────┐  ┌─────┴──────┐
  │ startup │─│   core   │c│  mirror array          │    │  buf_ref   │  │  buf_ptat  │
  │ en rcvr │ │ MN0 MN1  │─│  MP0 MP1 MP2 MP3 in    │    │ NMOS pair  │  │ PMOS pair  │
- └─┬──┬──┬─┘ │ R1 Rc    │ │  one common-centroid   │    │ 8 pF filter│  │ 8 pF filter│
+ └─┬──┬──┬─┘ │ R1 Rc    │ │  one common-centroid   │    │ 6 pF filter│  │ 6 pF filter│
 en─┘  │  │   └──────────┘ └───┬───────────┬────────┘    └──┬───┬─────┘  └──┬───┬─────┘
       │  │  pgate, pcasc ═════╪═══════════╪════════════════╡   │           │   │
       │  │              ┌─────┴─────┐ ┌───┴──────┐  vbg ────┘   │ vref  vp ─┘   │ vptat
@@ -66,7 +66,7 @@ The power-down rows are the design's own (`doc/datasheet.md` has all of them):
 | Time ok reads high while en is low | 0 us | 0 us | 0 us | every corner | extracted | off, wake_cycle |
 | Leakage of the six off switches into the core and branches, en 0.36 V below vdd | at most 0.5 nA | 0.015 nA | 0.021 nA | fast_hot, 1.98 V | extracted, kit replicas | tempco |
 
-The drawn cells pass DRC and LVS and occupy 7534 um2 (core), 7684 um2 (mirror array), 2427 um2 (start-up), 2457 um2 (reference branch) and 2185 um2 (PTAT branch). Typical is the typical corner, and worst is the worst over every corner and mismatch sample. Two goals are missed and stand in `signoff/pending` as stretch rows: the one-point error reads 1.06 C against its 1.0 C goal at slow_cold, and the wake-up 20.59 us against 20 us at typical, since the larger mirror units load pgate (`doc/notes/wake_mirror_capacitance.md`). `doc/crossings.md` holds the five crossings of process, passives, supply and temperature that the corners leave out (`make crossings`, outside CI), run before the mirror units grew.
+The drawn cells pass DRC and LVS and occupy 7534 um2 (core), 7684 um2 (mirror array), 2427 um2 (start-up), 2457 um2 (reference branch) and 2185 um2 (PTAT branch). Typical is the typical corner, and worst is the worst over every corner and mismatch sample. One goal is missed and stands in `signoff/pending` as a stretch row: the one-point error reads 1.06 C against its 1.0 C goal at slow_cold. The wake-up figures in these tables (20.59 us at typical) predate the smaller buffer offsets and filters of `doc/notes/wake_precharge_offset.md`, with which `signoff sim signoff/hueptat.toml wake --samples 10` reads 18.30 us at typical and at most 19.96 us over 10 mismatch samples at every corner, within the 20 us goal. `doc/crossings.md` holds the five crossings of process, passives, supply and temperature that the corners leave out (`make crossings`, outside CI), run before the mirror units grew.
 
 ## Design
 
@@ -74,13 +74,13 @@ The NMOS pair is nine equal units of W = 96 um, L = 1 um (eight fingers), with M
 
 Every PMOS mirror unit on pgate is a pfet_01v8_lvt of W = 6 um, L = 12 um under its own W = 28 um, L = 4 um cascode, and the ten units with their cascodes sit in one common-centroid array (`hueptat_mirror`). The units keep the W/L of 0.5 that moved them as far toward strong inversion as the reference branch allows at ff, res low, 85 C, 1.62 V, and nine times the earlier 2 x 4 um gate area cuts their share of the slope's mismatch threefold. We chose the size from device-by-device mismatch runs (doc/notes/mismatch_slope_shares.md). With the old units the ten mirror units gave 94% of the one-point error's variance, MP2 alone 58%, while the PTAT branch's MP3 gave under 1%, because a PTAT unit's mismatch is a near-constant offset on VPTAT that the one-point trim removes. At nine times the area the one-point error's sigma at -40 C falls from 0.58 K to 0.31 K (30 samples, schematic), and a larger unit would cost more pgate capacitance, and wake-up time, than the goal gains. In the array MP1 sits in the centre column with MP0 and MP2 as mirror images about it, so the three groups that set the slope share one centroid. They read gm/Id of 12.3 /V at -40 C and 8.1 /V at 85 C at typical, and 11.0 to 7.4 /V at fast_hot (tempco, replica of a PTAT unit). At fast_hot, 85 C, 1.62 V the reference units and their cascodes keep 39 mV and 56 mV above Vdsat, and at least 26 mV and 37 mV in each of 30 mismatch samples (tempco, extracted). The pcasc diode (MPB, W = 0.6 um, L = 5 um) is fed by MNB at MN0's current density.
 
-The core's self-bias loop closes at the port pdiode, which the top level joins to pgate, so the stability bench measures it with Tian's probe. One 44 x 44 um MIM capacitor on pgate, beside the gates of the ten units, gives it 70.4, 67.3 and 72.1 degrees at typical, slow_cold and fast_hot (stab, extracted). An 8 pF MIM at each buffer's input band-limits the branch and core noise against the 0.54 MOhm of its branch, and the VPTAT buffer has a degenerated mirror load and a 2.8 pF Miller capacitor (doc/notes/reading_noise.md).
+The core's self-bias loop closes at the port pdiode, which the top level joins to pgate, so the stability bench measures it with Tian's probe. One 44 x 44 um MIM capacitor on pgate, beside the gates of the ten units, gives it 70.4, 67.3 and 72.1 degrees at typical, slow_cold and fast_hot (stab, extracted). A 6 pF MIM at the VPTAT buffer's input and a 4 pF MIM at the VREF buffer's band-limit the branch and core noise against the 0.54 MOhm of each branch, and the VPTAT buffer has a degenerated mirror load and a 2.8 pF Miller capacitor (doc/notes/reading_noise.md).
 
 The temperature-error budget of the plan (VPTAT chord 0.9 C, VREF drift 0.7 C, margin 0.4 C) gains a noise line. At most 0.1 K rms per reading, three sigma takes 0.3 C of the margin.
 
 The trim logic adds a fixed curvature correction, computed from the ADC code as k·(code − TRIM_CODE_COLD)(code − TRIM_CODE_HOT), the design codes at -20 and 70 C,, in its own pipeline stage, and saturates after adding it. The MCU's two-point trim solves its gain and offset words against the readings less the correction, which takes the two-point error from 0.84 C to 0.20 C under mismatch. A `one_point` input replaces the gain word by the design gain, so one reading at 27 C sets the offset alone. The constants come from the typical corner without mismatch (`make trim-constants`), and the datasheet's Trim section gives the formulas, the latency of four clock edges and the averaging at the trim points.
 
-With `en` low every block is held in a defined state by regular-VT switches of L = 0.5 um, which leak a few pA each when on: pgate and pcasc at vdd, the core's gate nodes, vp, vbg, the buffers' first stages and both outputs at their rails, and the start-up's sense nodes at vss, with its kick cut by a series switch. The filters set the wake-up, so they hang on the buffer outputs while off and move to the inputs when one timer cell runs out, 10.5 to 13 us after `en` rises. The buffers then charge them from a low impedance, and the wake-up to 0.5 mV drops from 27 to 40 us to 18.7 to 20.6 us at the corners (doc/notes/wake_filter_precharge.md).
+With `en` low every block is held in a defined state by regular-VT switches of L = 0.5 um, which leak a few pA each when on: pgate and pcasc at vdd, the core's gate nodes, vp, vbg, the buffers' first stages and both outputs at their rails, and the start-up's sense nodes at vss, with its kick cut by a series switch. The filters set the wake-up, so they hang on the buffer outputs while off and move to the inputs when one timer cell runs out, 10.5 to 13 us after `en` rises. The buffers then charge them from a low impedance, and the wake-up to 0.5 mV drops from 27 to 40 us to 18.7 to 20.6 us at the corners (doc/notes/wake_filter_precharge.md). At the release each filter holds its buffer's offset, so the VPTAT buffer's input pair (W = 48, L = 6) and the VREF buffer's mirror load (W = 32, L = 4) are large, and the filters are as small as the reading noise allows. The VREF filter's switches are transmission gates, so that the filter sits at vss while off (doc/notes/wake_precharge_offset.md).
 
 ## Running it
 
@@ -116,8 +116,8 @@ The project needs these tools on the path: ngspice, xschem, Magic, GNU make, pyt
 | hueptat_startup | vdd vss pgate pcasc ok en awake sleep | cascoded sense copy, reference-chain pull-down, kick on pgate and pcasc with its series switch, a second copy against a pull-down four times stronger that drives `ok` through two inverters, and the en receiver with its weak pull-down; drawn in `layout/hueptat_startup.tcl` |
 | hueptat_refbranch | vss vbg sleep | R2 (54 segments), Q1 pnp_05v5_W3p40L3p40, vbg switch; drawn in `layout/hueptat_refbranch.tcl` |
 | hueptat_ptatbranch | vss vp sleep | R3 (54 segments), vp switch; drawn in `layout/hueptat_ptatbranch.tcl` |
-| hueptat_buf_ptat | vdd vss pgate in fb out sleep charging filtering | two-stage Miller buffer, pfet_01v8_lvt input pair, 8 pF input filter, off switches |
-| hueptat_buf_ref | vdd vss pgate in fb out awake sleep charging filtering | two-stage Miller buffer, nfet_01v8 input pair, 8 pF input filter, off switches |
+| hueptat_buf_ptat | vdd vss pgate in fb out sleep charging filtering | two-stage Miller buffer, pfet_01v8_lvt input pair, 6 pF input filter, off switches |
+| hueptat_buf_ref | vdd vss pgate in fb out awake sleep charging filtering | two-stage Miller buffer, nfet_01v8 input pair, 6 pF input filter on transmission gates, off switches |
 | hueptat_filter_timer | vdd vss sleep charging filtering | holds both filters on their buffer outputs until 10.5 to 13 us after en rises |
 | hueptat_trim | clk rst_n code gain offset one_point enable ok temperature ready en | trim logic in `rtl/hueptat_trim.sv`, described in `doc/datasheet.md` |
 

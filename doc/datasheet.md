@@ -141,7 +141,7 @@ The one-point trim under mismatch was a stretch record while it took the ratio a
 
 ## Noise
 
-ngspice has no periodic noise analysis, and its devices are silent in transient, so the reading noise is an estimate from `.noise` with both switches closed. The bench integrates VPTAT less the operating-point ratio times VREF on the capacitors from 1 Hz to 1 GHz and divides it by the slope. It reads 0.082 K rms at typical, 0.069 K rms at slow_cold and 0.098 K rms at fast_hot. An 8 pF input filter in each buffer band-limits the branch and core noise against the 0.54 MOhm of its branch. The temperature-error budget gives noise 0.3 C of its 0.4 C margin at three sigma. A trimmed reading also carries the noise of its trim readings. The noise bench therefore repeats the estimate at -40 C and at the trim points, divides the noise above each averaging window by its count, and weights the trim readings as the trim passes them on (Trim). With the stated averaging the noise of a trimmed reading at -40 C is 0.124 C at typical, 0.126 C at slow_cold and 0.123 C at fast_hot, three sigma, the worse of the two trims (`doc/notes/bench_noise_window.md` on the band).
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the reading noise is an estimate from `.noise` with both switches closed. The bench integrates VPTAT less the operating-point ratio times VREF on the capacitors from 1 Hz to 1 GHz and divides it by the slope. It reads 0.082 K rms at typical, 0.069 K rms at slow_cold and 0.098 K rms at fast_hot. Input filters in the buffers (6 pF for VPTAT, 4 pF for VREF, whose noise the reading weighs by about 0.45) band-limit the branch and core noise against the 0.54 MOhm of each branch. The temperature-error budget gives noise 0.3 C of its 0.4 C margin at three sigma. A trimmed reading also carries the noise of its trim readings. The noise bench therefore repeats the estimate at -40 C and at the trim points, divides the noise above each averaging window by its count, and weights the trim readings as the trim passes them on (Trim). With the stated averaging the noise of a trimmed reading at -40 C is 0.124 C at typical, 0.126 C at slow_cold and 0.123 C at fast_hot, three sigma, the worse of the two trims (`doc/notes/bench_noise_window.md` on the band).
 
 ## Start-up, ok and ready
 
@@ -158,13 +158,13 @@ ok only says that the core conducts. VREF leaves its 1% window below a supply of
 | Core | pgate and pcasc at vdd (MSG, MSP), node c and the MN1 gates b at vss (MSC, MSB) |
 | Start-up | reference chain off (its gates on awake), sense and the ok sense node at vss (MSS, MSO), both kick devices cut by MSK, ok low |
 | Branches | no current with pgate at vdd, vp and vbg at vss (MSV, MSR) |
-| VPTAT buffer | first-stage node x at vss, output at vss, input filter on the output |
-| VREF buffer | x at vdd so that the driver M6 is off, nb at vss, output at vss, input filter on the output |
+| VPTAT buffer | first-stage node x at vss, output at vss, input filter on the output, so at vss |
+| VREF buffer | x at vdd so that the driver M6 is off, nb at vss, output at vss, input filter on the output through a transmission gate, so at vss |
 | Filter timer | timing node at vss, both filters held on their buffer outputs |
 
 Every switch is a regular-VT device of L = 0.5 um or more, so each leaks a few pA when on. The six on the core and branch nodes sum to 0.021 nA at fast_hot (tempco, kit replicas at their terminal voltages). While off the IP draws 0.72 nA at typical and 43.5 nA at fast_hot, most of it through the large lvt mirror and driver devices of the buffers (off). An open `en` reads 0.27 nA at typical.
 
-Raising `en` is a start-up from that state with the supply present. Sense was held at vss, so the kick fires at once, and ok rises 0.09 to 0.25 us later. The outputs overshoot while the kick runs (VREF to about 1.7 V and VPTAT to about 1.4 V at typical) and are back within 0.5 mV 20.59 us after `en` at typical, 18.70 us at slow_cold and 19.99 us at fast_hot (wake, extracted core, mirror array, start-up and branches). Before the mirror units grew, these were 19.62, 18.85 and 18.71 us, and `doc/plots/wake_up.png` and the crossings (39.7 us at ff, high passives, -40 C, 1.98 V, `doc/crossings.md`) are from that circuit and were not rerun. The larger units add gate capacitance on pgate, which slows the core's start (`doc/notes/wake_mirror_capacitance.md`). The trim logic's `ready` rises 64 us after ok, so it covers the worst wake-up at the corners by 43 us. None of these figures has mismatch.
+Raising `en` is a start-up from that state with the supply present. Sense was held at vss, so the kick fires at once, and ok rises 0.09 to 0.25 us later. The outputs overshoot while the kick runs (VREF to about 1.7 V and VPTAT to about 1.4 V at typical) and are back within 0.5 mV 20.59 us after `en` at typical, 18.70 us at slow_cold and 19.99 us at fast_hot (wake, extracted core, mirror array, start-up and branches). Before the mirror units grew, these were 19.62, 18.85 and 18.71 us, and `doc/plots/wake_up.png` and the crossings (39.7 us at ff, high passives, -40 C, 1.98 V, `doc/crossings.md`) are from that circuit and were not rerun. The larger units add gate capacitance on pgate, which slows the core's start (`doc/notes/wake_mirror_capacitance.md`). These figures predate the smaller buffer offsets and filters, with which the wake bench reads 18.30 us (typical), 13.95 us (slow_cold) and 18.26 us (fast_hot), and at most 19.27, 19.96 and 18.55 us over 10 mismatch samples, switches open or closed (`doc/notes/wake_precharge_offset.md`). The trim logic's `ready` rises 64 us after ok, so it covers the worst wake-up at the corners by 43 us.
 
 | Event | Time |
 |---|---|
@@ -259,7 +259,7 @@ Made by `make datasheet-plots` (`doc/plots.py`), which reruns the benches' decks
 ## Not run
 
 - The buffers and the filter timer are not drawn, so no row holds them extracted, and the wiring between the drawn cells is an estimate in the top level.
-- There is no mismatch in the model, the function bench, the start-up benches or the power-down benches, and these run at the three corners only. Under mismatch the buffer offsets grow, and the step that each filter takes when the timer releases it grows with them, so a sample's wake-up exceeds the nominal figure (estimated, not simulated).
+- There is no mismatch in the model, the function bench, the start-up benches or the power-down benches other than wake, and these run at the three corners only. Each filter holds its buffer's offset at the release, so a sample's wake-up differs from the nominal one. The wake bench runs 10 mismatch samples at every corner (rows wake_up_mismatch and wake_up_mismatch_goal), and the model's WAKE_US is the nominal figure.
 - The function bench takes one reading at each trim point, since its transients carry no noise. The averaging that the Trim section asks for is counted in the trimmed-noise estimate only.
 - The switch, kick and core currents are read by replicas, which take their own mismatch draw, so under tempco's mismatch samples they are the replicas' figures, not the sample's. Their rows run without samples. The reference headroom row under mismatch takes the sample's own node voltages and the replica's Vdsat (`doc/notes/bench_headroom_replicas.md`).
 - The plots in `doc/plots/` and `doc/crossings.md` were drawn before the mirror units grew and were not rerun.

@@ -4,8 +4,8 @@ Three decks cover the power-down mode, each driving en through `bench/enable_dri
 
 | Deck | Stimulus | Figures |
 |---|---|---|
-| `off` | en falls at 10 us; a second copy on its own supply has nothing on en | off and open-en supply current averaged over 50 to 60 us, highest output from 20 to 60 us, time ok reads high while off |
-| `wake` | en rises at 60 us, first from an operating point with en low and switches open, then after 50 us low with both switches closed | wake-up to 0.5 mV (on the capacitors in the second run), wake-up to 1%, time ok reads high with the core under a tenth of its current |
+| `off` | en falls at 10 us; a second copy on its own supply has nothing on en | off and open-en supply current averaged over 50 to 60 us, highest output and highest input filter node from 20 to 60 us, time ok reads high while off |
+| `wake` | en rises at 60 us, first from an operating point with en low and switches open, then after 50 us low with both switches closed | wake-up to 0.5 mV (on the capacitors in the second run) and the worse of the two, wake-up to 1%, time ok reads high with the core under a tenth of its current |
 | `wake_cycle` | en low through a 10 us supply ramp and raised at 110 us, then low for 1, 10 and 100 us | highest output after the ramp, each wake-up and the worst, ok while off and ok ahead of the core |
 
 We met these traps while writing them:

@@ -48,5 +48,5 @@ The before column is the schematic of commit b0b6761, before the filters moved, 
 
 Two effects are not in the rows:
 
-- Under mismatch the buffer offsets are 2 to 3 mV rms (design review E4), and the step after the release grows with them. A 9 mV offset would need about 12 us more after the release (estimated), so a sample's wake-up can exceed the goal, though not the 50 us limit.
+- Under mismatch the buffer offsets are 2 to 3 mV rms (design review E4), and the step after the release grows with them. A 9 mV offset would need about 12 us more after the release (estimated), so a sample's wake-up can exceed the goal, though not the 50 us limit. The offsets and filters were later made smaller for this (`wake_precharge_offset.md`).
 - At the bottom of a 50 us dip to 0 V the timing node still holds 0.63 V (slow_cold), and on the way back up the timer never starts a new wait. The recovery from that dip is then unprecharged, 33.6 us at slow_cold against 29.8 us before and 50 us allowed.
