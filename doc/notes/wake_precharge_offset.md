@@ -82,6 +82,8 @@ The filter timer is to start its wait at the kick's release, so the precharge mu
 
 A release before about 11 us leaves the core itself unsettled (25 mV on vp at 8 us at typical), and no precharge recovers that. After a later release the offset still has to decay, and the smaller offsets and filters have cut the time from a 16 us release to the worst of those samples from 11.4 us to 4.8 us at typical. That decay adds to the release time, so at typical and slow_cold the goal holds under mismatch for releases from about 12 to 14 us after en, and a release at 16 us misses it by up to 2.2 us (slow_cold, sample 10). The timer should therefore release as soon as the core has settled rather than with margin beyond it.
 
+At the crossing ff, res and cap high, -40 C, 1.98 V, where today's timer releases at about 7 us, the wake bench reads 19.79 us with the switches open and 21.94 us closed (39.7 and 42.1 us in the design review of the power-down mode), and 21.61 to 22.32 us over 10 samples (`signoff sim bench/crossings.toml wake --corner ff_high_cold`). That crossing waits on the timer's repair.
+
 ## Filters while off
 
 MFI and MFO of the VREF buffer were pfet_01v8 alone. With the output held at vss and the filter near vss, neither conducted, and the filter kept the charge it had when en fell. The off bench now prints the higher of both filter nodes from 10 us after en falls (row off_filter_nodes, 10 mV).
