@@ -65,6 +65,8 @@ module hueptat_model (
   // Both outputs sit at 0 V while en is low and take their values WAKE_US after it
   // rises. Each rise starts its own wait, and only the wait of the latest rise, with en
   // still high, wakes the outputs, so a short pulse low restarts the whole wake-up.
+  // WAKE_US is the nominal wake-up of the corner, without mismatch. Under mismatch the
+  // filters carry each buffer's offset, and the worst sample comes later.
   logic awake = 1'b0;
   realtime rose_at = 0.0;
 

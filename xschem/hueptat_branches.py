@@ -13,7 +13,7 @@ R2_SEGMENTS = 54
 R3_SEGMENTS = 54
 OFF_SWITCH = (0.42, 0.5)     # regular VT, 5 pA at fast_hot, 85 C against the 1.4 uA branch, empties its node in 0.15 us
 TIMER_SEGMENTS = 200         # with TIMER_CAP about 14 us, the wake-up's optimum release at typical
-TIMER_CAP = 60               # MIM side in um, 7.2 pF, the filters' own kind
+TIMER_CAP = 56               # MIM side in um, 6.3 pF, the filters' own kind
 
 
 def pfet(name, x, y, width, length, drain, gate, source, bulk, reason):
