@@ -4,6 +4,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -171,8 +172,10 @@ def main():
     open_rows = pending()
     corners = crossings()
     body, summary, netlists = [], [], set()
-    for corner in corners:
-        command, done, table, values = simulate(corner["name"])
+    # Four crossings at a time, two cores each, so that the run fills eight cores.
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        runs = list(pool.map(simulate, [corner["name"] for corner in corners]))
+    for corner, (command, done, table, values) in zip(corners, runs):
         lines, misses, used = section(corner["name"], command, done.stdout, table, values, known)
         if bool(done.returncode) != bool(gating(misses, known)):
             sys.exit(f"signoff sim exit {done.returncode} at {corner['name']} does not match its table")

@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification, the plan, the locked limits and the tool notes. A second
 reading of the plan added S1 and S2, and a review of the first transistor
-level added T1 to T8. A review of the extracted front end found E1 to E5, and
-a review of the plan beyond the specification found X1 to X5. The power-down
-mode closes E1 and X1 to X3, the trim's correction and one-point mode close
+level added T1 to T8. A review of the extracted front end found E1 to E5, a
+review of the plan beyond the specification found X1 to X5, and a review of
+the power-down mode as built found P1 to P5. The power-down mode closes
+E1 and X1 to X3, its repairs close P1 to P5, the trim's correction and one-point mode close
 X4 and X5, the mirror array closes E4 and E5, the separate block runs of the
 model close E3, and the trimmed-noise row closes E2 but for the function
 bench's averaging, which stands in signoff/pending. Each case below has its
@@ -14,8 +15,8 @@ failing case, its fix, and the run that covers it. Results of R and S cases
 come from the schematic unless stated otherwise. Results of T, E and X cases
 come from `signoff run signoff/hueptat.toml` with the core and start-up
 extracted from their layouts and the other blocks as schematics, except where
-a case names another run. Results of E2 to E5, X4 and X5 have the mirror array
-and both branches extracted as well, and only the buffers and the filter timer
+a case names another run. Results of E2 to E5, X4, X5 and P1 to P5 have the
+mirror array and both branches extracted as well, and only the buffers and the filter timer
 as schematics.
 
 .. list-table::
@@ -166,7 +167,7 @@ as schematics.
      - The one-point trim error was half systematic, from VPTAT's intercept and VREF's bow, and the rest was the slope's mismatch: 4.84 C worst under mismatch.
      - Serious
      - The trim logic adds a fixed curvature correction on the code and a one-point mode that keeps the design gain, both fixed from the typical corner by make trim-constants. Device-by-device mismatch runs found the ten mirror units to give 94% of the one-point error's variance, with MP2 alone 58% and MP3 under 1%, since a PTAT unit's mismatch is an offset on VPTAT that the trim removes (doc/notes/mismatch_slope_shares.md). The units grew from W = 2, L = 4 to W = 6, L = 12 at the same W/L, which cut the one-point error's sigma at -40 C from 0.58 to 0.31 K (30 kit samples, schematic).
-     - tempco with 30 samples at each corner and both supplies: one_point_trim_mismatch at most 0.90 C (typical), 1.06 C (slow_cold, 1.98 V, sample 12) and 0.94 C (fast_hot), against 3.0 C. The 1.0 C goal is missed at slow_cold and stands in signoff/pending. temp_error_corrected at most 0.13 C (typical), 0.14 C (slow_cold) and 0.20 C (fast_hot, 1.62 V), against 0.5 C. The plain one-point form (temp_error_1pt_c) reads 1.26 to 3.17 C under the same samples.
+     - tempco with 30 samples at each corner and both supplies: one_point_trim_mismatch at most 0.90 C (typical), 1.06 C (slow_cold, 1.98 V, sample 12) and 0.94 C (fast_hot), against 3.0 C. The 1.0 C goal was then missed at slow_cold. With the larger mirror load of the VREF buffer (P3) the row reads at most 0.71 C (typical), 0.87 C (slow_cold, 1.98 V, sample 12) and 0.78 C (fast_hot), and the goal is met. temp_error_corrected at most 0.13 C (typical), 0.14 C (slow_cold) and 0.20 C (fast_hot, 1.62 V), against 0.5 C. The plain one-point form (temp_error_1pt_c) reads 1.26 to 3.17 C under the same samples.
    * - E5
      - The mirror pairs that set the mismatch were not drawn together. MP0's centroid sat 4 um from MP1's, MP2 and MP3 sat in schematic cells, and the headroom rows ran without mismatch, while a three-sigma high VREF would take about 35 mV of the reference cascode's 56 mV at fast_hot (estimated).
      - Serious
@@ -197,13 +198,28 @@ as schematics.
      - Serious
      - The correction is computed from the code as the square of its distance to the middle of the design codes, in its own pipeline stage, at 27 bits, and saturated once after it is added to the 18-bit linear sum. Words are held at the first edge, so a reading appears four edges after its words. The one-point offset formula includes the correction at the 27 C code.
      - logic: 0 failures in 2496 checks, codes 0, 1 and 4095 and gain, offset and mode extremes in both modes, against real arithmetic. reset: 0 unknown outputs. flow: 1.029 ns setup and 0.172 ns hold slack, 0 router violations. tempco, one-point with the design gain and the correction, 30 samples at each corner: at most 2.18 C (typical), 2.56 C (slow_cold, 1.98 V, sample 1), 1.75 C (fast_hot) with the W = 2, L = 4 units, and at most 1.06 C with the W = 6, L = 12 units (E4), against 3.0 C, where the first form read up to 4.84 C.
+   * - P1
+     - An en pulse of 35 to 70 ns fired the kick but left the PMOS-stack timer's inner nodes charged, so the filters were released 5 to 7 us after en, and the wake-up reached 37.9 us at slow_cold and 45.4 us at ff, high passives, -40 C, 1.98 V.
+     - Serious
+     - The filter timer is an RC whose every node empties while ok is low: MWP cuts the resistor string from vdd and MWR holds the timing node at vss, and the string drains through it. ok falls within a few ns of en, so any pulse that fires the kick restarts the whole wait. The trim logic holds en low for at least 1 us once it falls (50 edges of its clock), however short the drop of enable (doc/notes/logic_en_hold.md).
+     - wake_pulses (row wake_up_short_pulses): after pulses of 35, 50 and 70 ns the worst wake-up is 18.18 us (typical), 15.70 us (slow_cold) and 18.27 us (fast_hot), and the filters are released within 0.3 us of a clean start's. doc/crossings.md gives the same deck at ff_high_cold. logic (row en_low_time): en stays low for at least 1000 ns over drops of enable of 1, 2, 3, 25, 49, 50, 51 and 100 cycles, with 0 failures.
+   * - P2
+     - The PMOS-stack timer counted from en and released the filters at 7.0 us at ff, high passives, -40 C, 1.98 V, before the core had settled, so the wake-up read 39.7 to 44.0 us there.
+     - Serious
+     - The wait starts when ok rises, within 0.12 us of the kick's release, and is timed by 200 res_high_po segments (about 2 MOhm) charging a 56 x 56 um MIM past an lvt inverter's threshold, so it follows the filters' own RC and the core's start over process, passives, temperature and supply. A hand deck counted from the kick's own node gave the same release within 0.15 us, so the start-up keeps its ports (doc/notes/wake_filter_timer_rc.md).
+     - wake (release_us): the filters are released 11.88 us (typical), 12.52 us (slow_cold) and 10.62 us (fast_hot) after en, and 14.25 us at ff_high_cold (`signoff sim bench/crossings.toml wake --corner ff_high_cold`), where the wake-up now reads 18.17 us. Without mismatch the wake-up is 18.10, 15.30 and 18.23 us, switches open.
    * - P3
      - Each precharged filter held its buffer's offset at the release, which decays through the branch and the filter, so under mismatch the wake-up read 14.9 to 27.8 us, 14 of 20 samples over the 20 us goal.
      - Minor
      - The VPTAT buffer's input pair is W = 48, L = 6 and the VREF buffer's mirror load W = 32, L = 4, and the filters are 6 pF (VPTAT) and 4 pF (VREF), as small as the reading noise allows. A precharge from the input side was ruled out, since the branch alone settles the filter with its own time constant (doc/notes/wake_precharge_offset.md).
-     - wake with 10 samples at every corner (rows wake_up_mismatch and wake_up_mismatch_goal): worst of switches open and closed 19.27 us (typical), 19.96 us (slow_cold, sample 10) and 18.55 us (fast_hot), from 11.90 to 22.81 us at typical before. Without mismatch 18.30, 13.95 and 18.26 us. reading_noise 0.098 K at fast_hot, ref_buffer_pm 73.2 deg and ptat_buffer_pm 79.2 deg at fast_hot.
+     - wake with 10 samples at every corner (rows wake_up_mismatch and wake_up_mismatch_goal), with the RC timer: worst of switches open and closed 19.61 us (typical, sample 2), 20.11 us (slow_cold, sample 2) and 18.68 us (fast_hot, sample 9), from 11.90 to 22.81 us at typical before. The 20 us goal is missed by 0.11 us in one of 30 samples and stands in signoff/pending, with the attempts in the note. Without mismatch 18.10, 15.30 and 18.23 us. reading_noise 0.098 K at fast_hot, ref_buffer_pm 73.2 deg and ptat_buffer_pm 79.2 deg at fast_hot. The smaller VREF buffer offset also brought one_point_trim_mismatch to at most 0.87 C (slow_cold, 1.98 V, sample 12), under its 1.0 C goal.
    * - P4
      - The VREF buffer's filter switches were pfet_01v8 alone and passed no low level, so the filter kept its charge while off.
      - Minor
      - MFI and MFO each have an nfet_01v8 beside them (MFIN, MFON) on the opposite phase, so the filter follows the output held at vss while off. The VPTAT buffer's nfet_01v8 switches pass both of its levels.
      - off prints the higher filter node from 10 us after en falls (row off_filter_nodes, 10 mV): 0.0010 mV (typical), 0.0002 mV (slow_cold), 0.21 mV (fast_hot), from 919.7 mV at typical before.
+   * - P5
+     - The en pull-down, four long NMOS with their gates at vdd, drew 1.0 uA at typical and 2.0 uA at the ff crossing from the logic rail whenever en was driven high.
+     - Minor
+     - A keeper MEK (nfet_01v8, W = 0.42, L = 2) from en to vss with its gate on sleep holds an open en low and is off while en is driven high. MEL beside it (W = 1, L = 0.5, gate at vss) leaks only, which defines an open en on the supply ramp before the keeper has gate drive. The start-up is redrawn with both in place of the stack. The planted fault startup_keeper_awake gates the keeper from awake (doc/notes/startup_en_keeper.md).
+     - en_pin (row en_pin_current), the average over 15 us with en driven high and low, from the corner's supply and from 1.62 V: at most 0.0038 nA (typical), 0.0032 nA (slow_cold) and 0.0143 nA (fast_hot), against 20 nA. off with en open: 0.27 nA (typical), 43.5 nA (fast_hot). The start-up is DRC and LVS clean, and the fault reads 27.6 uA at typical and is caught by en_pin_current (faults).

@@ -1,6 +1,6 @@
 # Hueptat
 
-Hueptat is a temperature-sensor front end for a SKY130 microcontroller, built at transistor level. One sub-threshold peak-current self-biased core sets a single PTAT current. A mirrored copy of that current drives a bandgap reference branch and a PTAT branch, and two Miller-compensated buffers drive the MCU ADC's input (VPTAT) and reference (VREF). The ADC code is then 4096·VPTAT/VREF, and a two-point trim at -20 and 70 C turns it into temperature within ±2.0 C from -40 to 85 C on a 1.62 to 1.98 V supply. A fixed curvature correction in the trim logic brings the two-point error to 0.2 C, and a one-point trim at 27 C, for a single test insertion, reads within 1.06 C under mismatch. A power-down pin `en` cuts every current path between readings, and the IP is back within 0.5 mV 18.7 to 20.6 us after `en` rises (corners without mismatch).
+Hueptat is a temperature-sensor front end for a SKY130 microcontroller, built at transistor level. One sub-threshold peak-current self-biased core sets a single PTAT current. A mirrored copy of that current drives a bandgap reference branch and a PTAT branch, and two Miller-compensated buffers drive the MCU ADC's input (VPTAT) and reference (VREF). The ADC code is then 4096·VPTAT/VREF, and a two-point trim at -20 and 70 C turns it into temperature within ±2.0 C from -40 to 85 C on a 1.62 to 1.98 V supply. A fixed curvature correction in the trim logic brings the two-point error to 0.2 C, and a one-point trim at 27 C, for a single test insertion, reads within 0.87 C under mismatch. A power-down pin `en` cuts every current path between readings and draws only leakage from its driver, and the IP is back within 0.5 mV at most 20.1 us after `en` rises, the worst of 10 mismatch samples at each corner (15.3 to 18.2 us without mismatch).
 
 ```
  vdd ─┬───────────┬─────────────┬─────────────────────────────┬───────────────┐
@@ -24,49 +24,52 @@ en─┘  │  │   └──────────┘ └───┬──�
 
 | Parameter | Limit | Typical | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|---|
-| Temperature error after the two-point trim, -40 to 85 C, 30 mismatch samples | ±2.0 C | 0.72 to 0.81 C | 0.84 C | fast_hot, 1.98 V, sample 18 | extracted | tempco |
-| VPTAT span, -40 to 85 C | at least 180 mV | 231.0 mV | 230.9 mV | fast_hot, 1.62 V | extracted | tempco |
-| Lowest VPTAT | at least 0.3 V | 0.423 V | 0.422 V | slow_cold, 1.62 V | extracted | tempco |
+| Temperature error after the two-point trim, -40 to 85 C, 30 mismatch samples | ±2.0 C | 0.72 to 0.81 C | 0.84 C | fast_hot, 1.98 V, sample 11 | extracted | tempco |
+| VPTAT span, -40 to 85 C | at least 180 mV | 231.2 mV | 231.2 mV | fast_hot, 1.62 V | extracted | tempco |
+| Lowest VPTAT | at least 0.3 V | 0.424 V | 0.422 V | slow_cold, 1.62 V | extracted | tempco |
 | Highest VPTAT | at most 0.8 V | 0.655 V | 0.657 V | fast_hot, 1.98 V | extracted | tempco |
-| VREF change over 1.62 to 1.98 V | at most 3 mV | 0.43 to 0.76 mV | 1.07 mV | fast_hot, 85 C | extracted | line |
-| Start-up to 1% of final from a 10 us supply ramp | at most 50 us | 10.65 us | 15.07 us | slow_cold | extracted | startup |
-| VPTAT on 2 pF from 0 V to 0.5 mV of final | at most 4 us | 1.44 us | 1.89 us | slow_cold | extracted | sample |
-| VREF on 2 pF from 0 V to 0.5 mV of final | at most 4 us | 0.72 us | 0.72 us | typical | extracted | sample |
-| Supply current, switches open (typical only) | at most 20 uA | 16.45 uA |  |  | extracted | idle |
-| VPTAT slope (typical only) | 1710 to 1890 uV/K | 1847.8 uV/K |  |  | extracted | tempco |
-| Temperature read through both switches, five transients | ±2.0 C | 0.76 C | 0.80 C | fast_hot | extracted | function |
-| VPTAT buffer phase margin, switch open and closed | at least 60 deg | 85.8 deg | 85.4 deg | fast_hot | extracted | stab |
-| VREF buffer phase margin, switch open and closed | at least 60 deg | 88.4 deg | 81.9 deg | fast_hot | extracted | stab |
+| VREF change over 1.62 to 1.98 V | at most 3 mV | 0.42 to 0.76 mV | 1.06 mV | fast_hot, 85 C | extracted | line |
+| Start-up to 1% of final from a 10 us supply ramp | at most 50 us | 11.01 us | 15.39 us | slow_cold | extracted | startup |
+| VPTAT on 2 pF from 0 V to 0.5 mV of final | at most 4 us | 1.45 us | 1.82 us | slow_cold | extracted | sample |
+| VREF on 2 pF from 0 V to 0.5 mV of final | at most 4 us | 0.63 us | 0.63 us | typical | extracted | sample |
+| Supply current, switches open (typical only) | at most 20 uA | 16.45 uA | |  | extracted | idle |
+| VPTAT slope (typical only) | 1710 to 1890 uV/K | 1849.8 uV/K | |  | extracted | tempco |
+| Temperature read through both switches, five transients | ±2.0 C | 0.76 C | 0.79 C | fast_hot | extracted | function |
+| VPTAT buffer phase margin, switch open and closed | at least 60 deg | 81.2 deg | 79.2 deg | fast_hot | extracted | stab |
+| VREF buffer phase margin, switch open and closed | at least 60 deg | 79.2 deg | 73.2 deg | fast_hot | extracted | stab |
 | Model against transistors, VPTAT, -40 to 85 C | at most 2 mV | 0.124 mV | 0.134 mV | fast_hot | model and extracted | model |
-| Failed checks of the logic testbench | 0 | 0 | | | RTL and model | logic |
-| Unknown outputs after reset | 0 | 0 | | | RTL | reset |
-| Setup slack, slow and fast corners, 5% derate | at least 0 ns |  | 1.065 ns |  | routed | flow |
-| Hold slack, slow and fast corners, 5% derate | at least 0 ns |  | 0.202 ns |  | routed | flow |
+| Failed checks of the logic testbench | 0 | 0 | |  | RTL and model | logic |
+| Unknown outputs after reset | 0 | 0 | |  | RTL | reset |
+| Setup slack, slow and fast corners, 5% derate | at least 0 ns | | 1.365 ns | | routed | flow |
+| Hold slack, slow and fast corners, 5% derate | at least 0 ns | | 0.161 ns | | routed | flow |
 | Router violations | 0 | | 0 | | routed | flow |
-| Untrimmed VREF box drift (stretch) | at most 80 ppm/K | 17.0 to 18.8 ppm/K | 20.2 ppm/K | slow_cold, 1.98 V | extracted | tempco |
-| Error after a one-point trim at 27 C (stretch) | ±3.0 C | 1.95 to 2.04 C | 2.14 C | slow_cold, 1.62 V | extracted | tempco |
+| Untrimmed VREF box drift (stretch) | at most 80 ppm/K | 17.3 to 19.1 ppm/K | 20.5 ppm/K | slow_cold, 1.98 V | extracted | tempco |
+| Error after a one-point trim at 27 C (stretch) | ±3.0 C | 1.92 to 2.01 C | 2.11 C | slow_cold, 1.62 V | extracted | tempco |
 
 The trim rows are the design's own. Both trim at 1.8 V and read at 1.62 and 1.98 V, with 30 mismatch samples at every corner:
 
 | Parameter | Limit | Typical | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|---|
-| Two-point error with the fixed curvature correction (goal 0.3 C) | ±0.5 C | 0.066 to 0.129 C | 0.202 C | fast_hot, 1.62 V, sample 21 | extracted | tempco |
-| One-point error at 27 C with the design gain and the correction (goal 1.0 C) | ±3.0 C | 0.04 to 0.90 C | 1.06 C | slow_cold, 1.98 V, sample 12 | extracted | tempco |
-| Noise of a trimmed reading at -40 C, three sigma, averaged (goal 0.15 C) | at most 0.3 C | 0.113 C | 0.114 C | fast_hot | extracted, estimate | noise |
-| Reference unit and cascode above Vdsat at 85 C, 1.62 V, 30 mismatch samples | at least 0 mV | | 26.1 mV | fast_hot, sample 30 | extracted | tempco |
+| Two-point error with the fixed curvature correction (goal 0.3 C) | ±0.5 C | 0.066 to 0.130 C | 0.205 C | fast_hot, 1.62 V, sample 21 | extracted | tempco |
+| One-point error at 27 C with the design gain and the correction (goal 1.0 C) | ±3.0 C | 0.06 to 0.71 C | 0.87 C | slow_cold, 1.98 V, sample 12 | extracted | tempco |
+| Noise of a trimmed reading at -40 C, three sigma, averaged (goal 0.15 C) | at most 0.3 C | 0.113 C | 0.113 C | fast_hot | extracted, estimate | noise |
+| Reference unit and cascode above Vdsat at 85 C, 1.62 V, 30 mismatch samples | at least 0 mV | | 24.9 mV | fast_hot, 1.62 V, sample 30 | extracted | tempco |
 | Model's two-point error less the transistors' | ±0.2 C | -0.063 C | -0.068 C | fast_hot | model and extracted | model |
 
 The power-down rows are the design's own (`doc/datasheet.md` has all of them):
 
 | Parameter | Limit | Typical | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|---|
-| Supply current with en low, 40 to 50 us after it falls | at most 10 nA (typical), 100 nA | 0.72 nA | 43.5 nA | fast_hot | extracted | off |
-| Wake-up, en rising to both outputs within 0.5 mV | at most 50 us | 20.59 us | 20.59 us | typical | extracted | wake |
-| Worst wake-up after en low through the supply ramp and pulses of 1, 10 and 100 us | at most 50 us | 20.77 us | 20.77 us | typical | extracted | wake_cycle |
+| Supply current with en low, 40 to 50 us after it falls | at most 10 nA (typical), 100 nA | 0.69 nA | 43.5 nA | fast_hot | extracted | off |
+| Wake-up, en rising to both outputs within 0.5 mV | at most 50 us | 18.10 us | 18.23 us | fast_hot | extracted | wake |
+| The same under mismatch, switches open or closed, 10 samples at every corner | at most 50 us | 17.20 to 19.61 us | 20.11 us | slow_cold, sample 2 | extracted | wake |
+| Wake-up after en pulses low for 35, 50 and 70 ns | at most 50 us | 18.18 us | 18.27 us | fast_hot | extracted | wake_pulses |
+| Worst wake-up after en low through the supply ramp and pulses of 1, 10 and 100 us | at most 50 us | 18.13 us | 18.29 us | fast_hot | extracted | wake_cycle |
 | Time ok reads high while en is low | 0 us | 0 us | 0 us | every corner | extracted | off, wake_cycle |
+| Current into en, driven high or low, averaged over 15 us | at most 20 nA | 0.0038 nA | 0.0143 nA | fast_hot | extracted | en_pin |
 | Leakage of the six off switches into the core and branches, en 0.36 V below vdd | at most 0.5 nA | 0.015 nA | 0.021 nA | fast_hot, 1.98 V | extracted, kit replicas | tempco |
 
-The drawn cells pass DRC and LVS and occupy 7534 um2 (core), 7684 um2 (mirror array), 2427 um2 (start-up), 2457 um2 (reference branch) and 2185 um2 (PTAT branch). Typical is the typical corner, and worst is the worst over every corner and mismatch sample. One goal is missed and stands in `signoff/pending` as a stretch row: the one-point error reads 1.06 C against its 1.0 C goal at slow_cold. The wake-up figures in these tables (20.59 us at typical) predate the smaller buffer offsets and filters of `doc/notes/wake_precharge_offset.md`, with which `signoff sim signoff/hueptat.toml wake --samples 10` reads 18.30 us at typical and at most 19.96 us over 10 mismatch samples at every corner, within the 20 us goal. `doc/crossings.md` holds the five crossings of process, passives, supply and temperature that the corners leave out (`make crossings`, outside CI), run before the mirror units grew.
+The drawn cells pass DRC and LVS and occupy 7534 um2 (core), 7684 um2 (mirror array), 2276 um2 (start-up), 2457 um2 (reference branch) and 2185 um2 (PTAT branch). Typical is the typical corner, and worst is the worst over every corner and mismatch sample. One goal is missed and stands in `signoff/pending` as a stretch row: the wake-up under mismatch reads 20.11 us against its 20 us goal in one of 30 samples (slow_cold, sample 2). `doc/crossings.md` holds the five crossings of process, passives, supply and temperature that the corners leave out (`make crossings`, outside CI).
 
 ## Design
 

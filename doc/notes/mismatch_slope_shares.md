@@ -70,5 +70,6 @@ The one-point row (3.0 C) is met, and its 1.0 C goal is a stretch row. These are
 | 1 | ratio taken as proportional to absolute temperature | W = 2, L = 4 | 4.84 C (typical only) | typical, 1.62 V |
 | 2 | offset only, design gain and fixed curvature | W = 2, L = 4 | 2.56 C | slow_cold, 1.98 V |
 | 3 | the same | W = 6, L = 12 in one array, mirror and branches extracted too | 1.057 C | slow_cold, 1.98 V, sample 12 |
+| 4 | the same | as 3, with the VREF buffer's mirror load at W = 32, L = 4 and the VPTAT buffer's pair at W = 48, L = 6 (`wake_precharge_offset.md`) | 0.870 C | slow_cold, 1.98 V, sample 12 |
 
-In the third run the same sample reads 0.90 C at typical and the one sigma spread is 0.21 to 0.23 C over the corners (`signoff sim signoff/hueptat.toml tempco`, all corners, 30 samples). The linear sum above puts the mirror units at 69% of the variance, MN0 and the VREF buffer's mirror load at about 10% each. W = 8, L = 16 units would bring the sum from 0.29 to about 0.24 K at -40 C, enough for the goal, but the gate capacitance on pgate would grow by another 5 pF and the wake-up, which already misses its 20 us goal with today's units (doc/notes/wake_mirror_capacitance.md), would slow further. The goal stays in `signoff/pending` until the wake-up has its own repair.
+In the third run the same sample reads 0.90 C at typical and the one sigma spread is 0.21 to 0.23 C over the corners (`signoff sim signoff/hueptat.toml tempco`, all corners, 30 samples). The linear sum above puts the mirror units at 69% of the variance, MN0 and the VREF buffer's mirror load at about 10% each. W = 8, L = 16 units would bring the sum from 0.29 to about 0.24 K at -40 C, enough for the goal, but the gate capacitance on pgate would grow by another 5 pF and the wake-up, which already misses its 20 us goal with today's units (doc/notes/wake_mirror_capacitance.md), would slow further. The fourth attempt took the VREF buffer's load share instead, when the buffers were resized for the wake-up under mismatch, and it meets the goal at every corner (`signoff run signoff/hueptat.toml`, typical 0.71 C, fast_hot 0.78 C).

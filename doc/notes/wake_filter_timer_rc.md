@@ -9,7 +9,7 @@ The filter timer (`hueptat_filter_timer`) holds both 8 pF input filters on their
 | MH1P, MH1N | W = 0.42, L = 1 | hold = not ok |
 | MWP | pfet_01v8, W = 1, L = 0.5 | cuts the string from vdd while hold is high |
 | RT | 200 segments of res_high_po, W = 0.69, L = 20 (about 2 MOhm) | charges CT from vdd |
-| CT | cap_mim_m3_1, 60 x 60 um (7.2 pF) | timing capacitor |
+| CT | cap_mim_m3_1, 56 x 56 um (6.3 pF) | timing capacitor |
 | MWR | nfet_01v8, W = 2, L = 0.5 | empties CT, and through RT every node of the string, while hold is high |
 | MI1P, MI1N | pfet_01v8_lvt W = 1, L = 1 against nfet_01v8 W = 0.42, L = 4 | threshold about one lvt VT below vdd, 0.6 to 0.7 of the supply |
 | MWF | pfet_01v8, W = 0.42, L = 4 | pulls the timing node to vdd once charging falls |
@@ -38,7 +38,8 @@ Hand decks with the timer below, counted from an inverter on the kick (release i
 2. RT of 200 segments, CT 55 x 55 um, pfet W = 4: 7.08 us at typical, 8.19 us at slow_cold, 5.96 us at fast_hot and 8.07 us at ff_high_cold (34.05, 39.15, 23.69 and 38.79 us). The threshold stayed near 0.44 of the supply and followed the NMOS, so the fast process shortened the wait.
 3. The same RC with an lvt pfet of W = 1, L = 1 against an nfet of L = 4: 11.59, 12.28, 10.43 and 13.81 us (20.72, 18.12, 19.83 and 22.54 us). The spread over the corners now matches the ideal sweep's within about 5%.
 4. CT 60 x 60 um: 13.65, 14.45, 12.30 and 16.29 us (19.67, 17.37, 19.35 and 19.76 us). CT 64 x 64 um: 15.43, 16.32, 13.91 and 18.42 us (19.84, 18.70, 19.28 and 20.89 us).
-5. CT 60 x 60 um counted from ok instead of the kick: 13.54, 14.35, 12.18 and 16.20 us (19.67, 17.30, 19.37 and 19.75 us). This is the design.
+5. CT 60 x 60 um counted from ok instead of the kick: 13.54, 14.35, 12.18 and 16.20 us (19.67, 17.30, 19.37 and 19.75 us).
+6. With the smaller buffer offsets and filters (`wake_precharge_offset.md`) the best release moved earlier, and CT of 56 x 56 um gave the shortest worst wake-up over the mismatch samples. This is the design.
 
 ## Result
 

@@ -63,6 +63,8 @@ The other rows at the three corners, without mismatch (`signoff sim signoff/huep
 | temp_error_corrected, 30 samples | 0.14 C | 0.136 C | slow_cold, 1.62 V |
 | one_point_trim_mismatch, 30 samples | 1.057 C | 1.064 C | slow_cold, 1.98 V, sample 12 |
 
+The one-point figure above used the trim constants of the old buffers. With the constants regenerated on the new ones (`make trim-constants`), the whole run reads at most 0.87 C (`signoff run signoff/hueptat.toml`, slow_cold, 1.98 V, sample 12), since the larger VREF mirror load takes its share of the slope's mismatch (`mismatch_slope_shares.md`).
+
 ## Release time
 
 The filter timer is to start its wait at the kick's release, so the precharge must not depend on today's release time. With the timer replaced by ideal sources releasing the filters at a fixed time after en (typical, without mismatch and the three samples with the largest offsets):
@@ -94,3 +96,16 @@ MFI and MFO of the VREF buffer were pfet_01v8 alone. With the output held at vss
 | Transmission gates | 0.0010 mV | 0.0002 mV | 0.21 mV |
 
 The VPTAT buffer's filter switches are nfet_01v8 with their gates on charging and filtering, which pass vp at 0.42 to 0.66 V with 1 V of gate drive to spare and pass vss while off, so that filter was already at vss.
+
+## With the RC filter timer
+
+The figures above were taken with the PMOS-stack timer. The RC timer that counts from ok (`wake_filter_timer_rc.md`) first had a 60 x 60 um MIM and released the filters 13.5 us (typical), 14.3 us (slow_cold) and 12.1 us (fast_hot) after en, later than the 12 to 14 us for which these offsets and filters were tuned. The worst sample then read 21.03 us, so the MIM was cut back. Each run is `signoff sim signoff/hueptat.toml wake --corner C` with its 10 samples, in a copy of the project with only the timer's MIM changed:
+
+| Timer MIM | Release, typical / slow_cold / fast_hot | Worst sample, typical | Worst sample, slow_cold | Worst sample, fast_hot |
+|---|---|---|---|---|
+| 60 x 60 um | 13.54 / 14.25 / 12.12 us | 19.87 us | 21.03 us (sample 2) | 18.46 us |
+| 58 x 58 um | 12.70 / 13.37 / - us | 19.63 us | 20.45 us (sample 2) | |
+| 56 x 56 um | 11.88 / 12.52 / 10.62 us | 19.61 us | 20.11 us (sample 2) | 18.68 us |
+| 54 x 54 um | 11.09 / 11.71 / - us | 19.85 us | 20.15 us (sample 2) | |
+
+Sample 2 at slow_cold sets the worst case in every run. Its VPTAT is still 1.9 mV below final 1.4 us after the release and decays with about 4.6 us, so an earlier release leaves more of the branch's own settling in the filter and a later one more of the offset. The minimum lies near 56 x 56 um, which is the design. The 20 us goal of wake_up_mismatch_goal is missed there by 0.11 us in one of 30 samples, so it stands in `signoff/pending`, while wake_up_mismatch (50 us) holds with 30 us to spare. A smaller VPTAT filter would shorten the decay, but reading_noise already reads 0.098 K of its 0.1 K at fast_hot.
