@@ -1,5 +1,5 @@
 CELLS := hueptat_core hueptat_mirror hueptat_startup hueptat_refbranch hueptat_ptatbranch hueptat_buf_ptat hueptat_buf_ref hueptat_filter_timer
-BENCHES := tempco line startup startup_slow sample function stab idle noise off wake wake_cycle
+BENCHES := tempco line startup startup_slow sample function stab idle noise off wake wake_cycle wake_pulses en_pin
 DRAWN := hueptat_core hueptat_mirror hueptat_startup hueptat_refbranch hueptat_ptatbranch
 CONFIG := signoff/hueptat.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

@@ -202,12 +202,12 @@ as schematics.
      - An en pulse of 35 to 70 ns fired the kick but left the PMOS-stack timer's inner nodes charged, so the filters were released 5 to 7 us after en, and the wake-up reached 37.9 us at slow_cold and 45.4 us at ff, high passives, -40 C, 1.98 V.
      - Serious
      - The filter timer is an RC whose every node empties while ok is low: MWP cuts the resistor string from vdd and MWR holds the timing node at vss, and the string drains through it. ok falls within a few ns of en, so any pulse that fires the kick restarts the whole wait. The trim logic holds en low for at least 1 us once it falls (50 edges of its clock), however short the drop of enable (doc/notes/logic_en_hold.md).
-     - wake_pulses (row wake_up_short_pulses): after pulses of 35, 50 and 70 ns the worst wake-up is 18.18 us (typical), 15.70 us (slow_cold) and 18.27 us (fast_hot), and the filters are released within 0.3 us of a clean start's. doc/crossings.md gives the same deck at ff_high_cold. logic (row en_low_time): en stays low for at least 1000 ns over drops of enable of 1, 2, 3, 25, 49, 50, 51 and 100 cycles, with 0 failures.
+     - wake_pulses (row wake_up_short_pulses): after pulses of 35, 50 and 70 ns the worst wake-up is 18.18 us (typical), 15.70 us (slow_cold) and 18.27 us (fast_hot), and the filters are released within 0.3 us of a clean start's. At ff_high_cold the same deck reads 19.10 us (make crossings, doc/crossings.md). logic (row en_low_time): en stays low for at least 1000 ns over drops of enable of 1, 2, 3, 25, 49, 50, 51 and 100 cycles, with 0 failures.
    * - P2
      - The PMOS-stack timer counted from en and released the filters at 7.0 us at ff, high passives, -40 C, 1.98 V, before the core had settled, so the wake-up read 39.7 to 44.0 us there.
      - Serious
      - The wait starts when ok rises, within 0.12 us of the kick's release, and is timed by 200 res_high_po segments (about 2 MOhm) charging a 56 x 56 um MIM past an lvt inverter's threshold, so it follows the filters' own RC and the core's start over process, passives, temperature and supply. A hand deck counted from the kick's own node gave the same release within 0.15 us, so the start-up keeps its ports (doc/notes/wake_filter_timer_rc.md).
-     - wake (release_us): the filters are released 11.88 us (typical), 12.52 us (slow_cold) and 10.62 us (fast_hot) after en, and 14.25 us at ff_high_cold (`signoff sim bench/crossings.toml wake --corner ff_high_cold`), where the wake-up now reads 18.17 us. Without mismatch the wake-up is 18.10, 15.30 and 18.23 us, switches open.
+     - wake (release_us): the filters are released 11.88 us (typical), 12.52 us (slow_cold) and 10.62 us (fast_hot) after en, and 14.25 us at ff_high_cold (make crossings, doc/crossings.md), where the wake-up now reads 18.12 us with switches open and 18.17 us closed. Without mismatch the wake-up is 18.10, 15.30 and 18.23 us, switches open.
    * - P3
      - Each precharged filter held its buffer's offset at the release, which decays through the branch and the filter, so under mismatch the wake-up read 14.9 to 27.8 us, 14 of 20 samples over the 20 us goal.
      - Minor

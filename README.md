@@ -95,7 +95,7 @@ The tests (measurement scripts, the model's fit, the flow's report reader and th
 
     make test
 
-The real-number model is characterised and compared with the transistors at one corner by `make model` (CORNER=typical by default). `make off wake wake_cycle` runs the power-down benches at that corner. `make logic reset flow` runs the trim logic's testbench, its reset test in Icarus and its OpenROAD flow, which needs `$FLOW_HOME` and takes about four minutes on two threads.
+The real-number model is characterised and compared with the transistors at one corner by `make model` (CORNER=typical by default). `make off wake wake_cycle wake_pulses en_pin` runs the power-down benches at that corner. `make logic reset flow` runs the trim logic's testbench, its reset test in Icarus and its OpenROAD flow, which needs `$FLOW_HOME` and takes about four minutes on two threads.
 
 The five crossings of process, passives, supply and temperature that the locked corners leave out run outside CI, one run of each block's shortest bench, and write `doc/crossings.md`:
 

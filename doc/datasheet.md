@@ -9,7 +9,7 @@ Every figure below names its run and its source:
 - **model**: the real-number SystemVerilog model, with parameters from block runs at the same corner.
 - **RTL** and **routed**: the trim logic in Icarus, and after the OpenROAD flow.
 
-Unless a row says otherwise, the run is `signoff run signoff/hueptat.toml` (17.2 minutes on 8 cores) and `signoff run signoff/hueptat_core.toml`, and the tables come from their `spec/table.md` and `spec/values.csv`.
+Unless a row says otherwise, the run is `signoff run signoff/hueptat.toml` (22 minutes on 8 cores) and `signoff run signoff/hueptat_core.toml`, and the tables come from their `spec/table.md` and `spec/values.csv`.
 
 ## Pins
 
@@ -175,10 +175,10 @@ Raising `en` is a start-up from that state with the supply present. Sense was he
 | Filter release after en rises | typical | slow_cold | fast_hot | ff, high passives, -40 C, 1.98 V |
 |---|---|---|---|---|
 | Without mismatch (wake) | 11.88 us | 12.52 us | 10.62 us | 14.25 us |
-| Over 10 mismatch samples (wake) | 11.71 to 12.16 us | 12.31 to 12.87 us | 10.49 to 10.83 us | not run |
-| After a 35 ns pulse of en (wake_pulses) | 11.62 us | 12.11 us | 10.47 us | see `doc/crossings.md` |
+| Over 10 mismatch samples (wake) | 11.71 to 12.16 us | 12.31 to 12.87 us | 10.49 to 10.83 us | not run, the crossings have no samples |
+| After a 35 ns pulse of en (wake_pulses) | 11.62 us | 12.11 us | 10.47 us | 13.97 us |
 
-At the release each filter holds its buffer's offset, which then decays through the branch and the filter, so the wake-up is stated as the worst mismatch sample. Both outputs are within 0.5 mV at most 19.61 us after `en` at typical (sample 2), 20.11 us at slow_cold (sample 2) and 18.68 us at fast_hot (sample 9), the worse of switches open and closed over 10 samples at each corner (wake). Without mismatch the wake-up is 18.10, 15.30 and 18.23 us. After `en` pulses low for 35, 50 and 70 ns it is at most 18.27 us (wake_pulses), and at the ff crossing above 18.17 us without mismatch (`signoff sim bench/crossings.toml wake --corner ff_high_cold`). The 20 us goal is missed in one of the 30 samples (`signoff/pending`). The model's WAKE_US is the nominal figure of its corner. The trim logic's `ready` rises 64.02 us after ok and so at least 64.1 us after `en`, which covers the worst sample by 44 us. `doc/plots/wake_up.png` was drawn before the filter timer and buffers changed and was not rerun.
+At the release each filter holds its buffer's offset, which then decays through the branch and the filter, so the wake-up is stated as the worst mismatch sample. Both outputs are within 0.5 mV at most 19.61 us after `en` at typical (sample 2), 20.11 us at slow_cold (sample 2) and 18.68 us at fast_hot (sample 9), the worse of switches open and closed over 10 samples at each corner (wake). Without mismatch the wake-up is 18.10, 15.30 and 18.23 us. After `en` pulses low for 35, 50 and 70 ns it is at most 18.27 us (wake_pulses), and at the ff crossing above 18.17 us without mismatch and 19.10 us after the short pulses (`make crossings`, `doc/crossings.md`). The 20 us goal is missed in one of the 30 samples (`signoff/pending`). The model's WAKE_US is the nominal figure of its corner. The trim logic's `ready` rises 64.02 us after ok and so at least 64.1 us after `en`, which covers the worst sample by 44 us. `doc/plots/wake_up.png` was drawn before the filter timer and buffers changed and was not rerun.
 
 The front end restarts its whole wake-up after a pulse of `en` down to 35 ns, and the trim logic never makes a shorter one: once `en` falls it stays low for at least 50 clock edges (1 us), however briefly `enable` drops (logic, row en_low_time). The minimum `en` low time at the pin is therefore 1 us.
 

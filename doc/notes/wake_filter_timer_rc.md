@@ -43,15 +43,16 @@ Hand decks with the timer below, counted from an inverter on the kick (release i
 
 ## Result
 
-Figures from `signoff sim signoff/hueptat.toml BENCH --corner C` (ff_high_cold: `signoff sim bench/crossings.toml BENCH --corner ff_high_cold`), core, mirror array, start-up and branches extracted, buffers and timer as schematics. release_us is the time from en rising to filtering crossing half the supply.
+Figures from `signoff run signoff/hueptat.toml` (ff_high_cold: `make crossings`, `doc/crossings.md`), core, mirror array, start-up and branches extracted, buffers and timer as schematics, with the smaller buffer offsets and filters of `wake_precharge_offset.md`. release_us is the time from en rising to filtering crossing half the supply.
 
 | Figure | typical | slow_cold | fast_hot | ff_high_cold | Before |
 |---|---|---|---|---|---|
-| release_us (wake) | 13.54 us | 14.24 us | 12.12 us | 16.25 us | 11.64 us at typical, 7.0 us at ff_high_cold |
-| Wake-up to 0.5 mV, switches open (wake) | 19.68 us | 18.70 us | 19.40 us | 18.44 us | 20.59, 18.70, 19.99, 44.66 us |
-| Wake-up, switches closed (wake) | 19.67 us | 18.70 us | 19.44 us | 18.44 us | 20.62, 18.73, 20.02, 45.53 us |
-| Worst wake-up after 35, 50 and 70 ns pulses (wake_pulses) | 19.65 us | 18.50 us | 19.45 us | 18.49 us | 37.9 us at slow_cold, 45.4 us at ff_high_cold (design review P1) |
-| Release after a 35 ns pulse (wake_pulses) | 13.28 us | 13.81 us | 11.96 us | 15.97 us | 5 to 7 us |
-| Worst wake-up over the ramp and 1, 10, 100 us pulses (wake_cycle) | 19.71 us | 18.71 us | 19.47 us | | 20.77 us at typical |
+| release_us (wake) | 11.88 us | 12.52 us | 10.62 us | 14.25 us | 11.64 us at typical, 7.0 us at ff_high_cold |
+| Wake-up to 0.5 mV, switches open (wake) | 18.10 us | 15.30 us | 18.23 us | 18.12 us | 20.59, 18.70, 19.99, 44.66 us |
+| Wake-up, switches closed (wake) | 18.09 us | 15.37 us | 18.26 us | 18.17 us | 20.62, 18.73, 20.02, 45.53 us |
+| Worst of open and closed over 10 mismatch samples (wake) | 19.61 us | 20.11 us | 18.68 us | not run | 22.81 us at typical |
+| Worst wake-up after 35, 50 and 70 ns pulses (wake_pulses) | 18.18 us | 15.70 us | 18.27 us | 19.10 us | 37.9 us at slow_cold, 45.4 us at ff_high_cold (design review P1) |
+| Release after a 35 ns pulse (wake_pulses) | 11.62 us | 12.11 us | 10.47 us | 13.97 us | 5 to 7 us |
+| Worst wake-up over the ramp and 1, 10, 100 us pulses (wake_cycle) | 18.13 us | 15.38 us | 18.29 us | not run | 20.77 us at typical |
 
-The before column is the committed design with its PMOS-stack timer, run with the same decks, except where the design review is named. After a short pulse the release comes within 0.45 us of a clean start's, so every node was emptied. The locked tempco rows on the start-up and switches still hold at typical (switch_leakage 0.015 nA, startup_kick_leak 0.0077 nA, startup_sense_ratio 21.5), and the off rows at every corner (`doc/notes/startup_en_keeper.md`).
+The before column is the design with its PMOS-stack timer and the old buffers, run with the same decks, except where the design review is named. After a short pulse the release comes within 0.45 us of a clean start's, so every node was emptied. The locked tempco rows on the start-up and switches still hold (switch_leakage at most 0.021 nA, startup_kick_leak at most 0.010 nA, startup_sense_ratio at least 18.7), and the off rows at every corner (`doc/notes/startup_en_keeper.md`).
