@@ -382,3 +382,22 @@ def test_switch_leakage_fails_without_node_c(tmp_path):
 def test_switch_leakage_fails_without_node_b(tmp_path):
     with pytest.raises(RuntimeError):
         run("tempco", "standin_switches_no_b.spice", tmp_path, vdd=1.98)
+
+
+@pytest.mark.parametrize("standin, tau_us", [("standin_timer.spice", 10.0), ("standin_timer_slow.spice", 20.0)])
+def test_timer_release_known_time_constant(tmp_path, standin, tau_us):
+    figures = run("timer_release", standin, tmp_path)
+    # the stand-in's threshold is half the supply, so it runs out after tau ln 2
+    assert figures["release_us"] == pytest.approx(tau_us * math.log(2), abs=0.05)
+    assert figures["timer_start_v"] == pytest.approx(0, abs=1e-3)
+    assert figures["timer_end_v"] == pytest.approx(1.8 * (1 - math.exp(-35 / tau_us)), abs=2e-3)
+
+
+def test_timer_release_never_released_reads_high(tmp_path):
+    figures = run("timer_release", "standin_timer_stuck.spice", tmp_path)
+    assert figures["release_us"] > 1e5
+
+
+def test_timer_release_fails_without_timer_node(tmp_path):
+    with pytest.raises(RuntimeError):
+        run("timer_release", "standin_timer_no_node.spice", tmp_path)
