@@ -59,7 +59,17 @@ With the timer extracted, the wake benches at typical give the figures below (`s
 | Worst wake-up after 35, 50 and 70 ns pulses (wake_pulses) | 17.58 us | 18.18 us |
 | Release after a 35 ns pulse (wake_pulses) | 12.19 us | 11.62 us |
 
-The later release shortens the nominal wake-up by about 0.6 us at typical. Every row on wake and wake_pulses holds at typical. The other corners and the ff crossing were not run with the timer extracted.
+The later release shortens the nominal wake-up by about 0.6 us at typical. Every row on wake and wake_pulses holds at typical.
+
+The wake bench was also run once without mismatch at the other corners and at the ff crossing (ff, high passives, -40 C, 1.98 V, `signoff sim -j 1 --samples 0 bench/crossings.toml wake --corner ff_high_cold`), timer extracted. The schematic figures are the datasheet's.
+
+| Figure (wake) | slow_cold | fast_hot | ff crossing |
+|---|---|---|---|
+| release_us, timer extracted | 13.15 us | 11.27 us | 14.95 us |
+| release_us, timer schematic | 12.52 us | 10.62 us | 14.25 us |
+| Worse of open and closed wake-up, timer extracted | 14.00 us | 17.94 us | 15.14 us |
+
+Every wake row without samples holds there as well. The mismatch rows were run at typical only, and wake_pulses only at typical.
 
 ## DRC and LVS
 
