@@ -210,19 +210,6 @@ C {devices/lab_pin.sym} 330 -90 0 1 {name=l40 sig_type=std_logic lab=cz}
 C {devices/lab_pin.sym} 330 -30 0 1 {name=l41 sig_type=std_logic lab=out}
 T {1.8 pF. Bottom plate on out,
 the low-impedance side.} 350 -110 0 0 0.2 0.2 {}
-T {WIRE ESTIMATES} 680 -120 0 0 0.3 0.3 {}
-C {devices/capa.sym} 700 -40 0 0 {name=Cwire_out m=1 value=5f}
-C {devices/lab_pin.sym} 700 -70 0 1 {name=l42 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 700 -10 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 780 -40 0 0 {name=Cwire_x m=1 value=2f}
-C {devices/lab_pin.sym} 780 -70 0 1 {name=l44 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 780 -10 0 1 {name=l45 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 860 -40 0 0 {name=Cwire_cz m=1 value=2f}
-C {devices/lab_pin.sym} 860 -70 0 1 {name=l46 sig_type=std_logic lab=cz}
-C {devices/lab_pin.sym} 860 -10 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 940 -40 0 0 {name=Cwire_in m=1 value=2f}
-C {devices/lab_pin.sym} 940 -70 0 1 {name=l48 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 940 -10 0 1 {name=l49 sig_type=std_logic lab=vss}
 
 T {OFF SWITCHES} 680 -420 0 0 0.3 0.3 {}
 T {Regular VT and L = 0.5, a few pA when on. x at vdd turns the driver M6 off. Left alone, x keeps its running level long after en falls, and M6 then drives about 80 uA into MSO.} 680 -390 0 0 0.2 0.2 {}

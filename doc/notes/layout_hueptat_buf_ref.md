@@ -40,4 +40,8 @@ LVS merges the halves, so the layout matches the schematic's sizes.
 
 ## Wire estimates
 
-The schematic still holds its four wire estimates (Cwire_out, Cwire_x, Cwire_cz, Cwire_in), and signoff refuses them as ideal elements, so the buffer's LVS in `signoff/hueptat_core.toml` fails until they leave the schematic, as the branches' did when they were drawn. Against a copy of the netlist without them, DRC (KLayout and Magic) and LVS both pass.
+The schematic held four wire estimates (Cwire_out, Cwire_x, Cwire_cz, Cwire_in), which signoff's LVS refuses as ideal elements, so they left the schematic once the layout existed, as the branches' did when they were drawn. The extracted cell now carries the wiring itself.
+
+## Offset of the cell alone
+
+`bench/buf_ref_dc.spice` runs the drawn buffer as a unity follower over 1.20 to 1.25 V, biased from one mirror unit on 0.34 uA, and row buf_ref_offset holds its largest systematic offset to 1.0 mV: 0.149 mV (typical), 0.111 mV (slow_cold) and 0.255 mV (fast_hot) (`signoff run signoff/hueptat_core.toml`, extracted).
