@@ -1,6 +1,6 @@
 CELLS := hueptat_core hueptat_mirror hueptat_startup hueptat_refbranch hueptat_ptatbranch hueptat_buf_ptat hueptat_buf_ref hueptat_filter_timer
 BENCHES := tempco line startup startup_slow sample function stab idle noise off wake wake_cycle
-DRAWN := hueptat_core hueptat_mirror hueptat_startup hueptat_refbranch hueptat_ptatbranch
+DRAWN := hueptat_core hueptat_mirror hueptat_startup hueptat_refbranch hueptat_ptatbranch hueptat_buf_ptat
 CONFIG := signoff/hueptat.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

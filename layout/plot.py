@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["hueptat_core", "hueptat_mirror", "hueptat_startup", "hueptat_refbranch", "hueptat_ptatbranch"]
+CELLS = ["hueptat_core", "hueptat_mirror", "hueptat_startup", "hueptat_refbranch", "hueptat_ptatbranch", "hueptat_buf_ptat"]
 WIDTH = 900
 HEIGHT = 700
 

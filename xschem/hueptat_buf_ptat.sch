@@ -194,19 +194,6 @@ C {devices/lab_pin.sym} 330 -90 0 1 {name=l32 sig_type=std_logic lab=cz}
 C {devices/lab_pin.sym} 330 -30 0 1 {name=l33 sig_type=std_logic lab=out}
 T {2.8 pF. The first stage's noise on the sampling capacitor falls with Cc.
 Bottom plate on out, the low-impedance side.} 350 -110 0 0 0.2 0.2 {}
-T {WIRE ESTIMATES} 680 -200 0 0 0.3 0.3 {}
-C {devices/capa.sym} 700 -120 0 0 {name=Cwire_out m=1 value=5f}
-C {devices/lab_pin.sym} 700 -150 0 1 {name=l34 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 700 -90 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 780 -120 0 0 {name=Cwire_x m=1 value=2f}
-C {devices/lab_pin.sym} 780 -150 0 1 {name=l36 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 780 -90 0 1 {name=l37 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 860 -120 0 0 {name=Cwire_cz m=1 value=2f}
-C {devices/lab_pin.sym} 860 -150 0 1 {name=l38 sig_type=std_logic lab=cz}
-C {devices/lab_pin.sym} 860 -90 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 940 -120 0 0 {name=Cwire_in m=1 value=2f}
-C {devices/lab_pin.sym} 940 -150 0 1 {name=l40 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 940 -90 0 1 {name=l41 sig_type=std_logic lab=vss}
 
 T {OFF SWITCHES} 680 -420 0 0 0.3 0.3 {}
 T {Regular VT and L = 0.5, a few pA when on. x low turns M6 off, and out is held at vss.} 680 -390 0 0 0.2 0.2 {}
