@@ -64,3 +64,27 @@ The quarters, halves and segments are joined in parallel or in series, which LVS
 | fast_hot | 0.854 mV | 0.784 mV |
 
 The extracted figures come from `signoff sim signoff/hueptat_core.toml buf_ptat_dc --corner CORNER` and the schematic ones from the same command with `--schematic`. The offset is negative at every corner and largest at 0.42 V input. Drawing M6 in W = 2 fingers took the fast_hot figure from 0.864 to 0.854 mV, and the rest of the 0.07 mV difference was not traced further.
+
+## Whole circuit with the drawn buffer
+
+Each bench was run once at typical with the buffer extracted (`signoff sim signoff/hueptat.toml BENCH --corner typical --samples 0`) and once with the buffer's schematic, the other drawn cells extracted in both. The schematic column no longer has the 11 fF of wire estimates. Every locked and project row on these benches holds in both. The rows that judge mismatch samples were not run here.
+
+| Figure | Limit | Extracted | Schematic |
+|---|---|---|---|
+| ptat_buffer_pm (stab) | at least 60 deg | 79.45 deg | 81.24 deg |
+| VPTAT loop unity gain, switch closed (stab) | | 0.904 MHz | 0.948 MHz |
+| core_loop_pm (stab) | at least 60 deg | 70.91 deg | 70.39 deg |
+| settle_vptat (sample) | at most 4 us | 1.458 us | 1.447 us |
+| ptat_buffer_recovery (sample) | at most 1.5 us | 1.123 us | 1.117 us |
+| supply_current (idle) | at most 20 uA | 16.453 uA | 16.452 uA |
+| vptat_span (tempco) | at least 180 mV | 231.19 mV | 231.20 mV |
+| temp_error_one_point (tempco) | at most 3 C | 2.011 C | 2.011 C |
+| VPTAT buffer offset in the whole circuit (tempco, 1.8 V) | | -0.690 mV | -0.653 mV |
+| reading_noise (noise) | at most 0.1 K | 0.0805 K | 0.0816 K |
+| trimmed_noise (noise) | at most 0.3 C, goal 0.15 C | 0.1115 C | 0.1126 C |
+| wake_up (wake) | at most 50 us, goal 20 us | 18.76 us | 18.09 us |
+| wake_up_closed (wake) | at most 50 us | 18.76 us | 18.09 us |
+
+The wake-up grows by 0.67 us. The extracted filter node carries 267 fF to vss beside CF itself, and x 67 fF against its 2 fF estimate, so the filter settles a little later after the release (11.90 us in both runs). Note that the worst mismatch sample already stood at 20.11 us against the 20 us goal before the buffer was drawn, so the wake rows with samples should be rerun at every corner.
+
+The VPTAT loop's unity gain stays below the 1 MHz that the plan's dynamic budget asks for, in the schematic as well, while the sample rows it was meant to secure hold.
