@@ -85,6 +85,6 @@ Each bench was run once at typical with the buffer extracted (`signoff sim signo
 | wake_up (wake) | at most 50 us, goal 20 us | 18.76 us | 18.09 us |
 | wake_up_closed (wake) | at most 50 us | 18.76 us | 18.09 us |
 
-The wake-up grows by 0.67 us. The extracted filter node carries 267 fF to vss beside CF itself, and x 67 fF against its 2 fF estimate, so the filter settles a little later after the release (11.90 us in both runs). Note that the worst mismatch sample already stood at 20.11 us against the 20 us goal before the buffer was drawn, so the wake rows with samples should be rerun at every corner.
+The wake-up grows by 0.67 us. The extracted filter node carries 267 fF to vss beside CF itself, and x 67 fF against its 2 fF estimate, so the filter settles a little later after the release (11.90 us, against 11.88 us). Note that the worst mismatch sample already stood at 20.11 us against the 20 us goal before the buffer was drawn, so the wake rows with samples should be rerun at every corner.
 
 The VPTAT loop's unity gain stays below the 1 MHz that the plan's dynamic budget asks for, in the schematic as well, while the sample rows it was meant to secure hold.
