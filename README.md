@@ -20,7 +20,7 @@ en─┘  │  │   └──────────┘ └───┬──�
 
 ## Results
 
-`signoff run signoff/hueptat.toml` and `signoff run signoff/hueptat_core.toml` both read SIGNOFF PASS. Every bench holds the whole IP and both ADC loads, with the core, mirror array, start-up and both branches extracted from their layouts (capacitance only) and the buffers and filter timer as schematics with junction areas and estimated wire loads. signoff labels every such row "met on the schematic", because three cells are still schematics, while the drawn cells in the same runs are the extracted layouts, which this table calls extracted. The model rows compare the real-number model with those transistors, and the logic rows come from Icarus and the routed trim logic. The figures come from one `signoff run signoff/hueptat.toml`, and the table is the one in `doc/datasheet.md`, where each row's source, the design's own rows and the plots are given.
+`signoff run signoff/hueptat.toml` and `signoff run signoff/hueptat_core.toml` both read SIGNOFF PASS. Every bench holds the whole IP and both ADC loads, with the core, mirror array, start-up and both branches extracted from their layouts (capacitance only), and both buffers and the filter timer as schematics, joined by the hand-written top level with estimated wire loads between the cells. The buffers and the timer are drawn too, and each is judged alone in `signoff/hueptat_core.toml`, but their finger-level extracted netlists would take CI past 30 minutes, so the whole-circuit benches keep their schematics until the macro is assembled. signoff labels every such row "met on the schematic", while the drawn cells in the same runs are the extracted layouts, which this table calls extracted. The model rows compare the real-number model with those transistors, and the logic rows come from Icarus and the routed trim logic. The figures come from one `signoff run signoff/hueptat.toml`, and the table is the one in `doc/datasheet.md`, where each row's source, the design's own rows and the plots are given.
 
 | Parameter | Limit | Typical | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The power-down rows are the design's own (`doc/datasheet.md` has all of them):
 | Current into en, driven high or low, averaged over 15 us | at most 20 nA | 0.0038 nA | 0.0143 nA | fast_hot | extracted | en_pin |
 | Leakage of the six off switches into the core and branches, en 0.36 V below vdd | at most 0.5 nA | 0.015 nA | 0.021 nA | fast_hot, 1.98 V | extracted, kit replicas | tempco |
 
-The drawn cells pass DRC and LVS and occupy 7534 um2 (core), 7684 um2 (mirror array), 2276 um2 (start-up), 2457 um2 (reference branch) and 2185 um2 (PTAT branch). Typical is the typical corner, and worst is the worst over every corner and mismatch sample. One goal is missed and stands in `signoff/pending` as a stretch row: the wake-up under mismatch reads 20.11 us against its 20 us goal in one of 30 samples (slow_cold, sample 2). `doc/crossings.md` holds the five crossings of process, passives, supply and temperature that the corners leave out (`make crossings`, outside CI).
+The drawn cells pass DRC and LVS and occupy 7534 um2 (core), 7684 um2 (mirror array), 2276 um2 (start-up), 2457 um2 (reference branch), 2185 um2 (PTAT branch), 6877 um2 (VPTAT buffer), 4935 um2 (VREF buffer) and 8416 um2 (filter timer). They are not yet placed into one macro. Typical is the typical corner, and worst is the worst over every corner and mismatch sample. One goal is missed and stands in `signoff/pending` as a stretch row: the wake-up under mismatch reads 20.11 us against its 20 us goal in one of 30 samples (slow_cold, sample 2). `doc/crossings.md` holds the five crossings of process, passives, supply and temperature that the corners leave out (`make crossings`, outside CI).
 
 ## Design
 
@@ -103,7 +103,7 @@ The five crossings of process, passives, supply and temperature that the locked 
 
 Two more records run outside CI: `make model-records` sweeps the model over the whole supply range at every corner into `doc/model_records.md`, and `make datasheet-plots` draws the plots in `doc/plots/` from reruns of the benches.
 
-`bash .ci/run` does what CI does: it installs pytest, netlists the schematics, draws the five drawn cells with Magic (`make layout`), runs `make test` and then `signoff run` on every configuration in `signoff/`. `hueptat.toml` judges every row on the whole IP with the drawn cells extracted, the model, the logic and its flow, and `hueptat_core.toml` judges the drawn cells' DRC, LVS and extraction with rows on the core and start-up, the mirror array and the branches alone. `.ci/run` took 20.9 minutes on 8 cores on a clean clone with an empty HOME, the model at three corners, the trim logic's flow and six planted faults included. `make plots` redraws the pictures of the drawn cells in `doc/` from the built layout.
+`bash .ci/run` does what CI does: it installs pytest, netlists the schematics, draws the eight drawn cells with Magic (`make layout`), runs `make test` and then `signoff run` on every configuration in `signoff/`. `hueptat.toml` judges every row on the whole IP with the drawn cells extracted, the model, the logic and its flow, and `hueptat_core.toml` judges the drawn cells' DRC, LVS and extraction with rows on the core and start-up, the mirror array and the branches alone. `.ci/run` took 20.9 minutes on 8 cores on a clean clone with an empty HOME, the model at three corners, the trim logic's flow and six planted faults included. `make plots` redraws the pictures of the drawn cells in `doc/` from the built layout.
 
 Two records that set the design's constants run outside CI. `make trim-constants` fits the trim's design gain and curvature to the typical tempco sweep and writes `rtl/hueptat_trim_constants.svh` and `bench/trim_constants.spice`, and `make mismatch-shares` runs the device-by-device mismatch of `doc/notes/mismatch_slope_shares.md`.
 
@@ -119,9 +119,9 @@ The project needs these tools on the path: ngspice, xschem, Magic, GNU make, pyt
 | hueptat_startup | vdd vss pgate pcasc ok en awake sleep | cascoded sense copy, reference-chain pull-down, kick on pgate and pcasc with its series switch, a second copy against a pull-down four times stronger that drives `ok` through two inverters, and the en receiver with its keeper on sleep; drawn in `layout/hueptat_startup.tcl` |
 | hueptat_refbranch | vss vbg sleep | R2 (54 segments), Q1 pnp_05v5_W3p40L3p40, vbg switch; drawn in `layout/hueptat_refbranch.tcl` |
 | hueptat_ptatbranch | vss vp sleep | R3 (54 segments), vp switch; drawn in `layout/hueptat_ptatbranch.tcl` |
-| hueptat_buf_ptat | vdd vss pgate in fb out sleep charging filtering | two-stage Miller buffer, pfet_01v8_lvt input pair, 6 pF input filter, off switches |
-| hueptat_buf_ref | vdd vss pgate in fb out awake sleep charging filtering | two-stage Miller buffer, nfet_01v8 input pair, 4 pF input filter on transmission gates, off switches |
-| hueptat_filter_timer | vdd vss ok charging filtering | holds both filters on their buffer outputs until an RC of res_high_po and MIM, counted from ok rising, crosses an inverter's threshold |
+| hueptat_buf_ptat | vdd vss pgate in fb out sleep charging filtering | two-stage Miller buffer, pfet_01v8_lvt input pair, 6 pF input filter, off switches; drawn in `layout/hueptat_buf_ptat.tcl` |
+| hueptat_buf_ref | vdd vss pgate in fb out awake sleep charging filtering | two-stage Miller buffer, nfet_01v8 input pair, 4 pF input filter on transmission gates, off switches; drawn in `layout/hueptat_buf_ref.tcl` |
+| hueptat_filter_timer | vdd vss ok charging filtering | holds both filters on their buffer outputs until an RC of res_high_po and MIM, counted from ok rising, crosses an inverter's threshold; drawn in `layout/hueptat_filter_timer.tcl` |
 | hueptat_trim | clk rst_n code gain offset one_point enable ok temperature ready en | trim logic in `rtl/hueptat_trim.sv`, described in `doc/datasheet.md` |
 
 `en` is high for on. It may come from a logic rail up to 0.36 V below vdd, and an open `en` is off. While `en` is low the IP draws under 1 nA at typical, vptat and vref sit at vss and `ok` is low. The trim logic drives `en` from the MCU's `enable` and holds `ready` low until 64 us after `ok`, so the MCU converts nothing while vref is 0 V or still settling.
@@ -136,7 +136,7 @@ Every resistor is a string of one res_high_po unit segment (W = 0.69 um, L = 20 
 |---|---|
 | `xschem/` | leaf schematics and symbols, the filter timer among them; `hueptat_branches.py` generates the mirror array, the two branch cells and the filter timer |
 | `spice/hueptat.spice` | top level |
-| `layout/` | Magic scripts that draw the core, mirror array, start-up and both branches on the drawing primitives of `primitives.tcl` (`branch.tcl` holds the resistor string and off switch that both branches draw alike), and `plot.py`, which draws their pictures in `doc/` |
+| `layout/` | Magic scripts that draw the core, mirror array, start-up, both branches, both buffers and the filter timer on the drawing primitives of `primitives.tcl` (`branch.tcl` holds the resistor string and off switch that both branches draw alike), and `plot.py`, which draws their pictures in `doc/` |
 | `bench/` | one ngspice deck per bench, the ADC load fixture, `trim_reading.py` (the function bench's trim), `trim_constants.py` (the design's trim constants), `mismatch_shares.py` (the device-by-device mismatch runs), and the logic and reset testbenches |
 | `model/` | the real-number model, its characterisation bench and fit, the model records, and the committed typical parameters |
 | `rtl/` | the trim logic and its generated trim constants |

@@ -4,8 +4,8 @@ Hueptat is an on-die temperature-sensor front end for a SKY130 microcontroller. 
 
 Every figure below names its run and its source:
 
-- **extracted**: the whole IP with both ADC loads, the core, mirror array, start-up and both branches extracted from their layouts (capacitance only), both buffers and the filter timer as schematics with junction areas and estimated wire loads. signoff labels a row "met on the schematic" whenever any cell of the run lacks a layout, so these rows read that way although the drawn cells in them are the extracted layouts. Its note line names the cells that are still schematics.
-- **drawn cells**: the core with the start-up, the mirror array, and the branches, each alone and extracted.
+- **extracted**: the whole IP with both ADC loads, the core, mirror array, start-up and both branches extracted from their layouts (capacitance only), both buffers and the filter timer as schematics with junction areas, joined by the hand-written top level with estimated wire loads. The buffers and the timer are drawn and judged alone (drawn cells), but their extracted netlists are not yet in the whole-circuit benches, because the buffers' finger-level netlists would take CI past 30 minutes. signoff labels a row "met on the schematic" whenever any cell of the run is a schematic, so these rows read that way although the drawn cells in them are the extracted layouts.
+- **drawn cells**: the core with the start-up, the mirror array, the branches, both buffers and the filter timer, each alone and extracted.
 - **model**: the real-number SystemVerilog model, with parameters from block runs at the same corner.
 - **RTL** and **routed**: the trim logic in Icarus, and after the OpenROAD flow.
 
@@ -116,6 +116,9 @@ These rows hold the design's own margins. The ones on the start-up, the cascodes
 | Drawn mirror array, largest copy-ratio error of c, vbg and vp against pdiode | at most 1% | 0.13 % | 0.25 % | fast_hot | drawn cells | mirror_dc |
 | Drawn branches, R2 against R3 at 1 uA each | 0.995 to 1.005 | 1.000 | 1.000 | every corner | drawn cells | branch_dc |
 | Drawn reference branch, Q1's VEB at 1 uA | 0.5 to 0.85 V | 0.680 V | 0.560 to 0.807 V | fast_hot, slow_cold | drawn cells | branch_dc |
+| Drawn VPTAT buffer alone as a follower, largest systematic offset over 0.42 to 0.66 V | at most 1.0 mV | 0.736 mV | 0.854 mV | fast_hot | drawn cells | buf_ptat_dc |
+| Drawn VREF buffer alone as a follower, largest systematic offset over 1.20 to 1.25 V | at most 1.0 mV | 0.149 mV | 0.255 mV | fast_hot | drawn cells | buf_ref_dc |
+| Drawn filter timer alone, ok rising to the filters' release | 8 to 17 us | 12.41 us | 11.19 to 12.96 us | fast_hot, slow_cold | drawn cells | timer_release |
 
 ### Rows of the power-down
 
@@ -259,7 +262,7 @@ Records too long for CI use the model. `make model-records` sweeps it over -40 t
 
 The trim logic routes on sky130hd at 50 MHz through the kit's stock OpenROAD flow (`flow/run.sh`) in 2698 cells and 22458 um2 (tap cells counted, fill not), with 1.365 ns of setup and 0.161 ns of hold slack over ss at -40 C and 1.60 V and ff at -40 C and 1.95 V, with a 5% derate, and no router violation (flow, 263 s on two threads). The curvature stage tripled the cells of the logic, and its square sets the critical path. `en` leaves a flop through one output buffer. The kit has no standard-cell views at 1.62 or 1.98 V, so 1.60 and 1.95 V stand in.
 
-The drawn core occupies 7534 um2, the mirror array 7684 um2, the start-up 2276 um2, and the reference and PTAT branches 2457 and 2185 um2, with every off switch and the en receiver drawn. All five pass DRC and LVS (`signoff run signoff/hueptat_core.toml --only drc,lvs`). The buffers and the filter timer are not drawn.
+The drawn core occupies 7534 um2, the mirror array 7684 um2, the start-up 2276 um2, the reference and PTAT branches 2457 and 2185 um2, the VPTAT and VREF buffers 6877 and 4935 um2 and the filter timer 8416 um2, 50364 um2 in all before placement, with every off switch and the en receiver drawn. All eight pass DRC and LVS (`signoff run signoff/hueptat_core.toml`), and each buffer's offset as a follower and the timer's release are rows on the drawn cell alone (Rows of the design). The cells are not yet placed into one macro.
 
 ## Plots
 
@@ -272,11 +275,11 @@ Made by `make datasheet-plots` (`doc/plots.py`), which reruns the benches' decks
 | `doc/plots/sample_settling.png` | VPTAT and VREF on 2 pF after the switch closes, sample at typical |
 | `doc/plots/startup.png` | vdd, VPTAT, VREF and ok from the 10 us ramp, startup at typical |
 | `doc/plots/wake_up.png` | VPTAT, VREF and ok from en rising, wake at typical, with ready drawn from ok and the trim logic's count |
-| `doc/hueptat_core.png` | the drawn core (`make plots`) |
+| `doc/hueptat_core.png` and the other cells' pictures in `doc/` | the drawn cells (`make plots`) |
 
 ## Not run
 
-- The buffers and the filter timer are not drawn, so no row holds them extracted, and the wiring between the drawn cells is an estimate in the top level.
+- The cells are not yet placed into one macro, so the wiring between them is an estimate in the top level (`spice/hueptat.spice`), and there is no LEF. The drawn buffers and filter timer are judged alone, and the whole-circuit benches still simulate their schematics. The extracted timer releases the filters about 0.6 us later than its schematic (timer_release, drawn cells).
 - There is no mismatch in the model, the function bench, the start-up benches or the power-down benches other than wake, and these run at the three corners only. The wake bench runs 10 mismatch samples at every corner (rows wake_up_mismatch and wake_up_mismatch_goal), and the model's WAKE_US is the nominal figure. The crossings run without mismatch.
 - The function bench takes one reading at each trim point, since its transients carry no noise. The averaging that the Trim section asks for is counted in the trimmed-noise estimate only.
 - The switch, kick and core currents are read by replicas, which take their own mismatch draw, so under tempco's mismatch samples they are the replicas' figures, not the sample's. Their rows run without samples. The reference headroom row under mismatch takes the sample's own node voltages and the replica's Vdsat (`doc/notes/bench_headroom_replicas.md`).

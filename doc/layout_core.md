@@ -140,3 +140,13 @@ One substrate ring encloses each cell and is tied to vss on metal 1 along the bo
 `bench/branch_dc.spice` feeds 1 uA into each extracted branch and prints R2 against R3 and Q1's VEB. Its rows in `signoff/hueptat_core.toml` hold the ratio within 0.5% of 1, which a missed or shorted segment (1.9%) breaks, and VEB within 0.5 to 0.85 V. At typical, slow_cold and fast_hot the ratio reads 1.000 and VEB 0.680, 0.807 and 0.560 V (`signoff sim signoff/hueptat_core.toml branch_dc`, extracted branches).
 
 With both branches extracted, `tempco` and `line` at typical give the same DC figures as with the branches' schematics (temp_error_c 0.763 C, vptat_span_mv 230.8, vref_drift_ppm_k 19.4, vref_line 1.15 mV at 85 C), because the extracted segments equal the schematic's and extraction adds only capacitance. The core and mirror were simulated from their schematics in that run.
+
+# Buffer and filter timer layouts
+
+Both buffers and the filter timer are drawn on the same primitives, each in its own tap rings with its ports on metal at the cell edge. Their ports, floorplans and matching are described with their pictures in `doc/notes/layout_hueptat_buf_ptat.md`, `doc/notes/layout_hueptat_buf_ref.md` and `doc/notes/layout_hueptat_filter_timer.md`:
+
+- VPTAT buffer, 6877 um2: input pair in quarters and mirror load in halves, both common-centroid with dummies, the tail and M7 about one centroid, the 6 pF filter and the Miller capacitor over the devices.
+- VREF buffer, 4935 um2: input pair and load in halves with dummies, the bias mirror, tail and sink as equal fingers, the 4 pF filter over the input side and the Miller capacitor over the second stage.
+- Filter timer, 8416 um2: the 200 res_high_po segments in two rows with end dummies, the 56 x 56 um MIM over half of them, the nine transistors beside the string.
+
+The wire estimates left both buffer schematics once their layouts existed, and each cell passes DRC and LVS in `signoff run signoff/hueptat_core.toml`.
