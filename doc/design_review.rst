@@ -212,7 +212,7 @@ as schematics.
      - Each precharged filter held its buffer's offset at the release, which decays through the branch and the filter, so under mismatch the wake-up read 14.9 to 27.8 us, 14 of 20 samples over the 20 us goal.
      - Minor
      - The VPTAT buffer's input pair is W = 48, L = 6 and the VREF buffer's mirror load W = 32, L = 4, and the filters are 6 pF (VPTAT) and 4 pF (VREF), as small as the reading noise allows. A precharge from the input side was ruled out, since the branch alone settles the filter with its own time constant (doc/notes/wake_precharge_offset.md).
-     - wake with 10 samples at every corner (rows wake_up_mismatch and wake_up_mismatch_goal), with the RC timer: worst of switches open and closed 19.61 us (typical, sample 2), 20.11 us (slow_cold, sample 2) and 18.68 us (fast_hot, sample 9), from 11.90 to 22.81 us at typical before. The 20 us goal is missed by 0.11 us in one of 30 samples and stands in signoff/pending, with the attempts in the note. Without mismatch 18.10, 15.30 and 18.23 us. reading_noise 0.098 K at fast_hot, ref_buffer_pm 73.2 deg and ptat_buffer_pm 79.2 deg at fast_hot. The smaller VREF buffer offset also brought one_point_trim_mismatch to at most 0.87 C (slow_cold, 1.98 V, sample 12), under its 1.0 C goal.
+     - wake with 10 samples at every corner (rows wake_up_mismatch and wake_up_mismatch_goal), with the RC timer: worst of switches open and closed 19.60 us (typical, sample 2), 20.09 us (slow_cold, sample 2) and 18.67 us (fast_hot, sample 9), from 11.90 to 22.81 us at typical before. The 20 us goal is missed by 0.09 us in one of 30 samples and stands in signoff/pending, with the attempts in the note. Without mismatch 18.10, 15.30 and 18.23 us. reading_noise 0.098 K at fast_hot, ref_buffer_pm 73.4 deg and ptat_buffer_pm 79.2 deg at fast_hot. The smaller VREF buffer offset also brought one_point_trim_mismatch to at most 0.87 C (slow_cold, 1.98 V, sample 12), under its 1.0 C goal.
    * - P4
      - The VREF buffer's filter switches were pfet_01v8 alone and passed no low level, so the filter kept its charge while off.
      - Minor

@@ -36,7 +36,7 @@ en─┘  │  │   └──────────┘ └───┬──�
 | VPTAT slope (typical only) | 1710 to 1890 uV/K | 1849.8 uV/K | |  | extracted | tempco |
 | Temperature read through both switches, five transients | ±2.0 C | 0.76 C | 0.79 C | fast_hot | extracted | function |
 | VPTAT buffer phase margin, switch open and closed | at least 60 deg | 81.2 deg | 79.2 deg | fast_hot | extracted | stab |
-| VREF buffer phase margin, switch open and closed | at least 60 deg | 79.2 deg | 73.2 deg | fast_hot | extracted | stab |
+| VREF buffer phase margin, switch open and closed | at least 60 deg | 79.3 deg | 73.4 deg | fast_hot | extracted | stab |
 | Model against transistors, VPTAT, -40 to 85 C | at most 2 mV | 0.124 mV | 0.134 mV | fast_hot | model and extracted | model |
 | Failed checks of the logic testbench | 0 | 0 | |  | RTL and model | logic |
 | Unknown outputs after reset | 0 | 0 | |  | RTL | reset |
@@ -62,14 +62,14 @@ The power-down rows are the design's own (`doc/datasheet.md` has all of them):
 |---|---|---|---|---|---|---|
 | Supply current with en low, 40 to 50 us after it falls | at most 10 nA (typical), 100 nA | 0.69 nA | 43.5 nA | fast_hot | extracted | off |
 | Wake-up, en rising to both outputs within 0.5 mV | at most 50 us | 18.10 us | 18.23 us | fast_hot | extracted | wake |
-| The same under mismatch, switches open or closed, 10 samples at every corner | at most 50 us | 17.20 to 19.61 us | 20.11 us | slow_cold, sample 2 | extracted | wake |
+| The same under mismatch, switches open or closed, 10 samples at every corner | at most 50 us | 17.20 to 19.60 us | 20.09 us | slow_cold, sample 2 | extracted | wake |
 | Wake-up after en pulses low for 35, 50 and 70 ns | at most 50 us | 18.18 us | 18.27 us | fast_hot | extracted | wake_pulses |
-| Worst wake-up after en low through the supply ramp and pulses of 1, 10 and 100 us | at most 50 us | 18.13 us | 18.29 us | fast_hot | extracted | wake_cycle |
+| Worst wake-up after en low through the supply ramp and pulses of 1, 10 and 100 us | at most 50 us | 18.13 us | 18.31 us | fast_hot | extracted | wake_cycle |
 | Time ok reads high while en is low | 0 us | 0 us | 0 us | every corner | extracted | off, wake_cycle |
 | Current into en, driven high or low, averaged over 15 us | at most 20 nA | 0.0038 nA | 0.0143 nA | fast_hot | extracted | en_pin |
 | Leakage of the six off switches into the core and branches, en 0.36 V below vdd | at most 0.5 nA | 0.015 nA | 0.021 nA | fast_hot, 1.98 V | extracted, kit replicas | tempco |
 
-The drawn cells pass DRC and LVS and occupy 7534 um2 (core), 7684 um2 (mirror array), 2276 um2 (start-up), 2457 um2 (reference branch), 2185 um2 (PTAT branch), 6877 um2 (VPTAT buffer), 4935 um2 (VREF buffer) and 8416 um2 (filter timer). They are not yet placed into one macro. Typical is the typical corner, and worst is the worst over every corner and mismatch sample. One goal is missed and stands in `signoff/pending` as a stretch row: the wake-up under mismatch reads 20.11 us against its 20 us goal in one of 30 samples (slow_cold, sample 2). `doc/crossings.md` holds the five crossings of process, passives, supply and temperature that the corners leave out (`make crossings`, outside CI).
+The drawn cells pass DRC and LVS and occupy 7534 um2 (core), 7684 um2 (mirror array), 2276 um2 (start-up), 2457 um2 (reference branch), 2185 um2 (PTAT branch), 6877 um2 (VPTAT buffer), 4935 um2 (VREF buffer) and 8416 um2 (filter timer). They are not yet placed into one macro. Typical is the typical corner, and worst is the worst over every corner and mismatch sample. One goal is missed and stands in `signoff/pending` as a stretch row: the wake-up under mismatch reads 20.09 us against its 20 us goal in one of 30 samples (slow_cold, sample 2). `doc/crossings.md` holds the five crossings of process, passives, supply and temperature that the corners leave out (`make crossings`, outside CI).
 
 ## Design
 
@@ -103,7 +103,7 @@ The five crossings of process, passives, supply and temperature that the locked 
 
 Two more records run outside CI: `make model-records` sweeps the model over the whole supply range at every corner into `doc/model_records.md`, and `make datasheet-plots` draws the plots in `doc/plots/` from reruns of the benches.
 
-`bash .ci/run` does what CI does: it installs pytest, netlists the schematics, draws the eight drawn cells with Magic (`make layout`), runs `make test` and then `signoff run` on every configuration in `signoff/`. `hueptat.toml` judges every row on the whole IP with the drawn cells extracted, the model, the logic and its flow, and `hueptat_core.toml` judges the drawn cells' DRC, LVS and extraction with rows on the core and start-up, the mirror array and the branches alone. `.ci/run` took 20.9 minutes on 8 cores on a clean clone with an empty HOME, the model at three corners, the trim logic's flow and six planted faults included. `make plots` redraws the pictures of the drawn cells in `doc/` from the built layout.
+`bash .ci/run` does what CI does: it installs pytest, netlists the schematics, draws the eight drawn cells with Magic (`make layout`), runs `make test` and then `signoff run` on every configuration in `signoff/`. `hueptat.toml` judges every row on the whole IP with the drawn cells extracted, the model, the logic and its flow, and `hueptat_core.toml` judges the drawn cells' DRC, LVS and extraction with rows on the core and start-up, the mirror array and the branches alone. `.ci/run` took 26.5 minutes on 8 cores on a clean clone with an empty HOME, the model at three corners, the trim logic's flow and eight planted faults included. `make plots` redraws the pictures of the drawn cells in `doc/` from the built layout.
 
 Two records that set the design's constants run outside CI. `make trim-constants` fits the trim's design gain and curvature to the typical tempco sweep and writes `rtl/hueptat_trim_constants.svh` and `bench/trim_constants.spice`, and `make mismatch-shares` runs the device-by-device mismatch of `doc/notes/mismatch_slope_shares.md`.
 

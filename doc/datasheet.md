@@ -70,7 +70,7 @@ Typical is the value at the typical corner, given as a range where a row runs se
 | VPTAT slope (typical only) | 1710 to 1890 uV/K | 1849.8 uV/K | |  | extracted | tempco |
 | Temperature read through both switches, five transients | ±2.0 C | 0.76 C | 0.79 C | fast_hot | extracted | function |
 | VPTAT buffer phase margin, switch open and closed | at least 60 deg | 81.2 deg | 79.2 deg | fast_hot | extracted | stab |
-| VREF buffer phase margin, switch open and closed | at least 60 deg | 79.2 deg | 73.2 deg | fast_hot | extracted | stab |
+| VREF buffer phase margin, switch open and closed | at least 60 deg | 79.3 deg | 73.4 deg | fast_hot | extracted | stab |
 | Model against transistors, VPTAT, -40 to 85 C | at most 2 mV | 0.124 mV | 0.134 mV | fast_hot | model and extracted | model |
 | Failed checks of the logic testbench | 0 | 0 | |  | RTL and model | logic |
 | Unknown outputs after reset | 0 | 0 | |  | RTL | reset |
@@ -93,14 +93,14 @@ These rows hold the design's own margins. The ones on the start-up, the cascodes
 | Two-point error with the fixed correction, trimmed at 1.8 V, 30 mismatch samples (goal 0.3 C) | ±0.5 C | 0.066 to 0.130 C | 0.205 C | fast_hot, 1.62 V, sample 21 | extracted | tempco |
 | Recovery of VPTAT to 5 mV after the switch closes | at most 1.5 us | 1.12 us | 1.41 us | slow_cold | extracted | sample |
 | Recovery of VREF to 5 mV after the switch closes | at most 1.5 us | 0.37 us | 0.37 us | typical | extracted | sample |
-| Settling-time change at ten times tighter tolerances | at most 0.05 us | 0.0004 us | 0.0039 us | fast_hot | extracted | sample |
+| Settling-time change at ten times tighter tolerances | at most 0.05 us | 0.0035 us | 0.0035 us | typical | extracted | sample |
 | Core loop phase margin at pdiode | at least 60 deg | 70.4 deg | 67.3 deg | slow_cold | extracted | stab |
 | Start-up with both switches closed | at most 50 us | 10.99 us | 15.39 us | slow_cold | extracted | startup |
 | Settling after the end of a 1 ms ramp | at most 50 us | -0 us | -0 us | every corner | extracted | startup_slow |
 | VREF after a 1 ms ramp | at least 1.1 V | 1.226 V | 1.223 V | slow_cold | extracted | startup_slow |
 | Recovery from a 50 us dip to 1.3 V | at most 50 us | 13.25 us | 13.25 us | typical | extracted | startup_slow |
-| Recovery from a 50 us dip to 0 V | at most 50 us | 10.6 us | 24.2 us | slow_cold | extracted | startup_slow |
-| Time ok reads high with the core under a tenth of its current | at most 10 us | 0.43 us | 5.89 us | slow_cold | extracted | startup_slow |
+| Recovery from a 50 us dip to 0 V | at most 50 us | 10.6 us | 25.5 us | slow_cold | extracted | startup_slow |
+| Time ok reads high with the core under a tenth of its current | at most 10 us | 0.40 us | 6.19 us | slow_cold | extracted | startup_slow |
 | ok in normal operation, share of vdd | at least 0.95 | 1.0 | 1.0 | every corner | extracted | tempco |
 | Start-up sense ratio | at least 5 | 21.5 to 73.4 | 18.7 | fast_hot, 1.98 V | extracted | tempco |
 | Released kick current | at most 0.5 nA | 0.007 to 0.008 nA | 0.010 nA | fast_hot, 1.98 V | extracted | tempco |
@@ -134,15 +134,15 @@ These rows hold the design's own margins. The ones on the start-up, the cascodes
 | Time ok reads high while en is low | 0 us | 0 us | 0 us | every corner | extracted | off |
 | Wake-up, en rising to both outputs within 0.5 mV, switches open | at most 50 us | 18.10 us | 18.23 us | fast_hot | extracted | wake |
 | Wake-up against its goal (stretch) | at most 20 us | 18.10 us | 18.23 us | fast_hot | extracted | wake |
-| Wake-up onto both 2 pF capacitors, switches closed through power-down | at most 50 us | 18.09 us | 18.26 us | fast_hot | extracted | wake |
-| Wake-up under mismatch, the worse of switches open and closed, 10 samples at every corner | at most 50 us | 17.20 to 19.61 us | 20.11 us | slow_cold, sample 2 | extracted | wake |
-| The same against the goal (stretch, in `signoff/pending`) | at most 20 us | 17.20 to 19.61 us | 20.11 us | slow_cold, sample 2 | extracted | wake |
+| Wake-up onto both 2 pF capacitors, switches closed through power-down | at most 50 us | 18.11 us | 18.26 us | fast_hot | extracted | wake |
+| Wake-up under mismatch, the worse of switches open and closed, 10 samples at every corner | at most 50 us | 17.20 to 19.60 us | 20.09 us | slow_cold, sample 2 | extracted | wake |
+| The same against the goal (stretch, in `signoff/pending`) | at most 20 us | 17.20 to 19.60 us | 20.09 us | slow_cold, sample 2 | extracted | wake |
 | Wake-up after en pulses low for 35, 50 and 70 ns, the worst | at most 50 us | 18.18 us | 18.27 us | fast_hot | extracted | wake_pulses |
 | Time ok reads high with the core under a tenth of its current after en rises | at most 10 us | 0.34 us | 0.36 us | slow_cold | extracted | wake |
-| Worst wake-up after en low through the supply ramp and after pulses of 1, 10 and 100 us | at most 50 us | 18.13 us | 18.29 us | fast_hot | extracted | wake_cycle |
+| Worst wake-up after en low through the supply ramp and after pulses of 1, 10 and 100 us | at most 50 us | 18.13 us | 18.31 us | fast_hot | extracted | wake_cycle |
 | Highest output with en low after the supply ramp | at most 10 mV | 2.00 mV | 2.16 mV | fast_hot | extracted | wake_cycle |
 | Time ok reads high while en is low, ramp and pulses | 0 us | 0 us | 0 us | every corner | extracted | wake_cycle |
-| Time ok reads high ahead of the core, ramp and pulses | at most 10 us | 0.64 us | 0.71 us | slow_cold | extracted | wake_cycle |
+| Time ok reads high ahead of the core, ramp and pulses | at most 10 us | 0.65 us | 0.71 us | slow_cold | extracted | wake_cycle |
 | Shortest time the trim logic holds en low once it falls | at least 1000 ns | 1000 ns | | | RTL and model | logic |
 | Summed leakage of the six off switches into the core and branches, on, 85 C, en 0.36 V below vdd at 1.98 V | at most 0.5 nA | 0.015 nA | 0.021 nA | fast_hot, 1.98 V | extracted, kit replicas | tempco |
 
@@ -154,7 +154,7 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 
 ## Start-up, ok and ready
 
-The start-up copies the core current onto a sense node against a pull-down fed from a reference chain whose gates sit at vdd while the IP is on. While the copy is weaker, the kick pulls pgate and pcasc low. A second copy works against a pull-down four times stronger and drives ok through two inverters, so ok rises only once the core carries about four times the current that releases the kick. From a 10 us ramp at typical, ok rises at 5.9 us, and both outputs are within 1% of final from 11.45 us (startup, and `doc/plots/startup.png`). The filters hang on the buffer outputs until the filter timer runs out, so they charge with the buffers rather than through the branches. On a 1 ms ramp and its two dips, ok reads high for at most 5.4 us while the core carries under a tenth of its current (startup_slow, slow_cold).
+The start-up copies the core current onto a sense node against a pull-down fed from a reference chain whose gates sit at vdd while the IP is on. While the copy is weaker, the kick pulls pgate and pcasc low. A second copy works against a pull-down four times stronger and drives ok through two inverters, so ok rises only once the core carries about four times the current that releases the kick. From a 10 us ramp at typical, ok rises at 5.9 us, and both outputs are within 1% of final from 11.01 us (startup, and `doc/plots/startup.png`). The filters hang on the buffer outputs until the filter timer runs out, so they charge with the buffers rather than through the branches. On a 1 ms ramp and its two dips, ok reads high for at most 6.2 us while the core carries under a tenth of its current (startup_slow, slow_cold).
 
 ok only says that the core conducts. VREF leaves its 1% window below a supply of 1.37 to 1.48 V while the core keeps its current to about 0.9 V, so the MCU must hold readings until its own brown-out level clears. The logic's `ready` waits for ok through a two-flop synchroniser, for `enable` and for `en`, rises 64 us after all three are high (3201 to 3202 clock cycles after ok, or after `en` where ok stayed high), and falls within three cycles whenever ok falls and at the first edge after `enable` falls, restarting its count when they return.
 
@@ -181,7 +181,7 @@ Raising `en` is a start-up from that state with the supply present. Sense was he
 | Over 10 mismatch samples (wake) | 11.71 to 12.16 us | 12.31 to 12.87 us | 10.49 to 10.83 us | not run, the crossings have no samples |
 | After a 35 ns pulse of en (wake_pulses) | 11.62 us | 12.11 us | 10.47 us | 13.97 us |
 
-At the release each filter holds its buffer's offset, which then decays through the branch and the filter, so the wake-up is stated as the worst mismatch sample. Both outputs are within 0.5 mV at most 19.61 us after `en` at typical (sample 2), 20.11 us at slow_cold (sample 2) and 18.68 us at fast_hot (sample 9), the worse of switches open and closed over 10 samples at each corner (wake). Without mismatch the wake-up is 18.10, 15.30 and 18.23 us. After `en` pulses low for 35, 50 and 70 ns it is at most 18.27 us (wake_pulses), and at the ff crossing above 18.17 us without mismatch and 19.10 us after the short pulses (`make crossings`, `doc/crossings.md`). The 20 us goal is missed in one of the 30 samples (`signoff/pending`). The model's WAKE_US is the nominal figure of its corner. The trim logic's `ready` rises 64.02 us after ok and so at least 64.1 us after `en`, which covers the worst sample by 44 us. `doc/plots/wake_up.png` was drawn before the filter timer and buffers changed and was not rerun.
+At the release each filter holds its buffer's offset, which then decays through the branch and the filter, so the wake-up is stated as the worst mismatch sample. Both outputs are within 0.5 mV at most 19.60 us after `en` at typical (sample 2), 20.09 us at slow_cold (sample 2) and 18.67 us at fast_hot (sample 9), the worse of switches open and closed over 10 samples at each corner (wake). Without mismatch the wake-up is 18.10, 15.30 and 18.23 us. After `en` pulses low for 35, 50 and 70 ns it is at most 18.27 us (wake_pulses), and at the ff crossing above 18.17 us without mismatch and 19.10 us after the short pulses (`make crossings`, `doc/crossings.md`). The 20 us goal is missed in one of the 30 samples (`signoff/pending`). The model's WAKE_US is the nominal figure of its corner. The trim logic's `ready` rises 64.02 us after ok and so at least 64.1 us after `en`, which covers the worst sample by 44 us. `doc/plots/wake_up.png` was drawn before the filter timer and buffers changed and was not rerun.
 
 The front end restarts its whole wake-up after a pulse of `en` down to 35 ns, and the trim logic never makes a shorter one: once `en` falls it stays low for at least 50 clock edges (1 us), however briefly `enable` drops (logic, row en_low_time). The minimum `en` low time at the pin is therefore 1 us.
 
@@ -192,7 +192,7 @@ The front end restarts its whole wake-up after a pulse of `en` down to 35 ns, an
 | enable low to ready low | one clock edge, 20 ns |
 | en high to ok high | 0.10 to 0.24 us |
 | en high to filter release | 10.6 to 12.5 us at the corners, 14.3 us at the ff crossing |
-| en high to both outputs within 0.5 mV | at most 20.11 us, worst of 10 mismatch samples at each corner |
+| en high to both outputs within 0.5 mV | at most 20.09 us, worst of 10 mismatch samples at each corner |
 | ok high to ready high | 3201 to 3202 clock cycles, 64.02 to 64.04 us |
 
 While `en` or `ready` is low, vref is 0 V or still settling, so the MCU converts nothing then. On a supply ramp with `en` low, the switches have too little gate drive below about 1 V of supply and the outputs rise to 0.7 to 0.8 V there; from the end of the ramp they stay within 2.2 mV of vss (wake_cycle).

@@ -69,6 +69,8 @@ The extracted figures come from `signoff sim signoff/hueptat_core.toml buf_ptat_
 
 Each bench was run once at typical with the buffer extracted (`signoff sim signoff/hueptat.toml BENCH --corner typical --samples 0`) and once with the buffer's schematic, the other drawn cells extracted in both. The schematic column no longer has the 11 fF of wire estimates. Every locked and project row on these benches holds in both. The rows that judge mismatch samples were not run here.
 
+These runs listed the cell as drawn in `signoff/hueptat.toml`. The committed configuration keeps the schematic in the whole-circuit benches for now, because the buffers' extracted netlists would take CI past 30 minutes (`signoff/pending`), so the datasheet's whole-circuit figures have this cell as its schematic.
+
 | Figure | Limit | Extracted | Schematic |
 |---|---|---|---|
 | ptat_buffer_pm (stab) | at least 60 deg | 79.45 deg | 81.24 deg |

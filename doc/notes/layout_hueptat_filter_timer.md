@@ -49,6 +49,8 @@ The shift is 0.64 us, or 5.5%, at each corner, so the wait still follows the cor
 
 With the timer extracted, the wake benches at typical give the figures below (`signoff sim -j 1 signoff/hueptat.toml BENCH --corner typical`, with `--samples 0` except for the mismatch row). The schematic column is the same run with the timer as its schematic. Both columns have the core, mirror array, start-up and branches extracted and the buffers as schematics.
 
+These runs listed the cell as drawn in `signoff/hueptat.toml`. The committed configuration keeps the schematic in the whole-circuit benches for now, because the buffers' extracted netlists would take CI past 30 minutes (`signoff/pending`), so the datasheet's whole-circuit figures have this cell as its schematic.
+
 | Figure (bench) | Timer extracted | Timer schematic |
 |---|---|---|
 | release_us (wake) | 12.53 us | 11.88 us |

@@ -108,4 +108,4 @@ The figures above were taken with the PMOS-stack timer. The RC timer that counts
 | 56 x 56 um | 11.88 / 12.52 / 10.62 us | 19.61 us | 20.11 us (sample 2) | 18.68 us |
 | 54 x 54 um | 11.09 / 11.71 / - us | 19.85 us | 20.15 us (sample 2) | |
 
-Sample 2 at slow_cold sets the worst case in every run. Its VPTAT is still 1.9 mV below final 1.4 us after the release and decays with about 4.6 us, so an earlier release leaves more of the branch's own settling in the filter and a later one more of the offset. The minimum lies near 56 x 56 um, which is the design. The 20 us goal of wake_up_mismatch_goal is missed there by 0.11 us in one of 30 samples, so it stands in `signoff/pending`, while wake_up_mismatch (50 us) holds with 30 us to spare. A smaller VPTAT filter would shorten the decay, but reading_noise already reads 0.098 K of its 0.1 K at fast_hot.
+Sample 2 at slow_cold sets the worst case in every run. Its VPTAT is still 1.9 mV below final 1.4 us after the release and decays with about 4.6 us, so an earlier release leaves more of the branch's own settling in the filter and a later one more of the offset. The minimum lies near 56 x 56 um, which is the design. The 20 us goal of wake_up_mismatch_goal is missed there in one of 30 samples, by 0.09 us in the whole run that CI makes, so it stands in `signoff/pending`, while wake_up_mismatch (50 us) holds with 30 us to spare. A smaller VPTAT filter would shorten the decay, but reading_noise already reads 0.098 K of its 0.1 K at fast_hot.
