@@ -24,18 +24,6 @@ via_pads 1 0.32 0.32
 via_pads 2 0.4 0.5
 via_pads 3 0.5 0.4
 
-# Bridge from a left source strip to the metal of the left ring side.
-proc tie_left {x y l} {
-    rect m1 [expr {$x - [ring_x $l] - 0.03}] [expr {$y-0.115}] \
-        [expr {$x - [sd $l] + 0.115}] [expr {$y+0.115}]
-}
-
-# Gate contact lifted above its ring to a via
-proc gate_via {x y top ytarget} {
-    rect m1 [expr {$x-0.15}] $top [expr {$x+0.15}] $ytarget
-    via1 $x $ytarget
-}
-
 # LOGIC
 # The PMOS column sits at the left edge on its vdd spine, the NMOS column beside it on its
 # vss spine. Each row pairs the devices that share a gate net.

@@ -27,13 +27,6 @@ via_pads 1 0.32 0.32
 via_pads 2 0.4 0.5
 via_pads 3 0.5 0.4
 
-# HELPERS
-# Bridge from a left source strip to the metal of the left ring side.
-proc tie_left {x y l} {
-    rect m1 [expr {$x - [ring_x $l] - 0.03}] [expr {$y-0.115}] \
-        [expr {$x - [sd $l] + 0.115}] [expr {$y+0.115}]
-}
-
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set pfet_lvt sky130_fd_pr__pfet_01v8_lvt
@@ -217,10 +210,6 @@ rect m1 [expr {$lx0-0.03}] [expr {$y_i2p-[ring_p $inv_pw]+0.11}] [expr {$lx0+0.2
 via1 [expr {$lx0+0.085}] [expr {$y_i1p-0.5}]
 
 # gate contacts lifted above each ring to a via
-proc gate_via {x y top ytarget} {
-    rect m1 [expr {$x-0.15}] $top [expr {$x+0.15}] $ytarget
-    via1 $x $ytarget
-}
 set kx [lx $kick_l]
 set ix [lx $inv_l]
 gate_via $kx $y_kc [expr {$y_kc+[gate_n $kick_w]}] [expr {$y_kc+1.5}]

@@ -160,6 +160,19 @@ proc tap_strip {xa ya xb yb contact diffusion} {
     paint $diffusion
 }
 
+# RING TIES
+# Bridge from a left source strip to the metal of the left ring side.
+proc tie_left {x y l} {
+    rect m1 [expr {$x - [ring_x $l] - 0.03}] [expr {$y-0.115}] \
+        [expr {$x - [sd $l] + 0.115}] [expr {$y+0.115}]
+}
+
+# Gate contact lifted above its ring to a via.
+proc gate_via {x y top ytarget} {
+    rect m1 [expr {$x-0.15}] $top [expr {$x+0.15}] $ytarget
+    via1 $x $ytarget
+}
+
 # PORTS
 proc port_label {name layer x y index} {
     setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
