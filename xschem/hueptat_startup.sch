@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 1020 -250 0 0 {name=l109 lab=vss}
 C {devices/lab_pin.sym} 1020 -280 0 0 {name=l110 lab=vss}
 
 T {EN RECEIVER} 1200 -500 0 0 0.3 0.3 {}
-T {en may come from a rail 0.36 V off vdd or float, so every off switch is driven from this pair on vdd.} 1200 -470 0 0 0.2 0.2 {}
+T {en may come from a 1.62 V logic rail, 0.36 V off vdd at 1.98 V, or float, so every off switch is driven from this pair on vdd.} 1200 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=MR1P L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -430 0 0 {name=l111 lab=vdd}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l112 lab=en}

@@ -8,7 +8,7 @@ Hueptat is a temperature-sensor front end for a SKY130 microcontroller, built at
  ┌────┴────┐ ┌────┴─────┐ ┌─────┴──────────────────┐    ┌─────┴──────┐  ┌─────┴──────┐
  │ startup │─│   core   │c│  mirror array          │    │  buf_ref   │  │  buf_ptat  │
  │ en rcvr │ │ MN0 MN1  │─│  MP0 MP1 MP2 MP3 in    │    │ NMOS pair  │  │ PMOS pair  │
- └─┬──┬──┬─┘ │ R1 Rc    │ │  one common-centroid   │    │ 6 pF filter│  │ 6 pF filter│
+ └─┬──┬──┬─┘ │ R1 Rc    │ │  one common-centroid   │    │ 4 pF filter│  │ 6 pF filter│
 en─┘  │  │   └──────────┘ └───┬───────────┬────────┘    └──┬───┬─────┘  └──┬───┬─────┘
       │  │  pgate, pcasc ═════╪═══════════╪════════════════╡   │           │   │
       │  │              ┌─────┴─────┐ ┌───┴──────┐  vbg ────┘   │ vref  vp ─┘   │ vptat
@@ -67,7 +67,7 @@ The power-down rows are the design's own (`doc/datasheet.md` has all of them):
 | Worst wake-up after en low through the supply ramp and pulses of 1, 10 and 100 us | at most 50 us | 18.13 us | 18.31 us | fast_hot | extracted | wake_cycle |
 | Time ok reads high while en is low | 0 us | 0 us | 0 us | every corner | extracted | off, wake_cycle |
 | Current into en, driven high or low, averaged over 15 us | at most 20 nA | 0.0038 nA | 0.0143 nA | fast_hot | extracted | en_pin |
-| Leakage of the six off switches into the core and branches, en 0.36 V below vdd | at most 0.5 nA | 0.015 nA | 0.021 nA | fast_hot, 1.98 V | extracted, kit replicas | tempco |
+| Leakage of the six off switches into the core and branches, en 0.36 V below vdd at 1.98 V | at most 0.5 nA | 0.015 nA | 0.021 nA | fast_hot, 1.98 V | extracted, kit replicas | tempco |
 
 The drawn cells pass DRC and LVS and occupy 7534 um2 (core), 7684 um2 (mirror array), 2276 um2 (start-up), 2457 um2 (reference branch), 2185 um2 (PTAT branch), 6877 um2 (VPTAT buffer), 4935 um2 (VREF buffer) and 8416 um2 (filter timer). They are not yet placed into one macro. Typical is the typical corner, and worst is the worst over every corner and mismatch sample. One goal is missed and stands in `signoff/pending` as a stretch row: the wake-up under mismatch reads 20.09 us against its 20 us goal in one of 30 samples (slow_cold, sample 2). `doc/crossings.md` holds the five crossings of process, passives, supply and temperature that the corners leave out (`make crossings`, outside CI).
 
@@ -81,9 +81,9 @@ The core's self-bias loop closes at the port pdiode, which the top level joins t
 
 The temperature-error budget of the plan (VPTAT chord 0.9 C, VREF drift 0.7 C, margin 0.4 C) gains a noise line. At most 0.1 K rms per reading, three sigma takes 0.3 C of the margin.
 
-The trim logic adds a fixed curvature correction, computed from the ADC code as k·(code − TRIM_CODE_COLD)(code − TRIM_CODE_HOT), the design codes at -20 and 70 C,, in its own pipeline stage, and saturates after adding it. The MCU's two-point trim solves its gain and offset words against the readings less the correction, which takes the two-point error from 0.84 C to 0.20 C under mismatch. A `one_point` input replaces the gain word by the design gain, so one reading at 27 C sets the offset alone. The constants come from the typical corner without mismatch (`make trim-constants`), and the datasheet's Trim section gives the formulas, the latency of four clock edges and the averaging at the trim points.
+The trim logic adds a fixed curvature correction, computed from the ADC code as k·(code − TRIM_CODE_COLD)(code − TRIM_CODE_HOT), the design codes at -20 and 70 C, in its own pipeline stage, and saturates after adding it. The MCU's two-point trim solves its gain and offset words against the readings less the correction, which takes the two-point error from 0.84 C to 0.20 C under mismatch. A `one_point` input replaces the gain word by the design gain, so one reading at 27 C sets the offset alone. The constants come from the typical corner without mismatch (`make trim-constants`), and the datasheet's Trim section gives the formulas, the latency of four clock edges and the averaging at the trim points.
 
-With `en` low every block is held in a defined state by regular-VT switches of L = 0.5 um, which leak a few pA each when on: pgate and pcasc at vdd, the core's gate nodes, vp, vbg, the buffers' first stages and both outputs at their rails, the start-up's sense nodes at vss, with its kick cut by a series switch, and both input filters at vss. The filters set the wake-up, so they hang on the buffer outputs while off and move to the inputs when the filter timer runs out. The buffers then charge them from a low impedance (doc/notes/wake_filter_precharge.md). The timer's wait starts when ok rises and is an RC of 200 res_high_po segments and a 7.2 pF MIM against an inverter's threshold, so it follows the filters and the core's settling over process, passives, temperature and supply. Every node of it is emptied while ok is low, so an `en` pulse that fires the kick restarts the whole wait (doc/notes/wake_filter_timer_rc.md). At the release each filter holds its buffer's offset, so the VPTAT buffer's input pair (W = 48, L = 6) and the VREF buffer's mirror load (W = 32, L = 4) are large, and the filters (6 pF for VPTAT, 4 pF for VREF) are as small as the reading noise allows. The VREF filter's switches are transmission gates (doc/notes/wake_precharge_offset.md). An open `en` is held low by a keeper on sleep, which draws only leakage from a driver (doc/notes/startup_en_keeper.md).
+With `en` low every block is held in a defined state by regular-VT switches of L = 0.5 um, which leak a few pA each when on: pgate and pcasc at vdd, the core's gate nodes, vp, vbg, the buffers' first stages and both outputs at their rails, the start-up's sense nodes at vss, with its kick cut by a series switch, and both input filters at vss. The filters set the wake-up, so they hang on the buffer outputs while off and move to the inputs when the filter timer runs out. The buffers then charge them from a low impedance (doc/notes/wake_filter_precharge.md). The timer's wait starts when ok rises and is an RC of 200 res_high_po segments and a 6.3 pF MIM against an inverter's threshold, so it follows the filters and the core's settling over process, passives, temperature and supply. Every node of it is emptied while ok is low, so an `en` pulse that fires the kick restarts the whole wait (doc/notes/wake_filter_timer_rc.md). At the release each filter holds its buffer's offset, so the VPTAT buffer's input pair (W = 48, L = 6) and the VREF buffer's mirror load (W = 32, L = 4) are large, and the filters (6 pF for VPTAT, 4 pF for VREF) are as small as the reading noise allows. The VREF filter's switches are transmission gates (doc/notes/wake_precharge_offset.md). An open `en` is held low by a keeper on sleep, which draws only leakage from a driver (doc/notes/startup_en_keeper.md).
 
 ## Running it
 
@@ -124,9 +124,9 @@ The project needs these tools on the path: ngspice, xschem, Magic, GNU make, pyt
 | hueptat_filter_timer | vdd vss ok charging filtering | holds both filters on their buffer outputs until an RC of res_high_po and MIM, counted from ok rising, crosses an inverter's threshold; drawn in `layout/hueptat_filter_timer.tcl` |
 | hueptat_trim | clk rst_n code gain offset one_point enable ok temperature ready en | trim logic in `rtl/hueptat_trim.sv`, described in `doc/datasheet.md` |
 
-`en` is high for on. It may come from a logic rail up to 0.36 V below vdd, and an open `en` is off. While `en` is low the IP draws under 1 nA at typical, vptat and vref sit at vss and `ok` is low. The trim logic drives `en` from the MCU's `enable` and holds `ready` low until 64 us after `ok`, so the MCU converts nothing while vref is 0 V or still settling.
+`en` is high for on. It may come from a logic rail of 1.62 V up to vdd. From a lower rail the keeper can hold `en` low at slow_cold, and the IP then stays off. An open `en` is off. While `en` is low the IP draws under 1 nA at typical, vptat and vref sit at vss and `ok` is low. The trim logic drives `en` from the MCU's `enable` and holds `ready` low until 64 us after `ok`, so the MCU converts nothing while vref is 0 V or still settling.
 
-`ok` is high once the core conducts, and only says that. VREF leaves its 1% window below a supply of 1.37 to 1.48 V, while the core keeps its current to about 0.9 V, so the MCU must hold readings until its own brown-out level clears. pdiode is the drain of the core's diode side and is joined to pgate at the top level. The buffers bring their inverting input out as `fb`, which the top level ties to `out`, so that the stability bench can break each follower loop at a pin.
+`ok` is high once the core conducts, and only says that, read against a logic rail that is already at vdd. With the MCU's logic on the ramping supply, `ok` can read high on a slow ramp while the core is still off. VREF also leaves its 1% window below a supply of 1.37 to 1.48 V, while the core keeps its current to about 0.9 V. `ok` therefore counts only once the MCU's brown-out level has cleared, and the MCU holds readings until then. pdiode is the drain of the core's diode side and is joined to pgate at the top level. The buffers bring their inverting input out as `fb`, which the top level ties to `out`, so that the stability bench can break each follower loop at a pin.
 
 Every resistor is a string of one res_high_po unit segment (W = 0.69 um, L = 20 um), so R2/R1 and R3/R1 hold over corners. Every mirror device is a pfet_01v8_lvt unit of W = 6 um, L = 12 um with its own W = 28 um, L = 4 um cascode, and the ten units sit in one common-centroid array with their cascodes (`hueptat_mirror`).
 

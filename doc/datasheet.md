@@ -1,6 +1,6 @@
 # Hueptat datasheet
 
-Hueptat is an on-die temperature-sensor front end for a SKY130 microcontroller. A sub-threshold peak-current self-biased core sets one PTAT current, which a PTAT branch turns into about 1.85 mV/K and a bandgap branch into a 1.23 V reference. Two Miller-compensated buffers drive the MCU ADC's input (VPTAT) and reference (VREF), each through the ADC's own sampling switch onto 2 pF. The ADC code is then 4096·VPTAT/VREF, and the trim logic turns it into temperature in 1/16 C with a gain and an offset that the MCU computes from two readings at -20 and 70 C. Between readings the MCU can switch the IP off through its `en` pin, where it draws under 1 nA at typical, and it is back within 0.5 mV at most 20.1 us after `en` rises, the worst of 10 mismatch samples at each corner.7 to 20.6 us without mismatch. A fixed curvature correction brings the two-point error to at most 0.2 C under mismatch, and a one-point trim at 27 C with the design gain, for a single test insertion, to at most 0.87 C.
+Hueptat is an on-die temperature-sensor front end for a SKY130 microcontroller. A sub-threshold peak-current self-biased core sets one PTAT current, which a PTAT branch turns into about 1.85 mV/K and a bandgap branch into a 1.23 V reference. Two Miller-compensated buffers drive the MCU ADC's input (VPTAT) and reference (VREF), each through the ADC's own sampling switch onto 2 pF. The ADC code is then 4096·VPTAT/VREF, and the trim logic turns it into temperature in 1/16 C with a gain and an offset that the MCU computes from two readings at -20 and 70 C. Between readings the MCU can switch the IP off through its `en` pin, where it draws under 1 nA at typical, and it is back within 0.5 mV at most 20.1 us after `en` rises, the worst of 10 mismatch samples at each corner (15.30 to 18.23 us without mismatch). A fixed curvature correction brings the two-point error to at most 0.2 C under mismatch, and a one-point trim at 27 C with the design gain, for a single test insertion, to at most 0.87 C.
 
 Every figure below names its run and its source:
 
@@ -17,7 +17,7 @@ Unless a row says otherwise, the run is `signoff run signoff/hueptat.toml` (22 m
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground |
-| en | in | power-down, high for on; 1.8 V CMOS from a rail up to 0.36 V off vdd, received by an inverter pair on vdd; a keeper on sleep makes an open en off and draws only leakage from a driver holding en high (en_pin) |
+| en | in | power-down, high for on; CMOS from a logic rail of 1.62 V up to vdd, received by an inverter pair on vdd (from a lower rail the keeper can hold en low at slow_cold, and the IP then stays off); a keeper on sleep makes an open en off and draws only leakage from a driver holding en high (en_pin) |
 | vptat | out | PTAT voltage, 0.42 to 0.66 V over -40 to 85 C, to the ADC input |
 | vref | out | reference, 1.225 V at 27 C, to the ADC reference |
 | ok | out | high (at vdd) while the core's current outweighs the ok pull-down, which is 5% to 28% of its running current; low while en is low |
@@ -100,7 +100,7 @@ These rows hold the design's own margins. The ones on the start-up, the cascodes
 | VREF after a 1 ms ramp | at least 1.1 V | 1.226 V | 1.223 V | slow_cold | extracted | startup_slow |
 | Recovery from a 50 us dip to 1.3 V | at most 50 us | 13.25 us | 13.25 us | typical | extracted | startup_slow |
 | Recovery from a 50 us dip to 0 V | at most 50 us | 10.6 us | 25.5 us | slow_cold | extracted | startup_slow |
-| Time ok reads high with the core under a tenth of its current | at most 10 us | 0.40 us | 6.19 us | slow_cold | extracted | startup_slow |
+| Time ok reads high with the core under a tenth of its current, against half of a logic rail already at vdd | at most 10 us | 0.40 us | 6.19 us | slow_cold | extracted | startup_slow |
 | ok in normal operation, share of vdd | at least 0.95 | 1.0 | 1.0 | every corner | extracted | tempco |
 | Start-up sense ratio | at least 5 | 21.5 to 73.4 | 18.7 | fast_hot, 1.98 V | extracted | tempco |
 | Released kick current | at most 0.5 nA | 0.007 to 0.008 nA | 0.010 nA | fast_hot, 1.98 V | extracted | tempco |
@@ -154,9 +154,9 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 
 ## Start-up, ok and ready
 
-The start-up copies the core current onto a sense node against a pull-down fed from a reference chain whose gates sit at vdd while the IP is on. While the copy is weaker, the kick pulls pgate and pcasc low. A second copy works against a pull-down four times stronger and drives ok through two inverters, so ok rises only once the core carries about four times the current that releases the kick. From a 10 us ramp at typical, ok rises at 5.9 us, and both outputs are within 1% of final from 11.01 us (startup, and `doc/plots/startup.png`). The filters hang on the buffer outputs until the filter timer runs out, so they charge with the buffers rather than through the branches. On a 1 ms ramp and its two dips, ok reads high for at most 6.2 us while the core carries under a tenth of its current (startup_slow, slow_cold).
+The start-up copies the core current onto a sense node against a pull-down fed from a reference chain whose gates sit at vdd while the IP is on. While the copy is weaker, the kick pulls pgate and pcasc low. A second copy works against a pull-down four times stronger and drives ok through two inverters, so ok rises only once the core carries about four times the current that releases the kick. From a 10 us ramp at typical, ok rises at 5.9 us, and both outputs are within 1% of final from 11.01 us (startup, and `doc/plots/startup.png`). The filters hang on the buffer outputs until the filter timer runs out, so they charge with the buffers rather than through the branches. On a 1 ms ramp and its two dips, with ok read against half of a logic rail that is already at vdd, ok reads high for at most 6.2 us while the core carries under a tenth of its current (startup_slow, slow_cold).
 
-ok only says that the core conducts. VREF leaves its 1% window below a supply of 1.37 to 1.48 V while the core keeps its current to about 0.9 V, so the MCU must hold readings until its own brown-out level clears. The logic's `ready` waits for ok through a two-flop synchroniser, for `enable` and for `en`, rises 64 us after all three are high (3201 to 3202 clock cycles after ok, or after `en` where ok stayed high), and falls within three cycles whenever ok falls and at the first edge after `enable` falls, restarting its count when they return.
+ok only says that the core conducts, and only when read against a logic rail that is already at vdd. The benches read it that way, against half of such a rail or, in startup, against 0.9 V. With the MCU's logic on the ramping supply, ok can read high on a slow ramp while the core is still off. VREF also leaves its 1% window below a supply of 1.37 to 1.48 V, while the core keeps its current to about 0.9 V. ok therefore counts only once the MCU's brown-out level has cleared, and the MCU holds readings until then. The logic's `ready` waits for ok through a two-flop synchroniser, for `enable` and for `en`, rises 64 us after all three are high (3201 to 3202 clock cycles after ok, or after `en` where ok stayed high), and falls within three cycles whenever ok falls and at the first edge after `enable` falls, restarting its count when they return.
 
 ## Power-down
 
@@ -204,15 +204,15 @@ The logic adds a fixed curvature correction to the linear trim. The correction i
     corr(code) = floor(CURVATURE · (code − TRIM_CODE_COLD) · (code − TRIM_CODE_HOT) / 2^CURVATURE_SHIFT)
     temperature = clamp(floor(g · code / 4096) + offset + corr(code), −32768, 32767)
 
-where g is the gain word, or DESIGN_GAIN while `one_point` is high. The constants are fixed at the typical corner without mismatch, from the tempco run at 1.8 V, and are generated into `rtl/hueptat_trim_constants.svh` by `make trim-constants`.
+where g is the gain word, or DESIGN_GAIN while `one_point` is high. The constants are fixed at the typical corner without mismatch, from the tempco run at 1.8 V, and are generated into `rtl/hueptat_trim_constants.svh` by `make trim-constants`. The table gives that file's values.
 
 | Constant | Value |
 |---|---|
-| TRIM_CODE_COLD | 1536 |
-| TRIM_CODE_HOT | 2090 |
-| CURVATURE | -4676 |
+| TRIM_CODE_COLD | 1538 |
+| TRIM_CODE_HOT | 2093 |
+| CURVATURE | -4646 |
 | CURVATURE_SHIFT | 25 |
-| DESIGN_GAIN | 10645 (665.3 K per unit of VPTAT/VREF) |
+| DESIGN_GAIN | 10634 (664.6 K per unit of VPTAT/VREF) |
 
 The logic holds the words at the first rising edge, forms the product and the curvature at the second, the linear sum and the correction at the third, and the saturated sum at the fourth. A reading therefore appears four clock edges (80 ns) after its words, and the words of one edge always read out together.
 
