@@ -223,7 +223,7 @@ as schematics.
      - Minor
      - A keeper MEK (nfet_01v8, W = 0.42, L = 2) from en to vss with its gate on sleep holds an open en low and is off while en is driven high. MEL beside it (W = 1, L = 0.5, gate at vss) leaks only, which defines an open en on the supply ramp before the keeper has gate drive. The start-up is redrawn with both in place of the stack. The planted fault startup_keeper_awake gates the keeper from awake (doc/notes/startup_en_keeper.md).
      - en_pin (row en_pin_current), the average over 15 us with en driven high and low, from the corner's supply and from 1.62 V: at most 0.0038 nA (typical), 0.0032 nA (slow_cold) and 0.0143 nA (fast_hot), against 20 nA. off with en open: 0.27 nA (typical), 43.5 nA (fast_hot). The start-up is DRC and LVS clean, and the fault reads 27.6 uA at typical and is caught by en_pin_current (faults).
-   * - D1
+   * - W1
      - Trim table behind its generated header; en rail and ok on a ramping logic supply overstated.
      - Minor
      - Table takes the header's values; en from 1.62 V to vdd; ok read against a settled rail.
