@@ -154,7 +154,7 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 
 ## Start-up, ok and ready
 
-The start-up copies the core current onto a sense node against a pull-down fed from a reference chain whose gates sit at vdd while the IP is on. While the copy is weaker, the kick pulls pgate and pcasc low. A second copy works against a pull-down four times stronger and drives ok through two inverters, so ok rises only once the core carries about four times the current that releases the kick. From a 10 us ramp at typical, ok rises at 5.9 us, and both outputs are within 1% of final from 11.01 us (startup, and `doc/plots/startup.png`). The filters hang on the buffer outputs until the filter timer runs out, so they charge with the buffers rather than through the branches. On a 1 ms ramp and its two dips, with ok read against half of a logic rail that is already at vdd, ok reads high for at most 6.2 us while the core carries under a tenth of its current (startup_slow, slow_cold).
+The start-up copies the core current onto a sense node against a pull-down fed from a reference chain whose gates sit at vdd while the IP is on. While the copy is weaker, the kick pulls pgate and pcasc low. A second copy works against a pull-down four times stronger and drives ok through two inverters, so ok rises only once the core carries about four times the current that releases the kick. From a 10 us ramp at typical, ok rises at 5.9 us, and both outputs are within 1% of final from 11.01 us (startup, and `doc/plots/startup.png`). The filters hang on the buffer outputs until the filter timer runs out, so they charge with the buffers rather than through the branches. On a 1 ms ramp and its two dips, ok reads high for at most 6.2 us while the core carries under a tenth of its current (startup_slow, slow_cold).
 
 ok only says that the core conducts, and only when read against a logic rail that is already at vdd. The benches read it that way, against half of such a rail or, in startup, against 0.9 V. With the MCU's logic on the ramping supply, ok can read high on a slow ramp while the core is still off. VREF also leaves its 1% window below a supply of 1.37 to 1.48 V, while the core keeps its current to about 0.9 V. ok therefore counts only once the MCU's brown-out level has cleared, and the MCU holds readings until then. The logic's `ready` waits for ok through a two-flop synchroniser, for `enable` and for `en`, rises 64 us after all three are high (3201 to 3202 clock cycles after ok, or after `en` where ok stayed high), and falls within three cycles whenever ok falls and at the first edge after `enable` falls, restarting its count when they return.
 
